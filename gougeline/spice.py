@@ -1,0 +1,109 @@
+"""Running ngspice decks and reading what they print."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("gougeline", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(limits_path):
+    """The corners of a limits file, in its order."""
+    path = Path(limits_path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as err:
+        raise SimulationError(f"{path}: not valid TOML ({err})") from None
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"],
+                                float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as err:
+            raise SimulationError(f"{path}: unreadable corner {entry!r} ({err})") from None
+    if not found:
+        raise SimulationError(f"{path}: no corners")
+    return found
+
+
+def render(template, **values):
+    return TEMPLATES.get_template(template).render(**values)
+
+
+def run(deck_text, run_dir, deck_name="deck.sp", timeout_s=900):
+    """Run one deck in its own folder with one thread; returns ngspice's output."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise SimulationError(f"{spiceinit}: kit start-up file missing")
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, run_dir / ".spiceinit")
+    (run_dir / deck_name).write_text(deck_text)
+
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, env=env,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{run_dir / deck_name}: ngspice timed out") from None
+    output = done.stdout + done.stderr
+    (run_dir / "ngspice.log").write_text(output)
+    if done.returncode != 0:
+        raise SimulationError(f"{run_dir / deck_name}: ngspice exited {done.returncode}")
+    for line in output.splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", line) or "failed" in line.lower():
+            raise SimulationError(f"{run_dir / deck_name}: {line.strip()}")
+    return output
+
+
+def measures(output, names):
+    """Values printed as 'name = number' for each name; a missing or garbled one fails."""
+    found = {}
+    for name in names:
+        pattern = re.compile(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S*)", re.MULTILINE | re.IGNORECASE)
+        printed = pattern.findall(output)
+        if not printed:
+            raise SimulationError(f"measure {name} was not printed")
+        if len(set(printed)) > 1:
+            raise SimulationError(f"measure {name} was printed with differing values {printed}")
+        text = printed[0]
+        if not re.fullmatch(NUMBER, text):
+            raise SimulationError(f"measure {name} is not a number: {text!r}")
+        value = float(text)
+        if not math.isfinite(value):
+            raise SimulationError(f"measure {name} is not finite: {text!r}")
+        found[name] = value
+    return found

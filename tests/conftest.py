@@ -1,0 +1,70 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gougeline import kit as kits
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def kit():
+    return kits.load("ihp-sg13g2")
+
+
+@pytest.fixture
+def layout(kit):
+    drawing = db.Layout()
+    drawing.dbu = kit.dbu
+    return drawing
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return CASES
+
+
+@pytest.fixture
+def sizing():
+    return json.loads((ROOT / "design" / "comparator.json").read_text())
+
+
+@pytest.fixture
+def design_file(tmp_path, sizing):
+    """Writes a changed copy of design/comparator.json into tmp_path."""
+    def write(change, name="design.json"):
+        change(sizing)
+        path = tmp_path / name
+        path.write_text(json.dumps(sizing, indent=2))
+        return path
+    return write
+
+
+@pytest.fixture
+def gougeline():
+    """Runs python -m gougeline from the repo root, as the Makefile does."""
+    def run(*args):
+        # bytecode stays out of the repo so that a run writes only where --out points
+        env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+        return subprocess.run([sys.executable, "-m", "gougeline", *map(str, args)],
+                              cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    return run
+
+
+@pytest.fixture
+def nothing_written():
+    def check(folder):
+        folder = Path(folder)
+        assert not folder.exists() or not any(folder.iterdir()), f"{folder} holds {sorted(folder.iterdir())}"
+    return check

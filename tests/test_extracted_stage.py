@@ -1,0 +1,71 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gougeline import design, spice, stage
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# a factor of 2 either way leaves these bands
+DELAY_BAND = (1 / math.sqrt(2), math.sqrt(2))
+# the supply never delivers less than C·vdd² per cycle, and a crowbar path that is not
+# limited doubles it at ff_hot
+ENERGY_BAND = (0.9, 2.0)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, so delay_stage can't be extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/comparator.toml", "delay_stage"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = ROOT / "build/extracted/delay_stage.spice"
+    assert netlist.is_file(), "signoff extract wrote no netlist"
+    return netlist
+
+
+@pytest.fixture(scope="module")
+def results(extracted, tmp_path_factory):
+    sizing = design.load(ROOT / "design/comparator.json")
+    table = {corner.name: corner for corner in spice.corners(ROOT / "signoff/comparator.limits.toml")}
+    runs = tmp_path_factory.mktemp("stage")
+    found = {name: stage.characterise(sizing, extracted, table[name], runs / name) for name in CORNERS}
+    print("\n".join(stage.report_rows(found.values())))
+    return found
+
+
+def test_extracted_netlist_has_wiring(extracted):
+    text = extracted.read_text()
+    assert stage.wiring_capacitance(text, "a") > 0
+    assert stage.wiring_capacitance(text, "out") > 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_starved_delay_matches_hand_calculation(results, corner):
+    item = results[corner]
+    ratio, inside = stage.ratio_within(item.transition.tstage_s, item.hand.delay_half_swing_s, *DELAY_BAND)
+    assert inside, (f"{corner}: simulated {item.transition.tstage_s * 1e9:.3f} ns against "
+                    f"C·vdd/(2·I_D) = {item.hand.delay_half_swing_s * 1e9:.3f} ns (ratio {ratio:.2f})")
+
+
+def test_stage_delay_at_tt_is_on_target(results):
+    delay = results["tt"].transition.tstage_s
+    assert 0.5e-9 <= delay <= 1.0e-9, f"tt stage delay {delay * 1e9:.3f} ns is off the 0.5 ns to 1 ns aim"
+
+
+def test_reset_is_faster_than_the_starved_edge(results):
+    for corner, item in results.items():
+        assert item.transition.treset_s < item.transition.tstage_s, corner
+
+
+def test_supply_charge_at_ff_hot_shows_the_crowbar_limit(results):
+    item = results["ff_hot"]
+    energy = item.transition.energy_j(item.hand.vdd)
+    ratio, inside = stage.ratio_within(energy, item.hand.energy_j, *ENERGY_BAND)
+    assert inside, (f"ff_hot: {energy * 1e15:.1f} fJ per cycle against C·vdd² = "
+                    f"{item.hand.energy_j * 1e15:.1f} fJ (ratio {ratio:.2f})")

@@ -1,0 +1,56 @@
+# gougeline
+
+gougeline sizes a reconfigurable time-domain comparator and a stepped VGA on the IHP SG13G2 process. From one sizing file (design/comparator.json) it writes xschem schematics, ngspice benches and klayout.db layouts, so every view of a cell follows the same devices and wiring. The first drawn cell is delay_stage, a current-starved inverter stage whose delay is set by the input voltage (vin). The comparator's other cells and the VGA are not built yet, and their rows stand in signoff/pending.
+
+## Requirements
+
+The following must be on PATH:
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off command, which is not part of this repository |
+| ngspice | benches and the hand-calculation operating points |
+| xschem | netlists from the generated schematics |
+| magic, netgen | extraction and LVS, called by signoff |
+| klayout | the kit's DRC deck, called by signoff |
+
+The IHP SG13G2 kit must be installed as ihp-sg13g2 under $PDK_ROOT. Python 3.11 or later is needed, with the packages listed in pyproject.toml:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+```
+
+## Set-up
+
+With $PDK_ROOT set, the two commands are:
+
+```
+make signoff
+make test
+```
+
+`make signoff` is the main job. It builds every view of the default sizing in design/comparator.json and runs `signoff run signoff/comparator.toml` on them. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, each row with the reason it is still open. `make test` runs the unit tests in tests/ with pytest. It builds the views first, because tests/test_extracted_stage.py extracts the drawn delay_stage with `signoff extract` and simulates it in ngspice, which takes longer than the rest.
+
+Both commands use python3 unless PYTHON is given, for example `make test PYTHON=.venv/bin/python` with the virtual environment above. CI runs .ci/run, which installs the package into a fresh virtual environment and then runs `make`, `make test` and the whole sign-off.
+
+## Build
+
+| target | result |
+|---|---|
+| `make` (all) | schematics in build/xschem, netlists in build/netlist, layouts in build/gds |
+| `make views` | rebuilds the schematics and copies them into xschem/ |
+| `make test` | all, then `$(PYTHON) -m pytest -q tests` |
+| `make signoff` | all, then `signoff run signoff/comparator.toml` |
+| `make clean` | removes build/ |
+
+The schematics in xschem/ are committed. `make` rebuilds them into build/xschem and signoff compares the two, so after a change of sizing or wiring `make views` must be run and the new schematics committed with the change. The netlists are written by xschem from the built schematics with the kit's xschemrc, and the layouts by `python -m gougeline layout`.
+
+The generator can also be run on its own from the repository root:
+
+```
+python -m gougeline schematics --design design/comparator.json --out build/xschem
+python -m gougeline layout --design design/comparator.json --out build/gds
+```
+
+A design file that can't be read, names an unknown kit, lacks a device or has a size off the 5 nm grid is refused with a message, and nothing is written. The layout command also refuses a size that the kit's rules can't draw, such as a gate length under 0.13 um.

@@ -1,0 +1,100 @@
+# tdc_comparator
+
+tdc_comparator is a reconfigurable time-domain comparator after "A Reconfigurable Time-Domain Comparator for Multi-Sensing Applications" (Sections II and III), built on IHP SG13G2 with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. It contains two delay lines (p and n) of seven current-starved stages, a 7-to-1 tap multiplexer on each line, a NAND-latch phase detector and a mode decoder. While clk is low every node is reset. When clk rises, the edge travels down each line at a speed set by that line's input, and the detector reports which line delivered its selected tap first.
+
+The supply is 1.2 V (1.08 V to 1.32 V) over -40 °C to 125 °C, and the input common mode is 0.6 V nominal.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply and ground |
+| clk | input | reset when low, evaluate when high |
+| vinp, vinn | input | differential analog input |
+| set0, set1, set2 | input | mode select (set0 is the least significant bit), changed only while clk is low |
+| outp | output | rises when vinp > vinn, low while clk is low |
+| outn | output | rises when vinn > vinp, low while clk is low |
+
+## Modes
+
+The mode N is the binary value of set[2:0]. The decoder drives the thermometer enable ctl[i] = (N ≥ i) to stage i of both lines and the one-hot select sel[i] = (N = i) to both multiplexers. Stages past N never toggle, and their taps are ignored. Mode 0 is power-down, where no stage is enabled, no tap is selected, both multiplexer outputs are held low and both outputs stay low. A higher mode averages the noise and offset of more stages at the cost of delay and energy.
+
+| set[2:0] | N | ctl[7:1] | sel |
+|---|---|---|---|
+| 000 | 0 | 0000000 | none |
+| 001 | 1 | 0000001 | 1 |
+| 010 | 2 | 0000011 | 2 |
+| 011 | 3 | 0000111 | 3 |
+| 100 | 4 | 0001111 | 4 |
+| 101 | 5 | 0011111 | 5 |
+| 110 | 6 | 0111111 | 6 |
+| 111 | 7 | 1111111 | 7 |
+
+## Delay stage
+
+delay_stage is two inverters. The first inverter pulls node a up through mpu, which is not starved, so reset is fast. It pulls node a down through mnin, the enable switch men and the starving foot mst in series. The gate of mst is vin, which is vinp in the p line and vinn in the n line, so a higher input discharges node a faster. The second inverter (mp2, mn2) drives out, which feeds the next stage and the multiplexer tap. A rising edge at in therefore meets one starved transition per stage, the fall of node a.
+
+When ctl is low, men is open and mkp holds node a at vdd, so out stays low and no later stage toggles. When in falls during reset, mpu restores node a and mn2 pulls out low.
+
+| Port | Function |
+|---|---|
+| in | edge from the previous stage, or clk for stage 1 |
+| out | edge to the next stage and the multiplexer tap |
+| vin | line input, gate of the starving foot |
+| ctl | stage enable, ctl[i] from the decoder |
+| vdd, vss | supply and ground |
+
+The sizes below are those of design/comparator.json. Widths are totals over all fingers.
+
+| Device | Type | W (um) | L (um) | ng | Drain, gate, source, bulk | Purpose |
+|---|---|---|---|---|---|---|
+| mpu | sg13_lv_pmos | 1.0 | 0.13 | 1 | a, in, vdd, vdd | unstarved pull-up, resets node a |
+| mnin | sg13_lv_nmos | 2.0 | 0.13 | 1 | a, in, n1, vss | input switch of the pull-down |
+| men | sg13_lv_nmos | 2.0 | 0.13 | 1 | n1, ctl, n2, vss | enable switch |
+| mst | sg13_lv_nmos | 1.0 | 1.0 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
+| mkp | sg13_lv_pmos | 0.3 | 0.13 | 1 | a, ctl, vdd, vdd | holds node a high in a disabled stage |
+| mp2 | sg13_lv_pmos | 2.0 | 0.13 | 1 | out, a, vdd, vdd | drives the rising edge of out |
+| mn2 | sg13_lv_nmos | 0.3 | 1.0 | 1 | out, a, vss, vss | resets out, with its current limited against crowbar |
+| mcl | sg13_lv_nmos | 1.6 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
+
+The stage of the paper (Section III.A) also starves the second inverter with a PMOS gated by the opposite input. That device is left out, because at ss_cold its source-gate voltage is only 1.08 V − 0.6 V = 0.48 V. The second inverter's NMOS is gated by node a alone and never by the line's input. An NMOS starved by a low input would reset out too slowly, and the previous decision could survive into the next cycle.
+
+### Hand sizing
+
+The stage delay is aimed at 0.5 ns to 1 ns at tt with vin = 0.6 V. The delay is the time node a takes to fall from vdd to the switching threshold V_M of the second inverter,
+
+t_stage ≈ C_L · (vdd − V_M) / I_D, or C_L · vdd / (2 · I_D) with V_M = vdd/2,
+
+where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. Near the end of the fall mst leaves saturation and the current drops, which the hand calculation does not model.
+
+mst has L = 1 um. The long channel gives a low G_m and therefore a high voltage-to-time gain, which goes as C_L/G_m. Its gate area of 1 um² sets the stage offset by Pelgrom's law, and its W/L sets the current and so the delay. With a long channel the ff_hot corner can be slower than ss_cold, so W/L is checked at both.
+
+C_L is the capacitance of node a. It is made of the gate of mcl (1.6 um² in two fingers), the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring from extraction. The gate-drain overlaps of mp2 and mn2 count twice (Miller), since out swings the full supply while node a falls. mcl is the largest part, and it sets the gain and the delay without widening the switching devices. Note that mcl is an inversion-mode capacitor, so its capacitance falls once node a drops below the NMOS threshold. The hand calculation (gougeline/stage.py) takes I_D and each device capacitance from one operating point, with node a held halfway between vdd and V_M and out at vdd/2, and adds the wiring capacitance of the extracted netlist.
+
+While node a falls slowly, mp2 and mn2 conduct together. At ff_hot this crowbar current, not C·vdd², would dominate the stage energy with a plain inverter. mn2 is therefore narrow and long (W 0.3 um, L 1 um), which limits the crowbar current to that of a weak device. The supply charge of one ff_hot transition is compared with C·vdd² in tests/test_extracted_stage.py. The price is a slower fall of out during reset, which the low phase of the clock covers. mp2 is wide to give a sharp rising edge to the next stage and the tap.
+
+## Rules for parts not built yet
+
+### Input difference
+
+ΔV_in = vinp − vinn in every law, bench and row. Each starving gate sits at V_com ± ΔV_in/2, so a law written for the deviation of one gate uses ΔV_in/2. With A_t the delay change of one stage per volt at its gate, the time difference between the lines is N · A_t · ΔV_in.
+
+The N stages of each line add independent jitter and mismatch, so the two lines together give √(2N) · A_t · v_stage. Referred to the input, the noise and the offset sigma of a line pair are
+
+v_n(N) = v_stage · √(2/N), σ_os(N) = σ_stage · √(2/N).
+
+The detector's time offset is referred to the input through the line's total delay slope N · A_t, with N counted once. Equations (3) and (4) of the paper (Sections IV.B and IV.C) take ΔV_in at each gate, which gives half these values. A noise or offset row judged with that law would pass at twice its limit.
+
+### Outputs in reset
+
+outp and outn are each gated with clk through matched gates, so both are low whenever clk is low. During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The decision and modes benches fail if either output rises while clk is low.
+
+The modes bench also steps the input across its full range between two cycles, and the second decision must follow the new sign.
+
+### VGA output common mode
+
+A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V over supply, process and resistor corners (rppd bcs and wcs). The vga_gain bench states a common-mode window, inside the 0.4 V to 0.8 V that the comparator's drift study spans, and fails when the output leaves it.
+
+## Measured figures
+
+The figures of the extracted delay_stage come from tests/test_extracted_stage.py and are entered here with the commit and command of their run.
