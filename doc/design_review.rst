@@ -31,8 +31,10 @@ Findings of the plan
        searches take at most 6 cycles and drift is taken at 3 values of
        V_com. Benches use a tstep of 20 ps or more, no run may take over
        15 minutes, and the budget is counted in mode-7 cycles (about 1,130).
-     - tests/test_extracted_stage.py times one extracted transition of
-       delay_stage at a tstep of 20 ps and of 5 ps. make cost on the drawn
+     - ``python -m gougeline characterise --corners tt --jobs 1`` times one
+       extracted transition of delay_stage: 0.34 s to 0.44 s of CPU at a
+       tstep of 20 ps and 1.13 s to 1.23 s at 5 ps (doc/comparator.md,
+       Measured figures). make cost on the drawn
        comparator and the CI wall time on two cores are not built yet
        (unbuilt:make:cost).
    * - 2

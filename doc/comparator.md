@@ -97,4 +97,16 @@ A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V
 
 ## Measured figures
 
-The figures of the extracted delay_stage come from tests/test_extracted_stage.py and are entered here with the commit and command of their run.
+The table below was made at commit 36fc93a by `python -m gougeline characterise --jobs 1` after `make` and `signoff extract signoff/comparator.toml delay_stage`. tests/test_extracted_stage.py runs the same calculation and judges it. Each deck drives the extracted stage from a second extracted stage and loads it with a third, with vin = 0.6 V and ctl high, and the stage under test has a supply of its own. The delay runs from in to out at vdd/2 on the rising clock edge. E is the supply charge of the stage under test over one evaluation and one reset, times vdd, and C is C_a + C_out.
+
+| Corner | I_D (uA) | C_a (fF) | C_out (fF) | C_L·vdd/(2·I_D) (ns) | Simulated delay (ns) | Ratio | Reset delay (ns) | E (fJ) | C·vdd² (fJ) | Ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.3 | 27.2 | 3.0 | 0.846 | 0.929 | 1.10 | 0.409 | 58.1 | 43.5 | 1.34 |
+| ss_cold | 13.8 | 26.3 | 2.6 | 1.028 | 1.431 | 1.39 | 0.521 | 40.5 | 33.7 | 1.20 |
+| ff_hot | 22.1 | 28.3 | 3.2 | 0.848 | 0.671 | 0.79 | 0.391 | 90.0 | 54.9 | 1.64 |
+
+The extracted wiring adds 3.54 fF to node a and 1.17 fF to out. V_M is 0.689 V at tt, 0.539 V at ss_cold and 0.884 V at ff_hot. The test passes a delay ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. ss_cold sits at 1.39, close to the upper edge, because V_M is low there and the stack current falls as mst leaves saturation near the end of the swing. With C_L·(vdd − V_M)/I_D instead, the ratios are 1.29, 1.39 and 1.20.
+
+The supply energy at ff_hot is 1.64 times C·vdd², and the test passes 0.9 to 2.0. A schematic-level probe at the same commit, with mn2 replaced by a 2 um/0.13 um device and the deck otherwise unchanged, took 173 fJ per cycle at ff_hot against 89 fJ for the limited stage, so the narrow mn2 halves the stage energy. The stronger mn2 also lowers V_M, and the tt delay of that probe rose from 0.88 ns to 1.01 ns. 14 stages at 90 fJ give 1.3 pJ per mode-7 decision before the multiplexers, the detector and the decoder are added.
+
+The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at the same commit. The stage delay agreed to 1 ps between the two steps.
