@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-GRID_UM = 0.005
+from gougeline.kit import GRID_UM
 
 
 class DesignError(Exception):

@@ -63,6 +63,17 @@ def jumper(cell, kit, left, right, y):
     return pr.rect(cell, kit, "metal1", box)
 
 
+def drain_pair(cell, kit, low, high, y_track):
+    """Stacks up to metal3 on an nmos and a pmos drain strip, each with a metal3 riser to a track."""
+    x_low, y_low = strip_x(low), snap(low.center().y, 10)
+    x_high, y_high = strip_x(high), snap(high.top - 160, 10)
+    stack(cell, kit, x_low, y_low)
+    stack(cell, kit, x_high, y_high)
+    vertical(cell, kit, "metal3", x_low, y_low, y_track)
+    riser = vertical(cell, kit, "metal3", x_high, y_track, y_high)
+    return x_low, x_high, riser
+
+
 def draw(layout, sizing, kit):
     stage = cells.delay_stage(sizing)
     dev = {device.name: device for device in stage.devices}
@@ -144,13 +155,7 @@ def draw(layout, sizing, kit):
     y_a = snap((nmos_top + n_ring.outer.bottom) // 2, 10)
     mkp_drain, mpu_drain = mkp.drains[0], mpu.drains[0]
     jumper(top, kit, mkp_drain, mpu_drain, mpu_drain.bottom + TRACK)
-    low_drain = mnin.drains[0]
-    x_low, y_low = strip_x(low_drain), snap(low_drain.center().y, 10)
-    x_high, y_high = strip_x(mpu_drain), snap(mpu_drain.top - 160, 10)
-    stack(top, kit, x_low, y_low)
-    stack(top, kit, x_high, y_high)
-    vertical(top, kit, "metal3", x_low, y_low, y_a)
-    vertical(top, kit, "metal3", x_high, y_a, y_high)
+    x_low, x_high, _ = drain_pair(top, kit, mnin.drains[0], mpu_drain, y_a)
     x_load, y_load = centre_x(mcl), mcl.gate.center().y
     stack(top, kit, x_load, y_load)
     vertical(top, kit, "metal3", x_load, y_load, y_a)
@@ -160,14 +165,8 @@ def draw(layout, sizing, kit):
 
     # out on metal3, above the node a track
     y_out = y_a + 3 * TRACK
-    out_low, out_high = mn2.drains[0], mp2.drains[0]
-    x_low, y_low = strip_x(out_low), snap(out_low.center().y, 10)
-    x_high, y_high = strip_x(out_high), snap(out_high.top - 160, 10)
-    stack(top, kit, x_low, y_low)
-    stack(top, kit, x_high, y_high)
-    vertical(top, kit, "metal3", x_low, y_low, y_out)
+    x_low, x_high, out_wire = drain_pair(top, kit, mn2.drains[0], mp2.drains[0], y_out)
     horizontal(top, kit, "metal3", y_out, x_high, x_low)
-    out_wire = vertical(top, kit, "metal3", x_high, y_out, y_high)
 
     # pins
     for name in ("in", "ctl"):
