@@ -172,8 +172,11 @@ Later cases
        slowly at a low input, so the previous decision can survive into the
        next cycle.
      - Fixed by design in delay_stage, where mn2 is gated by node a alone
-       and the input-gated option is removed. The full-range input step of
-       the modes bench is not built yet
+       and the input-gated option is removed. At ss_cold the extracted
+       stage resets in 0.49 ns to 0.52 ns for vin of 0.35 V, 0.6 V and
+       0.85 V, while its starved delay runs from 41 ns to 0.51 ns
+       (tests/test_extracted_stage.py). The full-range input step of the
+       modes bench is not built yet
        (unbuilt:benches:modes-full-range-step).
      - The modes bench steps the input across its full range between two
        cycles, and the second decision must follow the new sign.

@@ -170,9 +170,9 @@ def hand_calculation(stage, corner, run_dir, wiring_a_f=0.0, wiring_out_f=0.0):
     return HandCalc(corner.name, corner.vdd, v_trip, values["-i(va)"], c_starved, c_out)
 
 
-def transition(corner, netlist, run_dir, tstep="20p", high_ns=6, period_ns=12):
+def transition(corner, netlist, run_dir, tstep="20p", high_ns=6, period_ns=12, vin=V_COM):
     """Simulate one starved transition of the stage in netlist, driven and loaded by copies."""
-    deck = spice.render("stage_transition.sp.j2", corner=corner, vin=V_COM,
+    deck = spice.render("stage_transition.sp.j2", corner=corner, vin=vin,
                         netlist=str(Path(netlist).resolve()), tstep=tstep,
                         high_ns=high_ns, period_ns=period_ns)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -182,6 +182,30 @@ def transition(corner, netlist, run_dir, tstep="20p", high_ns=6, period_ns=12):
     values = spice.measures(output, ["tstage", "treset", "qeval", "qreset"])
     return Transition(corner.name, values["tstage"], values["treset"],
                       -values["qeval"], -values["qreset"], cpu)
+
+
+def reset_delays(corner, netlist, run_dir, inputs, high_ns=120, tstep="20p"):
+    """Reset delay of the stage after a completed starved edge, at each line input in volt.
+
+    The high phase is long enough for two starved edges at the lowest input the
+    specification allows; a measure that is not printed fails the run.
+    """
+    found = {}
+    for vin in inputs:
+        item = transition(corner, netlist, Path(run_dir) / f"vin_{vin:.3f}", tstep,
+                          high_ns, 2 * high_ns, vin)
+        found[vin] = item
+    return found
+
+
+def spread(values):
+    """Greatest over least of positive figures: 1 when they agree."""
+    values = list(values)
+    if len(values) < 2:
+        raise ValueError(f"a spread needs two figures or more (got {values})")
+    if any(not value > 0 for value in values):
+        raise ValueError(f"a spread needs positive figures (got {values})")
+    return max(values) / min(values)
 
 
 @dataclass

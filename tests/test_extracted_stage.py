@@ -15,6 +15,11 @@ DELAY_BAND = (1 / math.sqrt(2), math.sqrt(2))
 # the supply never delivers less than C·vdd² per cycle, and a crowbar path that is not
 # limited doubles it at ff_hot
 ENERGY_BAND = (0.9, 2.0)
+# second review, case 3: the reset of out must not depend on the line's input. A pull-down
+# starved by vin would scale with the starved current, which changes about 80-fold between
+# these inputs at ss_cold (extracted, 41 ns against 0.51 ns per stage)
+RESET_INPUTS = (0.35, 0.6, 0.85)
+RESET_SPREAD = 1.1
 
 
 @pytest.fixture(scope="module")
@@ -69,3 +74,12 @@ def test_supply_charge_at_ff_hot_shows_the_crowbar_limit(results):
     ratio, inside = stage.ratio_within(energy, item.hand.energy_j, *ENERGY_BAND)
     assert inside, (f"ff_hot: {energy * 1e15:.1f} fJ per cycle against C·vdd² = "
                     f"{item.hand.energy_j * 1e15:.1f} fJ (ratio {ratio:.2f})")
+
+
+def test_reset_does_not_depend_on_the_input_at_ss_cold(extracted, tmp_path):
+    corner = {c.name: c for c in spice.corners(ROOT / "signoff/comparator.limits.toml")}["ss_cold"]
+    found = stage.reset_delays(corner, extracted, tmp_path, RESET_INPUTS)
+    print("\n".join(f"ss_cold vin {vin:.2f} V: starved {item.tstage_s * 1e9:.3f} ns, "
+                     f"reset {item.treset_s * 1e9:.3f} ns" for vin, item in found.items()))
+    ratio = stage.spread(item.treset_s for item in found.values())
+    assert ratio <= RESET_SPREAD, f"reset delay spread {ratio:.2f} over inputs {RESET_INPUTS}"

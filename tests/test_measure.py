@@ -125,3 +125,18 @@ def test_wiring_capacitance_ignores_case():
 def test_empty_ratio_band_is_refused():
     with pytest.raises(ValueError, match="empty"):
         stage.ratio_within(1.0, 1.0, HIGH, LOW)
+
+
+def test_spread_is_one_for_equal_figures():
+    assert stage.spread([0.5e-9, 0.5e-9]) == 1.0
+
+
+@pytest.mark.parametrize("order", [(0.5e-9, 0.6e-9, 0.55e-9), (0.6e-9, 0.55e-9, 0.5e-9)])
+def test_spread_takes_greatest_over_least_in_either_order(order):
+    assert stage.spread(order) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("values", [[], [1e-9], [1e-9, 0.0], [-1e-9, 1e-9], [math.nan, 1e-9]])
+def test_spread_refuses_too_few_or_non_positive_figures(values):
+    with pytest.raises(ValueError):
+        stage.spread(values)
