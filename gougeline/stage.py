@@ -187,15 +187,13 @@ def transition(corner, netlist, run_dir, tstep="20p", high_ns=6, period_ns=12, v
 def reset_delays(corner, netlist, run_dir, inputs, high_ns=120, tstep="20p"):
     """Reset delay of the stage after a completed starved edge, at each line input in volt.
 
-    The high phase is long enough for two starved edges at the lowest input the
-    specification allows; a measure that is not printed fails the run.
+    The default high phase holds two starved edges at ss_cold and vin = 0.35 V (41 ns
+    each, extracted); an edge that does not complete leaves its measure unprinted, and
+    the run fails.
     """
-    found = {}
-    for vin in inputs:
-        item = transition(corner, netlist, Path(run_dir) / f"vin_{vin:.3f}", tstep,
-                          high_ns, 2 * high_ns, vin)
-        found[vin] = item
-    return found
+    return {vin: transition(corner, netlist, Path(run_dir) / f"vin_{vin:.3f}", tstep,
+                            high_ns, 2 * high_ns, vin)
+            for vin in inputs}
 
 
 def spread(values):

@@ -140,3 +140,8 @@ def test_spread_takes_greatest_over_least_in_either_order(order):
 def test_spread_refuses_too_few_or_non_positive_figures(values):
     with pytest.raises(ValueError):
         stage.spread(values)
+
+
+def test_spread_just_past_a_tenth_is_seen():
+    assert stage.spread([0.5e-9, 0.5e-9 * 1.1001]) > 1.1
+    assert stage.spread([0.5e-9 * 1.0999, 0.5e-9]) <= 1.1
