@@ -109,7 +109,7 @@ The extracted wiring adds 3.54 fF to node a and 1.17 fF to out. V_M is 0.689 V a
 
 The supply energy at ff_hot is 1.64 times C·vdd², and the test passes 0.9 to 2.0. A schematic-level probe at the same commit, with mn2 replaced by a 2 um/0.13 um device and the deck otherwise unchanged, took 173 fJ per cycle at ff_hot against 89 fJ for the limited stage, so the narrow mn2 halves the stage energy. The stronger mn2 also lowers V_M, and the tt delay of that probe rose from 0.88 ns to 1.01 ns. 14 stages at 90 fJ give 1.3 pJ per mode-7 decision before the multiplexers, the detector and the decoder are added.
 
-Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below. It was run by `pytest -s tests/test_extracted_stage.py -k reset_does_not` on the commit that adds that test, after `make`. The reset delay changes by a factor of 1.06 while the starved delay changes 80-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
+Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below. It was run by `pytest -s tests/test_extracted_stage.py -k reset_does_not` at commit 643fa54, which adds that test, after `make`. The reset delay changes by a factor of 1.06 while the starved delay changes 80-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
 
 | vin (V) | Starved delay (ns) | Reset delay (ns) |
 |---|---|---|
@@ -119,4 +119,4 @@ Reset at the line's input extremes (second review, case 3): the same deck at ss_
 
 A stage of 41 ns at vin = 0.35 V means a mode-7 line at that input takes about 290 ns at ss_cold. No row of the specification is judged at that input yet, and the modes bench is not built.
 
-The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at the same commit. The stage delay agreed to 1 ps between the two steps.
+The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at commit 36fc93a. The stage delay agreed to 1 ps between the two steps.
