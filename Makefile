@@ -2,7 +2,7 @@ PYTHON ?= python3
 override PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SOURCES := $(wildcard gougeline/*.py gougeline/cells/*.py gougeline/layout/*.py) design/comparator.json
-CELLS := delay_stage tap_mux mode_decoder
+CELLS := delay_stage tap_mux mode_decoder phase_detector
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -3,9 +3,12 @@ Review of the plan
 
 The plan is the document "gougeline architecture". The faults found in it
 are listed in the document "Design review of the plan", whose numbering the
-first table keeps. The second table holds the cases of a second review of the
-plan. A fix that is not built yet stands in signoff/pending under the key given
-in its row, and no limit was eased to close any finding or case.
+tables keep. The first table holds the findings of the first review. The
+second and third tables hold the cases of a second review and the findings of
+a third, both made by reading the plan, and the third review also worked cases
+by hand. The plan cites them as "second review, case N" and "third review,
+finding N". A fix that is not built yet stands in signoff/pending under the key
+given in its row, and no limit was eased to close any finding or case.
 
 Findings of the plan
 --------------------
@@ -99,8 +102,8 @@ Findings of the plan
      - high
      - delay_stage limits the second inverter's current with mn2, a narrow
        long-channel NMOS (W 0.3 um, L 1 um) whose gate is node a alone.
-       The option of starving it with the line's input is removed (case 3
-       below). E_stage is taken from a simulated supply charge per corner,
+       The option of starving it with the line's input is removed (second
+       review, case 3). E_stage is taken from a simulated supply charge per corner,
        E(7) at ff_hot is a sizing constraint, and the starving W/L is sized
        at the slower of ss_cold and ff_hot.
      - tests/test_extracted_stage.py compares the supply charge of one
@@ -138,54 +141,149 @@ Findings of the plan
      - The VGA layout, not built yet (unbuilt:vga:layout,
        vga:spec:gain_step_error).
 
-Later cases
------------
+Second round
+------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 40 22 35
+   :widths: 3 14 25 7 28 23
 
    * - #
-     - Case
-     - Status
-     - Rule or fix
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - 1
-     - The laws take ΔV_in as half the input difference, so the noise and
-       offset figures come out at half their true value and a row can pass
-       at twice its limit.
-     - Not built yet. The rule is in the design description, and the laws
-       and benches stand as unbuilt:laws:delta-vin-full-difference.
-     - ΔV_in = vinp − vinn in every law, bench and row. Noise and offset of
-       a line pair go as v_stage·√(2/N), and the detector's offset is
-       referred through the line's total delay slope, with N counted once.
+     - The laws apply ΔV_in at each gate
+     - Once the input is taken as vinp − vinn, the noise of a line pair of
+       N stages is v_stage·√(2/N), twice what the paper's law gives. A
+       design sized to 100 uV by that law has 200 uV between its inputs,
+       and noise_prediction in the bench reads +100 %.
+     - high
+     - ΔV_in = vinp − vinn in every law, bench and row. Gain goes with
+       (ΔV_in/2)², noise and offset go with √(2/N), and the detector's
+       offset is referred to the input through N·A_t.
+     - Law tests in sympy against hand values, not built yet
+       (unbuilt:laws:delta-vin-full-difference). The noise_prediction and
+       offset rows are not built yet either (comparator:spec:noise_prediction,
+       comparator:spec:offset_m7).
    * - 2
-     - During reset the lines fall at different speeds, so the arbiter can
-       decide again and pulse the wrong output while both should be low.
-     - Not built yet. The rule is in the design description, with
-       unbuilt:phase_detector:outputs-gated-by-clk and
-       unbuilt:benches:outputs-low-in-reset.
-     - Both final outputs are gated with clk through matched gates. The
-       decision and modes benches fail if either output rises while clk is
-       low.
+     - The arbiter can decide again during reset
+     - With vinp above vinn, outp is high. The clock falls and linep resets
+       first, so the NAND on the n side falls while linen is still high and
+       outn gives a pulse.
+     - high
+     - outp and outn are gated with clk through matched gates, and the
+       benches fail when either output rises while clk is low. The gating
+       is built in phase_detector.
+     - phase_detector gates outp and outn with clk through two identical
+       pairs of a NAND2 and an inverter.
+       tests/test_extracted_detector.py::test_outputs_low_while_clk_low
+       drives the extracted detector at tt, ss_cold and ff_hot with clk
+       falling while both inputs are high, then lets the inputs fall in
+       either order, and fails if either output rises while clk is low.
+       The function, decision and modes benches, which count the same on
+       the whole comparator, are not built yet
+       (unbuilt:benches:outputs-low-in-reset).
    * - 3
-     - A second inverter whose NMOS is starved by the line's input resets
-       slowly at a low input, so the previous decision can survive into the
-       next cycle.
-     - Fixed by design in delay_stage, where mn2 is gated by node a alone
-       and the input-gated option is removed. At ss_cold the extracted
-       stage resets in 0.49 ns to 0.52 ns for vin of 0.35 V, 0.6 V and
-       0.85 V, while its starved delay runs from 41 ns to 0.51 ns
-       (tests/test_extracted_stage.py). The full-range input step of the
-       modes bench is not built yet
+     - A second inverter starved by the input lets an old decision survive
+       reset
+     - At ss_cold in mode 7 the inputs are close to equal for one cycle,
+       and vinp = 0.85 V and vinn = 0.35 V are applied while the clock is
+       low. The n taps fall through devices near threshold, linen is still
+       high at the next rising edge, and outn wins.
+     - high
+     - The NMOS of the second inverter is gated by node a only.
+     - delay_stage gates mn2 by node a alone, and the option of gating it
+       with the input is removed. At ss_cold the extracted stage resets in
+       0.49 ns to 0.52 ns for vin of 0.35 V, 0.6 V and 0.85 V, while its
+       starved delay runs from 41 ns to 0.51 ns
+       (tests/test_extracted_stage.py). The full-range step of the
+       function bench is not built yet
        (unbuilt:benches:modes-full-range-step).
-     - The modes bench steps the input across its full range between two
-       cycles, and the second decision must follow the new sign.
    * - 4
-     - Nothing holds the VGA's output common mode at 0.6 V, so the
-       comparator's input common mode drifts with supply, process and
-       resistor corner.
-     - Not built yet. The rule is in the design description, with
-       unbuilt:vga:output-cm-loop.
-     - A replica bias or a common-mode loop holds the output at 0.6 V over
-       supply, process and resistor corners. The vga_gain bench fails when
-       the output common mode leaves the window that it states.
+     - The output common mode of the VGA drifts
+     - A fixed bias through resistive loads puts the output near 0.48 V at
+       ss_cold and at 0.72 V or more at ff_hot, where the starving devices
+       of the comparator are close to threshold.
+     - medium
+     - A common-mode loop or a replica bias holds the output at 0.6 V. The
+       vga_gain bench fails when the output common mode leaves a window
+       that it states, which lies inside 0.4 V to 0.8 V.
+     - The vga_gain bench at three corners, not built yet
+       (unbuilt:vga:output-cm-loop).
+
+Third round
+-----------
+
+The third review also worked through mode changes in the low phase, mode 0,
+inputs of ±250 mV, metastability near ΔV_in = 0 and the reset of the taps
+through the narrow NMOS of the second inverter, and found no fault in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 25 7 28 23
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With real degeneration the VGA lacks headroom for 18 dB
+     - An output at 0.6 V leaves 0.48 V across the loads at ss_cold, which
+       gives g_m·R_L of about 13.8 at 75 % of the weak-inversion g_m/I_D.
+       At 18 dB only 0.15 is left for g_m·R_S/2, and halving R_S moves a
+       step by 0.58 dB at ss_cold, 0.50 dB at tt and 0.22 dB at ff_hot,
+       against a check at 0.5 dB.
+     - high
+     - The gain is set by the resistor ratio, with g_m·R_S/2 of at least 1
+       at every corner. PMOS current sources beside the loads carry most of
+       the current, and the ladder takes over range where needed. g_m is
+       taken from the settled operating point. The common-mode loop has an
+       NMOS input and is run through a power-up transient at ss_cold and
+       ff_hot.
+     - A test that the predicted shift of the halved-R_S fault exceeds
+       1 dB at every corner, the VGA fault entry and the power-up run, not
+       built yet (unbuilt:vga:cells, unbuilt:faults:vga-degeneration-halved,
+       vga:spec:gain_step_error).
+   * - 2
+     - A clock of 50 % duty cannot run at F_max
+     - In mode 7 at ss_cold t_d is 32 ns and t_reset is 4 ns. At
+       1/(t_d + t_reset), which is 28 MHz, the high phase lasts 18 ns and
+       ends before t_d, so no decision is made. A clock of 50 % duty
+       decides only below about 15 MHz.
+     - medium
+     - F_max = 1/(2·max(t_d + t_w, t_reset)), with the width t_w of the
+       output pulse stated. A short run at F_max and the slowest corner
+       takes modes 1 and 7 with the sign alternating, and make retarget is
+       held to that F_max.
+     - The run at F_max and the datasheet, not built yet
+       (unbuilt:sizing:gougeline-size for the F_max figure,
+       unbuilt:make:retarget for the run at F_max,
+       unbuilt:datasheet:comparator for t_w).
+   * - 3
+     - A nan from a mode without a decision is lost in an aggregate
+     - With the ctl swap, modes 3 and 4 print nan. A post script that takes
+       max() over the modes returns 12 for [3, 12, nan, nan, 8, 5, 9], and
+       delay_prediction passes with the fault in place.
+     - medium
+     - The error of each mode is printed under the same name, and no post
+       script takes max() or min() over the modes.
+     - Post-script tests with the nan first, in the middle and last, and
+       the ctl swap fault entry, not built yet
+       (unbuilt:checks:post-scripts, unbuilt:faults:ctl-swap).
+   * - 4
+     - Behind the clk gates, the count of outputs in reset cannot fail
+     - A line that resets late is still high at the next rising edge, and
+       the input favours it. The stale state of the arbiter shows one gate
+       delay after clk rises and reads as a fast, correct decision.
+     - low
+     - The function bench also counts an output that rises before linep or
+       linen has risen, and steps the input by ±10 mV in both orders.
+     - The function bench at three corners, not built yet. The function
+       bench of tdc_comparator, which counts an output rising before linep
+       or linen, comes with the top cell (unbuilt:cells:tdc_comparator,
+       unbuilt:benches:modes-full-range-step).

@@ -236,7 +236,7 @@ def hand_estimate(sizing, netlist, corner, run_dir):
     currents = {role: ("-" if role.startswith("mn") else "") + f"i(vd_{role})" for role in BUFFER}
     prints = ["-i(vtap1)", "i(vtap_fall)"] + list(currents.values())
     prints += sorted({key for net in NODES for key in probes[net]})
-    deck = spice.render("mux_op.sp.j2", corner=corner, biases=biases,
+    deck = spice.render("hand_op.sp.j2", corner=corner, biases=biases,
                         devices=devices + _drive_copies(cell) + _falling_gate(cell), prints=prints)
     output, cpu = spice.run_timed(deck, run_dir, "mux_op.sp")
     values = spice.measures(output, prints)

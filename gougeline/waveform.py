@@ -121,6 +121,15 @@ def peak(record, name, start, stop):
     return float(max(ends + list(inside)))
 
 
+def trough(record, name, start, stop):
+    """Lowest value of a vector between two times, the ends interpolated."""
+    if not start < stop:
+        raise ValueError(f"trough window [{start}, {stop}] is empty")
+    inside = record[name][(record.time > start) & (record.time < stop)]
+    ends = [level(record, name, start), level(record, name, stop)]
+    return float(min(ends + list(inside)))
+
+
 def near_rail(value, rail, vdd, fraction):
     """Whether a level lies within fraction of vdd of its rail (0 or vdd)."""
     return rail_error(value, rail, vdd) <= fraction

@@ -190,7 +190,7 @@ def test_missing_logic_section_is_refused(loaded):
 
 
 def test_every_cell_has_a_builder():
-    assert cells.NAMES == ("delay_stage", "tap_mux", "mode_decoder")
+    assert cells.NAMES == ("delay_stage", "tap_mux", "mode_decoder", "phase_detector")
     with pytest.raises(KeyError, match="no cell named nosuch"):
         cells.build("nosuch", {})
 
@@ -199,3 +199,39 @@ def test_device_copy_keeps_its_size():
     device = connectivity.Device("m", "nmos", "d", "g", "s", "b", 1.5, 0.13, 3)
     copy = device.renamed("x1_m", {"d": "x", "g": "g", "s": "s", "b": "b"})
     assert (copy.name, copy.drain, copy.w, copy.l, copy.ng) == ("x1_m", "x", 1.5, 0.13, 3)
+
+
+def test_detector_halves_are_one_cell_cross_coupled(loaded):
+    cell = cells.build("phase_detector", loaded)
+    p, n = cell.instance("xhp"), cell.instance("xhn")
+    assert p.cell is n.cell
+    assert (p.pins["q"], p.pins["qo"]) == ("qp", "qn")
+    assert (n.pins["q"], n.pins["qo"]) == ("qn", "qp")
+    assert p.pins["clk"] == n.pins["clk"] == "clk"
+    # each arbiter nand takes its own input next to its output and the other side's output below
+    flat = {device.name: device for device in cell.flat()}
+    assert flat["xhp_xarb_mna"].gate == "inp" and flat["xhp_xarb_mna"].drain == "qp"
+    assert flat["xhp_xarb_mnb"].gate == "qn"
+    assert flat["xhn_xarb_mna"].gate == "inn" and flat["xhn_xarb_mnb"].gate == "qp"
+    # the filter pmos of each side draws from the other side's output
+    assert flat["xhp_mfp"].source == "qn" and flat["xhn_mfp"].source == "qp"
+
+
+def test_missing_detector_section_is_refused(loaded):
+    del loaded["phase_detector"]
+    with pytest.raises(design.DesignError, match="no phase_detector devices"):
+        cells.build("phase_detector", loaded)
+
+
+@pytest.mark.parametrize("inp, inn", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_detector_outputs_are_low_while_clk_is_low(loaded, inp, inn):
+    # with both inputs high the latch holds no level that the inputs decide, and the
+    # clk gates must still hold both outputs low
+    levels = logic.evaluate(cells.build("phase_detector", loaded), {"clk": 0, "inp": inp, "inn": inn})
+    assert (levels["outp"], levels["outn"]) == (0, 0)
+
+
+@pytest.mark.parametrize("inp, inn, outp, outn", [(1, 0, 1, 0), (0, 1, 0, 1), (0, 0, 0, 0)])
+def test_detector_follows_a_lone_input_while_clk_is_high(loaded, inp, inn, outp, outn):
+    levels = logic.evaluate(cells.build("phase_detector", loaded), {"clk": 1, "inp": inp, "inn": inn})
+    assert (levels["outp"], levels["outn"]) == (outp, outn)

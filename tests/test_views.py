@@ -147,7 +147,7 @@ def labels(drawing):
     return found
 
 
-@pytest.mark.parametrize("name", ["tap_mux", "mode_decoder"])
+@pytest.mark.parametrize("name", ["tap_mux", "mode_decoder", "phase_detector"])
 def test_every_port_is_labelled_once_in_the_top_cell(loaded, name):
     cell = cells.build(name, loaded)
     found = labels(layout.build(name, loaded))
@@ -178,6 +178,21 @@ def test_pins_move_with_the_description(loaded, monkeypatch):
     moved = places(layout.build("mode_decoder", loaded))
     assert moved["ctl3"] != plain["ctl3"] and moved["ctl5"] != plain["ctl5"]
     assert moved["set0"] == plain["set0"]
+
+
+# the cross-coupling and the clk join on Metal2 and Metal3 are left out
+MIRRORED = ("activ", "gatpoly", "cont", "psd", "metal1", "via1", "nwell")
+
+
+def test_detector_halves_are_mirror_images(loaded, kit):
+    drawing = layout.build("phase_detector", loaded)
+    top = drawing.top_cell()
+    axis = top.bbox().center().x
+    mirror = db.Trans(db.Trans.M90, 2 * axis, 0)
+    for name in MIRRORED:
+        region = db.Region(top.begin_shapes_rec(drawing.layer(*kit.layers[name])))
+        assert not region.is_empty(), name
+        assert (region ^ region.transformed(mirror)).is_empty(), f"{name} differs from its mirror image"
 
 
 def small_cell(change=None):

@@ -5,12 +5,13 @@ from pathlib import Path
 import klayout.db as db
 
 from gougeline import kit as kits
-from gougeline.layout import delay_stage, mode_decoder, tap_mux
+from gougeline.layout import delay_stage, mode_decoder, phase_detector, tap_mux
 
 DRAWERS = {
     "delay_stage": delay_stage.draw,
     "tap_mux": tap_mux.draw,
     "mode_decoder": mode_decoder.draw,
+    "phase_detector": phase_detector.draw,
 }
 
 

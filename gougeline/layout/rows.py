@@ -194,11 +194,65 @@ def _snap(value, step=5):
     return value // step * step
 
 
+@dataclass
+class Body:
+    """What the rows leave for the rings and pins: the extents that the rings enclose, the
+    signal tracks by (channel, net), and the y of each supply track."""
+    name: str
+    pmos: db.Box
+    everything: db.Box
+    n_ring_bottom: int
+    band: int
+    tracks: dict = field(default_factory=dict)     # (channel, net) -> Box of Metal2
+    supplies: dict = field(default_factory=dict)   # (channel, supply) -> Box across the rows
+    ys: dict = field(default_factory=dict)         # channel -> y of every track
+
+    def transformed(self, trans, nets=None):
+        """The body of a copy placed by trans, which may mirror in x only, its nets
+        passed through nets where named."""
+        # angle counts quarter turns; a mirror in x is a mirror in y turned by two
+        if (trans.angle, trans.is_mirror()) not in ((0, False), (2, True)):
+            raise pr.LayoutError(f"{self.name}: a body can only be shifted or mirrored in x")
+        nets = nets or {}
+        moved = Body(self.name, self.pmos.transformed(trans), self.everything.transformed(trans),
+                     self.n_ring_bottom + trans.disp.y, self.band)
+        moved.tracks = {(channel, nets.get(net, net)): box.transformed(trans)
+                        for (channel, net), box in self.tracks.items()}
+        moved.supplies = {key: box.transformed(trans) for key, box in self.supplies.items()}
+        moved.ys = {channel: [y + trans.disp.y for y in ys] for channel, ys in self.ys.items()}
+        return moved
+
+    def merged(self, other, name):
+        """Two bodies side by side as one; their supplies join, their signal nets must differ."""
+        common = set(self.tracks) & set(other.tracks)
+        if common:
+            raise pr.LayoutError(f"{name}: both halves hold tracks of {sorted(common)}")
+        if self.n_ring_bottom != other.n_ring_bottom:
+            raise pr.LayoutError(f"{name}: the halves' channels end at different heights")
+        joined = Body(name, self.pmos + other.pmos, self.everything + other.everything,
+                      self.n_ring_bottom, self.band)
+        joined.tracks = {**self.tracks, **other.tracks}
+        for key in set(self.supplies) | set(other.supplies):
+            joined.supplies[key] = self.supplies.get(key, db.Box()) + other.supplies.get(key, db.Box())
+        if self.ys != other.ys:
+            raise pr.LayoutError(f"{name}: the halves' tracks lie at different heights")
+        joined.ys = dict(self.ys)
+        return joined
+
+
 def draw(layout, kit, cell, groups):
     """The layout of cell, whose flat devices come in groups placed left to right."""
-    devices = [device for _, members in groups for device in members]
-    _check(cell.name, devices)
     top = layout.create_cell(cell.name)
+    found = body(top, kit, cell.name, groups)
+    finish(top, kit, cell.name, cell.ports, found)
+    return top
+
+
+def body(top, kit, name, groups, exits=()):
+    """Both rows and their channels, without rings, supply runs or pins. Each net of exits
+    is given as (channel, net), and its track runs on to the right end of the rows."""
+    devices = [device for _, members in groups for device in members]
+    _check(name, devices)
     # the trial geometry gives the terminals and the rows' extents
     places, trial = _place(kit, groups)
 
@@ -224,6 +278,11 @@ def draw(layout, kit, cell, groups):
     for channel, supply in ((lower, "vss"), (upper, "vdd")):
         if supply in channel.spans:
             channel.spans[supply] = [extent_left, extent_right]
+    for channel_name, net in exits:
+        channel = {"n": lower, "p": upper}[channel_name]
+        if net not in channel.spans:
+            raise pr.LayoutError(f"{name}: net {net} has no track in channel {channel_name} to leave by")
+        channel.spans[net][1] = extent_right
     n_tracks, n_intervals = _pack(lower, ["vss"])
     p_tracks, p_intervals = _pack(upper, ["vdd"])
 
@@ -239,7 +298,7 @@ def draw(layout, kit, cell, groups):
     channel_top = upper.ys[-1] if upper.ys else upper_base
     pmos = [d for d in devices if d.kind == "pmos"]
     if not pmos or not [d for d in devices if d.kind == "nmos"]:
-        raise pr.LayoutError(f"{cell.name}: the row generator needs both nmos and pmos devices")
+        raise pr.LayoutError(f"{name}: the row generator needs both nmos and pmos devices")
     strip_low = min(min(strip.bottom for strip in trial[d.name].strips) for d in pmos)
     p_row = _snap(channel_top + CHANNEL_CLEAR - strip_low, 10)
 
@@ -274,45 +333,18 @@ def draw(layout, kit, cell, groups):
                                                terminal.x + RISER // 2, max(start, stop)))
             _via1(top, kit, terminal.x, y_track)
 
-    # tracks
-    track_boxes = {}
+    # tracks; the supplies' are drawn once the rings are placed
+    found = Body(name, db.Box(), db.Box(), n_ring_bottom, band)
     for channel, intervals in ((lower, n_intervals), (upper, p_intervals)):
         for net, (left, right) in intervals.items():
             y = channel.ys[channel.tracks[net]]
             box = db.Box(_snap(left), y - TRACK // 2, -(-right // 5) * 5, y + TRACK // 2)
-            track_boxes[channel.name, net] = box
-
-    # NWell tie ring around channel p and the pmos row
-    inner = db.Box()
-    for device in pmos:
-        inner += drawn[device.name].bbox
-    for (name, _), box in track_boxes.items():
-        if name == "p":
-            inner += box
-    n_inner = db.Box(inner.left - RING_MARGIN, n_ring_bottom + band,
-                     inner.right + RING_MARGIN, inner.top + RING_MARGIN)
-    n_ring = pr.guard_ring(top, kit, "n", n_inner.enlarged(band, band))
-
-    everything = db.Box(n_ring.well)
-    for item in drawn.values():
-        everything += item.bbox
-    for box in track_boxes.values():
-        everything += box
-    p_ring = pr.guard_ring(top, kit, "p", everything.enlarged(RING_MARGIN + band, RING_MARGIN + band))
-
-    # supplies run on to their rings
-    for channel, supply, ring in ((lower, "vss", p_ring), (upper, "vdd", n_ring)):
-        if supply not in channel.tracks:
-            continue
-        y = channel.ys[channel.tracks[supply]]
-        left = (ring.sides["left"].left + ring.sides["left"].right) // 2
-        right = (ring.sides["right"].left + ring.sides["right"].right) // 2
-        track_boxes[channel.name, supply] = db.Box(_snap(left) - VIA // 2 - VIA_END, y - TRACK // 2,
-                                                   _snap(right) + VIA // 2 + VIA_END, y + TRACK // 2)
-        for x in (_snap(left), _snap(right)):
-            _via1(top, kit, x, y)
-    for box in track_boxes.values():
-        pr.rect(top, kit, "metal2", box)
+            if net in SUPPLIES:
+                found.supplies[channel.name, net] = box
+            else:
+                found.tracks[channel.name, net] = box
+                pr.rect(top, kit, "metal2", box)
+    found.ys = {"n": list(lower.ys), "p": list(upper.ys)}
 
     # links between the two tracks of a net
     for net, x in links.items():
@@ -322,17 +354,52 @@ def draw(layout, kit, cell, groups):
         _via2(top, kit, x, y_high)
         pr.rect(top, kit, "metal3", db.Box(x - LINK // 2, y_low, x + LINK // 2, y_high))
 
+    for device in pmos:
+        found.pmos += drawn[device.name].bbox
+    for item in drawn.values():
+        found.everything += item.bbox
+    return found
+
+
+def finish(top, kit, name, ports, found):
+    """Tie rings around a body, its supplies run on to them, and the pins."""
+    # NWell tie ring around channel p and the pmos row
+    inner = db.Box(found.pmos)
+    for (channel, _), box in list(found.tracks.items()) + list(found.supplies.items()):
+        if channel == "p":
+            inner += box
+    band = found.band
+    n_inner = db.Box(inner.left - RING_MARGIN, found.n_ring_bottom + band,
+                     inner.right + RING_MARGIN, inner.top + RING_MARGIN)
+    n_ring = pr.guard_ring(top, kit, "n", n_inner.enlarged(band, band))
+
+    everything = db.Box(n_ring.well) + found.everything
+    for box in list(found.tracks.values()) + list(found.supplies.values()):
+        everything += box
+    p_ring = pr.guard_ring(top, kit, "p", everything.enlarged(RING_MARGIN + band, RING_MARGIN + band))
+
+    # supplies run on to their rings
+    for (channel, supply), box in found.supplies.items():
+        ring = p_ring if supply == "vss" else n_ring
+        y = box.center().y
+        left = (ring.sides["left"].left + ring.sides["left"].right) // 2
+        right = (ring.sides["right"].left + ring.sides["right"].right) // 2
+        pr.rect(top, kit, "metal2", db.Box(_snap(left) - VIA // 2 - VIA_END, y - TRACK // 2,
+                                           _snap(right) + VIA // 2 + VIA_END, y + TRACK // 2))
+        for x in (_snap(left), _snap(right)):
+            _via1(top, kit, x, y)
+
     # pins: signals on a track, supplies on their rings
-    for port in cell.ports:
+    for port in ports:
         if port == "vdd":
             pr.pin(top, kit, "vdd", "metal1", n_ring.sides["top"])
         elif port == "vss":
             pr.pin(top, kit, "vss", "metal1", p_ring.sides["bottom"])
         else:
-            key = ("n", port) if ("n", port) in track_boxes else ("p", port)
-            if key not in track_boxes:
-                raise pr.LayoutError(f"{cell.name}: port {port} touches no device")
-            box = track_boxes[key]
+            key = ("n", port) if ("n", port) in found.tracks else ("p", port)
+            if key not in found.tracks:
+                raise pr.LayoutError(f"{name}: port {port} touches no device")
+            box = found.tracks[key]
             middle = _snap(box.center().x)
             pr.pin(top, kit, port, "metal2", db.Box(middle - 200, box.bottom, middle + 200, box.top))
     return top

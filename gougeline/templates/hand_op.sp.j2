@@ -1,4 +1,4 @@
-* tap_mux operating point for the hand estimate, corner {{ corner.name }}
+* operating point for a hand estimate, corner {{ corner.name }}
 .lib cornerMOSlv.lib mos_{{ corner.process }}
 .temp {{ corner.temp }}
 

@@ -1,6 +1,6 @@
 # gougeline
 
-gougeline sizes a reconfigurable time-domain comparator and a stepped VGA on the IHP SG13G2 process. From one sizing file (design/comparator.json) it writes xschem schematics, ngspice benches and klayout.db layouts, so every view of a cell follows the same devices and wiring. Three cells are drawn so far: delay_stage, a current-starved inverter stage whose delay is set by the input voltage (vin), tap_mux, which selects one of the seven taps of a line, and mode_decoder, which turns the mode set[2:0] into stage enables and tap selects. The phase detector, the top cell tdc_comparator and the VGA are not built yet, and their rows stand in signoff/pending.
+gougeline sizes a reconfigurable time-domain comparator and a stepped VGA on the IHP SG13G2 process. From one sizing file (design/comparator.json) it writes xschem schematics, ngspice benches and klayout.db layouts, so every view of a cell follows the same devices and wiring. Four cells are drawn so far: delay_stage, a current-starved inverter stage whose delay is set by the input voltage (vin), tap_mux, which selects one of the seven taps of a line, mode_decoder, which turns the mode set[2:0] into stage enables and tap selects, and phase_detector, the arbiter that reports which line's edge came first, with both outputs held low while clk is low. The top cell tdc_comparator and the VGA are not built yet, and their rows stand in signoff/pending.
 
 ## Requirements
 
@@ -30,9 +30,9 @@ make signoff
 make test
 ```
 
-`make signoff` is the main job. It builds every view of the default sizing in design/comparator.json and runs `signoff run signoff/comparator.toml` on them. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, each row with the reason it is still open. `make test` runs the unit tests in tests/ with pytest. It builds the views first, because tests/test_extracted_stage.py and tests/test_extracted_cells.py extract the drawn cells with `signoff extract` and simulate them in ngspice at three corners, which takes longer than the rest.
+`make signoff` is the main job. It builds every view of the default sizing in design/comparator.json and runs `signoff run signoff/comparator.toml` on them. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, each row with the reason it is still open. `make test` runs the unit tests in tests/ with pytest. It builds the views first, because tests/test_extracted_stage.py, tests/test_extracted_cells.py and tests/test_extracted_detector.py extract the drawn cells with `signoff extract` and simulate them in ngspice at three corners, which takes longer than the rest.
 
-Both commands use python3 unless PYTHON is given, for example `make test PYTHON=.venv/bin/python` with the virtual environment above. CI runs .ci/run, which installs the package into a fresh virtual environment and then runs `make`, `make test` and the whole sign-off.
+Both commands use python3 unless PYTHON is given, for example `make test PYTHON=.venv/bin/python` with the virtual environment above. The sign-off's faults check rebuilds a patched copy of the project with `make all` (tests/faults/), which takes PYTHON from the environment, so with a virtual environment export PYTHON before `make signoff`. CI runs .ci/run, which installs the package into a fresh virtual environment and then runs `make`, `make test` and the whole sign-off.
 
 ## Build
 
