@@ -28,7 +28,8 @@ LATE_FALL = 3.2
 # outputs are judged low from this long after clk falls, once their own fall is over
 SETTLE_NS = 0.3
 
-SEPARATIONS_PS = (100, 20, 5, 1)
+# below a picosecond the arbiter's own systematic offset shows
+SEPARATIONS_PS = (100, 20, 5, 1, 0.5, 0.2, 0.1)
 T_PD_SEPARATION_PS = 100
 
 
@@ -38,14 +39,14 @@ class Cycle:
     and falls_first the side whose input falls first in reset (None: both at once)."""
     kind: str            # decide, together or reset
     first: str | None
-    separation_ps: int
+    separation_ps: float
     falls_first: str | None = None
 
     @property
     def label(self):
         if self.kind == "together":
             return "inputs together"
-        text = f"in{self.first} {self.separation_ps} ps first"
+        text = f"in{self.first} {self.separation_ps:g} ps first"
         if self.kind == "reset":
             text += f", in{self.falls_first} falls first in reset"
         return text
@@ -362,7 +363,7 @@ def resolution_rows(runs, fraction):
             "|" + "---|" * (2 + len(runs))]
     for separation in SEPARATIONS_PS:
         for first in SIDES:
-            cells = [str(separation), f"in{first}"]
+            cells = [f"{separation:g}", f"in{first}"]
             for run in runs:
                 result = run.find("decide", first, separation)
                 misses = result.misses(run.vdd, fraction)
@@ -382,6 +383,6 @@ def t_pd_rows(runs, hand):
         else:
             cells += ["", ""]
         resolved = run.resolved_ps(0.1)
-        cells += [str(resolved) if resolved is not None else "none", f"{run.cpu_s:.2f}"]
+        cells += [f"{resolved:g}" if resolved is not None else "none", f"{run.cpu_s:.2f}"]
         rows.append("| " + " | ".join(cells) + " |")
     return rows

@@ -64,7 +64,8 @@ def pwl(changes, vdd, edge_ns):
     for start, value in changes[1:]:
         if value != points[-1][1]:
             points += [(start, points[-1][1]), (start + edge_ns, value)]
-    return " ".join(f"{time:g}n {value * vdd:g}" for time, value in points)
+    # ten digits keep a separation of 0.1 ps late in a long run
+    return " ".join(f"{time:.10g}n {value * vdd:g}" for time, value in points)
 
 
 def run(deck_text, run_dir, deck_name="deck.sp", timeout_s=900):
