@@ -386,3 +386,23 @@ def t_pd_rows(runs, hand):
         cells += [f"{resolved:g}" if resolved is not None else "none", f"{run.cpu_s:.2f}"]
         rows.append("| " + " | ".join(cells) + " |")
     return rows
+
+
+def function_rows(runs):
+    """Per corner: the highest level of a losing output, of both outputs at once and of
+    either output while clk is low, over every cycle, and how the inputs rising together ended."""
+    rows = ["| corner | losing output (mV) | both at once (mV) | while clk is low (mV) "
+            "| inputs together | arbiter decided again in reset |", "|" + "---|" * 6]
+    for run in runs:
+        decided = [result for result in run.results if result.decision.winner]
+        together = run.find("together", None, 0).decision
+        ending = (f"out{together.winner} after {together.delay_first_s * 1e12:.0f} ps"
+                  if together.winner else "neither output rose")
+        again = sum(result.redecided(run.vdd) for result in run.results)
+        reset = sum(result.cycle.kind == "reset" for result in run.results)
+        rows.append(f"| {run.corner} "
+                    f"| {max(result.decision.loser_peak_v for result in decided) * 1e3:.1f} "
+                    f"| {max(result.decision.overlap_v for result in run.results) * 1e3:.1f} "
+                    f"| {max(max(result.clk_low_v.values()) for result in run.results) * 1e3:.1f} "
+                    f"| {ending} | {again} of {reset} cycles |")
+    return rows

@@ -274,3 +274,17 @@ def test_output_holding_nan_is_refused():
 def test_decision_without_outn_is_refused():
     with pytest.raises(WaveformError, match=r"no vector v\(outn\)"):
         detector.decision(record(inp=rise(800), inn=rise(830), outp=rise(900)), VDD, START, STOP)
+
+
+# function summary
+
+@pytest.mark.parametrize("order", [(0.004, 0.009), (0.009, 0.004)])
+def test_function_rows_take_the_greatest_level_in_either_order(order):
+    first, second = order
+    results = [result(loser=first, overlap=second, clk_low=(first, second)),
+               result(first="n", winner="n", loser=second, overlap=first, clk_low=(second, first)),
+               result(kind="together", first=None, winner=None, separation=0),
+               result(kind="reset", first="p", falls_first="p", arbiter_low={"p": 0.0, "n": 0.1}),
+               result(kind="reset", first="p", falls_first="n", arbiter_low={"p": 0.0, "n": 1.1})]
+    row = detector.function_rows([DetectorRun("tt", VDD, results, 0.0)])[2]
+    assert row == "| tt | 9.0 | 9.0 | 9.0 | neither output rose | 1 of 2 cycles |"

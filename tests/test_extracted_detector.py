@@ -38,6 +38,7 @@ def results(netlist, tmp_path_factory):
     print(f"\nphase_detector, netlist {netlist}")
     print("\n".join(detector.t_pd_rows(found.values(), hand)))
     print("\n".join(detector.resolution_rows(found.values(), RAIL)))
+    print("\n".join(detector.function_rows(found.values())))
     print("tt hand estimate: " + ", ".join(
         f"{node} {hand.current_a[node] * 1e6:.0f} uA into {hand.capacitance_f[node] * 1e15:.2f} fF "
         f"(wiring {hand.wiring_f[node] * 1e15:.2f} fF), {term * 1e12:.1f} ps"

@@ -125,17 +125,47 @@ Each enable is driven from its complement by an inverter of drive strength (inv_
 
 The gates are cells of their own (inv, inv_drive, nand2, nand3, nor2, nor3, aoi21, oai21), each with its schematic and symbol, sized by the logic section of design/comparator.json. Logic-strength devices are W 0.5 um (nmos) and 1.0 um (pmos), drive-strength devices 1.0 um and 2.0 um, all at L 0.13 um. Series devices are not widened, because the decoder changes state only in the reset phase and its speed does not enter the decision delay.
 
+## Phase detector
+
+phase_detector decides which line delivered its selected tap first. It is two identical halves (cell detector_half), one per line, cross-coupled through the arbiter outputs qp and qn. In each half a NAND2 (nand2_arbiter) takes the line's input and the other half's arbiter output, a metastability filter follows it, and a second NAND2 (nand2_clk) with an inverter (inv_out) gates the result with clk.
+
+| Port | Direction | Function |
+|---|---|---|
+| inp | input | output of the p line's multiplexer (linep in tdc_comparator) |
+| inn | input | output of the n line's multiplexer (linen) |
+| clk | input | outputs enabled while high |
+| outp | output | rises when inp rose first, low while clk is low |
+| outn | output | rises when inn rose first, low while clk is low |
+| vdd, vss | supply | supply and ground |
+
+While both inputs are low, qp and qn are high. The input that rises first pulls its NAND low, which holds the other NAND high whatever its input does next. The filter of each half is a pmos (mfp) from the other half's arbiter output to node g, with its gate on its own arbiter output, and an nmos (mfn) from g to vss with the same gate. g rises only once q lies a pmos threshold below qo, so while the arbiter is metastable, with qp and qn close together, both g stay low, and at most one output rises. Each output is g and clk (a NAND2 and an inverter), so both outputs are low whenever clk is low, even when the arbiter decides again while the lines reset at different speeds (second review, case 2). The arbiter is not reset by clk. It follows the lines, which are low before clk rises.
+
+| Device | Type | W (um) | L (um) | Drain, gate, source | Purpose |
+|---|---|---|---|---|---|
+| xarb (mpa, mpb) | sg13_lv_pmos | 3.0 | 0.13 | q, in or qo, vdd | arbiter pull-ups |
+| xarb (mna, mnb) | sg13_lv_nmos | 4.0 | 0.13 | q, in, n1 and n1, qo, vss | arbiter pull-down, the input next to the output |
+| mfp | sg13_lv_pmos | 2.0 | 0.13 | g, q, qo | filter, fed by the other half's arbiter output |
+| mfn | sg13_lv_nmos | 0.5 | 0.13 | g, q, vss | filter, holds g low until the arbiter resolves |
+| xgate (mpa, mpb) | sg13_lv_pmos | 1.0 | 0.13 | x, g or clk, vdd | clk gate |
+| xgate (mna, mnb) | sg13_lv_nmos | 1.0 | 0.13 | x, g, n1 and n1, clk, vss | clk gate, g next to the output |
+| xout (mp, mn) | sg13_lv_pmos, sg13_lv_nmos | 2.0, 1.0 | 0.13 | out, x | output inverter |
+
+Sizes are the phase_detector section of design/comparator.json. The wiring of qp and qn, which run the length of both routing channels and cross between the halves, is 17 fF of the 48 fF on each node, so the arbiter devices are wide to raise g_m against that load. A first sizing, with 1 um arbiter devices, a 0.5 um nmos in the clk gate and a 1 um filter pmos, was extracted and run through the same deck while this cell was drawn, and was not committed. It took 400 ps for t_pd at tt and 683 ps at ss_cold, and at ss_cold a separation of 1 ps was not decided within the 1.4 ns left in the clk-high phase. The sizes above give 232 ps and 383 ps and decide 1 ps at every corner (Measured figures). The wider arbiter loads the multiplexer's buffer with 7 um of gate per line input.
+
 ## Layout
 
-delay_stage is placed device by device by its own generator. tap_mux and mode_decoder are drawn by a row generator (gougeline/layout/rows.py) from the flat devices of their connectivity, so their wiring follows the description whenever it changes. The nmos devices form one row and the pmos devices another, group by group (a gate, or a transmission gate), from the same left edge. Gates are contacted on the side of each row away from the routing, so that the source and drain strips run straight up (nmos) or down (pmos) on Metal1. Each net has a Metal2 track in the channel beside each row it touches, and a Metal3 link joins its two tracks. vss runs on a track of the nmos channel to the substrate tie ring, and vdd on a track of the pmos channel to the NWell tie ring that encloses the pmos row and its channel. Signal ports are labelled on Metal2 at their tracks, vdd on the NWell ring and vss on the substrate ring.
+delay_stage is placed device by device by its own generator. tap_mux, mode_decoder and the halves of phase_detector are drawn by a row generator (gougeline/layout/rows.py) from the flat devices of their connectivity, so their wiring follows the description whenever it changes. The nmos devices form one row and the pmos devices another, group by group (a gate, or a transmission gate), from the same left edge. Gates are contacted on the side of each row away from the routing, so that the source and drain strips run straight up (nmos) or down (pmos) on Metal1. Each net has a Metal2 track in the channel beside each row it touches, and a Metal3 link joins its two tracks. vss runs on a track of the nmos channel to the substrate tie ring, and vdd on a track of the pmos channel to the NWell tie ring that encloses the pmos row and its channel. Signal ports are labelled on Metal2 at their tracks, vdd on the NWell ring and vss on the substrate ring.
 
 | Cell | Width (um) | Height (um) | Area (um²) |
 |---|---|---|---|
 | delay_stage | 14.46 | 9.94 | 143.7 |
 | tap_mux | 18.57 | 12.04 | 223.6 |
 | mode_decoder | 66.61 | 13.72 | 913.9 |
+| phase_detector | 23.37 | 16.46 | 384.7 |
 
-The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b, and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector at commit f4a5260), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+
+phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.25 fF of wiring and qn 17.04 fF, and the difference, 0.23 fF of coupling to clk, makes the extracted detector favour inn by 0.1 ps to 0.5 ps (Measured figures). The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
 ## Rules for parts not built yet
 
@@ -151,7 +181,7 @@ The detector's time offset is referred to the input through the line's total del
 
 ### Outputs in reset
 
-outp and outn are each gated with clk through matched gates, so both are low whenever clk is low. During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The decision and modes benches fail if either output rises while clk is low.
+phase_detector gates outp and outn with clk through matched gates, so both are low whenever clk is low (Phase detector). During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The decision and modes benches, which are not built yet, must fail if either output rises while clk is low. Behind the gates a stale arbiter state shows one gate delay after clk rises, before either line has risen, so the function bench counts such an output as an error (third review, finding 4).
 
 The modes bench also steps the input across its full range between two cycles, and the second decision must follow the new sign.
 
