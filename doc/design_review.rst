@@ -183,6 +183,10 @@ Second round
        drives the extracted detector at tt, ss_cold and ff_hot with clk
        falling while both inputs are high, then lets the inputs fall in
        either order, and fails if either output rises while clk is low.
+       It also checks that the arbiter did decide again where the winning
+       input falls first, so that the case is exercised, and
+       tests/test_connectivity.py holds both outputs low for every input
+       level while clk is low at switch level.
        The function, decision and modes benches, which count the same on
        the whole comparator, are not built yet
        (unbuilt:benches:outputs-low-in-reset).

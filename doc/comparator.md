@@ -163,7 +163,7 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 | mode_decoder | 66.61 | 13.72 | 913.9 |
 | phase_detector | 23.37 | 16.46 | 384.7 |
 
-The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector at commit f4a5260), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector at commit c690258), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.25 fF of wiring and qn 17.04 fF, and the difference, 0.23 fF of coupling to clk, makes the extracted detector favour inn by 0.1 ps to 0.5 ps (Measured figures). The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -241,3 +241,53 @@ The test passes a ratio of simulated to hand delay between 1/√2 and √2 for e
 Most of C_m is wiring: node m reaches all fourteen transmission-gate devices and runs the full width of both routing channels, beside the tracks of the taps and selects. The schematic netlist, without that wiring, gave 130.4 ps rising and 128.6 ps falling at tt. The rising and falling delays differ by 3 %, because the buffer is balanced, so the comparison with the hand estimate would not catch an exchange of the two edges.
 
 At every corner every output of the decoder lay within 0.2 mV of the rail that the architecture's table gives, for all eight codes, against the limit of 10 % of vdd. The decoder's outputs are not loaded in this test, so it says nothing of how fast ctl settles under the lines' load. Each decoder deck took 5.3 s to 7.5 s of ngspice CPU and each multiplexer deck 1.5 s to 1.9 s. The hand estimate's operating point took 0.34 s. The whole file took about 30 s.
+
+### Phase detector
+
+The figures below were made by `pytest -s tests/test_extracted_detector.py` at commit a5badbc, after `make`. The test extracts phase_detector with `signoff extract` and runs one deck per corner at tstep 10 ps through 20 clk periods of 4 ns. clk rises 0.2 ns into each period and falls at 2.2 ns. The earlier input rises at 0.8 ns and the later one by the separation after it, each as a 50 ps ramp, and both fall at 2.6 ns, or 0.6 ns apart in the reset cycles. Each output is loaded by one inverter of the logic drive size (W 1 um and 2 um, L 0.13 um). Delays run between vdd/2 crossings.
+
+t_pd is the delay from the earlier input to its output with the other input 100 ps behind, where the arbiter has locked before the later edge arrives. The hand estimate (gougeline/detector.py) follows the multiplexer's: currents and device capacitances of the p half's path from one operating point with inp high, inn low, clk high and every node of the path at vdd/2, the extracted wiring of each node added, each node moved by vdd/2 at its drive current, and half of the input's edge added in quadrature (the 50 ps input ramp for the arbiter). The filter's drive is its pmos fed through the n half's two arbiter pull-ups.
+
+| Corner | t_pd, inp first (ps) | t_pd, inn first (ps) | Hand estimate (ps) | Ratio | Decided in both orders down to (ps) | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 232.0 | 231.7 | 207.6 | 1.12 | 0.2 | 10.81 |
+| ss_cold | 383.2 | 382.5 | | | 0.5 | 11.54 |
+| ff_hot | 167.8 | 167.6 | | | 0.5 | 11.57 |
+
+| Node at tt | Drive current (uA) | Capacitance, of which wiring (fF) | Term (ps) |
+|---|---|---|---|
+| qp falling | 897 | 47.60, 17.25 | 40.5 |
+| g rising | 256 | 15.18, 7.79 | 47.8 |
+| x falling | 195 | 16.73, 7.20 | 62.6 |
+| outp rising | 340 | 13.57, 3.46 | 56.8 |
+
+The test passes a ratio between 1/√2 and √2 in both orders, so a factor of 2 in either figure leaves the band. Taken as steps, the four terms sum to 143 ps (ratio 1.62), so the edges of the inputs to each gate account for a third of the estimate. The estimate starts the filter at the vdd/2 crossing of qp, although its pmos conducts once qp is a threshold below qn, and it leaves out the filter nmos, which fights g until qp falls below its threshold.
+
+The resolution table gives the delay from the later input to the winning output, and a wrong or missing decision in place of a delay. At 100 ps the delay is t_pd − 100 ps, so the later edge does not disturb the decision. At 20 ps it is 39 ps longer than t_pd − 20 ps at tt, because the later input arrives while the first NAND is still falling. Below that the delay grows as τ · ln(1/separation), with τ of 60 ps to 80 ps at tt and 160 ps to 290 ps at ss_cold, from the steps between 5 ps, 1 ps and 0.5 ps.
+
+| Separation (ps) | Earlier input | tt (ps) | ss_cold (ps) | ff_hot (ps) |
+|---|---|---|---|---|
+| 100 | inp | 132.0 | 283.2 | 67.8 |
+| 100 | inn | 131.7 | 282.5 | 67.6 |
+| 20 | inp | 251.1 | 419.5 | 181.4 |
+| 20 | inn | 250.1 | 417.7 | 180.6 |
+| 5 | inp | 326.4 | 602.8 | 233.6 |
+| 5 | inn | 322.6 | 590.3 | 231.1 |
+| 1 | inp | 424.3 | 947.8 | 291.9 |
+| 1 | inn | 403.0 | 866.7 | 278.8 |
+| 0.5 | inp | 477.9 | 1148.7 | 323.6 |
+| 0.5 | inn | 432.8 | 976.2 | 295.6 |
+| 0.2 | inp | 701.2 | neither output rose | outn rose |
+| 0.2 | inn | 464.5 | 1089.9 | 313.5 |
+| 0.1 | inp | outn rose | neither output rose | outn rose |
+| 0.1 | inn | 480.5 | 1149.5 | 322.5 |
+
+The smallest separation that the extracted detector decides correctly in both orders, with every larger one, is 0.2 ps at tt and 0.5 ps at ss_cold and ff_hot. Below that inn wins or the arbiter is still metastable when clk falls (1.4 ns after the inputs rise), and inputs that rise together give outn at every corner. This systematic preference for inn of 0.1 ps to 0.5 ps comes from the crossing of qp and qn between the halves (Layout). At ss_cold the stage's delay falls by 0.92 ns from vin = 0.6 V to 0.85 V (Measured figures, delay_stage), an average of 3.7 ps per mV, so 1 mV gives a mode-1 decision several times the preference there. The arbiter's device mismatch is not simulated here. At ss_cold a decision of 1 ps takes 0.95 ns from the later input.
+
+| Corner | Losing output, highest (mV) | Both outputs at once, highest (mV) | Either output while clk is low, highest (mV) | Inputs rising together | Arbiter decided again in reset |
+|---|---|---|---|---|---|
+| tt | 4.2 | 4.2 | 6.3 | outn after 504 ps | 2 of 4 cycles |
+| ss_cold | 3.9 | 3.9 | 18.6 | outn after 1234 ps | 2 of 4 cycles |
+| ff_hot | 5.4 | 5.4 | 8.5 | outn after 335 ps | 2 of 4 cycles |
+
+The levels are the greatest over all 20 periods, and the test fails any above 10 % of vdd. The low-clk window starts 0.3 ns after clk falls, once the outputs' own fall is over, and ends as clk rises again. In the two reset cycles where the winning input falls first, the other arbiter output fell below vdd/2 while clk was low, the second decision of the second review's case 2, and neither output rose. The test checks that this second decision happened, so that the case is exercised. The detector is driven by ideal ramps, not by the multiplexers, and the arbiter's mismatch is not simulated.
