@@ -324,17 +324,7 @@ def hand_estimate(sizing, netlist, corner, run_dir):
     biases += [(node, half) for node in PATH]
     biases += [(drain, half) for drain in DRIVE_NODES.values()]
 
-    # the overlaps come apart from cgg, cjd and cjs in PSP, as in the multiplexer's estimate
-    probes = {node: [] for node in PATH}
-    for device in devices:
-        terminals = (("gate", ("cgg", "cgsol", "cgdol")), ("drain", ("cjd", "cgdol")),
-                     ("source", ("cjs", "cgsol")))
-        if device.name in MILLER:
-            terminals += (("gate", ("cgdol",)), ("drain", ("cgdol",)))
-        for pin, quantities in terminals:
-            net = getattr(device, pin)
-            if net in probes:
-                probes[net] += [f"@n.x{device.name}.n{device.model}[{quantity}]" for quantity in quantities]
+    probes = spice.capacitance_probes(devices, PATH, MILLER)
 
     # current leaves a source at its positive node, so i() is negative where an nmos pulls down
     currents = {node: ("-" if EDGES[node] == "fall" else "") + f"i(v{drain})"

@@ -219,18 +219,7 @@ def hand_estimate(sizing, netlist, corner, run_dir):
     biases += [(name, level * corner.vdd) for name, level in select_levels(1).items()]
     biases += [(f"d_{role}", half) for role in BUFFER]
 
-    # PSP's cgg, cjd and cjs leave out the overlap capacitances, which it reports apart as
-    # cgsol and cgdol. An inverter's gate-drain overlap counts twice because its ends swing apart.
-    probes = {net: [] for net in NODES}
-    for device in devices:
-        terminals = (("gate", ("cgg", "cgsol", "cgdol")), ("drain", ("cjd", "cgdol")),
-                     ("source", ("cjs", "cgsol")))
-        if device.name in MILLER:
-            terminals += (("gate", ("cgdol",)), ("drain", ("cgdol",)))
-        for pin, quantities in terminals:
-            net = getattr(device, pin)
-            if net in probes:
-                probes[net] += [f"@n.x{device.name}.n{device.model}[{quantity}]" for quantity in quantities]
+    probes = spice.capacitance_probes(devices, NODES, MILLER)
 
     # current leaves a source at its positive node, so i() is negative where it drives
     currents = {role: ("-" if role.startswith("mn") else "") + f"i(vd_{role})" for role in BUFFER}

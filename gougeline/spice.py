@@ -109,6 +109,26 @@ def run_timed(deck_text, run_dir, deck_name="deck.sp"):
     return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def capacitance_probes(devices, nets, miller=()):
+    """PSP capacitance probes of every device terminal on the named nets, by net.
+
+    PSP's cgg, cjd and cjs leave out the overlap capacitances, which it reports apart as
+    cgsol and cgdol. The gate-drain overlap of a device in miller counts twice, because
+    its gate and drain swing apart.
+    """
+    probes = {net: [] for net in nets}
+    for device in devices:
+        terminals = (("gate", ("cgg", "cgsol", "cgdol")), ("drain", ("cjd", "cgdol")),
+                     ("source", ("cjs", "cgsol")))
+        if device.name in miller:
+            terminals += (("gate", ("cgdol",)), ("drain", ("cgdol",)))
+        for pin, quantities in terminals:
+            net = getattr(device, pin)
+            if net in probes:
+                probes[net] += [f"@n.x{device.name}.n{device.model}[{quantity}]" for quantity in quantities]
+    return probes
+
+
 def measures(output, names):
     """Values printed as 'name = number' for each name; a missing or garbled one fails."""
     found = {}

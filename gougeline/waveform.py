@@ -112,22 +112,21 @@ def delay(record, trigger, target, threshold, trigger_edge, target_edge, after):
     return first_crossing(record, target, threshold, target_edge, start) - start
 
 
+def _window(record, name, start, stop, what):
+    if not start < stop:
+        raise ValueError(f"{what} window [{start}, {stop}] is empty")
+    inside = record[name][(record.time > start) & (record.time < stop)]
+    return [level(record, name, start), level(record, name, stop)] + list(inside)
+
+
 def peak(record, name, start, stop):
     """Greatest value of a vector between two times, the ends interpolated."""
-    if not start < stop:
-        raise ValueError(f"peak window [{start}, {stop}] is empty")
-    inside = record[name][(record.time > start) & (record.time < stop)]
-    ends = [level(record, name, start), level(record, name, stop)]
-    return float(max(ends + list(inside)))
+    return float(max(_window(record, name, start, stop, "peak")))
 
 
 def trough(record, name, start, stop):
     """Lowest value of a vector between two times, the ends interpolated."""
-    if not start < stop:
-        raise ValueError(f"trough window [{start}, {stop}] is empty")
-    inside = record[name][(record.time > start) & (record.time < stop)]
-    ends = [level(record, name, start), level(record, name, stop)]
-    return float(min(ends + list(inside)))
+    return float(min(_window(record, name, start, stop, "trough")))
 
 
 def near_rail(value, rail, vdd, fraction):

@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -68,3 +69,16 @@ def nothing_written():
         folder = Path(folder)
         assert not folder.exists() or not any(folder.iterdir()), f"{folder} holds {sorted(folder.iterdir())}"
     return check
+
+
+def extract(*cells):
+    """signoff extract of the named cells; their netlists by cell."""
+    if shutil.which("signoff") is None:
+        pytest.fail(f"signoff is not on PATH, so {', '.join(cells)} can't be extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/comparator.toml", *cells],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {cell: ROOT / "build/extracted" / f"{cell}.spice" for cell in cells}
+    for path in found.values():
+        assert path.is_file(), f"signoff extract wrote no {path}"
+    return found

@@ -1,10 +1,9 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import extract
 from gougeline import decoder, design, mux, spice, stage, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,15 +18,7 @@ DELAY_BAND = (1 / math.sqrt(2), math.sqrt(2))
 
 @pytest.fixture(scope="module")
 def netlists():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH, so the cells can't be extracted")
-    done = subprocess.run(["signoff", "extract", "signoff/comparator.toml", *CELLS],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = {cell: ROOT / "build/extracted" / f"{cell}.spice" for cell in CELLS}
-    for path in found.values():
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return found
+    return extract(*CELLS)
 
 
 @pytest.fixture(scope="module")

@@ -1,10 +1,9 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import extract
 from gougeline import design, detector, spice, stage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,14 +17,7 @@ DELAY_BAND = (1 / math.sqrt(2), math.sqrt(2))
 
 @pytest.fixture(scope="module")
 def netlist():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH, so the detector can't be extracted")
-    done = subprocess.run(["signoff", "extract", "signoff/comparator.toml", "phase_detector"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    path = ROOT / "build/extracted/phase_detector.spice"
-    assert path.is_file(), f"signoff extract wrote no {path}"
-    return path
+    return extract("phase_detector")["phase_detector"]
 
 
 @pytest.fixture(scope="module")

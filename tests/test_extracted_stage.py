@@ -1,10 +1,9 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import extract
 from gougeline import design, spice, stage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,14 +23,7 @@ RESET_SPREAD = 1.1
 
 @pytest.fixture(scope="module")
 def extracted():
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH, so delay_stage can't be extracted")
-    done = subprocess.run(["signoff", "extract", "signoff/comparator.toml", "delay_stage"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    netlist = ROOT / "build/extracted/delay_stage.spice"
-    assert netlist.is_file(), "signoff extract wrote no netlist"
-    return netlist
+    return extract("delay_stage")["delay_stage"]
 
 
 @pytest.fixture(scope="module")
