@@ -101,6 +101,7 @@ class Decision:
     delay_later_s: float     # from the later input
     loser_peak_v: float      # the other output's highest level while clk is high
     overlap_v: float         # highest level that both outputs held at once
+    held_v: float            # the winning output's level as the window ends, nan without one
 
 
 def rising_output(record, side, vdd, start, stop):
@@ -146,9 +147,10 @@ def decision(record, vdd, start, stop):
         t_win = risen[winner]
         loser = _other(winner)
         loser_peak = waveform.peak(record, OUTPUTS[loser], start, stop)
-        return Decision(winner, t_win - earlier, t_win - later, loser_peak, overlap(record, start, stop))
+        return Decision(winner, t_win - earlier, t_win - later, loser_peak, overlap(record, start, stop),
+                        waveform.level(record, OUTPUTS[winner], stop))
     peak = max(waveform.peak(record, OUTPUTS[side], start, stop) for side in SIDES)
-    return Decision(None, math.nan, math.nan, peak, overlap(record, start, stop))
+    return Decision(None, math.nan, math.nan, peak, overlap(record, start, stop), math.nan)
 
 
 def clk_low_peaks(record, start, stop):
@@ -179,6 +181,8 @@ class CycleResult:
                              f"{'out' + made.winner if made.winner else 'neither output'} rose")
             elif made.loser_peak_v > limit:
                 found.append(f"out{_other(made.winner)} reaches {made.loser_peak_v:.3f} V while out{made.winner} wins")
+            if made.winner is not None and not made.held_v >= vdd - limit:
+                found.append(f"out{made.winner} stands at {made.held_v:.3f} V as clk falls")
         if made.overlap_v > limit:
             found.append(f"both outputs stand at {made.overlap_v:.3f} V at once")
         for side, peak in self.clk_low_v.items():

@@ -30,8 +30,9 @@ def record(**waves):
 
 
 def result(kind="decide", first="p", winner="p", loser=0.0, overlap=0.0, clk_low=(0.0, 0.0),
-           arbiter_low=None, separation=20, falls_first=None, delay=100 * PS):
-    made = Decision(winner, delay if winner else math.nan, delay / 2 if winner else math.nan, loser, overlap)
+           arbiter_low=None, separation=20, falls_first=None, delay=100 * PS, held=VDD):
+    made = Decision(winner, delay if winner else math.nan, delay / 2 if winner else math.nan, loser, overlap,
+                    held if winner else math.nan)
     return CycleResult(Cycle(kind, first, separation, falls_first), made,
                        dict(zip(detector.SIDES, clk_low)), arbiter_low or {})
 
@@ -71,6 +72,15 @@ def test_decision_takes_the_output_that_crosses_first(waves, winner, first_ps, l
     assert made.delay_later_s == pytest.approx(later_ps * PS, abs=0.1 * PS)
     assert made.loser_peak_v == pytest.approx(0.9)
     assert made.overlap_v == pytest.approx(0.9)
+    assert made.held_v == pytest.approx(VDD)
+
+
+def test_winner_that_falls_back_is_read_at_the_window_end():
+    # outp crosses vdd/2 and sinks to 0.2 V before clk falls
+    wave = record(inp=rise(800), inn=rise(830), outp=pwl((900, 0), (950, 0.8), (1000, 0.2)), outn=pwl((0, 0)))
+    made = detector.decision(wave, VDD, START, STOP)
+    assert made.winner == "p" and made.held_v == pytest.approx(0.2)
+    assert result(held=made.held_v).misses(VDD, 0.1) == ["outp stands at 0.200 V as clk falls"]
 
 
 @pytest.mark.parametrize("tops", [(0.2, 0.3), (0.3, 0.2)])
@@ -180,6 +190,12 @@ def test_level_just_over_a_tenth_of_vdd_is_a_miss(fields, level, count):
                                                  ("n", None, "neither output rose")])
 def test_wrong_or_no_winner_is_a_miss(first, winner, text):
     assert result(first=first, winner=winner).misses(VDD, 0.1) == [f"out{first} should win, {text}"]
+
+
+@pytest.mark.parametrize("held, count", [(1.081, 0), (1.079, 1)])
+@pytest.mark.parametrize("side", detector.SIDES)
+def test_winner_just_under_its_rail_at_the_window_end_is_a_miss(held, count, side):
+    assert len(result(first=side, winner=side, held=held).misses(VDD, 0.1)) == count
 
 
 def test_together_without_a_winner_is_no_miss():
