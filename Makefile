@@ -1,20 +1,32 @@
-PYTHON ?= python3
+# without PYTHON, make keeps a virtual environment of its own in .venv, made from
+# pyproject.toml whenever that changes
+VENV := .venv
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(VENV)/bin/python
+ENVIRONMENT := $(VENV)/installed
+endif
 override PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SOURCES := $(wildcard gougeline/*.py gougeline/cells/*.py gougeline/layout/*.py) design/comparator.json
-CELLS := delay_stage tap_mux mode_decoder phase_detector
+CELLS := delay_stage tap_mux mode_decoder phase_detector tdc_comparator
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+BENCHES := build/benches/function.sp
 
 export PDK
 
 .PHONY: all views test signoff clean
 
-all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS)
+all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
-$(SCHEMATICS) &: $(SOURCES)
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+$(SCHEMATICS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline schematics --out build/xschem
 
 # xschem exits 1 without a netlist when HOME has no .xschem
@@ -25,20 +37,25 @@ build/netlist/%.spice: build/xschem/%.sch
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@
 
-$(LAYOUTS) &: $(SOURCES)
+$(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline layout --out build/gds
 
+$(BENCHES) &: $(SOURCES) gougeline/templates/function.sp.j2 $(ENVIRONMENT)
+	$(PYTHON) -m gougeline benches --out build/benches
+
 # refresh the committed schematics and symbols, with those of the gates below the cells,
-# after a change of sizing or wiring
-views: $(SCHEMATICS)
+# and the bench decks after a change of sizing or wiring
+views: $(SCHEMATICS) $(BENCHES)
 	rm -f xschem/*.sch xschem/*.sym
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
+	cp build/benches/*.sp benches/
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# the faults check rebuilds a patched copy of the project with this PYTHON
 signoff: all
-	signoff run signoff/comparator.toml
+	PYTHON=$(abspath $(PYTHON)) signoff run signoff/comparator.toml
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from gougeline import cells, design, kit, schematic
+from gougeline import benches, cells, design, kit, schematic
 from gougeline.spice import SimulationError
 
 
@@ -31,12 +31,16 @@ def command_layout(args):
     # cell is drawn before any file is written
     drawn = {}
     try:
-        for name in cells.NAMES:
+        for name in layout.DRAWERS:
             drawn[name] = layout.build(name, sizing)
     except (primitives.LayoutError, kit.GridError) as err:
         raise design.DesignError(f"{args.design}: {err}") from None
     for name, item in drawn.items():
         layout.write(item, f"{args.out}/{name}.gds")
+
+
+def command_benches(args):
+    benches.write(load_design(args.design), args.out)
 
 
 def command_characterise(args):
@@ -69,7 +73,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
 
     for name, func, out in (("schematics", command_schematics, "xschem"),
-                            ("layout", command_layout, "build/gds")):
+                            ("layout", command_layout, "build/gds"),
+                            ("benches", command_benches, "benches")):
         cmd = sub.add_parser(name)
         cmd.add_argument("--design", default="design/comparator.json")
         cmd.add_argument("--out", default=out)

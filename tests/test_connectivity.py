@@ -190,7 +190,7 @@ def test_missing_logic_section_is_refused(loaded):
 
 
 def test_every_cell_has_a_builder():
-    assert cells.NAMES == ("delay_stage", "tap_mux", "mode_decoder", "phase_detector")
+    assert cells.NAMES == ("delay_stage", "tap_mux", "mode_decoder", "phase_detector", "tdc_comparator")
     with pytest.raises(KeyError, match="no cell named nosuch"):
         cells.build("nosuch", {})
 
@@ -235,3 +235,21 @@ def test_detector_outputs_are_low_while_clk_is_low(loaded, inp, inn):
 def test_detector_follows_a_lone_input_while_clk_is_high(loaded, inp, inn, outp, outn):
     levels = logic.evaluate(cells.build("phase_detector", loaded), {"clk": 1, "inp": inp, "inn": inn})
     assert (levels["outp"], levels["outn"]) == (outp, outn)
+
+
+@pytest.mark.parametrize("mode", range(8))
+def test_comparator_runs_the_edge_through_n_stages_in_mode_n(loaded, mode):
+    # both inputs at 1 turn every starving device fully on, so the lines act as logic
+    inputs = {"clk": 1, "vinp": 1, "vinn": 1, **{f"set{bit}": (mode >> bit) & 1 for bit in range(3)}}
+    levels = logic.evaluate(cells.build("tdc_comparator", loaded), inputs)
+    for side in "pn":
+        assert [levels[f"tap{side}{i}"] for i in range(1, 8)] == [int(i <= mode) for i in range(1, 8)]
+        assert levels[f"line{side}"] == int(mode > 0)
+
+
+@pytest.mark.parametrize("mode", [0, 1, 7])
+def test_comparator_outputs_are_low_in_reset(loaded, mode):
+    inputs = {"clk": 0, "vinp": 1, "vinn": 1, **{f"set{bit}": (mode >> bit) & 1 for bit in range(3)}}
+    levels = logic.evaluate(cells.build("tdc_comparator", loaded), inputs)
+    assert (levels["outp"], levels["outn"]) == (0, 0)
+    assert [levels[f"tapp{i}"] for i in range(1, 8)] == [0] * 7

@@ -195,6 +195,33 @@ def test_detector_halves_are_mirror_images(loaded, kit):
         assert (region ^ region.transformed(mirror)).is_empty(), f"{name} differs from its mirror image"
 
 
+LINE_LAYERS = ("activ", "gatpoly", "cont", "psd", "nwell", "via1")
+
+
+def test_comparator_lines_are_mirror_images_about_the_axis(loaded, kit):
+    from gougeline.layout import tdc_comparator
+
+    drawing = layout.build("tdc_comparator", loaded)
+    top = drawing.top_cell()
+    scratch = db.Layout()
+    scratch.dbu = kit.dbu
+    _, _, _, ring = tdc_comparator.line_parts(scratch, loaded, kit)
+    lines = db.Box(ring.outer.left, top.bbox().bottom, ring.outer.right, top.bbox().top)
+    mirror = db.Trans(db.Trans.M0, 0, 0)
+    for name in LINE_LAYERS:
+        region = db.Region(top.begin_shapes_rec(drawing.layer(*kit.layers[name]))) & db.Region(lines)
+        assert not region.is_empty(), name
+        assert (region ^ region.transformed(mirror)).is_empty(), f"{name} of the lines differs from its mirror image"
+
+
+def test_comparator_labels_its_ports_lines_and_taps_once(loaded):
+    cell = cells.build("tdc_comparator", loaded)
+    found = labels(layout.build("tdc_comparator", loaded))
+    inner = ["linep", "linen"] + [f"tap{side}{i}" for side in "pn" for i in range(1, 8)]
+    assert sorted(port for port, _ in found) == sorted(cell.ports + inner)
+    assert set(found.values()) == {1}
+
+
 def small_cell(change=None):
     size = {"w": 0.5, "l": 0.13}
     cell = connectivity.Cell("small", ["a", "y", "vdd", "vss"],

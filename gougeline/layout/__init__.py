@@ -5,13 +5,14 @@ from pathlib import Path
 import klayout.db as db
 
 from gougeline import kit as kits
-from gougeline.layout import delay_stage, mode_decoder, phase_detector, tap_mux
+from gougeline.layout import delay_stage, mode_decoder, phase_detector, tap_mux, tdc_comparator
 
 DRAWERS = {
     "delay_stage": delay_stage.draw,
     "tap_mux": tap_mux.draw,
     "mode_decoder": mode_decoder.draw,
     "phase_detector": phase_detector.draw,
+    "tdc_comparator": tdc_comparator.draw,
 }
 
 

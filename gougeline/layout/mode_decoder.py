@@ -14,6 +14,21 @@ def groups(cell):
     return order
 
 
-def draw(layout, sizing, kit):
+# Metal3 columns kept free for the outputs to leave downwards, in tdc_comparator
+COLUMNS = tuple(("n", port, "down") for port, direction in mode_decoder.ports().items()
+                if direction == "output")
+
+
+def parts(layout, sizing, kit):
+    """The decoder without pins, its body and its two rings."""
     cell = mode_decoder.build(sizing)
-    return rows.draw(layout, kit, cell, groups(cell))
+    top = layout.create_cell(cell.name)
+    body = rows.body(top, kit, cell.name, groups(cell), columns=COLUMNS)
+    n_ring, p_ring = rows.rings(top, kit, body)
+    return top, body, n_ring, p_ring
+
+
+def draw(layout, sizing, kit):
+    top, body, n_ring, p_ring = parts(layout, sizing, kit)
+    rows.pins(top, kit, top.name, mode_decoder.ports(), body, n_ring, p_ring)
+    return top

@@ -7,6 +7,8 @@ from gougeline.layout import rows
 # nets of a half that leave its rows towards the axis
 EXITS = (("n", "q"), ("n", "qo"), ("n", "clk"))
 PORTS = ("in", "out")
+# Metal3 columns kept free for wires from outside, in tdc_comparator
+COLUMNS = (("p", "in", "up"), ("n", "in", "down"), ("n", "clk", "down"))
 
 # nm from the axis: the inner and outer Metal3 columns of the cross-coupling
 INNER = 250
@@ -70,14 +72,16 @@ def _jog(cell, kit, start, column, across, column_far, finish, y_from, y_to):
     _bar(cell, kit, "metal2", column_far, y_to, finish, y_to, rows.TRACK)
 
 
-def draw(layout, sizing, kit):
-    """The p half drawn once, and the n half as its mirror image about a vertical axis at
+def parts(layout, sizing, kit):
+    """The detector without pins, its body in its own coordinates and its two rings.
+
+    The p half is drawn once, and the n half as its mirror image about a vertical axis at
     the arbiter's side. The cross-coupled nets swap sides in the gap between the halves,
     each on one Metal2 jog and two Metal3 columns, so both carry the same wiring."""
     cell = phase_detector.build(sizing)
     half = cell.instance("xhp").cell
     scratch = layout.create_cell(half.name)
-    body = rows.body(scratch, kit, half.name, groups(half), exits=EXITS)
+    body = rows.body(scratch, kit, half.name, groups(half), exits=EXITS, columns=COLUMNS)
 
     ends = {body.tracks[key].right for key in EXITS}
     if len(ends) != 1:
@@ -117,5 +121,11 @@ def draw(layout, sizing, kit):
     _jog(top, kit, end, axis - INNER, cross_p, axis + OUTER, mirror, y["q"], y["qo"])
     _jog(top, kit, mirror, axis + INNER, cross_n, axis - OUTER, end, y["q"], y["qo"])
 
-    rows.finish(top, kit, cell.name, cell.ports, joined)
+    n_ring, p_ring = rows.rings(top, kit, joined)
+    return top, joined, n_ring, p_ring
+
+
+def draw(layout, sizing, kit):
+    top, joined, n_ring, p_ring = parts(layout, sizing, kit)
+    rows.pins(top, kit, top.name, phase_detector.ports(), joined, n_ring, p_ring)
     return top

@@ -145,13 +145,18 @@ def _pack(channel, keep_first=()):
     return len(ends), intervals
 
 
-def _links(channels, columns_from, columns_to, vias):
+def _grid(columns_from, columns_to):
+    start = columns_from - columns_from % 5
+    return list(range(start, columns_to + 1, LINK_PITCH))
+
+
+def _links(channels, columns_from, columns_to, vias, blocked=()):
     """A Metal3 column for every net that has a track in both channels, as near the middle
-    of the two spans' overlap as a free column allows."""
+    of the two spans' overlap as a free column allows, and a pitch away from blocked ones."""
     lower, upper = channels
     both = [net for net in lower.spans if net in upper.spans]
-    start = columns_from - columns_from % 5
-    columns = list(range(start, columns_to + 1, LINK_PITCH))
+    columns = [x for x in _grid(columns_from, columns_to)
+               if all(abs(x - other) >= LINK_PITCH for other in blocked)]
     taken = set()
     links = {}
 
@@ -174,6 +179,29 @@ def _links(channels, columns_from, columns_to, vias):
             left, right = channel.spans[net]
             channel.spans[net] = [min(left, best), max(right, best)]
     return links
+
+
+def _reserve(name, channels, columns_from, columns_to, vias, wanted):
+    """A Metal3 column for each (channel, net, direction) in wanted, in which the net can
+    leave the rows up or down, a pitch away from the others and from the net's own via1s."""
+    found = {}
+    for channel_name, net, direction in wanted:
+        if direction not in ("up", "down"):
+            raise pr.LayoutError(f"{name}: a column leaves up or down, not {direction!r}")
+        channel = channels[channel_name]
+        if net not in channel.spans:
+            raise pr.LayoutError(f"{name}: net {net} has no track in channel {channel_name} to leave from")
+        left, right = channel.spans[net]
+        middle = (left + right) / 2
+        free = [x for x in _grid(columns_from, columns_to)
+                if all(abs(x - other) >= LINK_PITCH for other, _ in found.values())
+                and all(abs(x - via) >= TRACK_PITCH for via in vias.get(net, ()))]
+        if not free:
+            raise pr.LayoutError(f"{name}: no free Metal3 column for net {net} to leave {direction}")
+        best = min(free, key=lambda x: (abs(x - middle), x))
+        found[channel_name, net] = (best, direction)
+        channel.spans[net] = [min(left, best), max(right, best)]
+    return found
 
 
 def _via1(cell, kit, x, y):
@@ -206,6 +234,7 @@ class Body:
     tracks: dict = field(default_factory=dict)     # (channel, net) -> Box of Metal2
     supplies: dict = field(default_factory=dict)   # (channel, supply) -> Box across the rows
     ys: dict = field(default_factory=dict)         # channel -> y of every track
+    columns: dict = field(default_factory=dict)    # (channel, net) -> (x, y of its track, up or down)
 
     def transformed(self, trans, nets=None):
         """The body of a copy placed by trans, which may mirror in x only, its nets
@@ -220,6 +249,8 @@ class Body:
                         for (channel, net), box in self.tracks.items()}
         moved.supplies = {key: box.transformed(trans) for key, box in self.supplies.items()}
         moved.ys = {channel: [y + trans.disp.y for y in ys] for channel, ys in self.ys.items()}
+        moved.columns = {(channel, nets.get(net, net)): ((trans * db.Point(x, y)).x, y + trans.disp.y, way)
+                         for (channel, net), (x, y, way) in self.columns.items()}
         return moved
 
     def merged(self, other, name):
@@ -237,6 +268,7 @@ class Body:
         if self.ys != other.ys:
             raise pr.LayoutError(f"{name}: the halves' tracks lie at different heights")
         joined.ys = dict(self.ys)
+        joined.columns = {**self.columns, **other.columns}
         return joined
 
 
@@ -248,9 +280,12 @@ def draw(layout, kit, cell, groups):
     return top
 
 
-def body(top, kit, name, groups, exits=()):
+def body(top, kit, name, groups, exits=(), columns=(), dummies=False):
     """Both rows and their channels, without rings, supply runs or pins. Each net of exits
-    is given as (channel, net), and its track runs on to the right end of the rows."""
+    is given as (channel, net), and its track runs on to the right end of the rows. Each of
+    columns, given as (channel, net, up or down), gets a Metal3 column kept free from its
+    track to the edge of the rows, for a wire from outside. dummies puts a dummy gate
+    beside each end of both rows."""
     devices = [device for _, members in groups for device in members]
     _check(name, devices)
     # the trial geometry gives the terminals and the rows' extents
@@ -272,7 +307,9 @@ def body(top, kit, name, groups, exits=()):
     for channel in (lower, upper):
         for terminal in channel.terminals:
             vias.setdefault(terminal.net, []).append(terminal.x)
-    links = _links((lower, upper), extent_left, extent_right, vias)
+    reserved = _reserve(name, {"n": lower, "p": upper}, extent_left, extent_right, vias, columns)
+    links = _links((lower, upper), extent_left, extent_right, vias,
+                   [x for x, _ in reserved.values()])
 
     # supplies span the whole channel and reach the ring sides
     for channel, supply in ((lower, "vss"), (upper, "vdd")):
@@ -311,6 +348,14 @@ def body(top, kit, name, groups, exits=()):
     for device in devices:
         (lower if device.kind == "nmos" else upper).terminals += _terminals(device, drawn[device.name])
 
+    # dummy gates beside the outer devices of each row
+    ends = []
+    if dummies:
+        for kind in ("nmos", "pmos"):
+            row = sorted((d for d in devices if d.kind == kind), key=lambda d: places[d.name])
+            ends += pr.dummy_gates(top, kit, drawn[row[0].name], side="left")
+            ends += pr.dummy_gates(top, kit, drawn[row[-1].name], side="right")
+
     # one implant over the pmos row
     implant = db.Box()
     for device in pmos:
@@ -345,6 +390,9 @@ def body(top, kit, name, groups, exits=()):
                 found.tracks[channel.name, net] = box
                 pr.rect(top, kit, "metal2", box)
     found.ys = {"n": list(lower.ys), "p": list(upper.ys)}
+    for (channel_name, net), (x, way) in reserved.items():
+        channel = {"n": lower, "p": upper}[channel_name]
+        found.columns[channel_name, net] = (x, channel.ys[channel.tracks[net]], way)
 
     # links between the two tracks of a net
     for net, x in links.items():
@@ -358,12 +406,22 @@ def body(top, kit, name, groups, exits=()):
         found.pmos += drawn[device.name].bbox
     for item in drawn.values():
         found.everything += item.bbox
+    for box in ends:
+        found.everything += box
     return found
 
 
 def finish(top, kit, name, ports, found):
-    """Tie rings around a body, its supplies run on to them, and the pins."""
-    # NWell tie ring around channel p and the pmos row
+    """Tie rings around a body, its supplies run on to them, and the pins; returns the
+    NWell ring and the substrate ring."""
+    n_ring, p_ring = rings(top, kit, found)
+    pins(top, kit, name, ports, found, n_ring, p_ring)
+    return n_ring, p_ring
+
+
+def rings(top, kit, found):
+    """The NWell tie ring around channel p and the pmos row, the substrate tie ring around
+    everything, and the supply tracks run on to them."""
     inner = db.Box(found.pmos)
     for (channel, _), box in list(found.tracks.items()) + list(found.supplies.items()):
         if channel == "p":
@@ -378,7 +436,6 @@ def finish(top, kit, name, ports, found):
         everything += box
     p_ring = pr.guard_ring(top, kit, "p", everything.enlarged(RING_MARGIN + band, RING_MARGIN + band))
 
-    # supplies run on to their rings
     for (channel, supply), box in found.supplies.items():
         ring = p_ring if supply == "vss" else n_ring
         y = box.center().y
@@ -388,8 +445,11 @@ def finish(top, kit, name, ports, found):
                                            _snap(right) + VIA // 2 + VIA_END, y + TRACK // 2))
         for x in (_snap(left), _snap(right)):
             _via1(top, kit, x, y)
+    return n_ring, p_ring
 
-    # pins: signals on a track, supplies on their rings
+
+def pins(top, kit, name, ports, found, n_ring, p_ring):
+    """Signal pins on a track of their net, vdd on the NWell ring, vss on the substrate ring."""
     for port in ports:
         if port == "vdd":
             pr.pin(top, kit, "vdd", "metal1", n_ring.sides["top"])
@@ -402,4 +462,3 @@ def finish(top, kit, name, ports, found):
             box = found.tracks[key]
             middle = _snap(box.center().x)
             pr.pin(top, kit, port, "metal2", db.Box(middle - 200, box.bottom, middle + 200, box.top))
-    return top

@@ -167,6 +167,27 @@ The areas are signoff's figures of `signoff run signoff/comparator.toml --only d
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.25 fF of wiring and qn 17.04 fF, and the difference, 0.23 fF of coupling to clk, makes the extracted detector favour inn by 0.1 ps to 0.5 ps (Measured figures). The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
+## Floorplan
+
+![tdc_comparator as drawn](floorplan.png)
+
+The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at the commit named in Measured figures. tdc_comparator is 199.88 um wide and 51.09 um tall, 10,212 um² against the 30,000 um² of the specification (signoff's figure tdc_comparator.area_um2).
+
+| Block | Place |
+|---|---|
+| p line (tdc_line: seven stages, the dummy stage and the multiplexer) | above the axis, the input end on the left |
+| n line | the mirror image of the p line below the axis |
+| channel on the axis | ctl1 to ctl7, sel0 to sel7, selb1 to selb7 and clk, on Metal2 |
+| mode_decoder | above the axis at the input end, left of the p line |
+| phase_detector | on the axis at the output end |
+| channels above and below | linep and linen into the detector, clk into the detector, the vdd rails |
+
+Each line is one pair of rows drawn by the row generator from the flat devices of tdc_line, stage by stage from the input end, then the dummy stage and the multiplexer, with a dummy gate beside each end of both rows. The n line is the p line mirrored about the axis, so stage i of one line faces stage i of the other and the nmos rows, with the starving devices, lie next to the axis. Every net that the two lines share leaves each line towards the axis in one Metal3 column at the same x, runs straight through the channel on the axis from one line to the other and drops a via onto its own track there. The decoder's outputs come down into the same channel, so each enable runs from the decoder along its track to the column of its stage, and from there by equal lengths to both lines. The dummy stage of each line takes sel0 as its enable. sel0 is high only in mode 0, when tap7 stays low, so the dummy loads stage 7 like the others and never switches.
+
+The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail on Metal2 runs above and below the comparator, joined right of the detector, and each NWell ring is tied to the nearer rail. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
+
+In the lines the row generator gives every tap a track in both routing channels from its stage to the multiplexer at the far end. The extracted wiring of tapp1 is 77 fF, and node a of a stage carries 14 fF to 15 fF against 3.5 fF in the delay_stage cell. On the extracted comparator at tt a stage of the line takes about 1.6 ns, against 0.93 ns for the delay_stage cell.
+
 ## Rules for parts not built yet
 
 ### Input difference
