@@ -187,9 +187,11 @@ Second round
        input falls first, so that the case is exercised, and
        tests/test_connectivity.py holds both outputs low for every input
        level while clk is low at switch level.
-       The function, decision and modes benches, which count the same on
-       the whole comparator, are not built yet
-       (unbuilt:benches:outputs-low-in-reset).
+       The function bench counts the same on the extracted
+       tdc_comparator (row outputs_in_reset, 0 at tt, ss_cold and ff_hot
+       in `signoff sim signoff/comparator.toml function` at commit
+       d0a2369). The decision and modes benches, which must fail in the
+       same case, are not built yet (unbuilt:benches:outputs-low-in-reset).
    * - 3
      - A second inverter starved by the input lets an old decision survive
        reset
@@ -203,9 +205,11 @@ Second round
        with the input is removed. At ss_cold the extracted stage resets in
        0.49 ns to 0.52 ns for vin of 0.35 V, 0.6 V and 0.85 V, while its
        starved delay runs from 41 ns to 0.51 ns
-       (tests/test_extracted_stage.py). The full-range step of the
-       function bench is not built yet
-       (unbuilt:benches:modes-full-range-step).
+       (tests/test_extracted_stage.py). The function bench steps the
+       input from +250 mV to −250 mV between two mode-7 cycles, and the
+       second decision followed the new sign on the extracted
+       tdc_comparator at tt, ss_cold and ff_hot (row function_errors, 0,
+       at commit d0a2369).
    * - 4
      - The output common mode of the VGA drifts
      - A fixed bias through resistive loads puts the output near 0.48 V at
@@ -287,7 +291,10 @@ through the narrow NMOS of the second inverter, and found no fault in them.
      - low
      - The function bench also counts an output that rises before linep or
        linen has risen, and steps the input by ±10 mV in both orders.
-     - The function bench at three corners, not built yet. The function
-       bench of tdc_comparator, which counts an output rising before linep
-       or linen, comes with the top cell (unbuilt:cells:tdc_comparator,
-       unbuilt:benches:modes-full-range-step).
+     - The function bench counts an output that rises before linep or
+       linen as a function error, with ±10 mV in both orders in modes 1
+       and 7 (gougeline/function.py, tests/test_function.py). On the
+       extracted tdc_comparator it counted 0 at tt, ss_cold and ff_hot at
+       commit d0a2369. The decision and modes benches, which must fail in
+       the same case, are not built yet
+       (unbuilt:benches:outputs-low-in-reset).

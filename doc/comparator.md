@@ -161,11 +161,12 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 | delay_stage | 14.46 | 9.94 | 143.7 |
 | tap_mux | 18.57 | 12.04 | 223.6 |
 | mode_decoder | 66.61 | 13.72 | 913.9 |
-| phase_detector | 23.37 | 16.46 | 384.7 |
+| phase_detector | 23.37 | 16.04 | 374.9 |
+| tdc_comparator | 199.88 | 51.09 | 10,212 |
 
-The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector at commit c690258), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector and tdc_comparator at commit d0a2369), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
-phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.25 fF of wiring and qn 17.04 fF, and the difference, 0.23 fF of coupling to clk, makes the extracted detector favour inn by 0.1 ps to 0.5 ps (Measured figures). The NWell ring encloses both pmos rows and the substrate ring the whole cell.
+phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
 ## Floorplan
 
@@ -186,7 +187,7 @@ Each line is one pair of rows drawn by the row generator from the flat devices o
 
 The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail on Metal2 runs above and below the comparator, joined right of the detector, and each NWell ring is tied to the nearer rail. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
 
-In the lines the row generator gives every tap a track in both routing channels from its stage to the multiplexer at the far end. The extracted wiring of tapp1 is 77 fF, and node a of a stage carries 14 fF to 15 fF against 3.5 fF in the delay_stage cell. On the extracted comparator at tt a stage of the line takes about 1.6 ns, against 0.93 ns for the delay_stage cell.
+In the lines the row generator gives every tap a track in both routing channels from its stage to the multiplexer at the far end. The extracted wiring of tapp1 is 77 fF and that of tapp7 28 fF, against 1.2 fF on out of the delay_stage cell, and node a of a stage carries 14 fF to 15 fF against 3.5 fF. The stages of the drawn lines are therefore slower than the delay_stage cell. Mode 7 at 10 mV decides in 12.6 ns at tt on the extracted comparator (function bench, Measured figures), where seven delay_stage cells, t_mux and t_pd add up to 7 × 0.929 + 0.249 + 0.233 = 6.98 ns. The weak reset device of the second inverter (mn2) also takes longer to discharge a tap, so the last tap of a mode-7 line falls 12.3 ns after clk at tt. The sizing of the next step has to count this wiring.
 
 ## Rules for parts not built yet
 
@@ -202,9 +203,9 @@ The detector's time offset is referred to the input through the line's total del
 
 ### Outputs in reset
 
-phase_detector gates outp and outn with clk through matched gates, so both are low whenever clk is low (Phase detector). During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The decision and modes benches, which are not built yet, must fail if either output rises while clk is low. Behind the gates a stale arbiter state shows one gate delay after clk rises, before either line has risen, so the function bench counts such an output as an error (third review, finding 4).
+phase_detector gates outp and outn with clk through matched gates, so both are low whenever clk is low (Phase detector). During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The function bench counts every cycle in which either output stands above vdd/2 while clk is low (outputs_in_reset). Behind the gates a stale arbiter state shows one gate delay after clk rises, before either line has risen, so the function bench also counts such an output as an error (third review, finding 4). The decision and modes benches, which are not built yet, must fail in the same cases.
 
-The modes bench also steps the input across its full range between two cycles, and the second decision must follow the new sign.
+The function bench also steps the input across its full range between two mode-7 cycles, from +250 mV to −250 mV, and the second decision must follow the new sign.
 
 ### VGA output common mode
 
@@ -265,50 +266,65 @@ At every corner every output of the decoder lay within 0.2 mV of the rail that t
 
 ### Phase detector
 
-The figures below were made by `pytest -s tests/test_extracted_detector.py` at commit a5badbc, after `make`. The test extracts phase_detector with `signoff extract` and runs one deck per corner at tstep 10 ps through 20 clk periods of 4 ns. clk rises 0.2 ns into each period and falls at 2.2 ns. The earlier input rises at 0.8 ns and the later one by the separation after it, each as a 50 ps ramp, and both fall at 2.6 ns, or 0.6 ns apart in the reset cycles. Each output is loaded by one inverter of the logic drive size (W 1 um and 2 um, L 0.13 um). Delays run between vdd/2 crossings.
+The figures below were made by `pytest -s tests/test_extracted_detector.py` at commit d0a2369, after `make`. The test extracts phase_detector with `signoff extract` and runs one deck per corner at tstep 10 ps through 20 clk periods of 4 ns. clk rises 0.2 ns into each period and falls at 2.2 ns. The earlier input rises at 0.8 ns and the later one by the separation after it, each as a 50 ps ramp, and both fall at 2.6 ns, or 0.6 ns apart in the reset cycles. Each output is loaded by one inverter of the logic drive size (W 1 um and 2 um, L 0.13 um). Delays run between vdd/2 crossings.
 
 t_pd is the delay from the earlier input to its output with the other input 100 ps behind, where the arbiter has locked before the later edge arrives. The hand estimate (gougeline/detector.py) follows the multiplexer's: currents and device capacitances of the p half's path from one operating point with inp high, inn low, clk high and every node of the path at vdd/2, the extracted wiring of each node added, each node moved by vdd/2 at its drive current, and half of the input's edge added in quadrature (the 50 ps input ramp for the arbiter). The filter's drive is its pmos fed through the n half's two arbiter pull-ups.
 
 | Corner | t_pd, inp first (ps) | t_pd, inn first (ps) | Hand estimate (ps) | Ratio | Decided in both orders down to (ps) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 232.0 | 231.7 | 207.6 | 1.12 | 0.2 | 10.81 |
-| ss_cold | 383.2 | 382.5 | | | 0.5 | 11.54 |
-| ff_hot | 167.8 | 167.6 | | | 0.5 | 11.57 |
+| tt | 233.1 | 232.7 | 207.6 | 1.12 | 0.2 | 10.77 |
+| ss_cold | 385.3 | 384.7 | | | 0.5 | 11.94 |
+| ff_hot | 168.1 | 167.9 | | | 0.2 | 8.60 |
 
 | Node at tt | Drive current (uA) | Capacitance, of which wiring (fF) | Term (ps) |
 |---|---|---|---|
-| qp falling | 897 | 47.60, 17.25 | 40.5 |
-| g rising | 256 | 15.18, 7.79 | 47.8 |
-| x falling | 195 | 16.73, 7.20 | 62.6 |
-| outp rising | 340 | 13.57, 3.46 | 56.8 |
+| qp falling | 897 | 47.52, 17.17 | 40.4 |
+| g rising | 256 | 15.51, 8.12 | 48.3 |
+| x falling | 195 | 16.56, 7.03 | 62.6 |
+| outp rising | 340 | 13.46, 3.35 | 56.2 |
 
-The test passes a ratio between 1/√2 and √2 in both orders, so a factor of 2 in either figure leaves the band. Taken as steps, the four terms sum to 143 ps (ratio 1.62), so the edges of the inputs to each gate account for a third of the estimate. The estimate starts the filter at the vdd/2 crossing of qp, although its pmos conducts once qp is a threshold below qn, and it leaves out the filter nmos, which fights g until qp falls below its threshold.
+The test passes a ratio between 1/√2 and √2 in both orders, so a factor of 2 in either figure leaves the band. Taken as steps, the four terms sum to 143 ps (ratio 1.63), so the edges of the inputs to each gate account for a third of the estimate. The estimate starts the filter at the vdd/2 crossing of qp, although its pmos conducts once qp is a threshold below qn, and it leaves out the filter nmos, which fights g until qp falls below its threshold.
 
-The resolution table gives the delay from the later input to the winning output, and a wrong or missing decision in place of a delay. At 100 ps the delay is t_pd − 100 ps, so the later edge does not disturb the decision. At 20 ps it is 39 ps longer than t_pd − 20 ps at tt, because the later input arrives while the first NAND is still falling. Below that the delay grows as τ · ln(1/separation), with τ of 60 ps to 80 ps at tt and 160 ps to 290 ps at ss_cold, from the steps between 5 ps, 1 ps and 0.5 ps.
+The resolution table gives the delay from the later input to the winning output, and a wrong or missing decision in place of a delay. At 100 ps the delay is t_pd − 100 ps, so the later edge does not disturb the decision. At 20 ps it is 41 ps longer than t_pd − 20 ps at tt, because the later input arrives while the first NAND is still falling. Below that the delay grows as τ · ln(1/separation), with τ of 60 ps to 80 ps at tt and 160 ps to 290 ps at ss_cold, from the steps between 5 ps, 1 ps and 0.5 ps.
 
 | Separation (ps) | Earlier input | tt (ps) | ss_cold (ps) | ff_hot (ps) |
 |---|---|---|---|---|
-| 100 | inp | 132.0 | 283.2 | 67.8 |
-| 100 | inn | 131.7 | 282.5 | 67.6 |
-| 20 | inp | 251.1 | 419.5 | 181.4 |
-| 20 | inn | 250.1 | 417.7 | 180.6 |
-| 5 | inp | 326.4 | 602.8 | 233.6 |
-| 5 | inn | 322.6 | 590.3 | 231.1 |
-| 1 | inp | 424.3 | 947.8 | 291.9 |
-| 1 | inn | 403.0 | 866.7 | 278.8 |
-| 0.5 | inp | 477.9 | 1148.7 | 323.6 |
-| 0.5 | inn | 432.8 | 976.2 | 295.6 |
-| 0.2 | inp | 701.2 | neither output rose | outn rose |
-| 0.2 | inn | 464.5 | 1089.9 | 313.5 |
+| 100 | inp | 133.1 | 285.3 | 68.1 |
+| 100 | inn | 132.7 | 284.7 | 67.9 |
+| 20 | inp | 254.1 | 426.7 | 182.8 |
+| 20 | inn | 253.2 | 425.0 | 182.1 |
+| 5 | inp | 331.2 | 621.7 | 235.4 |
+| 5 | inn | 327.4 | 609.7 | 233.1 |
+| 1 | inp | 430.1 | 974.3 | 294.2 |
+| 1 | inn | 410.1 | 899.2 | 281.8 |
+| 0.5 | inp | 482.8 | 1171.5 | 325.6 |
+| 0.5 | inn | 440.9 | 1013.3 | 299.5 |
+| 0.2 | inp | 637.7 | neither output rose | 437.3 |
+| 0.2 | inn | 474.0 | 1133.2 | 317.9 |
 | 0.1 | inp | outn rose | neither output rose | outn rose |
-| 0.1 | inn | 480.5 | 1149.5 | 322.5 |
+| 0.1 | inn | 491.1 | 1197.1 | 327.6 |
 
-The smallest separation that the extracted detector decides correctly in both orders, with every larger one, is 0.2 ps at tt and 0.5 ps at ss_cold and ff_hot. Below that inn wins or the arbiter is still metastable when clk falls (1.4 ns after the inputs rise), and inputs that rise together give outn at every corner. This systematic preference for inn of 0.1 ps to 0.5 ps comes from the crossing of qp and qn between the halves (Layout). At ss_cold the stage's delay falls by 0.92 ns from vin = 0.6 V to 0.85 V (Measured figures, delay_stage), an average of 3.7 ps per mV, so 1 mV gives a mode-1 decision several times the preference there. The arbiter's device mismatch is not simulated here. At ss_cold a decision of 1 ps takes 0.95 ns from the later input.
+The smallest separation that the extracted detector decides correctly in both orders, with every larger one, is 0.2 ps at tt and ff_hot and 0.5 ps at ss_cold. Below that inn wins or the arbiter is still metastable when clk falls (1.4 ns after the inputs rise), and inputs that rise together give outn at every corner. This systematic preference for inn, between 0.1 ps and 0.2 ps at tt and ff_hot, comes from the crossing of qp and qn between the halves (Layout). At ss_cold the stage's delay falls by 0.92 ns from vin = 0.6 V to 0.85 V (Measured figures, delay_stage), an average of 3.7 ps per mV, so 1 mV gives a mode-1 decision several times the preference there. The arbiter's device mismatch is not simulated here. At ss_cold a decision of 1 ps takes 0.97 ns from the later input.
 
 | Corner | Losing output, highest (mV) | Both outputs at once, highest (mV) | Either output while clk is low, highest (mV) | Inputs rising together | Arbiter decided again in reset |
 |---|---|---|---|---|---|
-| tt | 4.2 | 4.2 | 6.3 | outn after 504 ps | 2 of 4 cycles |
-| ss_cold | 3.9 | 3.9 | 18.6 | outn after 1234 ps | 2 of 4 cycles |
-| ff_hot | 5.4 | 5.4 | 8.5 | outn after 335 ps | 2 of 4 cycles |
+| tt | 4.2 | 4.2 | 6.0 | outn after 516 ps | 2 of 4 cycles |
+| ss_cold | 4.4 | 4.4 | 17.9 | outn after 1290 ps | 2 of 4 cycles |
+| ff_hot | 5.3 | 5.3 | 8.1 | outn after 341 ps | 2 of 4 cycles |
 
 The levels are the greatest over all 20 periods, and the test fails any above 10 % of vdd. The low-clk window starts 0.3 ns after clk falls, once the outputs' own fall is over, and ends as clk rises again. In the two reset cycles where the winning input falls first, the other arbiter output fell below vdd/2 while clk was low, the second decision of the second review's case 2, and neither output rose. The test checks that this second decision happened, so that the case is exercised. The detector is driven by ideal ramps, not by the multiplexers, and the arbiter's mismatch is not simulated.
+
+### Function of tdc_comparator
+
+The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
+
+The table was made by `signoff sim signoff/comparator.toml function -j 3` on the extracted netlist at commit d0a2369, after `make`, with ngspice's KLU solver and a tstep of 200 ps. The three corners ran in parallel on eight cores and took 1,103 s of CPU together (`/usr/bin/time` around the command). The time of each run is its wall time from start to the last write of its record, with one ngspice on each core.
+
+| Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | Run (s) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 12.59 | 12.29 | 376 |
+| ss_cold | 0 | 0 | 18.58 | 16.73 | 382 |
+| ff_hot | 0 | 0 | 9.69 | 11.15 | 354 |
+
+The slowest decision sets the clock: 40 ns holds twice the 18.58 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 8.38 ns at tt and 10.89 ns at ss_cold, since the winning line runs at 0.725 V. A mode-7 cycle of 50 ns at tt on the extracted comparator took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The decision moved by 1.1 ps between 20 ps and 200 ps.
+
