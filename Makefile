@@ -13,11 +13,12 @@ CELLS := delay_stage tap_mux mode_decoder phase_detector tdc_comparator
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LVS_NETLISTS := $(CELLS:%=build/lvs/netlist/%.spice)
 BENCHES := build/benches/function.sp
 
 export PDK
 
-.PHONY: all views test signoff clean
+.PHONY: all views test signoff lvs-deck cost clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -37,6 +38,14 @@ build/netlist/%.spice: build/xschem/%.sch
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@
 
+# the kit's MOS symbols write M instances for LVS, which the kit's KLayout deck needs
+build/lvs/netlist/%.spice: build/xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+	  -o $(CURDIR)/build/lvs/netlist -N $*.spice $*.sch
+	@test -s $@
+
 $(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline layout --out build/gds
 
@@ -49,6 +58,14 @@ views: $(SCHEMATICS) $(BENCHES)
 	rm -f xschem/*.sch xschem/*.sym
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/benches/*.sp benches/
+
+lvs-deck: $(LVS_NETLISTS) $(LAYOUTS)
+	$(PYTHON) -m gougeline.lvsdeck --out build/lvs $(CELLS)
+
+# one extracted decision of mode 1 and of mode 7 at tt, into doc/cost.md
+cost: all
+	signoff extract signoff/comparator.toml tdc_comparator
+	$(PYTHON) -m gougeline.cost --out doc/cost.md
 
 test: all
 	$(PYTHON) -m pytest -q tests
