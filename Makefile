@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck cost clean
+.PHONY: all views test signoff lvs-deck rules cost clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -61,6 +61,10 @@ views: $(SCHEMATICS) $(BENCHES)
 
 lvs-deck: $(LVS_NETLISTS) $(LAYOUTS)
 	$(PYTHON) -m gougeline.lvsdeck --out build/lvs $(CELLS)
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+rules: $(LAYOUTS)
+	$(PYTHON) -m gougeline.rules $(LAYOUTS)
 
 # one extracted decision of mode 1 and of mode 7 at tt, into doc/cost.md
 cost: all

@@ -37,6 +37,9 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make views` | rebuilds the schematics, symbols and bench decks and copies them into xschem/ and benches/ |
 | `make test` | all, then `$(PYTHON) -m pytest -q tests` |
 | `make signoff` | all, then `signoff run signoff/comparator.toml` |
+| `make lvs-deck` | xschem's LVS netlists in build/lvs/netlist, then the kit's KLayout LVS deck on every cell, with build/lvs/report.md; fails on any mismatch or deck error |
+| `make rules` | LU.b and the wide-metal spacing rules measured on every layout by gougeline/rules.py; fails on any violation |
+| `make cost` | extracts tdc_comparator and writes the CPU time of one decision of mode 1 and of mode 7 at tt to doc/cost.md |
 | `make clean` | removes build/ |
 
 The connectivity of each cell is described once, in gougeline/cells/ (one module per cell, with the logic gates in gates.py), and its layout generator has the same name in gougeline/layout/. A cell can hold instances of other cells, and the schematic, the symbol, the netlist and the layout of a parent are all written from that description. The schematics and symbols in xschem/, those of the gates included, are committed. `make` rebuilds them into build/xschem and signoff compares the two, so after a change of sizing or wiring `make views` must be run and the new files committed with the change. The netlists are written by xschem from the built schematics with the kit's xschemrc, the layouts by `python -m gougeline layout` and the bench decks in benches/ by `python -m gougeline benches`, which signoff also compares with the committed ones. doc/floorplan.png is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py`.
