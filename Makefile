@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost clean
+.PHONY: all views test signoff lvs-deck rules cost calibration clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -65,6 +65,10 @@ lvs-deck: $(LVS_NETLISTS) $(LAYOUTS)
 # LU.b and the wide-metal spacing rules, measured by the project's own script
 rules: $(LAYOUTS)
 	$(PYTHON) -m gougeline.rules $(LAYOUTS)
+
+# device and stage characterisation per corner, cached in build/calibration
+calibration: $(ENVIRONMENT)
+	$(PYTHON) -m gougeline.calibration
 
 # one extracted decision of mode 1 and of mode 7 at tt, into doc/cost.md
 cost: all

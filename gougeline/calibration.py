@@ -1,0 +1,759 @@
+"""Device and stage constants of the sizing laws, simulated per corner and cached."""
+
+import argparse
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from gougeline import design, laws, spice
+from gougeline.cells import delay_stage
+from gougeline.stage import V_COM
+
+INPUT_STEP = 5e-3
+
+SWEEP_STEP = 5e-3
+TRANSFER_STEP = 1e-3
+SWEEP_QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
+OPERATING_QUANTITIES = ("gm", "gds", "ids", "vdss", "cgg", "cgsol", "cgdol")
+
+# noise sweep and the plateau read from it
+NOISE_START = 1e3
+NOISE_STOP = 1e10
+NOISE_POINTS_PER_DECADE = 10
+PLATEAU_DROP = 0.9
+PLATEAU_POINTS = 20
+PLATEAU_FLATNESS = 1.1
+
+# the noise bias may leave node a this far from the switching point
+BIAS_TOLERANCE = 0.02
+
+# transient of one evaluation and one reset
+START_NS = 1
+HIGH_NS = 6
+PERIOD_NS = 12
+TSTEP = "20p"
+
+KIT = "ihp-sg13g2"
+RAW = "deck.raw"
+DECK = "deck.sp"
+RECORD = "run.json"
+CPU_FILE = "cpu_seconds"
+
+# spicelib keeps the ngspice process to itself, so a small parent starts it with the kit's
+# environment and writes its CPU time beside the deck. The figure stays exact while other
+# runs go on in parallel, which a difference of this process's own rusage would not.
+CPU_WRAPPER = """\
+import os, resource, subprocess, sys
+environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+done = subprocess.run(sys.argv[1:], env=environment)
+usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+with open("cpu_seconds", "w") as file:
+    file.write(repr(usage.ru_utime + usage.ru_stime))
+sys.exit(done.returncode)
+"""
+
+
+class CalibrationError(spice.SimulationError):
+    pass
+
+
+class RunError(CalibrationError):
+    pass
+
+
+class RawFileError(CalibrationError):
+    pass
+
+
+class ExtractionError(CalibrationError):
+    pass
+
+
+class KitNgspice(NGspiceSimulator):
+    # the kit's decks are plain ngspice, so no compatibility mode is given
+    spice_exe = [sys.executable, "-c", CPU_WRAPPER, "ngspice"]
+    process_name = "ngspice"
+    _compatibility_mode = None
+
+
+# kit files
+
+def kit_ngspice():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CalibrationError("PDK_ROOT is not set")
+    return Path(pdk_root) / KIT / "libs.tech/ngspice"
+
+
+def _read_kit_file(path):
+    try:
+        return path.read_bytes()
+    except OSError as err:
+        raise CalibrationError(f"{path}: kit file unreadable ({err.strerror})") from None
+
+
+def _library_section(path, section):
+    lines = _read_kit_file(path).decode(errors="replace").splitlines()
+    inside, found = False, []
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".lib" and len(words) == 2:
+            inside = words[1].lower() == section.lower()
+            continue
+        if words[:1] and words[0].lower() == ".endl":
+            if inside:
+                return found
+            continue
+        if inside:
+            found.append(line)
+    raise CalibrationError(f"{path}: no section {section}")
+
+
+def _kit_path(folder, name):
+    # symbolic links are kept, so that a kit copied beside its OSDI folder names its files alike
+    return Path(os.path.normpath(Path(folder).absolute() / name))
+
+
+def _referenced_files(lines, folder, found):
+    for line in lines:
+        words = line.split()
+        if len(words) < 2 or words[0].lower() not in (".lib", ".include", ".inc"):
+            continue
+        path = _kit_path(folder, words[1].strip("'\""))
+        section = words[2].lower() if words[0].lower() == ".lib" and len(words) >= 3 else None
+        if (path, section) in found:
+            continue
+        found[(path, section)] = path
+        if section is None:
+            text = _read_kit_file(path).decode(errors="replace").splitlines()
+        else:
+            text = _library_section(path, section)
+        _referenced_files(text, path.parent, found)
+
+
+def kit_files(deck_text):
+    """Every kit file that ngspice reads for the deck: the start-up file, the OSDI models it
+    loads, and the model files reached from the deck's .lib and .include lines."""
+    ngspice_folder = kit_ngspice()
+    spiceinit = ngspice_folder / ".spiceinit"
+    files = {_kit_path(ngspice_folder, ".spiceinit")}
+    for line in _read_kit_file(spiceinit).decode(errors="replace").splitlines():
+        match = re.match(r"\s*osdi\s+'?([^'\s]+)'?", line)
+        if match:
+            named = match.group(1).replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", KIT)
+            files.add(_kit_path(ngspice_folder, named))
+    found = {}
+    _referenced_files(deck_text.splitlines(), ngspice_folder / "models", found)
+    files.update(found.values())
+    return sorted(files)
+
+
+def kit_name(path):
+    """A kit file's name inside the kit's ngspice folder, so that a copied kit keys alike."""
+    try:
+        return path.relative_to(_kit_path(kit_ngspice(), ".")).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def run_key(deck_text):
+    """sha256 of the deck and of the content of every kit file it reads."""
+    digest = hashlib.sha256(deck_text.encode())
+    for path in kit_files(deck_text):
+        digest.update(b"\0" + kit_name(path).encode() + b"\0")
+        digest.update(hashlib.sha256(_read_kit_file(path)).digest())
+    return digest.hexdigest()
+
+
+# running and reading
+
+def simulate(deck_text, folder):
+    """Run one deck through spicelib in its own folder; the CPU seconds of ngspice."""
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / DECK
+    logs = [deck.with_suffix(".log"), deck.with_suffix(".exe.log")]
+    for stale in [folder / RAW, folder / RECORD, folder / CPU_FILE] + logs:
+        stale.unlink(missing_ok=True)
+    shutil.copy(kit_ngspice() / ".spiceinit", folder / ".spiceinit")
+    deck.write_text(deck_text)
+
+    code = KitNgspice.run(deck.resolve(), cwd=folder.resolve(), exe_log=True)
+    output = "".join(path.read_text(errors="replace") for path in logs if path.is_file())
+    errors = [line.strip() for line in output.splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line) or "failed" in line.lower()]
+    if code != 0:
+        raise RunError(f"{deck}: ngspice exited {code}" + (f" ({errors[0]})" if errors else ""))
+    if errors:
+        raise RunError(f"{deck}: {errors[0]}")
+    try:
+        return float((folder / CPU_FILE).read_text())
+    except (OSError, ValueError) as err:
+        raise RunError(f"{folder / CPU_FILE}: no CPU time ({err})") from None
+
+
+def _vector_name(name):
+    name = name.strip().lower()
+    # spicelib wraps some device quantities as v(@...) or i(@...)
+    match = re.fullmatch(r"[vi]\((@.*)\)", name)
+    return match.group(1) if match else name
+
+
+def _plot_count(path, data):
+    # spicelib stops quietly before a short remainder, so the layout is walked here first:
+    # every plot's header, then exactly its points times variables in doubles
+    offset, count = 0, 0
+    while offset < len(data):
+        marker = data.find(b"Binary:\n", offset)
+        if marker < 0:
+            raise RawFileError(f"{path}: {len(data) - offset} bytes after plot {count} hold no plot")
+        header = data[offset:marker].decode("ascii", errors="replace")
+        fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):[ \t]*(\S+)", header,
+                                 re.MULTILINE))
+        if not header.startswith("Title:") or len(fields) != 3:
+            raise RawFileError(f"{path}: plot {count + 1} has no ngspice binary header")
+        try:
+            size = int(fields["No. Variables"]) * int(fields["No. Points"])
+        except ValueError:
+            raise RawFileError(f"{path}: plot {count + 1} gives no sizes") from None
+        offset = marker + len(b"Binary:\n") + size * (16 if fields["Flags"] == "complex" else 8)
+        count += 1
+    if offset != len(data):
+        raise RawFileError(f"{path}: truncated, {offset - len(data)} bytes short of plot {count}")
+    return count
+
+
+def read_raw(path):
+    """The plots of an ngspice raw file, each a dict of vector name to a real array."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise RawFileError(f"{path}: no raw file") from None
+    except OSError as err:
+        raise RawFileError(f"{path}: unreadable ({err.strerror})") from None
+    count = _plot_count(path, data)
+    if count == 0:
+        raise RawFileError(f"{path}: empty raw file")
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        plots = [{_vector_name(name): np.asarray(plot.get_wave(name)) for name in plot.get_trace_names()}
+                 for plot in raw.plots]
+    except Exception as err:
+        raise RawFileError(f"{path}: unreadable raw file ({type(err).__name__}: {err})") from None
+    if len(plots) != count:
+        raise RawFileError(f"{path}: spicelib read {len(plots)} of {count} plots")
+    for vectors in plots:
+        for name, wave in vectors.items():
+            if np.iscomplexobj(wave):
+                if np.any(wave.imag != 0):
+                    raise RawFileError(f"{path}: {name} is complex")
+                wave = vectors[name] = wave.real
+            if not np.all(np.isfinite(wave)):
+                raise RawFileError(f"{path}: {name} holds NaN or infinite values")
+    return plots
+
+
+def single_plot(outcome):
+    if len(outcome.plots) != 1:
+        raise RawFileError(f"{outcome.raw}: {len(outcome.plots)} plots, expected one")
+    return outcome.plots[0]
+
+
+def vector(plot, name, path=""):
+    try:
+        return plot[_vector_name(name)]
+    except KeyError:
+        raise RawFileError(f"{path}: no vector {name}") from None
+
+
+@dataclass(frozen=True)
+class Outcome:
+    plots: list
+    cpu_seconds: float
+    simulated: bool
+    raw: Path
+
+
+def cached_run(deck_text, folder):
+    """A deck's plots, simulated only when no result is stored under the same key."""
+    folder = Path(folder)
+    key = run_key(deck_text)
+    record = folder / RECORD
+    stored = None
+    if record.is_file():
+        try:
+            stored = json.loads(record.read_text())
+        except json.JSONDecodeError:
+            stored = None
+    if isinstance(stored, dict) and stored.get("key") == key:
+        cpu = stored.get("cpu_seconds")
+        if not isinstance(cpu, (int, float)) or not math.isfinite(cpu) or cpu < 0:
+            raise RawFileError(f"{record}: no usable cpu_seconds")
+        try:
+            plots = read_raw(folder / RAW)
+        except RawFileError as err:
+            raise RawFileError(f"{err} (a stored result; remove {folder} to run it again)") from None
+        return Outcome(plots, float(cpu), False, folder / RAW)
+
+    cpu = simulate(deck_text, folder)
+    plots = read_raw(folder / RAW)
+    names = [kit_name(path) for path in kit_files(deck_text)]
+    record.write_text(json.dumps({"key": key, "cpu_seconds": cpu, "kit_files": names}, indent=2) + "\n")
+    return Outcome(plots, cpu, True, folder / RAW)
+
+
+# device sweeps
+
+@dataclass(frozen=True)
+class Size:
+    kind: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def model(self):
+        return {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[self.kind]
+
+    @property
+    def folder(self):
+        return f"{self.kind}_w{self.w:g}_l{self.l:g}_ng{self.ng}"
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    v_gs: float
+    v_ds: float
+    current: float
+    gm: float
+    gds: float
+    c_gg: float
+    v_dsat: float
+
+    @property
+    def gm_over_current(self):
+        return self.gm / self.current
+
+    @property
+    def saturated(self):
+        return self.v_ds > self.v_dsat
+
+
+@dataclass(frozen=True, eq=False)
+class DeviceSweep:
+    """One size swept in V_GS at fixed V_DS, all as magnitudes.
+
+    current, gm, gds and c_gg come from PSP's operating-point probes (c_gg with the overlaps
+    cgsol and cgdol added, which PSP reports apart), v_th from the sweep itself and
+    v_th_model from PSP's vth probe at V_GS = V_com.
+    """
+    size: Size
+    v_ds: float
+    v_gs: np.ndarray
+    current: np.ndarray
+    gm: np.ndarray
+    gds: np.ndarray
+    c_gg: np.ndarray
+    v_dsat: np.ndarray
+    v_th: float
+    v_th_model: float
+
+    def at(self, v_gs):
+        if not self.v_gs[0] <= v_gs <= self.v_gs[-1]:
+            raise ExtractionError(f"{self.size.folder}: V_GS = {v_gs} V is outside the sweep")
+
+        def value(array):
+            return float(np.interp(v_gs, self.v_gs, array))
+
+        return OperatingPoint(v_gs, self.v_ds, value(self.current), value(self.gm),
+                              value(self.gds), value(self.c_gg), value(self.v_dsat))
+
+
+def threshold(v_gs, current, label=""):
+    """V_th where the tangent of sqrt(I_D) at its steepest point reaches zero current."""
+    root = np.sqrt(np.clip(current, 0, None))
+    slope = np.gradient(root, v_gs)
+    steepest = int(np.argmax(slope))
+    if steepest in (0, len(v_gs) - 1) or not slope[steepest] > 0:
+        raise ExtractionError(f"{label}: sqrt(I_D) is steepest at an end of the sweep "
+                              f"(V_GS = {v_gs[steepest]:.3f} V), so V_th can't be found")
+    found = v_gs[steepest] - root[steepest] / slope[steepest]
+    if not 0 < found < v_gs[steepest]:
+        raise ExtractionError(f"{label}: V_th extrapolates to {found:.3f} V, below zero or past "
+                              f"the steepest point")
+    return float(found)
+
+
+def sweep_deck(size, corner):
+    return spice.render("calibration_sweep.sp.j2", size=size, corner=corner, v_ds=corner.vdd / 2,
+                        sign=1 if size.kind == "nmos" else -1, step=SWEEP_STEP,
+                        quantities=SWEEP_QUANTITIES, raw=RAW)
+
+
+def read_sweep(size, corner, outcome):
+    plot = single_plot(outcome)
+    probe = f"@n.xdevice.n{size.model}"
+
+    def get(name):
+        return vector(plot, name, outcome.raw)
+
+    v_gs = np.abs(get("v(v-sweep)"))
+    current = np.abs(get("i(vdrain)"))
+    quantities = {name: np.abs(get(f"{probe}[{name}]")) for name in SWEEP_QUANTITIES}
+    if len(v_gs) < 3 or np.any(np.diff(v_gs) <= 0):
+        raise RawFileError(f"{outcome.raw}: V_GS does not rise through the sweep")
+    v_th = threshold(v_gs, current, f"{outcome.raw}")
+    c_gg = quantities["cgg"] + quantities["cgsol"] + quantities["cgdol"]
+    return DeviceSweep(size, corner.vdd / 2, v_gs, current, quantities["gm"], quantities["gds"],
+                       c_gg, quantities["vdss"], v_th,
+                       float(np.interp(V_COM, v_gs, quantities["vth"])))
+
+
+# stage runs
+
+def rise_time(time, wave, level, after, label=""):
+    """First time after `after` at which wave rises through level."""
+    above = wave >= level
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if above[index] and not above[index - 1]:
+            earlier, later = wave[index - 1], wave[index]
+            fraction = (level - earlier) / (later - earlier)
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    raise ExtractionError(f"{label}: no rise through {level:.3f} V after {after * 1e9:.2f} ns")
+
+
+@dataclass(frozen=True)
+class Transition:
+    vin: float
+    delay: float
+    charge: float
+
+
+def stage_deck(cell, corner, vin, c_out):
+    return spice.render("calibration_stage.sp.j2", corner=corner, devices=cell.devices, vin=vin,
+                        c_out=c_out, start_ns=START_NS, high_ns=HIGH_NS, period_ns=PERIOD_NS,
+                        tstep=TSTEP, raw=RAW)
+
+
+def read_transition(vin, corner, outcome):
+    plot = single_plot(outcome)
+    time = vector(plot, "time", outcome.raw)
+    level = corner.vdd / 2
+    start = START_NS * 1e-9
+    rise_in = rise_time(time, vector(plot, "v(t0)", outcome.raw), level, start, outcome.raw)
+    rise_out = rise_time(time, vector(plot, "v(t1)", outcome.raw), level, rise_in, outcome.raw)
+    current = vector(plot, "i(vdut)", outcome.raw)
+
+    # one evaluation and one reset: the clock's rise to the next rise
+    window = (time >= start) & (time <= start + PERIOD_NS * 1e-9)
+    if np.count_nonzero(window) < 2 or time[-1] < start + PERIOD_NS * 1e-9 * (1 - 1e-9):
+        raise ExtractionError(f"{outcome.raw}: the run ends before one clock period is over")
+    charge = -float(np.trapezoid(current[window], time[window]))
+    if not charge > 0:
+        raise ExtractionError(f"{outcome.raw}: the stage drew {charge:.3e} C from its supply")
+    return Transition(vin, rise_out - rise_in, charge)
+
+
+def delay_gain(transitions, label=""):
+    """A_t in s/V from transitions at two inputs, positive when the higher input is faster."""
+    low, high = sorted(transitions, key=lambda item: item.vin)
+    if not high.vin > low.vin:
+        raise ExtractionError(f"{label}: A_t needs two different inputs")
+    try:
+        return laws.stage_gain(low.delay, high.delay, low.vin, high.vin)
+    except ValueError as err:
+        raise ExtractionError(f"{label}: {err}") from None
+
+
+def switching_deck(cell, corner):
+    inverter = [cell.device("mp2"), cell.device("mn2")]
+    return spice.render("calibration_switching_point.sp.j2", corner=corner, devices=inverter,
+                        step=TRANSFER_STEP, raw=RAW)
+
+
+def level_crossing(x, y, level, label):
+    """x where y passes level, by linear interpolation between sweep points."""
+    offset = y - level
+    changes = np.nonzero(np.sign(offset[:-1]) * np.sign(offset[1:]) <= 0)[0]
+    if len(changes) != 1:
+        raise ExtractionError(f"{label}: {len(changes)} crossings of {level:.4f} V, expected one")
+    index = changes[0]
+    if offset[index] == offset[index + 1]:
+        return float(x[index])
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return float(x[index] + fraction * (x[index + 1] - x[index]))
+
+
+def read_switching_point(outcome):
+    plot = single_plot(outcome)
+    a = vector(plot, "v(a)", outcome.raw)
+    out = vector(plot, "v(out)", outcome.raw)
+    return level_crossing(a, out - a, 0.0, f"{outcome.raw}: out = a")
+
+
+def _with_split_pullup(cell):
+    # in stays high as in evaluation, so the pull-up takes its own gate to hold a at V_M;
+    # with in driving both gates, mst would sit in triode there
+    return [dataclasses.replace(device, gate="pullup") if device.name == "mpu" else device
+            for device in cell.devices]
+
+
+def bias_deck(cell, corner):
+    return spice.render("calibration_bias.sp.j2", corner=corner, devices=_with_split_pullup(cell),
+                        vin=V_COM, step=TRANSFER_STEP, raw=RAW)
+
+
+def read_bias(outcome, switching_point):
+    plot = single_plot(outcome)
+    pullup = vector(plot, "v(v-sweep)", outcome.raw)
+    a = vector(plot, "v(a)", outcome.raw)
+    return level_crossing(pullup, a, switching_point, f"{outcome.raw}: a = V_M")
+
+
+@dataclass(frozen=True)
+class NoiseResult:
+    density: float
+    corner_frequency: float
+    pullup: float
+    a: float
+    starving: OperatingPoint
+
+
+def noise_sources(starving):
+    # channel thermal noise of mst: PSP's main and edge transistors
+    return [f"onoise_n.x{starving.name}.n{starving.model}_{source}" for source in ("idid", "ididedge")]
+
+
+def noise_deck(cell, corner, pullup):
+    starving = cell.device("mst")
+    return spice.render("calibration_noise.sp.j2", corner=corner, devices=_with_split_pullup(cell),
+                        vin=V_COM, pullup=pullup, starving=starving, sources=noise_sources(starving),
+                        quantities=OPERATING_QUANTITIES, points_per_decade=NOISE_POINTS_PER_DECADE,
+                        start=NOISE_START, stop=NOISE_STOP, raw=RAW)
+
+
+def read_noise(cell, outcome, switching_point, pullup):
+    if len(outcome.plots) != 2:
+        raise RawFileError(f"{outcome.raw}: {len(outcome.plots)} plots, expected noise and operating point")
+    spectra, operating = outcome.plots
+
+    def get(plot, name):
+        return vector(plot, name, outcome.raw)
+
+    starving = cell.device("mst")
+    probe = f"@n.x{starving.name}.n{starving.model}"
+    a = float(get(operating, "v(a)")[0])
+    if abs(a - switching_point) > BIAS_TOLERANCE:
+        raise ExtractionError(f"{outcome.raw}: node a sits at {a:.3f} V, "
+                              f"not at V_M = {switching_point:.3f} V")
+    values = {name: float(abs(get(operating, f"{probe}[{name}]")[0])) for name in OPERATING_QUANTITIES}
+    point = OperatingPoint(V_COM, float(get(operating, "v(n2)")[0]), values["ids"], values["gm"],
+                           values["gds"], values["cgg"] + values["cgsol"] + values["cgdol"], values["vdss"])
+    if not point.saturated:
+        raise ExtractionError(f"{outcome.raw}: mst is not in saturation "
+                              f"(V_DS {point.v_ds:.3f} V, V_DSsat {point.v_dsat:.3f} V)")
+
+    frequency = np.abs(get(spectra, "frequency"))
+    output = get(spectra, "onoise_spectrum")
+    referred = get(spectra, "inoise_spectrum")
+    if np.any(referred <= 0) or np.any(output <= 0):
+        raise ExtractionError(f"{outcome.raw}: a noise spectrum is not positive")
+    gain_squared = (output / referred) ** 2
+    thermal = sum(get(spectra, name) ** 2 for name in noise_sources(starving))
+    if not thermal[0] > 0:
+        raise ExtractionError(f"{outcome.raw}: mst shows no thermal noise at {frequency[0]:g} Hz")
+
+    # the plateau holds every point below node a's pole, where mst's output density is still
+    # within 10 % of its low-frequency value
+    flat = thermal >= PLATEAU_DROP * thermal[0]
+    plateau = int(np.argmin(flat)) if not flat.all() else len(flat)
+    if plateau < PLATEAU_POINTS:
+        raise ExtractionError(f"{outcome.raw}: the thermal plateau spans {plateau} points, "
+                              f"fewer than {PLATEAU_POINTS}")
+    if flat.all():
+        raise ExtractionError(f"{outcome.raw}: mst's output density does not roll off "
+                              f"below {frequency[-1]:g} Hz")
+    density = thermal[:plateau] / gain_squared[:plateau]
+    if density.max() > PLATEAU_FLATNESS * density.min():
+        raise ExtractionError(f"{outcome.raw}: the input-referred plateau varies by "
+                              f"{density.max() / density.min():.2f} times")
+    corner = level_crossing(np.log10(frequency), thermal, thermal[0] / 2, f"{outcome.raw}: pole")
+    return NoiseResult(float(np.mean(density)), 10 ** corner, pullup, a, point)
+
+
+# the whole calibration
+
+@dataclass(frozen=True, eq=False)
+class Calibration:
+    """Constants of one corner.
+
+    delay_gain is A_t = (t(V_com - 5 mV) - t(V_com + 5 mV)) / 10 mV, positive because a
+    higher input speeds the stage. The driving and the loading stage share vin with the
+    stage under test, as in a line, so A_t holds the change of the input edge as well.
+    stage_energy is E_stage = Q · vdd over one evaluation and one reset, the mean of the two
+    inputs. starving is mst at V_GS = V_com and V_DS = vdd/2 from its sweep. noise_density
+    is S_v, single-sided in V²/Hz: mst's own channel noise at node a over the squared gain
+    from its gate, averaged over the points below node a's pole.
+    """
+    corner: spice.Corner
+    sweeps: dict
+    roles: dict
+    starving: OperatingPoint
+    v_th: float
+    switching_point: float
+    transitions: tuple
+    delay_gain: float
+    stage_energy: float
+    noise: NoiseResult
+    cpu_seconds: dict
+    simulated: tuple
+
+    @property
+    def stage_delay(self):
+        """t_stage at V_com, the mean of the two inputs."""
+        return sum(item.delay for item in self.transitions) / len(self.transitions)
+
+    @property
+    def noise_density(self):
+        return self.noise.density
+
+    @property
+    def noise_gm(self):
+        return self.noise.starving.gm
+
+
+def device_sizes(cell):
+    roles = {device.name: Size(device.kind, device.w, device.l, device.ng) for device in cell.devices}
+    return roles, sorted(set(roles.values()), key=lambda size: (size.kind, size.w, size.l, size.ng))
+
+
+def stage_inputs():
+    return (round(V_COM - INPUT_STEP, 6), round(V_COM + INPUT_STEP, 6))
+
+
+def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0):
+    """Constants of every corner by name, from cached or new runs under root."""
+    if jobs < 1:
+        raise ValueError(f"jobs must be 1 or more, got {jobs}")
+    if not c_out >= 0:
+        raise ValueError(f"c_out must be zero or more, got {c_out}")
+    cell = delay_stage.build(sizing)
+    roles, sizes = device_sizes(cell)
+    root = Path(root)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        first = {}
+        for corner in corners:
+            folder = root / corner.name
+            decks = {size.folder: sweep_deck(size, corner) for size in sizes}
+            decks["switching_point"] = switching_deck(cell, corner)
+            decks["bias"] = bias_deck(cell, corner)
+            for vin in stage_inputs():
+                decks[f"stage_vin_{vin:.3f}"] = stage_deck(cell, corner, vin, c_out)
+            first[corner.name] = {name: pool.submit(cached_run, deck, folder / name)
+                                  for name, deck in decks.items()}
+        outcomes = {name: {run: future.result() for run, future in runs.items()}
+                    for name, runs in first.items()}
+
+        biases, noise = {}, {}
+        for corner in corners:
+            done = outcomes[corner.name]
+            switching_point = read_switching_point(done["switching_point"])
+            pullup = read_bias(done["bias"], switching_point)
+            biases[corner.name] = (switching_point, pullup)
+            noise[corner.name] = pool.submit(cached_run, noise_deck(cell, corner, pullup),
+                                             root / corner.name / "noise")
+        for corner in corners:
+            outcomes[corner.name]["noise"] = noise[corner.name].result()
+
+    found = {}
+    for corner in corners:
+        done = outcomes[corner.name]
+        switching_point, pullup = biases[corner.name]
+        sweeps = {size: read_sweep(size, corner, done[size.folder]) for size in sizes}
+        starving_sweep = sweeps[roles["mst"]]
+        starving = starving_sweep.at(V_COM)
+        if not starving.saturated:
+            raise ExtractionError(f"{corner.name}: mst is not saturated at V_GS = {V_COM} V, "
+                                  f"V_DS = {starving.v_ds} V (V_DSsat {starving.v_dsat:.3f} V)")
+        transitions = tuple(read_transition(vin, corner, done[f"stage_vin_{vin:.3f}"])
+                            for vin in stage_inputs())
+        gain = delay_gain(transitions, corner.name)
+        energy = corner.vdd * sum(item.charge for item in transitions) / len(transitions)
+        found[corner.name] = Calibration(
+            corner, sweeps, roles, starving, starving_sweep.v_th, switching_point, transitions, gain,
+            energy, read_noise(cell, done["noise"], switching_point, pullup),
+            {name: outcome.cpu_seconds for name, outcome in done.items()},
+            tuple(name for name, outcome in done.items() if outcome.simulated))
+    return found
+
+
+# report
+
+def report_rows(results):
+    header = ("| corner | V_th (V) | I_D (uA) | g_m (uS) | g_m/I_D (1/V) | g_ds (uS) | C_gg (fF) "
+              "| V_M (V) | t_stage (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) "
+              "| noise pole (MHz) | CPU (s) |")
+    rows = [header, "|" + "---|" * 14]
+    for item in results.values():
+        point = item.starving
+        rows.append(
+            f"| {item.corner.name} | {item.v_th:.3f} | {point.current * 1e6:.2f} | {point.gm * 1e6:.1f} "
+            f"| {point.gm_over_current:.2f} | {point.gds * 1e6:.3f} | {point.c_gg * 1e15:.2f} "
+            f"| {item.switching_point:.3f} | {item.stage_delay * 1e9:.4f} | {item.delay_gain * 1e9:.3f} "
+            f"| {item.stage_energy * 1e15:.1f} | {math.sqrt(item.noise_density) * 1e9:.2f} "
+            f"| {item.noise.corner_frequency / 1e6:.0f} | {sum(item.cpu_seconds.values()):.2f} |")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gougeline.calibration",
+                                     description="device and stage constants per corner, through the cache")
+    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    parser.add_argument("--design", default="design/comparator.json")
+    parser.add_argument("--limits", default="signoff/comparator.limits.toml")
+    parser.add_argument("--root", default="build/calibration")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--c-out", type=float, default=0.0, help="tap wiring on out, in farad")
+    args = parser.parse_args(argv)
+
+    try:
+        sizing = design.load(args.design)
+        table = {corner.name: corner for corner in spice.corners(args.limits)}
+        wanted = [name for name in args.corners.split(",") if name]
+        unknown = [name for name in wanted if name not in table]
+        if unknown or not wanted:
+            raise CalibrationError(f"{args.limits} has no corner {', '.join(unknown) or '(none given)'}")
+        results = calibrate(sizing, [table[name] for name in wanted], args.root, args.jobs, args.c_out)
+    except (spice.SimulationError, design.DesignError, ValueError) as err:
+        print(f"calibration: {err}", file=sys.stderr)
+        return 1
+
+    print("\n".join(report_rows(results)))
+    runs = sum(len(item.cpu_seconds) for item in results.values())
+    total = sum(sum(item.cpu_seconds.values()) for item in results.values())
+    fresh = sum(item.cpu_seconds[name] for item in results.values() for name in item.simulated)
+    simulated = sum(len(item.simulated) for item in results.values())
+    print(f"\nngspice CPU: {total:.2f} s over {runs} runs, of which {simulated} ran now ({fresh:.2f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+{% from "calibration_devices.sp.j2" import instance -%}
+* delay_stage transition at vin = {{ '%g' % vin }} V, c_out = {{ '%g' % c_out }} F, corner {{ corner.name }}
+.lib cornerMOSlv.lib mos_{{ corner.process }}
+.temp {{ corner.temp }}
+.param vdd={{ corner.vdd }}
+
+.subckt delay_stage in out vin ctl vdd vss
+{% for device in devices -%}
+{{ instance(device) }}
+{% endfor -%}
+.ends
+
+vdd vdd 0 {vdd}
+vdut vdut 0 {vdd}
+vss vss 0 0
+vin vin 0 {{ '%g' % vin }}
+vctl ctl 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {{ start_ns }}n 50p 50p {{ high_ns }}n {{ period_ns }}n)
+
+xdrive clk t0 vin ctl vdd vss delay_stage
+xdut t0 t1 vin ctl vdut vss delay_stage
+xload t1 t2 vin ctl vdd vss delay_stage
+cout t1 vss {{ '%g' % c_out }}
+
+.control
+set num_threads=1
+save v(t0) v(t1) i(vdut)
+tran {{ tstep }} {{ start_ns + period_ns }}n
+write {{ raw }}
+quit
+.endc
+.end
