@@ -189,6 +189,28 @@ The decoder and the detector are the cells described above, with Metal3 columns 
 
 In the lines the row generator gives every tap a track in both routing channels from its stage to the multiplexer at the far end. The extracted wiring of tapp1 is 77 fF and that of tapp7 28 fF, against 1.2 fF on out of the delay_stage cell, and node a of a stage carries 14 fF to 15 fF against 3.5 fF. The stages of the drawn lines are therefore slower than the delay_stage cell. Mode 7 at 10 mV decides in 12.6 ns at tt on the extracted comparator (function bench, Measured figures), where seven delay_stage cells, t_mux and t_pd add up to 7 × 0.929 + 0.249 + 0.233 = 6.98 ns. The weak reset device of the second inverter (mn2) also takes longer to discharge a tap, so the last tap of a mode-7 line falls 12.3 ns after clk at tt. The sizing of the next step has to count this wiring.
 
+## Laws and calibration
+
+The sizing laws are written in sympy in gougeline/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N) with v_stage = √(S_v / (2 · T_w)) over the window T_w = C_L · (vdd − V_M) / I_D in which node a falls to the second inverter's switching point, the offset sigma with the detector's time offset referred through N · A_t, and F_max for the 50 % clock. Each takes ΔV_in = vinp − vinn.
+
+gougeline/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib: DC sweeps of every device size of delay_stage (I_D, g_m, g_ds, C_gg with the overlaps, V_th from the steepest slope of √I_D), the second inverter's transfer for V_M, one stage between a driving and a loading stage at vin = 0.595 V and 0.605 V for t_stage, A_t and the supply energy, and .noise on one stage held at its switching point for S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. The table was made by `make calibration` at commit 1a98bb5 from an empty cache, in 11.8 s of ngspice CPU for the 36 runs. The device figures are those of mst at V_GS = 0.6 V and V_DS = vdd/2.
+
+| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | t_stage (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.244 | 19.55 | 5.60 | 0.689 | 0.883 | 4.05 | 56.5 | 10.13 |
+| ss_cold | 0.341 | 14.44 | 7.65 | 0.539 | 1.362 | 8.85 | 38.7 | 8.84 |
+| ff_hot | 0.112 | 21.88 | 4.10 | 0.884 | 0.635 | 2.21 | 89.2 | 12.99 |
+
+S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py). With C_a of the extracted delay_stage cell (27.2 fF, 26.3 fF and 28.3 fF, Measured figures), the noise law gives by hand:
+
+| Corner | T_w (ns) | v_stage (uV) | v_n, mode 7 (uV) | v_n, mode 1 (uV) |
+|---|---|---|---|---|
+| tt | 0.711 | 269 | 144 | 380 |
+| ss_cold | 0.985 | 199 | 106 | 282 |
+| ff_hot | 0.564 | 387 | 207 | 547 |
+
+Mode 7 at ff_hot lies over the 150 uV of noise_m7, and mode 1 at tt and ff_hot over the 300 uV of the stretch row noise_m1, since g_m/I_D of mst falls to 4.1 and V_M rises to 0.88 V there, which shortens the window. The load capacitance and the switching point are therefore the sizing's variables for noise, against energy_m7 at ff_hot and decision_m1 at ss_cold. In the drawn lines node a carries about 11 fF more wiring than in the delay_stage cell (Floorplan), which lengthens the window. The sizing that picks the sizes from these laws is not built yet (unbuilt:sizing:gougeline-size).
+
 ## Own checks
 
 `make lvs-deck` runs the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) on every drawn cell against the netlist that xschem writes for LVS, where the kit's MOS symbols become M instances. A cell passes only if the deck exits cleanly, its summary reads PASS with matching netlists and no error, and it leaves its database. A changed device width counts as a mismatch, since the deck compares W and L. At commit 8c9af18 all five cells matched (build/lvs/report.md). The deck reported 7.7 s to 10.7 s for each cell, 10.2 s for tdc_comparator, and `make lvs-deck` took 48 s.
