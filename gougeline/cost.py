@@ -1,12 +1,11 @@
 """The CPU cost of one decision of the extracted comparator, for the time budget."""
 
 import argparse
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gougeline import benches, design, function, spice
+from gougeline import benches, design, function, revision, spice
 from gougeline.cells import tdc_comparator
 
 MODES = (1, 7)
@@ -47,15 +46,6 @@ def measure(sizing, netlist, corner, mode, run_dir, tstep=TSTEP):
     return Cost(mode, cpu, decision_ns(output))
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    if done.returncode != 0:
-        raise spice.SimulationError("the commit can't be named: not a git checkout")
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def report(costs, corner, netlist, revision):
     rows = ["| Mode | ngspice CPU (s) | Decision (ns) | Mode-7 cycles of 3 s |", "|---|---|---|---|"]
     for item in costs:
@@ -89,8 +79,8 @@ def main(argv=None):
             raise spice.SimulationError(f"{args.netlist}: no extracted netlist")
         corner = {item.name: item for item in spice.corners(args.limits)}["tt"]
         costs = [measure(sizing, args.netlist, corner, mode, Path(args.runs) / f"mode{mode}") for mode in MODES]
-        text = report(costs, corner, args.netlist, commit())
-    except (spice.SimulationError, design.DesignError, KeyError) as err:
+        text = report(costs, corner, args.netlist, revision.commit())
+    except (spice.SimulationError, design.DesignError, revision.RevisionError, KeyError) as err:
         print(f"cost: {err}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

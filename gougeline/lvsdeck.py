@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from gougeline import revision
+
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 TIMEOUT_S = 1800
 FIELDS = ("Status", "Outcome", "Errors")
@@ -87,20 +89,13 @@ def run(cell, layout, netlist, run_dir, python=sys.executable):
     return judge(cell, done.returncode, text, run_dir, f"{Path(layout).stem}.lvsdb")
 
 
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True)
-    except OSError:
-        return "unknown (no git)"
-    if done.returncode != 0:
-        return "unknown (not a git checkout)"
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def report(results, deck):
+    try:
+        named = revision.commit()
+    except revision.RevisionError as err:
+        named = f"unknown ({err})"
     lines = ["# LVS with the kit's KLayout deck", "",
-             f"Deck: {deck}", f"Project commit: {commit()}", "",
+             f"Deck: {deck}", f"Project commit: {named}", "",
              "| cell | result | reason |", "|---|---|---|"]
     for item in results:
         lines.append(f"| {item.cell} | {'pass' if item.passed else 'FAIL'} | {item.reason} |")
