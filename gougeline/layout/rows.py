@@ -32,6 +32,8 @@ VIA_SIDE = 10      # Metal1 enclosure of Via1 across a riser
 VIA_END = 50       # endcap enclosures
 TRACK_SPACE = 210
 MIN_TRACK = 760    # Metal2 and Metal3 pieces long enough for their minimum area
+SPLIT_GAP = 5000   # channel-p terminals of a split net this far apart get tracks of their own
+PIECE = "~"
 
 
 @dataclass
@@ -150,34 +152,53 @@ def _grid(columns_from, columns_to):
     return list(range(start, columns_to + 1, LINK_PITCH))
 
 
+def _base(net):
+    return net.split(PIECE)[0]
+
+
+def _split(terminals, nets):
+    """Channel-p terminals of each net in nets, grouped into pieces wherever two neighbours
+    lie more than SPLIT_GAP apart, each piece named net~k for a track of its own."""
+    for net in nets:
+        own = sorted((terminal for terminal in terminals if terminal.net == net), key=lambda item: item.x)
+        piece, last = 0, None
+        for terminal in own:
+            if last is not None and terminal.x - last > SPLIT_GAP:
+                piece += 1
+            last = terminal.x
+            terminal.net = f"{net}{PIECE}{piece}"
+
+
 def _links(channels, columns_from, columns_to, vias, blocked=()):
-    """A Metal3 column for every net that has a track in both channels, as near the middle
-    of the two spans' overlap as a free column allows, and a pitch away from blocked ones."""
+    """A Metal3 column for every net that has a track in both channels, and for every piece
+    of a split net to its channel-n track, as near the middle of the two spans' overlap as
+    a free column allows, and a pitch away from blocked ones. Keyed by the channel-p name."""
     lower, upper = channels
-    both = [net for net in lower.spans if net in upper.spans]
+    both = [net for net in upper.spans if _base(net) in lower.spans]
     columns = [x for x in _grid(columns_from, columns_to)
                if all(abs(x - other) >= LINK_PITCH for other in blocked)]
     taken = set()
     links = {}
 
     def centre(net):
-        left = max(lower.spans[net][0], upper.spans[net][0])
-        right = min(lower.spans[net][1], upper.spans[net][1])
+        left = max(lower.spans[_base(net)][0], upper.spans[net][0])
+        right = min(lower.spans[_base(net)][1], upper.spans[net][1])
         return (left + right) / 2, right - left
 
     # nets with the narrowest overlap choose first
     for net in sorted(both, key=lambda net: (centre(net)[1], net)):
         middle, _ = centre(net)
+        own = list(vias.get(net, ())) + list(vias.get(_base(net), ()))
         free = [x for x in columns if x not in taken
-                and all(abs(x - via) >= TRACK_PITCH for via in vias.get(net, ()))]
+                and all(abs(x - via) >= TRACK_PITCH for via in own)]
         if not free:
             raise pr.LayoutError(f"no free Metal3 column for net {net}")
         best = min(free, key=lambda x: (abs(x - middle), x))
         taken.add(best)
         links[net] = best
-        for channel in channels:
-            left, right = channel.spans[net]
-            channel.spans[net] = [min(left, best), max(right, best)]
+        for channel, key in ((lower, _base(net)), (upper, net)):
+            left, right = channel.spans[key]
+            channel.spans[key] = [min(left, best), max(right, best)]
     return links
 
 
@@ -280,12 +301,13 @@ def draw(layout, kit, cell, groups):
     return top
 
 
-def body(top, kit, name, groups, exits=(), columns=(), dummies=False):
+def body(top, kit, name, groups, exits=(), columns=(), dummies=False, split=()):
     """Both rows and their channels, without rings, supply runs or pins. Each net of exits
     is given as (channel, net), and its track runs on to the right end of the rows. Each of
     columns, given as (channel, net, up or down), gets a Metal3 column kept free from its
     track to the edge of the rows, for a wire from outside. dummies puts a dummy gate
-    beside each end of both rows."""
+    beside each end of both rows. A net of split runs its whole length in channel n only,
+    with a short channel-p track and a link at each group of its pmos terminals."""
     devices = [device for _, members in groups for device in members]
     _check(name, devices)
     # the trial geometry gives the terminals and the rows' extents
@@ -294,6 +316,7 @@ def body(top, kit, name, groups, exits=(), columns=(), dummies=False):
     lower, upper = Channel("n"), Channel("p")
     for device in devices:
         (lower if device.kind == "nmos" else upper).terminals += _terminals(device, trial[device.name])
+    _split(upper.terminals, split)
 
     for channel in (lower, upper):
         for terminal in channel.terminals:
@@ -347,6 +370,7 @@ def body(top, kit, name, groups, exits=(), columns=(), dummies=False):
     lower.terminals, upper.terminals = [], []
     for device in devices:
         (lower if device.kind == "nmos" else upper).terminals += _terminals(device, drawn[device.name])
+    _split(upper.terminals, split)
 
     # dummy gates beside the outer devices of each row
     ends = []
@@ -396,7 +420,7 @@ def body(top, kit, name, groups, exits=(), columns=(), dummies=False):
 
     # links between the two tracks of a net
     for net, x in links.items():
-        y_low = lower.ys[lower.tracks[net]]
+        y_low = lower.ys[lower.tracks[_base(net)]]
         y_high = upper.ys[upper.tracks[net]]
         _via2(top, kit, x, y_low)
         _via2(top, kit, x, y_high)

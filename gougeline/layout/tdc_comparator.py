@@ -35,7 +35,9 @@ def line_parts(layout, sizing, kit):
     cell of its own at the place of the p line, the body and the two rings."""
     line = tdc_line.build(sizing)
     half = layout.create_cell(line.name)
-    body = rows.body(half, kit, line.name, line_groups(line), columns=LINE_COLUMNS, dummies=True)
+    # each tap runs to the multiplexer at the far end on one channel only
+    taps = tuple(f"tap{i}" for i in range(1, STAGES + 1))
+    body = rows.body(half, kit, line.name, line_groups(line), columns=LINE_COLUMNS, dummies=True, split=taps)
     n_ring, p_ring = rows.rings(half, kit, body)
     return half, body, n_ring, p_ring
 
