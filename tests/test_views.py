@@ -266,3 +266,20 @@ def test_port_on_no_device_is_refused(kit):
     cell.add_device("nmos", "mn", "y", "a", "vss", "vss", {"w": 0.5, "l": 0.13})
     with pytest.raises(pr.LayoutError, match="port b touches no device"):
         draw_small(kit, cell)
+
+
+def test_line_taps_run_their_length_on_the_nmos_channel_only(loaded, kit):
+    from gougeline.layout import tdc_comparator
+
+    scratch = db.Layout()
+    scratch.dbu = kit.dbu
+    _, body, _, _ = tdc_comparator.line_parts(scratch, loaded, kit)
+    for i in range(1, 8):
+        assert ("p", f"tap{i}") not in body.tracks
+        pieces = sorted(box for (channel, net), box in body.tracks.items()
+                        if channel == "p" and net.startswith(f"tap{i}~"))
+        # the stage's drain, the next stage's gate and the multiplexer, or the first two together
+        assert len(pieces) in (2, 3), f"tap{i} has {len(pieces)} pmos-channel pieces"
+        whole = body.tracks["n", f"tap{i}"]
+        assert sum(piece.width() for piece in pieces) < whole.width() / 2
+        assert all(piece.width() < 10000 for piece in pieces)
