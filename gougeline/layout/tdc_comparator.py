@@ -17,6 +17,8 @@ LINE_COLUMNS = tuple([("n", net, "down") for net in SHARED if not net.startswith
 # nm
 GAP = 2000            # between the rings of neighbouring blocks
 CLEAR = 600           # ring edge to the nearest channel track
+RAIL = 600            # vdd rails on Metal2
+RAIL_SPACE = 300
 PITCH = rows.TRACK_PITCH
 
 
@@ -51,10 +53,10 @@ def _metal3(cell, kit, x, y1, y2):
     pr.rect(cell, kit, "metal3", db.Box(x - rows.LINK // 2, bottom, x + rows.LINK // 2, top))
 
 
-def _metal2(cell, kit, y, x1, x2):
+def _metal2(cell, kit, y, x1, x2, width=rows.TRACK):
     left, right = sorted((x1, x2))
     pad = rows.VIA // 2 + rows.VIA_END
-    pr.rect(cell, kit, "metal2", db.Box(left - pad, y - rows.TRACK // 2, right + pad, y + rows.TRACK // 2))
+    pr.rect(cell, kit, "metal2", db.Box(left - pad, y - width // 2, right + pad, y + width // 2))
 
 
 def _drop(cell, kit, x, y_from, y_to):
@@ -145,9 +147,11 @@ def draw(layout, sizing, kit):
     # top and bottom channels
     line_top = max(_box(placed["p"], line_p_ring.outer).top, _box(dec_trans, dec_p_ring.outer).top,
                    _box(det_trans, det_p_ring.outer).top)
-    y_linep, y_vdd_top = line_top + CLEAR, line_top + CLEAR + PITCH
-    y_linen, y_clk, y_vdd_bottom = -y_linep, -y_linep - PITCH, -y_linep - 2 * PITCH
-    x_spine = _box(det_trans, det_p_ring.outer).right + GAP // 2
+    rail_offset = rows.TRACK // 2 + RAIL_SPACE + RAIL // 2
+    y_linep = line_top + CLEAR
+    y_vdd_top = y_linep + rail_offset
+    y_linen, y_clk = -y_linep, -y_linep - PITCH
+    y_vdd_bottom = y_clk - rail_offset
 
     # linep and linen into the detector
     for side, y_channel in (("p", y_linep), ("n", y_linen)):
@@ -189,14 +193,20 @@ def draw(layout, sizing, kit):
         pr.rect(top, kit, "metal1", db.Box(ring_box.right - band, level - rows.TRACK // 2,
                                            det_ring.left + band, level + rows.TRACK // 2))
 
-    # vdd: rails above and below, each NWell ring tied up or down to its rail, the rails
-    # joined right of the detector
-    left_edge = dec_ring.left
-    _metal2(top, kit, y_vdd_top, left_edge, x_spine)
-    _metal2(top, kit, y_vdd_bottom, left_edge, x_spine)
-    _drop(top, kit, x_spine, y_vdd_top, y_vdd_bottom)
+    # vdd: rails above and below, joined at both ends so that both lines see the same
+    # supply resistance, and each NWell ring tied to its rail. With the rails joined at one
+    # end only, the n line's supply ran twice the comparator's length, and the droop as its
+    # taps rose made it about 25 ps slower than the p line in mode 1.
+    left_edge = dec_ring.left - GAP // 2
+    x_spine = _box(det_trans, det_p_ring.outer).right + GAP // 2
+    _metal2(top, kit, y_vdd_top, left_edge, x_spine, RAIL)
+    _metal2(top, kit, y_vdd_bottom, left_edge, x_spine, RAIL)
+    for x in (left_edge, x_spine):
+        _drop(top, kit, x, y_vdd_top, y_vdd_bottom)
     ties = [(_box(placed["p"], line_n_ring.sides["top"]), "left", y_vdd_top),
+            (_box(placed["p"], line_n_ring.sides["top"]), "right", y_vdd_top),
             (_box(placed["n"], line_n_ring.sides["top"]), "left", y_vdd_bottom),
+            (_box(placed["n"], line_n_ring.sides["top"]), "right", y_vdd_bottom),
             (_box(dec_trans, dec_n_ring.sides["top"]), "left", y_vdd_top),
             (_box(det_trans, det_n_ring.sides["top"]), "right", y_vdd_top)]
     for side_box, end, rail in ties:
@@ -221,7 +231,7 @@ def draw(layout, sizing, kit):
         pin(f"set{bit}", track(dec_trans, dec_body, *key))
     left, right = intervals["clk"]
     pin("clk", db.Box(left, axis_y["clk"] - rows.TRACK // 2, right, axis_y["clk"] + rows.TRACK // 2))
-    pr.pin(top, kit, "vdd", "metal2", db.Box(left_edge, y_vdd_top - rows.TRACK // 2,
-                                             left_edge + 800, y_vdd_top + rows.TRACK // 2))
+    pr.pin(top, kit, "vdd", "metal2", db.Box(left_edge, y_vdd_top - RAIL // 2,
+                                             left_edge + 800, y_vdd_top + RAIL // 2))
     pr.pin(top, kit, "vss", "metal1", p_low)
     return top
