@@ -190,7 +190,7 @@ Second round
        The function bench counts the same on the extracted
        tdc_comparator (row outputs_in_reset, 0 at tt, ss_cold and ff_hot
        in `signoff sim signoff/comparator.toml function` at commit
-       d0a2369). The decision and modes benches, which must fail in the
+       0a9fbbe). The decision and modes benches, which must fail in the
        same case, are not built yet (unbuilt:benches:outputs-low-in-reset).
    * - 3
      - A second inverter starved by the input lets an old decision survive
@@ -209,7 +209,7 @@ Second round
        input from +250 mV to −250 mV between two mode-7 cycles, and the
        second decision followed the new sign on the extracted
        tdc_comparator at tt, ss_cold and ff_hot (row function_errors, 0,
-       at commit d0a2369).
+       at commit 0a9fbbe).
    * - 4
      - The output common mode of the VGA drifts
      - A fixed bias through resistive loads puts the output near 0.48 V at
@@ -295,6 +295,6 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        linen as a function error, with ±10 mV in both orders in modes 1
        and 7 (gougeline/function.py, tests/test_function.py). On the
        extracted tdc_comparator it counted 0 at tt, ss_cold and ff_hot at
-       commit d0a2369. The decision and modes benches, which must fail in
+       commit 0a9fbbe. The decision and modes benches, which must fail in
        the same case, are not built yet
        (unbuilt:benches:outputs-low-in-reset).

@@ -7,8 +7,8 @@ from gougeline.cells import gates, tdc_comparator
 
 GENERATOR = "python -m gougeline benches"
 # ngspice never steps further than tstep. The function bench counts decisions, not delays:
-# on the extracted comparator a mode-7 cycle at tt took 100 s of CPU at 20 ps and 17.6 s
-# at 200 ps, and its decision moved by 1.1 ps of 12.5 ns.
+# on the comparator extracted at commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of
+# CPU at 20 ps and 17.6 s at 200 ps, and its decision moved by 1.1 ps of 12.5 ns.
 TSTEP = "200p"
 
 

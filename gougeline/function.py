@@ -17,8 +17,8 @@ SMALL_MV = 10.0
 LARGE_MV = 250.0
 
 # clock in ns, low phase first. The slowest decision of the sequence, mode 7 at 10 mV at
-# ss_cold, took 18.6 ns on the extracted tdc_comparator, and the high phase holds twice that.
-# The last tap of a mode-7 line fell 16.7 ns after clk at ss_cold, inside the low phase.
+# ss_cold, took 17.6 ns on the extracted tdc_comparator, and the high phase holds twice that.
+# The last tap of a mode-7 line fell 13.7 ns after clk at ss_cold, inside the low phase.
 # The counter prints both figures, slowest_decision_ns and slowest_reset_ns, on every run
 # (the tdc_comparator document, Measured figures).
 PERIOD_NS = 80.0

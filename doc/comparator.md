@@ -162,9 +162,9 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 | tap_mux | 18.57 | 12.04 | 223.6 |
 | mode_decoder | 66.61 | 13.72 | 913.9 |
 | phase_detector | 23.37 | 16.04 | 374.9 |
-| tdc_comparator | 199.88 | 51.09 | 10,212 |
+| tdc_comparator | 200.88 | 48.60 | 9,763 |
 
-The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector and tdc_comparator at commit d0a2369), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector at commit d0a2369, tdc_comparator at commit 0a9fbbe), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -172,7 +172,7 @@ phase_detector is drawn as one half and its mirror image about a vertical axis, 
 
 ![tdc_comparator as drawn](floorplan.png)
 
-The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at the commit named in Measured figures. tdc_comparator is 199.88 um wide and 51.09 um tall, 10,212 um² against the 30,000 um² of the specification (signoff's figure tdc_comparator.area_um2).
+The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at the commit named in Measured figures. tdc_comparator is 200.88 um wide and 48.60 um tall, 9,763 um² against the 30,000 um² of the specification (signoff's figure tdc_comparator.area_um2 at commit 0a9fbbe).
 
 | Block | Place |
 |---|---|
@@ -185,9 +185,9 @@ The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.p
 
 Each line is one pair of rows drawn by the row generator from the flat devices of tdc_line, stage by stage from the input end, then the dummy stage and the multiplexer, with a dummy gate beside each end of both rows. The n line is the p line mirrored about the axis, so stage i of one line faces stage i of the other and the nmos rows, with the starving devices, lie next to the axis. Every net that the two lines share leaves each line towards the axis in one Metal3 column at the same x, runs straight through the channel on the axis from one line to the other and drops a via onto its own track there. The decoder's outputs come down into the same channel, so each enable runs from the decoder along its track to the column of its stage, and from there by equal lengths to both lines. The dummy stage of each line takes sel0 as its enable. sel0 is high only in mode 0, when tap7 stays low, so the dummy loads stage 7 like the others and never switches.
 
-The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail on Metal2 runs above and below the comparator, joined right of the detector, and each NWell ring is tied to the nearer rail. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
+The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
 
-In the lines the row generator gives every tap a track in both routing channels from its stage to the multiplexer at the far end. The extracted wiring of tapp1 is 77 fF and that of tapp7 28 fF, against 1.2 fF on out of the delay_stage cell, and node a of a stage carries 14 fF to 15 fF against 3.5 fF. The stages of the drawn lines are therefore slower than the delay_stage cell. Mode 7 at 10 mV decides in 12.6 ns at tt on the extracted comparator (function bench, Measured figures), where seven delay_stage cells, t_mux and t_pd add up to 7 × 0.929 + 0.249 + 0.233 = 6.98 ns. The weak reset device of the second inverter (mn2) also takes longer to discharge a tap, so the last tap of a mode-7 line falls 12.3 ns after clk at tt. The sizing of the next step has to count this wiring.
+Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. Now the extracted wiring of tapp1 is 48 fF and that of tapp7 22 fF, against 1.2 fF on out of the delay_stage cell, and node a of a stage carries 13 fF to 14 fF against 3.5 fF. The stages of the drawn lines are therefore slower than the delay_stage cell. Mode 7 at 10 mV decides in 11.8 ns at tt on the extracted comparator (function bench, Measured figures), where seven delay_stage cells, t_mux and t_pd add up to 7 × 0.929 + 0.249 + 0.233 = 6.98 ns. The weak reset device of the second inverter (mn2) also takes longer to discharge a tap, so the last tap of a mode-7 line falls 10.1 ns after clk at tt. The sizing of the next step has to count this wiring.
 
 ## Laws and calibration
 
@@ -213,9 +213,9 @@ Mode 7 at ff_hot lies over the 150 uV of noise_m7, and mode 1 at tt and ff_hot o
 
 ## Own checks
 
-`make lvs-deck` runs the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) on every drawn cell against the netlist that xschem writes for LVS, where the kit's MOS symbols become M instances. A cell passes only if the deck exits cleanly, its summary reads PASS with matching netlists and no error, and it leaves its database. A changed device width counts as a mismatch, since the deck compares W and L. At commit 8c9af18 all five cells matched (build/lvs/report.md). The deck reported 7.7 s to 10.7 s for each cell, 10.2 s for tdc_comparator, and `make lvs-deck` took 48 s.
+`make lvs-deck` runs the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) on every drawn cell against the netlist that xschem writes for LVS, where the kit's MOS symbols become M instances. A cell passes only if the deck exits cleanly, its summary reads PASS with matching netlists and no error, and it leaves its database. A changed device width counts as a mismatch, since the deck compares W and L. At commit 0a9fbbe all five cells matched (build/lvs/report.md), and the deck reported 4.7 s to 5.8 s for each cell, 5.8 s for tdc_comparator. At commit 8c9af18 `make lvs-deck` took 48 s on an idle machine.
 
-`make rules` measures two rules of the kit with KLayout regions (gougeline/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commit 8c9af18 all five layouts passed every rule (`make rules`).
+`make rules` measures two rules of the kit with KLayout regions (gougeline/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
 
 `make cost` writes doc/cost.md: at commit 3d2d4b7 one clock period of the function bench on the extracted comparator at tt, with a tstep of 20 ps and the KLU solver, took 121 s of CPU in mode 1 and 195 s in mode 7, 40 and 65 times the 3 s per mode-7 cycle of the time budget.
 
@@ -348,13 +348,13 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
 
-The table was made by `signoff sim signoff/comparator.toml function -j 3` on the extracted netlist at commit d0a2369, after `make`, with ngspice's KLU solver and a tstep of 200 ps. The three corners ran in parallel on eight cores and took 1,103 s of CPU together (`/usr/bin/time` around the command). The time of each run is its wall time from start to the last write of its record, with one ngspice on each core.
+The table was made by `signoff sim signoff/comparator.toml function -j 3` on the extracted netlist at commit 0a9fbbe, after `make`, with ngspice's KLU solver and a tstep of 200 ps. The three corners ran in parallel on eight cores and took 993 s of CPU together (`/usr/bin/time` around the command). The time of each run is its wall time from start to the last write of its record, with one ngspice on each core. At commit c333e7b, with the vdd rails joined at one end, the same bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends.
 
 | Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | Run (s) |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 12.59 | 12.29 | 376 |
-| ss_cold | 0 | 0 | 18.58 | 16.73 | 382 |
-| ff_hot | 0 | 0 | 9.69 | 11.15 | 354 |
+| tt | 0 | 0 | 11.78 | 10.12 | 338 |
+| ss_cold | 0 | 0 | 17.58 | 13.69 | 355 |
+| ff_hot | 0 | 0 | 9.03 | 9.25 | 316 |
 
-The slowest decision sets the clock: 40 ns holds twice the 18.58 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 8.38 ns at tt and 10.89 ns at ss_cold, since the winning line runs at 0.725 V. A mode-7 cycle of 50 ns at tt on the extracted comparator took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The decision moved by 1.1 ps between 20 ps and 200 ps.
+The slowest decision sets the clock: 40 ns holds twice the 17.58 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 7.98 ns at tt and 10.32 ns at ss_cold, since the winning line runs at 0.725 V. On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The decision moved by 1.1 ps between 20 ps and 200 ps.
 
