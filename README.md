@@ -39,6 +39,7 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make signoff` | all, then `signoff run signoff/comparator.toml` |
 | `make lvs-deck` | xschem's LVS netlists in build/lvs/netlist, then the kit's KLayout LVS deck on every cell, with build/lvs/report.md; fails on any mismatch or deck error |
 | `make rules` | LU.b and the wide-metal spacing rules measured on every layout by gougeline/rules.py; fails on any violation |
+| `make calibration` | characterises the devices and the stage per corner for the sizing laws (gougeline/calibration.py), cached in build/calibration |
 | `make cost` | extracts tdc_comparator and writes the CPU time of one decision of mode 1 and of mode 7 at tt to doc/cost.md |
 | `make clean` | removes build/ |
 
