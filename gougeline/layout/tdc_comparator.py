@@ -169,8 +169,6 @@ def draw(layout, sizing, kit):
 
     # vss: the lines' substrate rings joined across the axis at both ends, and Metal1
     # straps across the gaps to the decoder and the detector
-    rings = {side: (_box(trans, line_n_ring.outer), _box(trans, line_p_ring.outer), trans)
-             for side, trans in placed.items()}
     p_low = _box(placed["p"], line_p_ring.sides["bottom"])
     n_high = _box(placed["n"], line_p_ring.sides["bottom"])
     for side in ("left", "right"):
@@ -180,8 +178,8 @@ def draw(layout, sizing, kit):
         _metal3(top, kit, x, _middle(p_low).y, _middle(n_high).y)
     dec_ring = _box(dec_trans, dec_p_ring.outer)
     det_ring = _box(det_trans, det_p_ring.outer)
-    p_ring_box = rings["p"][1]
-    n_ring_box = rings["n"][1]
+    p_ring_box = _box(placed["p"], line_p_ring.outer)
+    n_ring_box = _box(placed["n"], line_p_ring.outer)
     band = line_p_ring.sides["left"].width()
     pr.rect(top, kit, "metal1", db.Box(dec_ring.right - band, p_ring_box.bottom,
                                        p_ring_box.left + band, p_ring_box.bottom + band))
