@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -26,6 +26,18 @@ $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
+
+# the sizing reruns when the laws, the characterisation decks, the limits, the drawn wiring
+# or the kit's models change; it rewrites the design file only when its content changes
+MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib \
+                     $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
+SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
+                 $(wildcard gougeline/templates/calibration_*.sp.j2) \
+                 $(addprefix gougeline/,sizing.py calibration.py fixedpath.py laws.py wiring.py) \
+                 $(wildcard gougeline/cells/*.py)
+
+design/comparator.json: $(SIZING_INPUTS) $(ENVIRONMENT)
+	$(PYTHON) -m gougeline size
 
 $(SCHEMATICS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline schematics --out build/xschem
@@ -65,6 +77,12 @@ lvs-deck: $(LVS_NETLISTS) $(LAYOUTS)
 # LU.b and the wide-metal spacing rules, measured by the project's own script
 rules: $(LAYOUTS)
 	$(PYTHON) -m gougeline.rules $(LAYOUTS)
+
+# the drawn lines' wiring from signoff's extraction of the comparator, which the sizing
+# reads; run after a layout change, then make again
+wiring: all
+	signoff extract signoff/comparator.toml tdc_comparator
+	$(PYTHON) -m gougeline.wiring
 
 # device and stage characterisation per corner, cached in build/calibration
 calibration: $(ENVIRONMENT)

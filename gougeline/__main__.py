@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from gougeline import benches, cells, design, kit, schematic
 from gougeline.spice import SimulationError
@@ -49,23 +50,40 @@ def command_characterise(args):
     from gougeline import spice, stage
 
     sizing = load_design(args.design)
-    wanted = args.corners.split(",")
-    table = {corner.name: corner for corner in spice.corners(args.limits)}
-    unknown = [name for name in wanted if name not in table]
-    if unknown:
-        raise spice.SimulationError(f"{args.limits} has no corner {', '.join(unknown)}")
+    corners = spice.named_corners(args.limits, args.corners)
 
-    def one(name):
-        return stage.characterise(sizing, args.netlist, table[name], f"{args.runs}/{name}", args.tstep)
+    def one(corner):
+        return stage.characterise(sizing, args.netlist, corner, f"{args.runs}/{corner.name}", args.tstep)
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(one, wanted))
+        results = list(pool.map(one, corners))
     print(f"delay_stage, netlist {args.netlist}, tstep {args.tstep}")
     for row in stage.report_rows(results):
         print(row)
     for item in results:
         print(f"{item.corner}: wiring C_a {item.wiring_a_f * 1e15:.2f} fF, C_out {item.wiring_out_f * 1e15:.2f} fF, "
               f"V_M {item.hand.v_trip:.3f} V, ngspice CPU {item.transition.cpu_s:.2f} s")
+
+
+def command_size(args):
+    from gougeline import sizing as engine
+    from gougeline import spice
+
+    current = load_design(args.design)
+    corners = spice.named_corners(args.limits, args.corners)
+    if args.trade:
+        print("\n".join(engine.trade(current, corners, args.root, args.jobs, args.wiring)))
+        return
+    result = engine.size(current, engine.limits(args.limits), corners, args.root, args.jobs, args.wiring)
+    text = engine.dumps(result) + "\n"
+    out = Path(args.out or args.design)
+    if not out.is_file() or out.read_text() != text:
+        out.write_text(text)
+    rows = result["predictions"]["rows"]
+    for name, row in rows.items():
+        print(f"{name}: {row['worst']:g} {row['unit']} at {row['corner']}, limit {row['limit']:g}, "
+              f"margin {row['margin']:.1%} (asked {row['required']:.0%})")
+    print(f"binding row: {result['predictions']['binding']}; F_max {result['predictions']['f_max_mhz']:g} MHz")
 
 
 def main(argv=None):
@@ -89,6 +107,18 @@ def main(argv=None):
     cmd.add_argument("--runs", default="build/runs/characterise")
     cmd.add_argument("--jobs", type=int, default=3)
     cmd.set_defaults(func=command_characterise)
+
+    cmd = sub.add_parser("size", help="size the delay stage from the calibrated laws")
+    cmd.add_argument("--design", default="design/comparator.json")
+    cmd.add_argument("--out", default=None, help="the sized design file, by default --design")
+    cmd.add_argument("--limits", default="signoff/comparator.limits.toml")
+    cmd.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    cmd.add_argument("--wiring", default="design/wiring.json")
+    cmd.add_argument("--root", default="build/calibration")
+    cmd.add_argument("--jobs", type=int, default=3)
+    cmd.add_argument("--trade", action="store_true",
+                     help="print the rows by the laws about the design's own sizes, one width changed at a time")
+    cmd.set_defaults(func=command_size)
 
     args = parser.parse_args(argv)
     try:

@@ -6,10 +6,11 @@ from gougeline import function, spice
 from gougeline.cells import gates, tdc_comparator
 
 GENERATOR = "python -m gougeline benches"
-# ngspice never steps further than tstep. The function bench counts decisions, not delays:
-# on the comparator extracted at commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of
-# CPU at 20 ps and 17.6 s at 200 ps, and its decision moved by 1.1 ps of 12.5 ns.
-TSTEP = "200p"
+# ngspice never steps further than tstep, and the arbiter must see the lines' order. With
+# the sized stage a mode-1 cycle at +10 mV and ff_hot brings linep 21 to 25 ps ahead of
+# linen: at 200 ps the extracted comparator let outn win the first cycle, while 100, 50
+# and 20 ps gave outp (the first 130 ns took 30.6 s of CPU at 100 ps and 55.7 s at 50 ps).
+TSTEP = "50p"
 
 
 def load_devices(sizing):

@@ -24,9 +24,14 @@ from gougeline.stage import V_COM
 INPUT_STEP = 5e-3
 
 SWEEP_STEP = 5e-3
+DIODE_STEP = 5e-3
 TRANSFER_STEP = 1e-3
 SWEEP_QUANTITIES = ("gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
 OPERATING_QUANTITIES = ("gm", "gds", "ids", "vdss", "cgg", "cgsol", "cgdol")
+
+# lengths of the starving device that the sizing may choose, swept at this width
+CANDIDATE_LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0)
+CANDIDATE_WIDTH = 1.0
 
 # noise sweep and the plateau read from it
 NOISE_START = 1e3
@@ -35,6 +40,9 @@ NOISE_POINTS_PER_DECADE = 10
 PLATEAU_DROP = 0.9
 PLATEAU_POINTS = 20
 PLATEAU_FLATNESS = 1.1
+
+# the bias and noise decks widen the pull-up by this many fingers
+PULLUP_SCALE = 4
 
 # the noise bias may leave node a this far from the switching point
 BIAS_TOLERANCE = 0.02
@@ -81,6 +89,10 @@ class ExtractionError(CalibrationError):
     pass
 
 
+class SaturationError(ExtractionError):
+    pass
+
+
 class KitNgspice(NGspiceSimulator):
     # the kit's decks are plain ngspice, so no compatibility mode is given
     spice_exe = [sys.executable, "-c", CPU_WRAPPER, "ngspice"]
@@ -97,7 +109,7 @@ def kit_ngspice():
     return Path(pdk_root) / KIT / "libs.tech/ngspice"
 
 
-def _read_kit_file(path):
+def read_kit_file(path):
     try:
         return path.read_bytes()
     except OSError as err:
@@ -105,7 +117,7 @@ def _read_kit_file(path):
 
 
 def _library_section(path, section):
-    lines = _read_kit_file(path).decode(errors="replace").splitlines()
+    lines = read_kit_file(path).decode(errors="replace").splitlines()
     inside, found = False, []
     for line in lines:
         words = line.split()
@@ -137,7 +149,7 @@ def _referenced_files(lines, folder, found):
             continue
         found[(path, section)] = path
         if section is None:
-            text = _read_kit_file(path).decode(errors="replace").splitlines()
+            text = read_kit_file(path).decode(errors="replace").splitlines()
         else:
             text = _library_section(path, section)
         _referenced_files(text, path.parent, found)
@@ -149,7 +161,7 @@ def kit_files(deck_text):
     ngspice_folder = kit_ngspice()
     spiceinit = ngspice_folder / ".spiceinit"
     files = {_kit_path(ngspice_folder, ".spiceinit")}
-    for line in _read_kit_file(spiceinit).decode(errors="replace").splitlines():
+    for line in read_kit_file(spiceinit).decode(errors="replace").splitlines():
         match = re.match(r"\s*osdi\s+'?([^'\s]+)'?", line)
         if match:
             named = match.group(1).replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("$PDK", KIT)
@@ -173,7 +185,7 @@ def run_key(deck_text):
     digest = hashlib.sha256(deck_text.encode())
     for path in kit_files(deck_text):
         digest.update(b"\0" + kit_name(path).encode() + b"\0")
-        digest.update(hashlib.sha256(_read_kit_file(path)).digest())
+        digest.update(hashlib.sha256(read_kit_file(path)).digest())
     return digest.hexdigest()
 
 
@@ -424,11 +436,57 @@ def read_sweep(size, corner, outcome):
                        float(np.interp(V_COM, v_gs, quantities["vth"])))
 
 
+@dataclass(frozen=True, eq=False)
+class DiodeSweep:
+    """Drain current of one size with its gate on its drain, against |V_GS| = |V_DS|."""
+    size: Size
+    voltage: np.ndarray
+    current: np.ndarray
+
+    def at(self, voltage):
+        if not self.voltage[0] <= voltage <= self.voltage[-1]:
+            raise ExtractionError(f"diode {self.size.folder}: {voltage} V is outside the sweep")
+        return float(np.interp(voltage, self.voltage, self.current))
+
+
+def diode_size(device):
+    return Size(device.kind, CANDIDATE_WIDTH, device.l, 1)
+
+
+def diode_deck(size, corner):
+    return spice.render("calibration_diode.sp.j2", size=size, corner=corner,
+                        sign=1 if size.kind == "nmos" else -1, step=DIODE_STEP, raw=RAW)
+
+
+def read_diode(size, outcome):
+    plot = single_plot(outcome)
+    voltage = np.abs(vector(plot, "v(v-sweep)", outcome.raw))
+    current = np.abs(vector(plot, "i(vdrain)", outcome.raw))
+    if len(voltage) < 3 or np.any(np.diff(voltage) <= 0):
+        raise RawFileError(f"{outcome.raw}: the diode voltage does not rise through the sweep")
+    if np.any(np.diff(current) < 0):
+        raise ExtractionError(f"{outcome.raw}: the diode current falls as its voltage rises")
+    return DiodeSweep(size, voltage, current)
+
+
+def candidate_sizes():
+    return [Size("nmos", CANDIDATE_WIDTH, length, 1) for length in CANDIDATE_LENGTHS]
+
+
 # stage runs
 
 def rise_time(time, wave, level, after, label=""):
     """First time after `after` at which wave rises through level."""
-    above = wave >= level
+    return _crossing(time, wave, level, after, label, rising=True)
+
+
+def fall_time(time, wave, level, after, label=""):
+    """First time after `after` at which wave falls through level."""
+    return _crossing(time, wave, level, after, label, rising=False)
+
+
+def _crossing(time, wave, level, after, label, rising):
+    above = wave >= level if rising else wave <= level
     for index in range(1, len(time)):
         if time[index] <= after:
             continue
@@ -436,29 +494,44 @@ def rise_time(time, wave, level, after, label=""):
             earlier, later = wave[index - 1], wave[index]
             fraction = (level - earlier) / (later - earlier)
             return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    raise ExtractionError(f"{label}: no rise through {level:.3f} V after {after * 1e9:.2f} ns")
+    edge = "rise" if rising else "fall"
+    raise ExtractionError(f"{label}: no {edge} through {level:.3f} V after {after * 1e9:.2f} ns")
 
 
 @dataclass(frozen=True)
 class Transition:
+    """One evaluation and one reset of the stage under test.
+
+    delay runs from its input's rise through vdd/2 to its output's, window from the same
+    point to node a's fall through V_M, and reset from its input's fall through vdd/2 to
+    its output's.
+    """
     vin: float
     delay: float
     charge: float
+    window: float
+    reset: float
 
 
-def stage_deck(cell, corner, vin, c_out):
+def stage_deck(cell, corner, vin, c_out, c_a=0.0):
     return spice.render("calibration_stage.sp.j2", corner=corner, devices=cell.devices, vin=vin,
-                        c_out=c_out, start_ns=START_NS, high_ns=HIGH_NS, period_ns=PERIOD_NS,
-                        tstep=TSTEP, raw=RAW)
+                        c_out=c_out, c_a=c_a, start_ns=START_NS, high_ns=HIGH_NS,
+                        period_ns=PERIOD_NS, tstep=TSTEP, raw=RAW)
 
 
-def read_transition(vin, corner, outcome):
+def read_transition(vin, corner, outcome, switching_point):
     plot = single_plot(outcome)
     time = vector(plot, "time", outcome.raw)
     level = corner.vdd / 2
     start = START_NS * 1e-9
-    rise_in = rise_time(time, vector(plot, "v(t0)", outcome.raw), level, start, outcome.raw)
-    rise_out = rise_time(time, vector(plot, "v(t1)", outcome.raw), level, rise_in, outcome.raw)
+    stage_in = vector(plot, "v(t0)", outcome.raw)
+    stage_out = vector(plot, "v(t1)", outcome.raw)
+    rise_in = rise_time(time, stage_in, level, start, outcome.raw)
+    rise_out = rise_time(time, stage_out, level, rise_in, outcome.raw)
+    fall_a = fall_time(time, vector(plot, "v(xdut.a)", outcome.raw), switching_point, rise_in,
+                       f"{outcome.raw}: node a")
+    fall_in = fall_time(time, stage_in, level, rise_out, outcome.raw)
+    fall_out = fall_time(time, stage_out, level, fall_in, outcome.raw)
     current = vector(plot, "i(vdut)", outcome.raw)
 
     # one evaluation and one reset: the clock's rise to the next rise
@@ -468,7 +541,7 @@ def read_transition(vin, corner, outcome):
     charge = -float(np.trapezoid(current[window], time[window]))
     if not charge > 0:
         raise ExtractionError(f"{outcome.raw}: the stage drew {charge:.3e} C from its supply")
-    return Transition(vin, rise_out - rise_in, charge)
+    return Transition(vin, rise_out - rise_in, charge, fall_a - rise_in, fall_out - fall_in)
 
 
 def delay_gain(transitions, label=""):
@@ -510,9 +583,12 @@ def read_switching_point(outcome):
 
 def _with_split_pullup(cell):
     # in stays high as in evaluation, so the pull-up takes its own gate to hold a at V_M;
-    # with in driving both gates, mst would sit in triode there
-    return [dataclasses.replace(device, gate="pullup") if device.name == "mpu" else device
-            for device in cell.devices]
+    # with in driving both gates, mst would sit in triode there. It is made wider than the
+    # stage's so that it can hold a at V_M against a wide starving device; mst's noise
+    # referred to its own gate does not depend on the load it drives.
+    return [dataclasses.replace(device, gate="pullup", w=device.w * PULLUP_SCALE,
+                                ng=device.ng * PULLUP_SCALE)
+            if device.name == "mpu" else device for device in cell.devices]
 
 
 def bias_deck(cell, corner):
@@ -567,7 +643,7 @@ def read_noise(cell, outcome, switching_point, pullup):
     point = OperatingPoint(V_COM, float(get(operating, "v(n2)")[0]), values["ids"], values["gm"],
                            values["gds"], values["cgg"] + values["cgsol"] + values["cgdol"], values["vdss"])
     if not point.saturated:
-        raise ExtractionError(f"{outcome.raw}: mst is not in saturation "
+        raise SaturationError(f"{outcome.raw}: mst is not in saturation "
                               f"(V_DS {point.v_ds:.3f} V, V_DSsat {point.v_dsat:.3f} V)")
 
     frequency = np.abs(get(spectra, "frequency"))
@@ -622,6 +698,8 @@ class Calibration:
     delay_gain: float
     stage_energy: float
     noise: NoiseResult
+    candidates: dict
+    diodes: dict
     cpu_seconds: dict
     simulated: tuple
 
@@ -629,6 +707,15 @@ class Calibration:
     def stage_delay(self):
         """t_stage at V_com, the mean of the two inputs."""
         return sum(item.delay for item in self.transitions) / len(self.transitions)
+
+    @property
+    def window(self):
+        """Node a's fall from the input's edge to V_M, at V_com."""
+        return sum(item.window for item in self.transitions) / len(self.transitions)
+
+    @property
+    def reset_delay(self):
+        return sum(item.reset for item in self.transitions) / len(self.transitions)
 
     @property
     def noise_density(self):
@@ -648,25 +735,30 @@ def stage_inputs():
     return (round(V_COM - INPUT_STEP, 6), round(V_COM + INPUT_STEP, 6))
 
 
-def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0):
-    """Constants of every corner by name, from cached or new runs under root."""
+def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0, c_a=0.0):
+    """Constants of every corner by name, from cached or new runs under root. c_out and
+    c_a are the drawn line's wiring on each stage's output and on its node a."""
     if jobs < 1:
         raise ValueError(f"jobs must be 1 or more, got {jobs}")
-    if not c_out >= 0:
-        raise ValueError(f"c_out must be zero or more, got {c_out}")
+    for name, value in (("c_out", c_out), ("c_a", c_a)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be zero or more, got {value}")
     cell = delay_stage.build(sizing)
     roles, sizes = device_sizes(cell)
+    swept = {size.folder: size for size in sizes + candidate_sizes()}
+    diodes = {device: diode_size(cell.device(device)) for device in ("mp2", "mn2")}
     root = Path(root)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = {}
         for corner in corners:
             folder = root / corner.name
-            decks = {size.folder: sweep_deck(size, corner) for size in sizes}
+            decks = {folder: sweep_deck(size, corner) for folder, size in swept.items()}
+            decks.update({f"diode_{size.folder}": diode_deck(size, corner) for size in diodes.values()})
             decks["switching_point"] = switching_deck(cell, corner)
             decks["bias"] = bias_deck(cell, corner)
             for vin in stage_inputs():
-                decks[f"stage_vin_{vin:.3f}"] = stage_deck(cell, corner, vin, c_out)
+                decks[f"stage_vin_{vin:.3f}"] = stage_deck(cell, corner, vin, c_out, c_a)
             first[corner.name] = {name: pool.submit(cached_run, deck, folder / name)
                                   for name, deck in decks.items()}
         outcomes = {name: {run: future.result() for run, future in runs.items()}
@@ -687,19 +779,23 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0):
     for corner in corners:
         done = outcomes[corner.name]
         switching_point, pullup = biases[corner.name]
-        sweeps = {size: read_sweep(size, corner, done[size.folder]) for size in sizes}
+        every_sweep = {folder: read_sweep(size, corner, done[folder]) for folder, size in swept.items()}
+        sweeps = {size: every_sweep[size.folder] for size in sizes}
+        candidates = {size.l: every_sweep[size.folder] for size in candidate_sizes()}
+        diode_sweeps = {device: read_diode(size, done[f"diode_{size.folder}"])
+                        for device, size in diodes.items()}
         starving_sweep = sweeps[roles["mst"]]
         starving = starving_sweep.at(V_COM)
         if not starving.saturated:
-            raise ExtractionError(f"{corner.name}: mst is not saturated at V_GS = {V_COM} V, "
+            raise SaturationError(f"{corner.name}: mst is not saturated at V_GS = {V_COM} V, "
                                   f"V_DS = {starving.v_ds} V (V_DSsat {starving.v_dsat:.3f} V)")
-        transitions = tuple(read_transition(vin, corner, done[f"stage_vin_{vin:.3f}"])
+        transitions = tuple(read_transition(vin, corner, done[f"stage_vin_{vin:.3f}"], switching_point)
                             for vin in stage_inputs())
         gain = delay_gain(transitions, corner.name)
         energy = corner.vdd * sum(item.charge for item in transitions) / len(transitions)
         found[corner.name] = Calibration(
             corner, sweeps, roles, starving, starving_sweep.v_th, switching_point, transitions, gain,
-            energy, read_noise(cell, done["noise"], switching_point, pullup),
+            energy, read_noise(cell, done["noise"], switching_point, pullup), candidates, diode_sweeps,
             {name: outcome.cpu_seconds for name, outcome in done.items()},
             tuple(name for name, outcome in done.items() if outcome.simulated))
     return found
@@ -709,15 +805,16 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0):
 
 def report_rows(results):
     header = ("| corner | V_th (V) | I_D (uA) | g_m (uS) | g_m/I_D (1/V) | g_ds (uS) | C_gg (fF) "
-              "| V_M (V) | t_stage (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) "
-              "| noise pole (MHz) | CPU (s) |")
-    rows = [header, "|" + "---|" * 14]
+              "| V_M (V) | t_stage (ns) | T_w (ns) | reset (ns) | A_t (ps/mV) | E_stage (fJ) "
+              "| S_v (nV/√Hz) | noise pole (MHz) | CPU (s) |")
+    rows = [header, "|" + "---|" * 16]
     for item in results.values():
         point = item.starving
         rows.append(
             f"| {item.corner.name} | {item.v_th:.3f} | {point.current * 1e6:.2f} | {point.gm * 1e6:.1f} "
             f"| {point.gm_over_current:.2f} | {point.gds * 1e6:.3f} | {point.c_gg * 1e15:.2f} "
-            f"| {item.switching_point:.3f} | {item.stage_delay * 1e9:.4f} | {item.delay_gain * 1e9:.3f} "
+            f"| {item.switching_point:.3f} | {item.stage_delay * 1e9:.4f} | {item.window * 1e9:.4f} "
+            f"| {item.reset_delay * 1e9:.4f} | {item.delay_gain * 1e9:.3f} "
             f"| {item.stage_energy * 1e15:.1f} | {math.sqrt(item.noise_density) * 1e9:.2f} "
             f"| {item.noise.corner_frequency / 1e6:.0f} | {sum(item.cpu_seconds.values()):.2f} |")
     return rows
@@ -732,16 +829,13 @@ def main(argv=None):
     parser.add_argument("--root", default="build/calibration")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--c-out", type=float, default=0.0, help="tap wiring on out, in farad")
+    parser.add_argument("--c-a", type=float, default=0.0, help="wiring on node a, in farad")
     args = parser.parse_args(argv)
 
     try:
         sizing = design.load(args.design)
-        table = {corner.name: corner for corner in spice.corners(args.limits)}
-        wanted = [name for name in args.corners.split(",") if name]
-        unknown = [name for name in wanted if name not in table]
-        if unknown or not wanted:
-            raise CalibrationError(f"{args.limits} has no corner {', '.join(unknown) or '(none given)'}")
-        results = calibrate(sizing, [table[name] for name in wanted], args.root, args.jobs, args.c_out)
+        results = calibrate(sizing, spice.named_corners(args.limits, args.corners), args.root, args.jobs,
+                            args.c_out, args.c_a)
     except (spice.SimulationError, design.DesignError, ValueError) as err:
         print(f"calibration: {err}", file=sys.stderr)
         return 1

@@ -212,8 +212,17 @@ def max_frequency(t_d, t_w, t_reset):
     return _evaluate(LAWS[F_max], t_d=t_d, t_w=t_w, t_reset=t_reset)
 
 
+_COMPILED = {}
+
+
 def _evaluate(expression, **values):
-    return float(expression.subs({_BY_NAME[name]: value for name, value in values.items()}))
+    # the sizing evaluates the laws many thousand times, so each is compiled once
+    names = tuple(sorted(values))
+    key = (expression, names)
+    if key not in _COMPILED:
+        _COMPILED[key] = sympy.lambdify([_BY_NAME[name] for name in names], expression,
+                                        modules=[{"Max": max}, "math"])
+    return float(_COMPILED[key](*(values[name] for name in names)))
 
 
 def _stages(N):

@@ -54,6 +54,16 @@ def corners(limits_path):
     return found
 
 
+def named_corners(limits_path, names):
+    """The corners named in a comma-separated list, in its order, from the limits file."""
+    table = {corner.name: corner for corner in corners(limits_path)}
+    wanted = [name for name in names.split(",") if name]
+    unknown = [name for name in wanted if name not in table]
+    if unknown or not wanted:
+        raise SimulationError(f"{limits_path} has no corner {', '.join(unknown) or '(none given)'}")
+    return [table[name] for name in wanted]
+
+
 def render(template, **values):
     return TEMPLATES.get_template(template).render(**values)
 

@@ -22,6 +22,7 @@ class Transition:
     qeval_c: float
     qreset_c: float
     cpu_s: float
+    twindow_s: float = None
 
     def energy_j(self, vdd):
         return (self.qeval_c + self.qreset_c) * vdd
@@ -40,10 +41,6 @@ class HandCalc:
     def delay_s(self):
         """C_L (vdd - V_M) / I_D: the starved node falls from vdd to the next inverter's threshold."""
         return swing_delay(self.c_starved_f, self.vdd - self.v_trip, self.current_a)
-
-    @property
-    def delay_half_swing_s(self):
-        return hand_delay(self.c_starved_f, self.vdd, self.current_a)
 
     @property
     def energy_j(self):
@@ -170,15 +167,17 @@ def hand_calculation(stage, corner, run_dir, wiring_a_f=0.0, wiring_out_f=0.0):
     return HandCalc(corner.name, corner.vdd, v_trip, values["-i(va)"], c_starved, c_out)
 
 
-def transition(corner, netlist, run_dir, tstep="20p", high_ns=6, period_ns=12, vin=V_COM):
-    """Simulate one starved transition of the stage in netlist, driven and loaded by copies."""
+def transition(corner, netlist, run_dir, tstep="20p", high_ns=6, period_ns=12, vin=V_COM, v_trip=None):
+    """Simulate one starved transition of the stage in netlist, driven and loaded by copies;
+    with v_trip, also the window from the input's edge to node a's fall through it."""
     deck = spice.render("stage_transition.sp.j2", corner=corner, vin=vin,
                         netlist=str(Path(netlist).resolve()), tstep=tstep,
-                        high_ns=high_ns, period_ns=period_ns)
+                        high_ns=high_ns, period_ns=period_ns, v_trip=v_trip)
     output, cpu = spice.run_timed(deck, run_dir, "stage_transition.sp")
-    values = spice.measures(output, ["tstage", "treset", "qeval", "qreset"])
+    names = ["tstage", "treset", "qeval", "qreset"] + (["twindow"] if v_trip is not None else [])
+    values = spice.measures(output, names)
     return Transition(corner.name, values["tstage"], values["treset"],
-                      -values["qeval"], -values["qreset"], cpu)
+                      -values["qeval"], -values["qreset"], cpu, values.get("twindow"))
 
 
 def reset_delays(corner, netlist, run_dir, inputs, high_ns=120, tstep="20p"):
@@ -213,7 +212,8 @@ class Characterisation:
 
     @property
     def delay_ratio(self):
-        return self.transition.tstage_s / self.hand.delay_half_swing_s
+        """Node a's window, simulated, over C_L (vdd - V_M) / I_D."""
+        return self.transition.twindow_s / self.hand.delay_s
 
     @property
     def energy_ratio(self):
@@ -228,20 +228,21 @@ def characterise(sizing, netlist, corner, run_dir, tstep="20p"):
     wiring_out = wiring_capacitance(text, LOAD_NET)
     stage = delay_stage.build(sizing)
     hand = hand_calculation(stage, corner, run_dir / "hand", wiring_a, wiring_out)
-    simulated = transition(corner, netlist, run_dir / "tran", tstep)
+    simulated = transition(corner, netlist, run_dir / "tran", tstep, v_trip=hand.v_trip)
     return Characterisation(corner.name, hand, simulated, wiring_a, wiring_out)
 
 
 def report_rows(results):
-    header = ("| corner | I_D (uA) | C_a (fF) | C_out (fF) | hand C·vdd/2I (ns) | simulated (ns) "
-              "| ratio | reset (ns) | E (fJ) | C·vdd² (fJ) | ratio |")
-    rows = [header, "|" + "---|" * 11]
+    header = ("| corner | I_D (uA) | C_a (fF) | C_out (fF) | hand C·(vdd-V_M)/I (ns) | window (ns) "
+              "| ratio | t_stage (ns) | reset (ns) | E (fJ) | C·vdd² (fJ) | ratio |")
+    rows = [header, "|" + "---|" * 12]
     for item in results:
         hand, tran = item.hand, item.transition
         rows.append(
             f"| {item.corner} | {hand.current_a * 1e6:.1f} | {hand.c_starved_f * 1e15:.1f} "
-            f"| {hand.c_out_f * 1e15:.1f} | {hand.delay_half_swing_s * 1e9:.3f} "
-            f"| {tran.tstage_s * 1e9:.3f} | {item.delay_ratio:.2f} | {tran.treset_s * 1e9:.3f} "
+            f"| {hand.c_out_f * 1e15:.1f} | {hand.delay_s * 1e9:.3f} "
+            f"| {tran.twindow_s * 1e9:.3f} | {item.delay_ratio:.2f} | {tran.tstage_s * 1e9:.3f} "
+            f"| {tran.treset_s * 1e9:.3f} "
             f"| {tran.energy_j(hand.vdd) * 1e15:.1f} | {hand.energy_j * 1e15:.1f} "
             f"| {item.energy_ratio:.2f} |")
     return rows

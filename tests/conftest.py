@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from gougeline import design, spice
 from gougeline import kit as kits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,6 +35,16 @@ def root():
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture(scope="session")
+def corners():
+    return {corner.name: corner for corner in spice.corners(ROOT / "signoff/comparator.limits.toml")}
+
+
+@pytest.fixture(scope="session")
+def comparator_sizing():
+    return design.load(ROOT / "design/comparator.json")
 
 
 @pytest.fixture

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy import constants
 
-from gougeline import calibration, design, spice, stage
+from gougeline import calibration, spice, stage
 from gougeline.cells import delay_stage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,24 +18,14 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # doc/comparator.md, Measured figures: the extracted stage at vin = 0.6 V and, at ss_cold,
 # at 0.35 V and 0.85 V
-EXTRACTED_DELAY_TT = 0.929e-9
-EXTRACTED_DELAY_SS_COLD = {0.35: 41.362e-9, 0.60: 1.431e-9, 0.85: 0.513e-9}
+EXTRACTED_DELAY_TT = 0.475e-9
+EXTRACTED_DELAY_SS_COLD = {0.35: 27.722e-9, 0.60: 0.669e-9, 0.85: 0.331e-9}
 
 NOISE_BAND = (1 / 1.5, 1.5)
 FACTOR_OF_TWO = (0.5, 2.0)
 # the sqrt(I_D) extrapolation and PSP's own vth differ in definition
 THRESHOLD_TOLERANCE = 0.04
 GM_TOLERANCE = 0.05
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return {corner.name: corner for corner in spice.corners(ROOT / "signoff/comparator.limits.toml")}
-
-
-@pytest.fixture(scope="module")
-def comparator_sizing():
-    return design.load(ROOT / "design/comparator.json")
 
 
 @pytest.fixture(scope="module")
@@ -188,7 +178,8 @@ def test_threshold_with_steepest_point_at_the_start_fails():
 # stage figures from synthetic records
 
 def transitions(first, second):
-    return (calibration.Transition(0.595, first, 1e-14), calibration.Transition(0.605, second, 1e-14))
+    return (calibration.Transition(0.595, first, 1e-14, first / 2, 0.3e-9),
+            calibration.Transition(0.605, second, 1e-14, second / 2, 0.3e-9))
 
 
 def test_delay_gain_is_positive_when_the_higher_input_is_faster():
@@ -202,30 +193,63 @@ def test_delay_gain_of_a_stage_not_faster_at_the_higher_input_fails(delays):
         calibration.delay_gain(transitions(*delays))
 
 
-def transient(out_rises=True, stop_ns=13.0):
+def ramp(time, start, stop, rise=0.1e-9):
+    """0 to 1.2 V from start, back to 0 V from stop, each edge rise long."""
+    up = np.clip((time - start) / rise, 0, 1)
+    down = np.clip((time - stop) / rise, 0, 1)
+    return (up - down) * 1.2
+
+
+def transient(out_rises=True, stop_ns=13.0, a_falls=True, out_falls=True):
     time = np.linspace(0, stop_ns * 1e-9, 1301)
     clock = 1e-9
-    t0 = np.clip((time - clock - 0.2e-9) / 0.1e-9, 0, 1) * 1.2
-    t1 = np.clip((time - clock - 1.1e-9) / 0.1e-9, 0, 1) * 1.2 if out_rises else np.zeros_like(time)
+    t0 = ramp(time, clock + 0.2e-9, clock + 6.2e-9)
+    if out_rises:
+        t1 = ramp(time, clock + 1.1e-9, clock + 6.6e-9 if out_falls else 2 * stop_ns * 1e-9)
+    else:
+        t1 = np.zeros_like(time)
+    # node a falls from 1.2 V at 2 V/ns from the input's midpoint, back up in reset
+    a = np.clip(1.2 - (time - clock - 0.25e-9) * 2e9, 0, 1.2) if a_falls else np.full_like(time, 1.2)
+    a = np.where(time > clock + 6.3e-9, 1.2, a)
     current = np.where((time > clock) & (time < clock + 2e-9), -10e-6, 0.0)
-    plot = {"time": time, "v(t0)": t0, "v(t1)": t1, "i(vdut)": current}
+    plot = {"time": time, "v(t0)": t0, "v(t1)": t1, "v(xdut.a)": a, "i(vdut)": current}
     return calibration.Outcome([plot], 0.0, False, Path("synthetic.raw"))
 
 
 def test_transition_of_a_synthetic_record(corners):
-    item = calibration.read_transition(0.6, corners["tt"], transient())
+    item = calibration.read_transition(0.6, corners["tt"], transient(), 0.7)
     assert item.delay == pytest.approx(0.9e-9, rel=1e-3)
     assert item.charge == pytest.approx(20e-15, rel=2e-2)
+    # node a reaches 0.7 V 0.25 ns after its fall began, the input's midpoint
+    assert item.window == pytest.approx(0.25e-9, rel=1e-2)
+    assert item.reset == pytest.approx(0.4e-9, rel=1e-2)
+
+
+def test_window_follows_the_switching_point(corners):
+    high = calibration.read_transition(0.6, corners["tt"], transient(), 0.9)
+    low = calibration.read_transition(0.6, corners["tt"], transient(), 0.5)
+    assert high.window < low.window
+    assert low.window - high.window == pytest.approx(0.2e-9, rel=1e-2)
 
 
 def test_transition_whose_output_never_rises_fails(corners):
     with pytest.raises(calibration.ExtractionError, match="no rise through"):
-        calibration.read_transition(0.6, corners["tt"], transient(out_rises=False))
+        calibration.read_transition(0.6, corners["tt"], transient(out_rises=False), 0.7)
+
+
+def test_transition_whose_node_a_never_reaches_the_switching_point_fails(corners):
+    with pytest.raises(calibration.ExtractionError, match="node a: no fall through"):
+        calibration.read_transition(0.6, corners["tt"], transient(a_falls=False), 0.7)
+
+
+def test_transition_whose_output_never_resets_fails(corners):
+    with pytest.raises(calibration.ExtractionError, match="no fall through"):
+        calibration.read_transition(0.6, corners["tt"], transient(out_falls=False), 0.7)
 
 
 def test_transition_shorter_than_a_period_fails(corners):
     with pytest.raises(calibration.ExtractionError, match="before one clock period"):
-        calibration.read_transition(0.6, corners["tt"], transient(stop_ns=12.5))
+        calibration.read_transition(0.6, corners["tt"], transient(stop_ns=12.5), 0.7)
 
 
 def test_transfer_with_two_crossings_fails():
@@ -403,6 +427,11 @@ def test_every_delay_stage_size_is_swept(results, comparator_sizing):
              for entry in comparator_sizing["delay_stage"]["devices"].values()}
     for item in results.values():
         assert {(size.w, size.l, size.ng) for size in item.sweeps} == sizes
+        assert sorted(item.candidates) == sorted(calibration.CANDIDATE_LENGTHS)
+        assert {sweep.size.w for sweep in item.candidates.values()} == {calibration.CANDIDATE_WIDTH}
+        assert {device: sweep.size.l for device, sweep in item.diodes.items()} == {
+            "mp2": comparator_sizing["delay_stage"]["devices"]["mp2"]["l"],
+            "mn2": comparator_sizing["delay_stage"]["devices"]["mn2"]["l"]}
         assert set(item.roles) == set(comparator_sizing["delay_stage"]["devices"])
 
 
@@ -452,7 +481,7 @@ def test_delay_gain_at_tt_against_two_stage_runs(results, comparator_sizing, tmp
     ratio, inside = stage.ratio_within(item.delay_gain, numeric, *FACTOR_OF_TWO)
     assert inside, f"A_t {item.delay_gain:.3e} s/V against {numeric:.3e} s/V (ratio {ratio:.2f})"
     ratio, inside = stage.ratio_within(item.stage_delay, EXTRACTED_DELAY_TT, *FACTOR_OF_TWO)
-    assert inside, f"t_stage {item.stage_delay * 1e9:.3f} ns against the extracted 0.929 ns"
+    assert inside, f"t_stage {item.stage_delay * 1e9:.3f} ns against the extracted 0.475 ns"
 
 
 def test_delay_gain_at_ss_cold_between_the_extracted_secants(results):

@@ -1,5 +1,5 @@
 {% from "calibration_devices.sp.j2" import instance -%}
-* delay_stage transition at vin = {{ '%g' % vin }} V, c_out = {{ '%g' % c_out }} F, corner {{ corner.name }}
+* delay_stage transition at vin = {{ '%g' % vin }} V, c_a = {{ '%g' % c_a }} F, c_out = {{ '%g' % c_out }} F, corner {{ corner.name }}
 .lib cornerMOSlv.lib mos_{{ corner.process }}
 .temp {{ corner.temp }}
 .param vdd={{ corner.vdd }}
@@ -8,6 +8,9 @@
 {% for device in devices -%}
 {{ instance(device) }}
 {% endfor -%}
+{% if c_a > 0 -%}
+ca a vss {{ '%g' % c_a }}
+{% endif -%}
 .ends
 
 vdd vdd 0 {vdd}
@@ -17,14 +20,18 @@ vin vin 0 {{ '%g' % vin }}
 vctl ctl 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {{ start_ns }}n 50p 50p {{ high_ns }}n {{ period_ns }}n)
 
+* every output carries the tap wiring of the drawn line
 xdrive clk t0 vin ctl vdd vss delay_stage
 xdut t0 t1 vin ctl vdut vss delay_stage
 xload t1 t2 vin ctl vdd vss delay_stage
-cout t1 vss {{ '%g' % c_out }}
-
+{% if c_out > 0 -%}
+cout0 t0 vss {{ '%g' % c_out }}
+cout1 t1 vss {{ '%g' % c_out }}
+cout2 t2 vss {{ '%g' % c_out }}
+{% endif %}
 .control
 set num_threads=1
-save v(t0) v(t1) i(vdut)
+save v(t0) v(t1) v(xdut.a) i(vdut)
 tran {{ tstep }} {{ start_ns + period_ns }}n
 write {{ raw }}
 quit

@@ -17,6 +17,9 @@ xload t1 t2 vin ctl vdd vss delay_stage
 
 .meas tran tstage trig v(t0) val={vdd/2} rise=1 targ v(t1) val={vdd/2} rise=1
 .meas tran treset trig v(t0) val={vdd/2} fall=1 targ v(t1) val={vdd/2} fall=1
+{% if v_trip is not none -%}
+.meas tran twindow trig v(t0) val={vdd/2} rise=1 targ v(xdut.a) val={{ '%.4f' % v_trip }} fall=1
+{% endif -%}
 .meas tran qeval integ i(vdut) from=1n to={{ 1 + high_ns }}n
 .meas tran qreset integ i(vdut) from={{ 1 + high_ns }}n to={{ 1 + period_ns }}n
 
