@@ -503,14 +503,15 @@ class Transition:
     """One evaluation and one reset of the stage under test.
 
     delay runs from its input's rise through vdd/2 to its output's, window from the same
-    point to node a's fall through V_M, and reset from its input's fall through vdd/2 to
-    its output's.
+    point to node a's fall through V_M, reset from its input's fall through vdd/2 to its
+    output's, and rise is the output's rise from 10 % to 90 % of vdd.
     """
     vin: float
     delay: float
     charge: float
     window: float
     reset: float
+    rise: float
 
 
 def stage_deck(cell, corner, vin, c_out, c_a=0.0):
@@ -530,6 +531,8 @@ def read_transition(vin, corner, outcome, switching_point):
     rise_out = rise_time(time, stage_out, level, rise_in, outcome.raw)
     fall_a = fall_time(time, vector(plot, "v(xdut.a)", outcome.raw), switching_point, rise_in,
                        f"{outcome.raw}: node a")
+    rise_low = rise_time(time, stage_out, 0.1 * corner.vdd, start, outcome.raw)
+    rise_high = rise_time(time, stage_out, 0.9 * corner.vdd, rise_out, outcome.raw)
     fall_in = fall_time(time, stage_in, level, rise_out, outcome.raw)
     fall_out = fall_time(time, stage_out, level, fall_in, outcome.raw)
     current = vector(plot, "i(vdut)", outcome.raw)
@@ -541,7 +544,8 @@ def read_transition(vin, corner, outcome, switching_point):
     charge = -float(np.trapezoid(current[window], time[window]))
     if not charge > 0:
         raise ExtractionError(f"{outcome.raw}: the stage drew {charge:.3e} C from its supply")
-    return Transition(vin, rise_out - rise_in, charge, fall_a - rise_in, fall_out - fall_in)
+    return Transition(vin, rise_out - rise_in, charge, fall_a - rise_in, fall_out - fall_in,
+                      rise_high - rise_low)
 
 
 def delay_gain(transitions, label=""):
@@ -716,6 +720,11 @@ class Calibration:
     @property
     def reset_delay(self):
         return sum(item.reset for item in self.transitions) / len(self.transitions)
+
+    @property
+    def output_rise(self):
+        """The output's rise from 10 % to 90 % of vdd, at V_com."""
+        return sum(item.rise for item in self.transitions) / len(self.transitions)
 
     @property
     def noise_density(self):

@@ -188,11 +188,15 @@ def read_fixed(corner, outcome):
 
 # the whole characterisation
 
-def characterise(sizing, corners, root="build/calibration", jobs=3, c_line=0.0, c_tap=0.0, wiring=None):
-    """FixedPath of every corner by name, from cached or new runs under root."""
+def characterise(sizing, corners, root="build/calibration", jobs=3, c_line=0.0, c_tap=0.0, wiring=None,
+                 edges=None):
+    """FixedPath of every corner by name, from cached or new runs under root. edges gives
+    the taps' ramp in ps by corner name, EDGE_PS where it names none."""
     if jobs < 1:
         raise ValueError(f"jobs must be 1 or more, got {jobs}")
-    decks = {corner.name: fixed_deck(sizing, corner, c_line, c_tap, wiring=wiring) for corner in corners}
+    edges = edges or {}
+    decks = {corner.name: fixed_deck(sizing, corner, c_line, c_tap, edges.get(corner.name, EDGE_PS), wiring)
+             for corner in corners}
     root = Path(root)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner.name: pool.submit(cached_run, decks[corner.name], root / corner.name / FOLDER)

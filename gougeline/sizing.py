@@ -479,6 +479,7 @@ def unreachable_rows(models, targets, limits, margins):
 class Round:
     candidate: Candidate
     constants: dict
+    fixed: dict
     models: dict
     rows: dict
 
@@ -496,22 +497,26 @@ def drawn_area(sizing):
     return box.width() * box.height()
 
 
-def fixed_path(sizing, corners, root, jobs, wiring_means):
-    """The multiplexers, the detector and the decoder with the drawn wiring on each net."""
+def fixed_path(sizing, corners, root, jobs, wiring_means, constants):
+    """The multiplexers, the detector and the decoder with the drawn wiring on each net,
+    their taps rising as the calibrated stage's output does (its 10 % to 90 % rise taken
+    as 80 % of a linear ramp)."""
+    edges = {name: round(item.output_rise / 0.8 * 1e12) for name, item in constants.items()}
     return fixedpath.characterise(sizing, corners, root, jobs, c_tap=wiring_means["tap_f"],
-                                  wiring=wiring_means["fixed_path_f"])
+                                  wiring=wiring_means["fixed_path_f"], edges=edges)
 
 
-def models_at(x, sizing, reference, corners, fixed, wiring_means, root, jobs, arbiter):
+def models_at(x, sizing, reference, corners, wiring_means, root, jobs, arbiter):
     trial = copy.deepcopy(sizing)
     trial["delay_stage"]["devices"] = x.devices(reference)
     constants = calibration.calibrate(trial, corners, root, jobs, c_out=wiring_means["tap_f"],
                                       c_a=wiring_means["node_a_f"])
+    fixed = fixed_path(sizing, corners, root, jobs, wiring_means, constants)
     a_vt = pelgrom("nmos") * 1e-6
     models = {corner.name: StageModel(x, constants[corner.name], fixed[corner.name],
                                       wiring_means["tap_f"], a_vt, a_vt, arbiter["w"] * arbiter["l"] * 1e-12)
               for corner in corners}
-    return constants, models
+    return constants, fixed, models
 
 
 def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring_path=WIRING,
@@ -522,7 +527,6 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
     beginning = start(sizing)
     wiring_means = wiring.load(wiring_path)
     arbiter = sizing["phase_detector"]["devices"][ARBITER]
-    fixed = fixed_path(sizing, corners, root, jobs, wiring_means)
 
     reference = dict(beginning)
     x = on_grid(Candidate.of(beginning), reference)
@@ -530,8 +534,8 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
     for number in range(1, ROUNDS + 1):
         log(f"round {number}: {describe(x)}")
         try:
-            constants, models = models_at(x, sizing, reference, corners, fixed, wiring_means, root, jobs,
-                                          arbiter)
+            constants, fixed, models = models_at(x, sizing, reference, corners, wiring_means, root, jobs,
+                                                 arbiter)
         except calibration.SaturationError as err:
             # the model's headroom is an estimate, so a step that leaves mst in triode is
             # halved back towards the last calibrated round
@@ -541,7 +545,7 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
             x = halfway(rounds[-1].candidate, x, reference)
             continue
         rows = worst(models, x)
-        rounds.append(Round(x, constants, models, rows))
+        rounds.append(Round(x, constants, fixed, models, rows))
         log("  calibrated: " + ", ".join(
             f"{row} {value / ROWS[row][1]:.4g} {ROWS[row][0]} ({corner})" for row, (value, corner) in rows.items()))
         following = optimise(models, limits_table, wanted, reference, x, STEP * SHRINK ** (number - 1))
@@ -552,7 +556,8 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
         x = following
 
     runs = [seconds for item in rounds for constants in item.constants.values()
-            for seconds in constants.cpu_seconds.values()] + [path.cpu_seconds for path in fixed.values()]
+            for seconds in constants.cpu_seconds.values()]
+    runs += [path.cpu_seconds for item in rounds for path in item.fixed.values()]
     log(f"ngspice CPU over {len(rounds)} rounds: {sum(runs):.1f} s in {len(runs)} runs, "
         f"cached runs counted at their first CPU time")
 
@@ -563,8 +568,7 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
     if area > limits_table["area"] * (1 - wanted["area"]):
         raise Unreachable(f"area: the sized comparator draws {area:.0f} um2, over "
                           f"{limits_table['area'] * (1 - wanted['area']):.0f} um2 with its margin")
-    result["predictions"] = predictions(chosen, limits_table, wanted, area, sizing, fixed, wiring_means,
-                                        len(rounds))
+    result["predictions"] = predictions(chosen, limits_table, wanted, area, wiring_means, len(rounds))
     return result
 
 
@@ -609,12 +613,12 @@ def significant(value, digits=4):
     return float(f"{value:.{digits}g}")
 
 
-def predictions(chosen, limits_table, wanted, area, sizing, fixed, wiring_means, rounds):
+def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
     x = chosen.candidate
     corners = {}
     for name, model in chosen.models.items():
         constants = model.constants
-        fixed_path = fixed[name]
+        fixed_path = chosen.fixed[name]
         a_t = model.stage_gain(x)
         modes = {}
         for mode in MODES:
@@ -724,8 +728,7 @@ def trade(sizing, corners, root="build/calibration", jobs=3, wiring_path=WIRING)
     kit.load(sizing["kit"])
     reference = start(sizing)
     wiring_means = wiring.load(wiring_path)
-    fixed = fixed_path(sizing, corners, root, jobs, wiring_means)
     x = Candidate.of(sizing["delay_stage"]["devices"])
-    _, models = models_at(x, sizing, reference, corners, fixed, wiring_means, root, jobs,
+    _, _, models = models_at(x, sizing, reference, corners, wiring_means, root, jobs,
                              sizing["phase_detector"]["devices"][ARBITER])
     return trade_rows(models, x, reference)

@@ -178,8 +178,8 @@ def test_threshold_with_steepest_point_at_the_start_fails():
 # stage figures from synthetic records
 
 def transitions(first, second):
-    return (calibration.Transition(0.595, first, 1e-14, first / 2, 0.3e-9),
-            calibration.Transition(0.605, second, 1e-14, second / 2, 0.3e-9))
+    return (calibration.Transition(0.595, first, 1e-14, first / 2, 0.3e-9, 0.2e-9),
+            calibration.Transition(0.605, second, 1e-14, second / 2, 0.3e-9, 0.2e-9))
 
 
 def test_delay_gain_is_positive_when_the_higher_input_is_faster():
@@ -223,6 +223,8 @@ def test_transition_of_a_synthetic_record(corners):
     # node a reaches 0.7 V 0.25 ns after its fall began, the input's midpoint
     assert item.window == pytest.approx(0.25e-9, rel=1e-2)
     assert item.reset == pytest.approx(0.4e-9, rel=1e-2)
+    # the output's 0.1 ns ramp, from 10 % to 90 %
+    assert item.rise == pytest.approx(0.08e-9, rel=2e-2)
 
 
 def test_window_follows_the_switching_point(corners):

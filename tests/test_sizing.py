@@ -201,10 +201,8 @@ def models(committed):
     corners = {corner.name: corner for corner in spice.corners(LIMITS)}
     sized = sizing.Candidate.of(committed["delay_stage"]["devices"])
     means = sizing.wiring.load(ROOT / sizing.WIRING)
-    fixed = sizing.fixed_path(committed, [corners[name] for name in CORNERS], ROOT / "build/calibration", 3,
-                              means)
-    constants, found = sizing.models_at(sized, committed, committed["sizing"]["start"],
-                                           [corners[name] for name in CORNERS], fixed,
+    constants, _, found = sizing.models_at(sized, committed, committed["sizing"]["start"],
+                                           [corners[name] for name in CORNERS],
                                            means, ROOT / "build/calibration", 3,
                                            committed["phase_detector"]["devices"]["arbiter_n"])
     return sized, constants, found
