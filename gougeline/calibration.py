@@ -206,8 +206,7 @@ def simulate(deck_text, folder):
 
     code = KitNgspice.run(deck.resolve(), cwd=folder.resolve(), exe_log=True)
     output = "".join(path.read_text(errors="replace") for path in logs if path.is_file())
-    errors = [line.strip() for line in output.splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line) or "failed" in line.lower()]
+    errors = spice.error_lines(output)
     if code != 0:
         raise RunError(f"{deck}: ngspice exited {code}" + (f" ({errors[0]})" if errors else ""))
     if errors:

@@ -104,10 +104,29 @@ def run(deck_text, run_dir, deck_name="deck.sp", timeout_s=900):
     (run_dir / "ngspice.log").write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"{run_dir / deck_name}: ngspice exited {done.returncode}")
-    for line in output.splitlines():
-        if re.match(r"\s*(Error|ERROR)\b", line) or "failed" in line.lower():
-            raise SimulationError(f"{run_dir / deck_name}: {line.strip()}")
+    errors = error_lines(output)
+    if errors:
+        raise SimulationError(f"{run_dir / deck_name}: {errors[0]}")
     return output
+
+
+STEPPING = re.compile(r"\s*Warning: (Dynamic gmin|True gmin|gmin|Source) stepping failed", re.IGNORECASE)
+STEPPED = re.compile(r"\s*Note: (Dynamic gmin|True gmin|gmin|Source) stepping completed", re.IGNORECASE)
+
+
+def error_lines(output):
+    """ngspice's error and failure lines. The operating point tries gmin stepping and then
+    source stepping in turn, so a stepping that failed counts only when no later stepping
+    of the same search completed."""
+    lines = output.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if not (re.match(r"\s*(Error|ERROR)\b", line) or "failed" in line.lower()):
+            continue
+        if STEPPING.match(line) and any(STEPPED.match(later) for later in lines[index + 1:index + 8]):
+            continue
+        found.append(line.strip())
+    return found
 
 
 def run_timed(deck_text, run_dir, deck_name="deck.sp"):

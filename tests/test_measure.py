@@ -145,3 +145,29 @@ def test_spread_refuses_too_few_or_non_positive_figures(values):
 def test_spread_just_past_a_tenth_is_seen():
     assert stage.spread([0.5e-9, 0.5e-9 * 1.1001]) > 1.1
     assert stage.spread([0.5e-9 * 1.0999, 0.5e-9]) <= 1.1
+
+
+# ngspice's operating-point search
+
+SEARCH = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+"""
+
+
+def test_stepping_that_a_later_stepping_completes_is_no_error():
+    assert spice.error_lines(SEARCH + "Note: Source stepping completed\n") == []
+
+
+def test_stepping_that_no_later_stepping_completes_is_an_error():
+    found = spice.error_lines(SEARCH + "Warning: source stepping failed\n")
+    assert found == ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed",
+                     "Warning: source stepping failed"]
+
+
+def test_other_failures_and_errors_stay_errors():
+    output = "Note: Source stepping completed\nError: no such vector v(x)\ndoAnalyses: TRAN:  Timestep too small; failed\n"
+    assert spice.error_lines(output) == ["Error: no such vector v(x)",
+                                         "doAnalyses: TRAN:  Timestep too small; failed"]
