@@ -268,9 +268,12 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        output pulse stated. A short run at F_max and the slowest corner
        takes modes 1 and 7 with the sign alternating, and make retarget is
        held to that F_max.
-     - The run at F_max and the datasheet, not built yet
-       (unbuilt:sizing:gougeline-size for the F_max figure,
-       unbuilt:make:retarget for the run at F_max,
+     - F_max per mode and corner from the law in gougeline/laws.py, written
+       by gougeline size into design/comparator.json with t_w = 1 ns (50 MHz
+       in mode 7 at ss_cold, doc/comparator.md, Laws and calibration;
+       tests/test_sizing.py checks it against t_d, t_w and t_reset by hand).
+       The run at F_max and the datasheet are not built yet
+       (unbuilt:make:retarget for the run at F_max,
        unbuilt:datasheet:comparator for t_w).
    * - 3
      - A nan from a mode without a decision is lost in an aggregate
@@ -298,3 +301,45 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        commit 0a9fbbe. The decision and modes benches, which must fail in
        the same case, are not built yet
        (unbuilt:benches:outputs-low-in-reset).
+
+Found while sizing
+------------------
+
+These came up while the sizing engine was built and its comparator was
+simulated. They are numbered on from the third round's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 25 7 28 23
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 5
+     - The function bench's 200 ps step lets the wrong line win
+     - With the sized stage a mode-1 cycle at +10 mV and ff_hot brings
+       linep 21 ps to 25 ps ahead of linen. At a tstep of 200 ps the
+       extracted comparator let outn win the first cycle, while 100 ps,
+       50 ps and 20 ps gave outp. A coarse step can as well pass a
+       decision that a fine one fails.
+     - high
+     - The function bench runs at 50 ps (gougeline/benches.py), at about
+       twice the CPU of 100 ps.
+     - The function bench at three corners on the extracted comparator
+       (doc/comparator.md, Function of tdc_comparator).
+   * - 6
+     - The stage's noise law needs mst in saturation until node a reaches
+       V_M
+     - Lowering V_M buys noise cheaply, and the first sizing runs drove it
+       down until the .noise bias found mst in triode (V_DS 0.264 V against
+       V_DSsat 0.272 V at tt).
+     - medium
+     - The sizing keeps mst 30 mV into saturation at V_M by the laws, and a
+       round that the calibration still finds in triode is halved back
+       towards the last calibrated round.
+     - gougeline/sizing.py, the calibration's saturation check
+       (tests/test_calibration.py).
+

@@ -44,34 +44,60 @@ When ctl is low, men is open and mkp holds node a at vdd, so out stays low and n
 | ctl | stage enable, ctl[i] from the decoder |
 | vdd, vss | supply and ground |
 
-The sizes below are those of design/comparator.json. Widths are totals over all fingers.
+The sizes below are those of design/comparator.json, where mst, mcl, mp2 and mn2 are written by `gougeline size` (Sizing) and the switches mpu, mnin, men and mkp keep their hand sizes. Widths are totals over all fingers.
 
 | Device | Type | W (um) | L (um) | ng | Drain, gate, source, bulk | Purpose |
 |---|---|---|---|---|---|---|
 | mpu | sg13_lv_pmos | 1.0 | 0.13 | 1 | a, in, vdd, vdd | unstarved pull-up, resets node a |
 | mnin | sg13_lv_nmos | 2.0 | 0.13 | 1 | a, in, n1, vss | input switch of the pull-down |
 | men | sg13_lv_nmos | 2.0 | 0.13 | 1 | n1, ctl, n2, vss | enable switch |
-| mst | sg13_lv_nmos | 1.0 | 1.0 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
+| mst | sg13_lv_nmos | 2.625 | 0.5 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
 | mkp | sg13_lv_pmos | 0.3 | 0.13 | 1 | a, ctl, vdd, vdd | holds node a high in a disabled stage |
-| mp2 | sg13_lv_pmos | 2.0 | 0.13 | 1 | out, a, vdd, vdd | drives the rising edge of out |
-| mn2 | sg13_lv_nmos | 0.3 | 1.0 | 1 | out, a, vss, vss | resets out, with its current limited against crowbar |
-| mcl | sg13_lv_nmos | 1.6 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
+| mp2 | sg13_lv_pmos | 1.0 | 0.13 | 1 | out, a, vdd, vdd | drives the rising edge of out |
+| mn2 | sg13_lv_nmos | 1.19 | 1.0 | 1 | out, a, vss, vss | resets out, and with mp2 sets the switching point V_M |
+| mcl | sg13_lv_nmos | 1.74 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
 
 The stage of the paper (Section III.A) also starves the second inverter with a PMOS gated by the opposite input. That device is left out, because at ss_cold its source-gate voltage is only 1.08 V − 0.6 V = 0.48 V. The second inverter's NMOS is gated by node a alone and never by the line's input. An NMOS starved by a low input would reset out too slowly, and the previous decision could survive into the next cycle.
 
-### Hand sizing
+### Sizing
 
-The stage delay is aimed at 0.5 ns to 1 ns at tt with vin = 0.6 V. The delay is the time node a takes to fall from vdd to the switching threshold V_M of the second inverter,
+The delay is the time node a takes to fall from vdd to the switching point V_M of the second inverter, plus the rise of out,
 
-t_stage ≈ C_L · (vdd − V_M) / I_D, or C_L · vdd / (2 · I_D) with V_M = vdd/2,
+t_stage ≈ T_w + t_out, with T_w = C_L · (vdd − V_M) / I_D,
 
-where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. Near the end of the fall mst leaves saturation and the current drops, which the hand calculation does not model.
+where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. C_L is made of the gate of mcl, the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring, which in the drawn lines is 13 fF on node a and 35 fF on each tap (design/wiring.json). The noise of a stage is that of mst averaged over T_w, so v_stage² = S_v / (2 · T_w) with S_v ≈ 4kT · (2/3) / g_m, which gives v_stage² ∝ 1 / ((g_m/I_D) · C_L · (vdd − V_M)). The width of mst sets the speed but not the noise. The load capacitance and a low V_M buy noise, at the cost of energy (C_L · vdd² and the crowbar current of the second inverter, which flows for as long as node a takes to fall).
 
-mst has L = 1 um. The long channel gives a low G_m and therefore a high voltage-to-time gain, which goes as C_L/G_m. Its gate area of 1 um² sets the stage offset by Pelgrom's law, and its W/L sets the current and so the delay. With a long channel the ff_hot corner can be slower than ss_cold, so W/L is checked at both.
+`gougeline size` (gougeline/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
 
-C_L is the capacitance of node a. It is made of the gate of mcl (1.6 um² in two fingers), the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring from extraction. The gate-drain overlaps of mp2 and mn2 count twice (Miller), since out swings the full supply while node a falls. mcl is the largest part, and it sets the gain and the delay without widening the switching devices. Note that mcl is an inversion-mode capacitor, so its capacitance falls once node a drops below the NMOS threshold. The hand calculation (gougeline/stage.py) takes I_D and each device capacitance from one operating point, with node a held halfway between vdd and V_M and out at vdd/2, and adds the wiring capacitance of the extracted netlist. Note that the kit's PSP model reports the gate overlap capacitances (cgsol, cgdol) apart from cgg, and this calculation counts only the gate-drain overlaps of mp2 and mn2, so C_a and C_out leave out the other overlaps. The multiplexer's hand estimate counts them all.
+The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two were iterated by hand: `make`, `make wiring`, `make` again. From the hand sizing's wiring (node a 13.6 fF, taps 36.6 fF), three passes moved the wiring by up to 4 %, then by 0.3 % and by 0.2 %, while mst went among 2.57 um, 2.61 um and 2.625 um and mn2 between 1.185 um and 1.19 um, where the loop was stopped. design/wiring.json therefore holds the wiring of the layout with mst 2.61 um, and names those sizes.
 
-While node a falls slowly, mp2 and mn2 conduct together. At ff_hot this crowbar current, not C·vdd², would dominate the stage energy with a plain inverter. mn2 is therefore narrow and long (W 0.3 um, L 1 um), which limits the crowbar current to that of a weak device. The supply charge of one ff_hot transition is compared with C·vdd² in tests/test_extracted_stage.py. The price is a slower fall of out during reset, which the low phase of the clock covers. mp2 is wide to give a sharp rising edge to the next stage and the tap.
+The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, 15 % for noise_m7, since the noise law holds only the thermal noise of the starving devices. The sizing below was made by `make` at commit 82659d8 (`python -m gougeline size`, ten rounds, 117 s on three cores from an empty cache, 268 s of ngspice CPU over 570 runs, cached runs counted at their first CPU time).
+
+| Row | Limit | Predicted, worst corner | Corner | Margin | Asked |
+|---|---|---|---|---|---|
+| decision_m1 | 5 ns | 2.214 ns | ss_cold | 55.7 % | 10 % |
+| energy_m7 | 5 pJ | 3.007 pJ | ff_hot | 39.9 % | 10 % |
+| noise_m7 | 150 uV | 127.0 uV | ff_hot | 15.4 % | 15 % |
+| offset_m7, 3σ | 15 mV | 5.46 mV | ff_hot | 63.6 % | 10 % |
+| area (drawn) | 30,000 um² | 9,647 um² | | 67.8 % | 10 % |
+
+noise_m7 at ff_hot binds. From the start the rounds moved the load off mcl and onto a wider mn2, whose gate adds to C_L and whose strength lowers V_M (0.884 V to 0.695 V at ff_hot), and widened mst at a shorter length so that the shorter window cuts the crowbar energy. Over the ten rounds noise_m7 fell from 179.5 uV to 127.0 uV and decision_m1 from 3.56 ns to 2.21 ns, while energy_m7 stayed between 3.00 pJ and 3.18 pJ (the rounds' calibrated figures in the command's log). The price is mst's headroom, 48 mV over V_DSsat at ss_cold by the laws.
+
+The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade`, commit 82659d8), one width changed at a time, each row at its worst corner:
+
+| Change | mst W (um) | mcl W (um) | mn2 W (um) | mp2 W (um) | V_M at ff_hot (V) | decision_m1 (ns) | energy_m7 (pJ) | noise_m7 (uV) |
+|---|---|---|---|---|---|---|---|---|
+| sized | 2.625 | 1.74 | 1.19 | 1 | 0.695 | 2.214 | 3.007 | 127.0 |
+| mcl × 0.5 | 2.625 | 0.87 | 1.19 | 1 | 0.695 | 2.117 | 2.698 | 140.9 |
+| mcl × 1.5 | 2.625 | 2.61 | 1.19 | 1 | 0.695 | 2.310 | 3.316 | 116.5 |
+| mcl × 2 | 2.625 | 3.48 | 1.19 | 1 | 0.695 | 2.407 | 3.625 | 108.3 |
+| mn2 × 0.5 | 2.625 | 1.74 | 0.595 | 1 | 0.766 | 2.124 | 2.666 | 144.5 |
+| mn2 × 1.5 | 2.625 | 1.74 | 1.785 | 1 | 0.651 | 2.296 | 3.401 | 115.6 |
+| mst × 0.67 | 1.76 | 1.74 | 1.19 | 1 | 0.695 | 2.557 | 3.139 | 127.0 |
+| mst × 1.5 | 3.94 | 1.74 | 1.19 | 1 | 0.695 | 1.980 | 2.918 | 127.0 |
+| mp2 × 2 | 2.625 | 1.74 | 1.19 | 2 | 0.766 | 1.974 | 3.007 | 133.7 |
+
+A larger mcl or a wider mn2 buys noise against energy, and a smaller one the reverse, while decision_m1 moves by tenths of a nanosecond against its 5 ns. mst's width changes the delay and the crowbar energy but not the noise. A wider mp2 speeds the stage but raises V_M and so the noise.
 
 ## Tap multiplexer
 
@@ -158,13 +184,13 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 
 | Cell | Width (um) | Height (um) | Area (um²) |
 |---|---|---|---|
-| delay_stage | 14.46 | 9.94 | 143.7 |
+| delay_stage | 13.46 | 9.56 | 128.6 |
 | tap_mux | 18.57 | 12.04 | 223.6 |
 | mode_decoder | 66.61 | 13.72 | 913.9 |
 | phase_detector | 23.37 | 16.04 | 374.9 |
-| tdc_comparator | 200.88 | 48.60 | 9,763 |
+| tdc_comparator | 196.88 | 49.00 | 9,647 |
 
-The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit f97205b (phase_detector at commit d0a2369, tdc_comparator at commit 0a9fbbe), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit 4a2fca4, with the sized stage (the other cells have not changed since commit f97205b, phase_detector since commit d0a2369), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -172,7 +198,7 @@ phase_detector is drawn as one half and its mirror image about a vertical axis, 
 
 ![tdc_comparator as drawn](floorplan.png)
 
-The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at the commit named in Measured figures. tdc_comparator is 200.88 um wide and 48.60 um tall, 9,763 um² against the 30,000 um² of the specification (signoff's figure tdc_comparator.area_um2 at commit 0a9fbbe).
+The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at the commit named in Measured figures. tdc_comparator is 196.88 um wide and 49.00 um tall, 9,647 um² against the 30,000 um² of the specification (signoff's figure tdc_comparator.area_um2 at commit 4a2fca4).
 
 | Block | Place |
 |---|---|
@@ -185,31 +211,56 @@ The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.p
 
 Each line is one pair of rows drawn by the row generator from the flat devices of tdc_line, stage by stage from the input end, then the dummy stage and the multiplexer, with a dummy gate beside each end of both rows. The n line is the p line mirrored about the axis, so stage i of one line faces stage i of the other and the nmos rows, with the starving devices, lie next to the axis. Every net that the two lines share leaves each line towards the axis in one Metal3 column at the same x, runs straight through the channel on the axis from one line to the other and drops a via onto its own track there. The decoder's outputs come down into the same channel, so each enable runs from the decoder along its track to the column of its stage, and from there by equal lengths to both lines. The dummy stage of each line takes sel0 as its enable. sel0 is high only in mode 0, when tap7 stays low, so the dummy loads stage 7 like the others and never switches.
 
-The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
+The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). With the sized stage (commit 4a2fca4, function bench at 50 ps) tapp1 leads by 35.8 ps at +10 mV and tapn1 by 29.6 ps at −10 mV at tt, 66.5 ps and 58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of 3 ps to 4 ps in favour of the p line, about 1 mV at the input in mode 1. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
 
-Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. Now the extracted wiring of tapp1 is 48 fF and that of tapp7 22 fF, against 1.2 fF on out of the delay_stage cell, and node a of a stage carries 13 fF to 14 fF against 3.5 fF. The stages of the drawn lines are therefore slower than the delay_stage cell. Mode 7 at 10 mV decides in 11.8 ns at tt on the extracted comparator (function bench, Measured figures), where seven delay_stage cells, t_mux and t_pd add up to 7 × 0.929 + 0.249 + 0.233 = 6.98 ns. The weak reset device of the second inverter (mn2) also takes longer to discharge a tap, so the last tap of a mode-7 line falls 10.1 ns after clk at tt. The sizing of the next step has to count this wiring.
+Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. With the sized stage (design/wiring.json, extracted from the layout with mst 2.61 um wide, one step of the wiring loop before the final 2.625 um) the wiring of tapp1 is 46 fF and that of tapp7 22 fF (35 fF on average), against 0.9 fF on out of the delay_stage cell, and node a of a stage carries 12.5 fF to 14.1 fF (13.2 fF on average) against 3.7 fF. `make wiring` writes these figures, with those of every internal net of the multiplexers and the detector, to design/wiring.json, and the sizing counts them (Laws and calibration). Before the sizing counted them (commit 0a9fbbe) mode 7 at 10 mV decided in 11.8 ns at tt on the extracted comparator, where seven delay_stage cells, t_mux and t_pd added up to 6.98 ns.
 
 ## Laws and calibration
 
-The sizing laws are written in sympy in gougeline/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N) with v_stage = √(S_v / (2 · T_w)) over the window T_w = C_L · (vdd − V_M) / I_D in which node a falls to the second inverter's switching point, the offset sigma with the detector's time offset referred through N · A_t, and F_max for the 50 % clock. Each takes ΔV_in = vinp − vinn.
+The sizing laws are written in sympy in gougeline/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N) with v_stage = √(S_v / (2 · T_w)) over the window T_w = C_L · (vdd − V_M) / I_D in which node a falls to the second inverter's switching point, the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. Each takes ΔV_in = vinp − vinn.
 
-gougeline/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib: DC sweeps of every device size of delay_stage (I_D, g_m, g_ds, C_gg with the overlaps, V_th from the steepest slope of √I_D), the second inverter's transfer for V_M, one stage between a driving and a loading stage at vin = 0.595 V and 0.605 V for t_stage, A_t and the supply energy, and .noise on one stage held at its switching point for S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. The table was made by `make calibration` at commit 1a98bb5 from an empty cache, in 11.8 s of ngspice CPU for the 36 runs. The device figures are those of mst at V_GS = 0.6 V and V_DS = vdd/2.
+gougeline/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.2 fF) and on every output (35.0 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
 
-| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | t_stage (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) |
+gougeline/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.44 ns at ff_hot to 0.57 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset, the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
+
+The constants of the sized stage, written beside the laws in design/comparator.json by the run named in Sizing, are below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
+
+| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | C_L from T_w (fF) | t_stage (ns) | T_w (ns) | Reset (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) | v_stage (uV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.265 | 85.4 | 5.96 | 0.560 | 60.9 | 0.801 | 0.456 | 0.576 | 3.00 | 138.9 | 4.96 | 164 |
+| ss_cold | 0.360 | 58.1 | 8.26 | 0.467 | 66.2 | 1.147 | 0.699 | 0.719 | 5.94 | 105.8 | 4.49 | 120 |
+| ff_hot | 0.134 | 102.1 | 4.29 | 0.695 | 56.6 | 0.644 | 0.346 | 0.543 | 1.68 | 188.2 | 6.25 | 238 |
+
+| Corner | t_mux (ns) | t_pd (ns) | E_fixed (fJ) | Reset of the fixed path (ns) | σ_stage (mV) | σ_t of the detector (ps) | k_A |
+|---|---|---|---|---|---|---|---|
+| tt | 0.427 | 0.223 | 274 | 0.891 | 3.40 | 0.851 | 2.34 |
+| ss_cold | 0.697 | 0.369 | 216 | 1.241 | 3.40 | 1.272 | 2.29 |
+| ff_hot | 0.304 | 0.160 | 372 | 0.756 | 3.40 | 0.641 | 2.14 |
+
+The predictions per mode and corner, in design/comparator.json by the same run, are below. t_reset is N times the stage's reset plus that of the fixed path, and F_max takes t_w = 1 ns, the output pulse that the receiving flip-flop is assumed to need.
+
+| Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.244 | 19.55 | 5.60 | 0.689 | 0.883 | 4.05 | 56.5 | 10.13 |
-| ss_cold | 0.341 | 14.44 | 7.65 | 0.539 | 1.362 | 8.85 | 38.7 | 8.84 |
-| ff_hot | 0.112 | 21.88 | 4.10 | 0.884 | 0.635 | 2.21 | 89.2 | 12.99 |
+| tt | t_d (ns) | 1.45 | 2.25 | 3.05 | 3.85 | 4.65 | 5.45 | 6.25 |
+| tt | E (pJ) | 0.552 | 0.83 | 1.11 | 1.39 | 1.66 | 1.94 | 2.22 |
+| tt | v_n (uV) | 232 | 164 | 134 | 116 | 104 | 94.8 | 87.8 |
+| tt | σ_os (mV) | 4.82 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
+| tt | t_reset (ns) | 1.47 | 2.04 | 2.62 | 3.19 | 3.77 | 4.34 | 4.92 |
+| tt | F_max (MHz) | 204 | 154 | 123 | 103 | 88 | 77 | 69 |
+| ss_cold | t_d (ns) | 2.21 | 3.36 | 4.51 | 5.66 | 6.8 | 7.95 | 9.1 |
+| ss_cold | E (pJ) | 0.427 | 0.639 | 0.851 | 1.06 | 1.27 | 1.49 | 1.7 |
+| ss_cold | v_n (uV) | 170 | 120 | 98 | 84.9 | 75.9 | 69.3 | 64.2 |
+| ss_cold | σ_os (mV) | 4.82 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
+| ss_cold | t_reset (ns) | 1.96 | 2.68 | 3.4 | 4.12 | 4.84 | 5.56 | 6.28 |
+| ss_cold | F_max (MHz) | 156 | 115 | 91 | 75 | 64 | 56 | 50 |
+| ff_hot | t_d (ns) | 1.11 | 1.75 | 2.4 | 3.04 | 3.69 | 4.33 | 4.97 |
+| ff_hot | E (pJ) | 0.748 | 1.12 | 1.5 | 1.88 | 2.25 | 2.63 | 3.01 |
+| ff_hot | v_n (uV) | 336 | 238 | 194 | 168 | 150 | 137 | 127 |
+| ff_hot | σ_os (mV) | 4.83 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
+| ff_hot | t_reset (ns) | 1.3 | 1.84 | 2.38 | 2.93 | 3.47 | 4.01 | 4.56 |
+| ff_hot | F_max (MHz) | 237 | 182 | 147 | 124 | 107 | 94 | 84 |
 
-S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py). With C_a of the extracted delay_stage cell (27.2 fF, 26.3 fF and 28.3 fF, Measured figures), the noise law gives by hand:
-
-| Corner | T_w (ns) | v_stage (uV) | v_n, mode 7 (uV) | v_n, mode 1 (uV) |
-|---|---|---|---|---|
-| tt | 0.711 | 269 | 144 | 380 |
-| ss_cold | 0.985 | 199 | 106 | 282 |
-| ff_hot | 0.564 | 387 | 207 | 547 |
-
-Mode 7 at ff_hot lies over the 150 uV of noise_m7, and mode 1 at tt and ff_hot over the 300 uV of the stretch row noise_m1, since g_m/I_D of mst falls to 4.1 and V_M rises to 0.88 V there, which shortens the window. The load capacitance and the switching point are therefore the sizing's variables for noise, against energy_m7 at ff_hot and decision_m1 at ss_cold. In the drawn lines node a carries about 11 fF more wiring than in the delay_stage cell (Floorplan), which lengthens the window. The sizing that picks the sizes from these laws is not built yet (unbuilt:sizing:gougeline-size).
+F_max is lowest in mode 7 at ss_cold, 49.5 MHz, where the high phase must hold t_d + t_w = 10.10 ns. Mode 1 at ff_hot predicts 336 uV of noise, over the 300 uV of the stretch row noise_m1, which no check judges yet.
 
 ## Own checks
 
@@ -243,27 +294,27 @@ A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V
 
 ## Measured figures
 
-The table below was made at commit 36fc93a by `python -m gougeline characterise --jobs 1` after `make` and `signoff extract signoff/comparator.toml delay_stage`. tests/test_extracted_stage.py runs the same calculation and judges it. Each deck drives the extracted stage from a second extracted stage and loads it with a third, with vin = 0.6 V and ctl high, and the stage under test has a supply of its own. The delay runs from in to out at vdd/2 on the rising clock edge. E is the supply charge of the stage under test over one evaluation and one reset, times vdd, and C is C_a + C_out.
+The table below was made at commit 4a2fca4 by `pytest -s tests/test_extracted_stage.py` after `make`, which runs `signoff extract signoff/comparator.toml delay_stage` and the same calculation as `python -m gougeline characterise`, and judges it. Each deck drives the extracted stage from a second extracted stage and loads it with a third, with vin = 0.6 V and ctl high, and the stage under test has a supply of its own. The window runs from in at vdd/2 to node a at V_M, and the delay from in to out at vdd/2, on the rising clock edge. E is the supply charge of the stage under test over one evaluation and one reset, times vdd, and C is C_a + C_out. The cell carries only its own wiring (3.7 fF on node a, 0.9 fF on out), not that of the drawn lines.
 
-| Corner | I_D (uA) | C_a (fF) | C_out (fF) | C_L·vdd/(2·I_D) (ns) | Simulated delay (ns) | Ratio | Reset delay (ns) | E (fJ) | C·vdd² (fJ) | Ratio |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 19.3 | 27.2 | 3.0 | 0.846 | 0.929 | 1.10 | 0.409 | 58.1 | 43.5 | 1.34 |
-| ss_cold | 13.8 | 26.3 | 2.6 | 1.028 | 1.431 | 1.39 | 0.521 | 40.5 | 33.7 | 1.20 |
-| ff_hot | 22.1 | 28.3 | 3.2 | 0.848 | 0.671 | 0.79 | 0.391 | 90.0 | 54.9 | 1.64 |
+| Corner | I_D (uA) | C_a (fF) | C_out (fF) | C_a·(vdd − V_M)/I_D (ns) | Window (ns) | Ratio | Delay (ns) | Reset delay (ns) | E (fJ) | C·vdd² (fJ) | Ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 79.8 | 36.1 | 2.8 | 0.290 | 0.338 | 1.17 | 0.475 | 0.247 | 70.0 | 56.1 | 1.25 |
+| ss_cold | 51.8 | 34.8 | 2.4 | 0.412 | 0.491 | 1.19 | 0.669 | 0.316 | 50.3 | 43.4 | 1.16 |
+| ff_hot | 98.8 | 38.0 | 2.9 | 0.241 | 0.265 | 1.10 | 0.380 | 0.230 | 101.0 | 71.4 | 1.41 |
 
-The extracted wiring adds 3.54 fF to node a and 1.17 fF to out. V_M is 0.689 V at tt, 0.539 V at ss_cold and 0.884 V at ff_hot. The test passes a delay ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. ss_cold sits at 1.39, close to the upper edge, because V_M is low there and the stack current falls as mst leaves saturation near the end of the swing. With C_L·(vdd − V_M)/I_D instead, the ratios are 1.29, 1.39 and 1.20.
+V_M is 0.560 V at tt, 0.467 V at ss_cold and 0.695 V at ff_hot. The test passes a window ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. With the sized stage the rise of out (mp2 of 1 um) is about 30 % of the delay, so the test holds the window, which is what the noise law takes, and checks that the delay is longer. Until the sizing (commit 36fc93a, hand sizes) it held the delay against C_a · vdd / (2 · I_D), with ratios of 1.10, 1.39 and 0.79. The hand sizing aimed the cell's delay at 0.5 ns to 1 ns at tt. The sized cell takes 0.475 ns, so tests/test_extracted_stage.py keeps that aim as an expected failure, a listed miss.
 
-The supply energy at ff_hot is 1.64 times C·vdd², and the test passes 0.9 to 2.0. A schematic-level probe at the same commit, with mn2 replaced by a 2 um/0.13 um device and the deck otherwise unchanged, took 173 fJ per cycle at ff_hot against 89 fJ for the limited stage, so the narrow mn2 halves the stage energy. The stronger mn2 also lowers V_M, and the tt delay of that probe rose from 0.88 ns to 1.01 ns. 14 stages at 90 fJ give 1.3 pJ per mode-7 decision before the multiplexers, the detector and the decoder are added.
+The supply energy at ff_hot is 1.41 times C·vdd², and the test passes 0.9 to 2.0. At commit 36fc93a, with the hand sizes, a schematic-level probe with mn2 replaced by a 2 um/0.13 um device took 173 fJ per cycle at ff_hot against 89 fJ for the 0.3 um/1 um mn2. The sizing widened mn2 to 1.19 um at 1 um length, which the energy law counts through the crowbar term (Sizing).
 
-Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below. It was run by `pytest -s tests/test_extracted_stage.py -k reset_does_not` at commit 643fa54, which adds that test, after `make`. The reset delay changes by a factor of 1.06 while the starved delay changes 80-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
+Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below (`pytest -s tests/test_extracted_stage.py -k reset_does_not` at commit 4a2fca4). The reset delay changes by a factor of 1.01 while the starved delay changes 84-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
 
 | vin (V) | Starved delay (ns) | Reset delay (ns) |
 |---|---|---|
-| 0.35 | 41.362 | 0.490 |
-| 0.60 | 1.431 | 0.521 |
-| 0.85 | 0.513 | 0.520 |
+| 0.35 | 27.722 | 0.317 |
+| 0.60 | 0.669 | 0.316 |
+| 0.85 | 0.331 | 0.315 |
 
-A stage of 41 ns at vin = 0.35 V means a mode-7 line at that input takes about 290 ns at ss_cold. No row of the specification is judged at that input yet, and the modes bench is not built.
+A stage of 28 ns at vin = 0.35 V means a mode-7 line at that input takes about 200 ns at ss_cold. No row of the specification is judged at that input yet, and the modes bench is not built.
 
 The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at commit 36fc93a. The stage delay agreed to 1 ps between the two steps.
 
@@ -348,13 +399,16 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
 
-The table was made by `signoff sim signoff/comparator.toml function -j 3` on the extracted netlist at commit 0a9fbbe, after `make`, with ngspice's KLU solver and a tstep of 200 ps. The three corners ran in parallel on eight cores and took 993 s of CPU together (`/usr/bin/time` around the command). The time of each run is its wall time from start to the last write of its record, with one ngspice on each core. At commit c333e7b, with the vdd rails joined at one end, the same bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends.
+The table was made by `signoff sim signoff/comparator.toml function -j 3` on the extracted netlist at commit 4a2fca4, after `make`, with ngspice's KLU solver and a tstep of 50 ps. The three corners ran in parallel on eight cores, 1,671 s from start to end (`/usr/bin/time` around the command). The time of each run is its wall time from the deck's writing to the last write of its record, with one ngspice on each core, so the three took about 3,300 s of CPU together. At commit c333e7b, with the vdd rails joined at one end, the same bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where a run of the first 130 ns at 20 ps decided correctly, which led to the 50 ps step (doc/design_review.rst, Found while sizing).
 
 | Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | Run (s) |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 11.78 | 10.12 | 338 |
-| ss_cold | 0 | 0 | 17.58 | 13.69 | 355 |
-| ff_hot | 0 | 0 | 9.03 | 9.25 | 316 |
+| tt | 0 | 0 | 6.27 | 4.55 | 1,663 |
+| ss_cold | 0 | 0 | 9.20 | 5.94 | 834 |
+| ff_hot | 0 | 0 | 4.93 | 4.14 | 803 |
 
-The slowest decision sets the clock: 40 ns holds twice the 17.58 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 7.98 ns at tt and 10.32 ns at ss_cold, since the winning line runs at 0.725 V. On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The decision moved by 1.1 ps between 20 ps and 200 ps.
+The slowest decision sets the clock: 40 ns holds more than twice the 9.20 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 4.90 ns at tt, 7.03 ns at ss_cold and 4.02 ns at ff_hot, since the winning line runs at 0.725 V.
 
+Against the sizing's predictions (design/comparator.json at commit 82659d8), the decision of mode 7 at 10 mV, measured here from clk's crossing, took 6.27 ns against 6.26 ns predicted at tt, 9.20 ns against 9.10 ns at ss_cold and 4.93 ns against 4.97 ns at ff_hot. Mode 1 took 1.73 ns, 2.66 ns and 1.31 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 tapp1 rose 0.86 ns after clk's crossing at tt, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
+
+On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed.
