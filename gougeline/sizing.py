@@ -356,9 +356,9 @@ def worst(models, x):
 
 def optimise(models, limits, margins, reference, starting, step=STEP):
     """The next candidate: the least mode-7 energy (with a little gate area) that meets every
-    row with its margin by the models, within STEP of starting; when no candidate so near
-    does, the nearby one that misses the rows least; Unreachable naming the rows when no
-    candidate within the whole bounds meets them."""
+    row with its margin by the models, each width within a factor 1 + step of starting;
+    when no candidate so near does, the nearby one that misses the rows least; Unreachable
+    naming the rows when SLSQP from starting finds no candidate within the whole bounds."""
     targets = {row: limits[row] * (1 - margins[row]) for row in ROWS if row != "area"}
     # the optimiser aims a little inside each target, so that snapping to the grid keeps it
     aims = {row: target * (1 - SNAP_ALLOWANCE) for row, target in targets.items()}
