@@ -28,7 +28,8 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # the sizing reruns when the laws, the characterisation decks, the limits, the drawn wiring
-# or the kit's models change; it rewrites the design file only when its content changes
+# or the kit's models change; it rewrites the design file only when its content changes,
+# and the file is touched so that make sees it up to date
 MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib \
                      $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
 SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
@@ -38,6 +39,7 @@ SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
 
 design/comparator.json: $(SIZING_INPUTS) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline size
+	@touch $@
 
 $(SCHEMATICS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline schematics --out build/xschem

@@ -3,6 +3,7 @@
 import copy
 import dataclasses
 import functools
+import hashlib
 import json
 import math
 import re
@@ -506,9 +507,17 @@ def fixed_path(sizing, corners, root, jobs, wiring_means, constants):
                                   wiring=wiring_means["fixed_path_f"], edges=edges)
 
 
+def round_folder(root, devices):
+    """A folder of runs for each set of stage sizes, so that a sizing run again finds every
+    round's runs in the cache."""
+    tag = hashlib.sha256(json.dumps(devices, sort_keys=True).encode()).hexdigest()[:12]
+    return Path(root) / "rounds" / tag
+
+
 def models_at(x, sizing, reference, corners, wiring_means, root, jobs, arbiter):
     trial = copy.deepcopy(sizing)
     trial["delay_stage"]["devices"] = x.devices(reference)
+    root = round_folder(root, trial["delay_stage"]["devices"])
     constants = calibration.calibrate(trial, corners, root, jobs, c_out=wiring_means["tap_f"],
                                       c_a=wiring_means["node_a_f"])
     fixed = fixed_path(sizing, corners, root, jobs, wiring_means, constants)
