@@ -326,8 +326,10 @@ simulated. They are numbered on from the third round's table.
        50 ps and 20 ps gave outp. A coarse step can as well pass a
        decision that a fine one fails.
      - high
-     - The function bench runs at 50 ps (gougeline/benches.py), at about
-       twice the CPU of 100 ps.
+     - The function bench runs at 100 ps (gougeline/benches.py). At 100 ps
+       every cycle at every corner had the winner of a 50 ps run, with the
+       decision within 57 ps, for 10 minutes of CPU per corner against 14
+       to 28 minutes at 50 ps.
      - The function bench at three corners on the extracted comparator
        (doc/comparator.md, Function of tdc_comparator).
    * - 6

@@ -9,8 +9,9 @@ GENERATOR = "python -m gougeline benches"
 # ngspice never steps further than tstep, and the arbiter must see the lines' order. With
 # the sized stage a mode-1 cycle at +10 mV and ff_hot brings linep 21 to 25 ps ahead of
 # linen: at 200 ps the extracted comparator let outn win the first cycle, while 100, 50
-# and 20 ps gave outp (the first 130 ns took 30.6 s of CPU at 100 ps and 55.7 s at 50 ps).
-TSTEP = "50p"
+# and 20 ps gave outp. At 100 ps every cycle at every corner had the winner of a 50 ps run
+# and its decision within 57 ps, for 10 minutes of CPU per corner against 14 to 28.
+TSTEP = "100p"
 
 
 def load_devices(sizing):

@@ -399,16 +399,16 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
 
-The table was made by `signoff sim signoff/comparator.toml function -j 3` on the extracted netlist at commit 4a2fca4, after `make`, with ngspice's KLU solver and a tstep of 50 ps. The three corners ran in parallel on eight cores, 1,671 s from start to end (`/usr/bin/time` around the command). The time of each run is its wall time from the deck's writing to the last write of its record, with one ngspice on each core, so the three took about 3,300 s of CPU together. At commit c333e7b, with the vdd rails joined at one end, the same bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where a run of the first 130 ns at 20 ps decided correctly, which led to the 50 ps step (doc/design_review.rst, Found while sizing).
+The bench runs with ngspice's KLU solver and a tstep of 100 ps. The table comes from the decks that `signoff sim signoff/comparator.toml function -j 3` wrote for the extracted netlist at commit 4a2fca4, with their tstep set to 100 ps and run by hand, one ngspice per core, and the counts of gougeline/function.py on their records. CPU is ngspice's user time. The same decks at 50 ps (the `signoff sim` run itself, 1,671 s from start to end) gave the same winner in every cycle at every corner, decisions within 57 ps of those at 100 ps, and runs of 1,663 s at tt, 834 s at ss_cold and 803 s at ff_hot. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where runs of the first 130 ns at 100 ps, 50 ps and 20 ps decided correctly (doc/design_review.rst, Found while sizing).
 
-| Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | Run (s) |
+| Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 6.27 | 4.55 | 1,663 |
-| ss_cold | 0 | 0 | 9.20 | 5.94 | 834 |
-| ff_hot | 0 | 0 | 4.93 | 4.14 | 803 |
+| tt | 0 | 0 | 6.32 | 4.58 | 605 |
+| ss_cold | 0 | 0 | 9.22 | 5.96 | 626 |
+| ff_hot | 0 | 0 | 4.99 | 4.17 | 608 |
 
-The slowest decision sets the clock: 40 ns holds more than twice the 9.20 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 4.90 ns at tt, 7.03 ns at ss_cold and 4.02 ns at ff_hot, since the winning line runs at 0.725 V.
+The slowest decision sets the clock: 40 ns holds more than twice the 9.22 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 4.95 ns at tt, 7.06 ns at ss_cold and 4.08 ns at ff_hot, since the winning line runs at 0.725 V.
 
-Against the sizing's predictions (design/comparator.json at commit 82659d8), the decision of mode 7 at 10 mV, measured here from clk's crossing, took 6.27 ns against 6.26 ns predicted at tt, 9.20 ns against 9.10 ns at ss_cold and 4.93 ns against 4.97 ns at ff_hot. Mode 1 took 1.73 ns, 2.66 ns and 1.31 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 tapp1 rose 0.86 ns after clk's crossing at tt, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
+Against the sizing's predictions (design/comparator.json at commit 82659d8), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.32 ns against 6.26 ns predicted at tt, 9.22 ns against 9.10 ns at ss_cold and 4.99 ns against 4.97 ns at ff_hot. Mode 1 took 1.75 ns, 2.70 ns and 1.32 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 at tt (the 50 ps run) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
 
 On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed.
