@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LVS_NETLISTS := $(CELLS:%=build/lvs/netlist/%.spice)
-BENCHES := build/benches/function.sp
+BENCHES := build/benches/function.sp build/benches/decision.sp
 
 export PDK
 
@@ -63,7 +63,7 @@ build/lvs/netlist/%.spice: build/xschem/%.sch
 $(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline layout --out build/gds
 
-$(BENCHES) &: $(SOURCES) gougeline/templates/function.sp.j2 $(ENVIRONMENT)
+$(BENCHES) &: $(SOURCES) gougeline/templates/comparator_bench.sp.j2 $(ENVIRONMENT)
 	$(PYTHON) -m gougeline benches --out build/benches
 
 # refresh the committed schematics and symbols, with those of the gates below the cells,

@@ -17,16 +17,29 @@ SMALL_MV = 10.0
 LARGE_MV = 250.0
 
 # clock in ns, low phase first. The slowest decision of the sequence, mode 7 at 10 mV at
-# ss_cold, took 17.6 ns on the extracted tdc_comparator, and the high phase holds twice that.
-# The last tap of a mode-7 line fell 13.7 ns after clk at ss_cold, inside the low phase.
-# The counter prints both figures, slowest_decision_ns and slowest_reset_ns, on every run
-# (the tdc_comparator document, Measured figures).
+# ss_cold, took 9.2 ns on the extracted tdc_comparator with the sized stage, and the high
+# phase holds more than twice that. The last tap of a mode-7 line fell 6.0 ns after clk at
+# ss_cold, inside the low phase. The counter prints both figures, slowest_decision_ns and
+# slowest_reset_ns, on every run (the tdc_comparator document, Measured figures).
 PERIOD_NS = 80.0
 HIGH_NS = 40.0
 LOW_NS = PERIOD_NS - HIGH_NS
 EDGE_NS = 0.1
-# set and the inputs change halfway through each low phase
-CHANGE_NS = LOW_NS / 2
+
+
+@dataclass(frozen=True)
+class Clock:
+    """A clock that starts with a low phase, in ns; set and the inputs change halfway
+    through each low phase."""
+    low_ns: float
+    high_ns: float
+
+    @property
+    def period_ns(self):
+        return self.low_ns + self.high_ns
+
+
+CLOCK = Clock(LOW_NS, HIGH_NS)
 
 # The outputs fall for a gate delay after the clk gate closes, so the reset window opens
 # this long after clk falls.
@@ -87,23 +100,23 @@ def cycles():
     return tuple(found)
 
 
-def rise_ns(index):
+def rise_ns(index, clock=CLOCK):
     """Start of the clk edge that opens cycle index."""
-    return LOW_NS + index * PERIOD_NS
+    return clock.low_ns + index * clock.period_ns
 
 
-def fall_ns(index):
-    return rise_ns(index) + HIGH_NS
+def fall_ns(index, clock=CLOCK):
+    return rise_ns(index, clock) + clock.high_ns
 
 
-def change_ns(index):
+def change_ns(index, clock=CLOCK):
     """When set and the inputs take the values of cycle index."""
-    return 0.0 if index == 0 else fall_ns(index - 1) + CHANGE_NS
+    return 0.0 if index == 0 else fall_ns(index - 1, clock) + clock.low_ns / 2
 
 
-def stop_ns(plan):
+def stop_ns(plan, clock=CLOCK):
     # the last cycle's reset is judged too
-    return fall_ns(len(plan) - 1) + LOW_NS
+    return fall_ns(len(plan) - 1, clock) + clock.low_ns
 
 
 class RecordError(Exception):
@@ -124,8 +137,8 @@ def _vector_name(word):
     return name.removeprefix("xdut.")
 
 
-def read(path):
-    """Time and the vectors of NAMES from a wrdata file with one time column and a header."""
+def read(path, names=NAMES):
+    """Time and the vectors of names from a wrdata file with one time column and a header."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -139,7 +152,7 @@ def read(path):
     header = [_vector_name(word) for word in lines[0].split()]
     if not header or header[0] != "time":
         raise RecordError(f"{path}: the header does not start with time: {lines[0].strip()!r}")
-    missing = [PROBES[name] for name in NAMES if name not in header]
+    missing = [PROBES.get(name, name) for name in names if name not in header]
     if missing:
         raise RecordError(f"{path}: the header lacks {', '.join(missing)}")
     columns = [[] for _ in header]
@@ -165,7 +178,7 @@ def read(path):
         if not time[index] > time[index - 1]:
             raise RecordError(f"{path}: time does not increase at line {index + 2} "
                               f"({time[index - 1]:.6g} s, then {time[index]:.6g} s)")
-    return Record(str(path), time, {name: columns[header.index(name)] for name in NAMES})
+    return Record(str(path), time, {name: columns[header.index(name)] for name in names})
 
 
 def crossings(time, values, level, rising):
@@ -200,7 +213,7 @@ class Window:
     end_s: float    # the next rise, or the record's end
 
 
-def windows(record, level, plan):
+def windows(record, level, plan, clock=CLOCK):
     """The clk phases of each cycle of plan, from clk's crossings of level."""
     time, clk = record.time, record.vectors["clk"]
     rises = crossings(time, clk, level, True)
@@ -208,12 +221,12 @@ def windows(record, level, plan):
     if len(rises) != len(plan) or len(falls) != len(plan):
         raise RecordError(f"{record.source}: clk rises {len(rises)} times and falls {len(falls)} times, "
                           f"the sequence has {len(plan)} cycles")
-    if time[-1] < stop_ns(plan) * 1e-9 * (1 - 1e-9):
+    if time[-1] < stop_ns(plan, clock) * 1e-9 * (1 - 1e-9):
         raise RecordError(f"{record.source}: ends at {time[-1] * 1e9:.6g} ns, "
-                          f"the sequence needs {stop_ns(plan):.6g} ns")
+                          f"the sequence needs {stop_ns(plan, clock):.6g} ns")
     found = []
     for index, (rise, fall) in enumerate(zip(rises, falls)):
-        expected = (rise_ns(index) + EDGE_NS / 2) * 1e-9
+        expected = (rise_ns(index, clock) + EDGE_NS / 2) * 1e-9
         end = rises[index + 1] if index + 1 < len(plan) else time[-1]
         if abs(rise - expected) > EDGE_NS * 1e-9 or not rise < fall < end:
             raise RecordError(f"{record.source}: clk rises at {rise * 1e9:.6g} ns in cycle {index + 1}, "

@@ -1,0 +1,83 @@
+"""The decision bench's cycles, and the decision times that it prints.
+
+signoff runs it with the system python3, so this module uses the standard library only.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from gougeline import function
+
+MODE = 1
+DIFFERENCE_MV = 1.0
+PLAN = (function.Cycle(MODE, DIFFERENCE_MV), function.Cycle(MODE, -DIFFERENCE_MV))
+
+# clock in ns, low phase first. The high phase holds twice the 5 ns limit of decision_m1,
+# so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted
+# mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted
+# mode-1 reset (1.96 ns at ss_cold). Both predictions are design/comparator.json's, and
+# tests/test_decision.py holds the clock to them.
+CLOCK = function.Clock(10.0, 10.0)
+
+RECORD = "decision.txt"
+NAMES = ("clk", "outp", "outn", "linep", "linen")
+
+
+def faults(record, level, cycle, window):
+    """What keeps one cycle from being a decision: a missing or wrong output, an output
+    before either line, or an output standing above level while clk is low after it."""
+    def risen(name):
+        return function.first_above(record, name, level, window.rise_s, window.fall_s)
+
+    expected = f"out{cycle.winner}"
+    other = "outn" if cycle.winner == "p" else "outp"
+    found = []
+    decided, wrong = risen(expected), risen(other)
+    if decided is None:
+        found.append(f"{expected} did not rise")
+    if wrong is not None:
+        found.append(f"{other} rose")
+    lines = [time for time in (risen("linep"), risen("linen")) if time is not None]
+    for name, time in ((expected, decided), (other, wrong)):
+        if time is not None and (not lines or time < min(lines)):
+            found.append(f"{name} rose before either line")
+    found += [f"in reset {text}" for text in function.reset_faults(record, level, window)]
+    return found
+
+
+def decisions(record, vdd, plan=PLAN, clock=CLOCK):
+    """(cycle, time from clk to the correct output in s or nan, faults) of every cycle."""
+    level = vdd / 2
+    found = []
+    for cycle, window in zip(plan, function.windows(record, level, plan, clock)):
+        wrong = faults(record, level, cycle, window)
+        decided = function.first_above(record, f"out{cycle.winner}", level, window.rise_s, window.fall_s)
+        found.append((cycle, math.nan if wrong else decided - window.rise_s, tuple(wrong)))
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv:
+            path = Path(argv[0])
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
+        else:
+            raise function.RecordError(f"SIGNOFF_DIR is not set and no {RECORD} was named")
+        found = decisions(function.read(path, NAMES), function.supply())
+    except function.RecordError as err:
+        print(f"gougeline.decision: {err}", file=sys.stderr)
+        return 1
+    for cycle, seconds, wrong in found:
+        print(f"tdec_ns = {seconds * 1e9:.4g}")
+    for cycle, seconds, wrong in found:
+        if wrong:
+            print(f"{cycle.label}: {'; '.join(wrong)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

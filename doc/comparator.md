@@ -412,3 +412,17 @@ The slowest decision sets the clock: 40 ns holds more than twice the 9.22 ns of 
 Against the sizing's predictions (design/comparator.json at commit 82659d8), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.32 ns against 6.26 ns predicted at tt, 9.22 ns against 9.10 ns at ss_cold and 4.99 ns against 4.97 ns at ff_hot. Mode 1 took 1.75 ns, 2.70 ns and 1.32 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 at tt (the 50 ps run) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
 
 On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed.
+
+### Decision of tdc_comparator
+
+The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 10 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. The clock is 10 ns low and 10 ns high. The high phase holds twice the 5 ns limit of decision_m1, so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold). The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise. decision_m1 judges every value printed.
+
+`signoff sim signoff/comparator.toml decision -j 3` at commit DECIDED, after `make`, took 236 s for the three corners together:
+
+| Corner | tdec_ns at +1 mV | tdec_ns at −1 mV |
+|---|---|---|
+| tt | 1.803 | 2.043 |
+| ss_cold | 2.865 | 3.244 |
+| ff_hot | 1.348 | nan (outp rose, outn did not) |
+
+At ff_hot the p line won both cycles. The drawn comparator favours the p line by about 2.6 ps at tap 1 (Floorplan), which is 1.5 mV at the input in mode 1 at ff_hot, where A_t is 1.7 ps/mV, and 0.85 mV at tt. The −1 mV cycles also take longer at tt and ss_cold, since that lead leaves the lines closer together there. decision_m1 therefore stays open in signoff/pending until the lead is found and removed.
