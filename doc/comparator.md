@@ -417,7 +417,7 @@ On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of 
 
 The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 10 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. The clock is 10 ns low and 10 ns high. The high phase holds twice the 5 ns limit of decision_m1, so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold). The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise. decision_m1 judges every value printed.
 
-`signoff sim signoff/comparator.toml decision -j 3` at commit DECIDED, after `make`, took 236 s for the three corners together:
+`signoff sim signoff/comparator.toml decision -j 3` at commit 34a98f4, after `make`, took 236 s for the three corners together:
 
 | Corner | tdec_ns at +1 mV | tdec_ns at −1 mV |
 |---|---|---|
