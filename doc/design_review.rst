@@ -344,4 +344,16 @@ simulated. They are numbered on from the third round's table.
        towards the last calibrated round.
      - gougeline/sizing.py, the calibration's saturation check
        (tests/test_calibration.py).
+   * - 7
+     - The vdd port on the top rail favours the p line
+     - The port was labelled on the top rail at the input end, so the n line's
+       first stage was fed through 69 ohm against the p line's 51 ohm. The p
+       line led by about 2.6 ps at tap 1 (0.85 mV at the input in mode 1 at
+       tt, 1.5 mV at ff_hot), and the decision bench let outp win at ff_hot
+       at −1 mV.
+     - high
+     - The vdd port is labelled halfway down the Metal3 join of the two
+       rails at the input end.
+     - The decision bench at three corners on the extracted comparator
+       (doc/comparator.md, Decision of tdc_comparator).
 

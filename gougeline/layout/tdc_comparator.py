@@ -229,7 +229,11 @@ def draw(layout, sizing, kit):
         pin(f"set{bit}", track(dec_trans, dec_body, *key))
     left, right = intervals["clk"]
     pin("clk", db.Box(left, axis_y["clk"] - rows.TRACK // 2, right, axis_y["clk"] + rows.TRACK // 2))
-    pr.pin(top, kit, "vdd", "metal2", db.Box(left_edge, y_vdd_top - RAIL // 2,
-                                             left_edge + 800, y_vdd_top + RAIL // 2))
+    # vdd enters halfway down the join at the input end, so that the supply reaches the rail
+    # of each line through the same length of Metal3. On the top rail the n line's first
+    # stage saw 18 ohm more than the p line's, and its tap rose about 1.6 ps later.
+    y_feed = rows._snap((y_vdd_top + y_vdd_bottom) // 2, 10)
+    pr.pin(top, kit, "vdd", "metal3", db.Box(left_edge - rows.LINK // 2, y_feed - 200,
+                                             left_edge + rows.LINK // 2, y_feed + 200))
     pr.pin(top, kit, "vss", "metal1", p_low)
     return top
