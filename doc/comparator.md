@@ -211,7 +211,7 @@ The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.p
 
 Each line is one pair of rows drawn by the row generator from the flat devices of tdc_line, stage by stage from the input end, then the dummy stage and the multiplexer, with a dummy gate beside each end of both rows. The n line is the p line mirrored about the axis, so stage i of one line faces stage i of the other and the nmos rows, with the starving devices, lie next to the axis. Every net that the two lines share leaves each line towards the axis in one Metal3 column at the same x, runs straight through the channel on the axis from one line to the other and drops a via onto its own track there. The decoder's outputs come down into the same channel, so each enable runs from the decoder along its track to the column of its stage, and from there by equal lengths to both lines. The dummy stage of each line takes sel0 as its enable. sel0 is high only in mode 0, when tap7 stays low, so the dummy loads stage 7 like the others and never switches.
 
-The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. The vdd port is labelled on Metal3 halfway down the join at the input end, so that the supply reaches both rails through the same length of Metal3. With the port on the top rail (until commit 241e184) the n line's first stage was fed through 18 ohm more than the p line's, and the p line led by about 2.6 ps at tap 1. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). With the sized stage (commit 4a2fca4, function bench at 50 ps) tapp1 leads by 35.8 ps at +10 mV and tapn1 by 29.6 ps at −10 mV at tt, 66.5 ps and 58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of 3 ps to 4 ps in favour of the p line, 0.6 mV to 1.8 mV at the input in mode 1. With vdd fed halfway down the join (commit FED, function bench at 100 ps) the residue at tap 1 is 1.1 ps at tt, 1.3 ps at ss_cold and 0.8 ps at ff_hot, 0.2 mV to 0.5 mV at the input in mode 1, and at tap 7 0.7 ps, 2.0 ps and 0.8 ps. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
+The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. The vdd port is labelled on Metal3 halfway down the join at the input end, so that the supply reaches both rails through the same length of Metal3. With the port on the top rail (until commit 241e184) the n line's first stage was fed through 18 ohm more than the p line's, and the p line led by about 2.6 ps at tap 1. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). With the sized stage (commit 4a2fca4, function bench at 50 ps) tapp1 leads by 35.8 ps at +10 mV and tapn1 by 29.6 ps at −10 mV at tt, 66.5 ps and 58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of 3 ps to 4 ps in favour of the p line, 0.6 mV to 1.8 mV at the input in mode 1. With vdd fed halfway down the join (commit cafb04d, function bench at 100 ps) the residue at tap 1 is 1.1 ps at tt, 1.3 ps at ss_cold and 0.8 ps at ff_hot, 0.2 mV to 0.5 mV at the input in mode 1, and at tap 7 0.7 ps, 2.0 ps and 0.8 ps. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
 
 Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. With the sized stage (design/wiring.json, extracted from the layout with mst 2.61 um wide, one step of the wiring loop before the final 2.625 um) the wiring of tapp1 is 46 fF and that of tapp7 22 fF (35 fF on average), against 0.9 fF on out of the delay_stage cell, and node a of a stage carries 12.5 fF to 14.1 fF (13.2 fF on average) against 3.7 fF. `make wiring` writes these figures, with those of every internal net of the multiplexers and the detector, to design/wiring.json, and the sizing counts them (Laws and calibration). Before the sizing counted them (commit 0a9fbbe) mode 7 at 10 mV decided in 11.8 ns at tt on the extracted comparator, where seven delay_stage cells, t_mux and t_pd added up to 6.98 ns.
 
@@ -399,7 +399,7 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
 
-The bench runs with ngspice's KLU solver and a tstep of 100 ps. `signoff sim signoff/comparator.toml function -j 3` at commit FED, with vdd fed halfway down the join, counted 0 and 0 at every corner with the same slowest decisions and resets as the table, to within 3 ps, in 825 s for the three corners together. The table comes from the decks that `signoff sim signoff/comparator.toml function -j 3` wrote for the extracted netlist at commit 4a2fca4, with their tstep set to 100 ps and run by hand, one ngspice per core, and the counts of gougeline/function.py on their records. CPU is ngspice's user time. The same decks at 50 ps (the `signoff sim` run itself, 1,671 s from start to end) gave the same winner in every cycle at every corner, decisions within 57 ps of those at 100 ps, and runs of 1,663 s at tt, 834 s at ss_cold and 803 s at ff_hot. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where runs of the first 130 ns at 100 ps, 50 ps and 20 ps decided correctly (doc/design_review.rst, Found while sizing).
+The bench runs with ngspice's KLU solver and a tstep of 100 ps. `signoff sim signoff/comparator.toml function -j 3` at commit cafb04d, with vdd fed halfway down the join, counted 0 and 0 at every corner with the same slowest decisions and resets as the table, to within 3 ps, in 825 s for the three corners together. The table comes from the decks that `signoff sim signoff/comparator.toml function -j 3` wrote for the extracted netlist at commit 4a2fca4, with their tstep set to 100 ps and run by hand, one ngspice per core, and the counts of gougeline/function.py on their records. CPU is ngspice's user time. The same decks at 50 ps (the `signoff sim` run itself, 1,671 s from start to end) gave the same winner in every cycle at every corner, decisions within 57 ps of those at 100 ps, and runs of 1,663 s at tt, 834 s at ss_cold and 803 s at ff_hot. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where runs of the first 130 ns at 100 ps, 50 ps and 20 ps decided correctly (doc/design_review.rst, Found while sizing).
 
 | Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | CPU (s) |
 |---|---|---|---|---|---|
@@ -417,7 +417,7 @@ On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of 
 
 The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 10 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. The clock is 10 ns low and 10 ns high. The high phase holds twice the 5 ns limit of decision_m1, so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold). The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise. decision_m1 judges every value printed.
 
-`signoff sim signoff/comparator.toml decision -j 3`, after `make`, gave the table below. The first run (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit FED) feeds it halfway down the Metal3 join of the two rails there (Floorplan) and took 209 s for the three corners together.
+`signoff sim signoff/comparator.toml decision -j 3`, after `make`, gave the table below. The first run (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) feeds it halfway down the Metal3 join of the two rails there (Floorplan) and took 209 s for the three corners together.
 
 | Corner | +1 mV, top-rail feed (ns) | −1 mV, top-rail feed (ns) | +1 mV, symmetric feed (ns) | −1 mV, symmetric feed (ns) |
 |---|---|---|---|---|
