@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from gougeline import decision, function, spice
+from gougeline import decision, function, modes, spice
 from gougeline.cells import gates, tdc_comparator
 
 GENERATOR = "python -m gougeline benches"
@@ -16,12 +16,12 @@ TSTEP = "100p"
 DECISION_TSTEP = "10p"
 
 
-def load_devices(sizing):
+def load_devices(sizing, supply="vdd"):
     """An inverter at the logic drive size on each output."""
     inverter = gates.library(sizing)["inv_drive"]
     found = []
     for side in function.SIDES:
-        nets = {"a": f"out{side}", "y": f"load{side}", "vdd": "vdd", "vss": "vss"}
+        nets = {"a": f"out{side}", "y": f"load{side}", "vdd": supply, "vss": "vss"}
         found += [device.renamed(f"load{side}_{device.name}", nets) for device in inverter.devices]
     return found
 
@@ -52,15 +52,15 @@ def sources(plan, clock=function.CLOCK):
     return {name: _points(changes) for name, changes in found.items()}
 
 
-def comparator_deck(sizing, module, title, notes, plan, clock, record, names, tstep=TSTEP):
+def comparator_deck(sizing, module, title, notes, plan, clock, record, names, tstep=TSTEP, load_supply="vdd"):
     points = sources(plan, clock)
     clk = points.pop("clk")
     inputs = [(node if node.startswith("v") else f"v{node}", node, values) for node, values in points.items()]
     return spice.render("comparator_bench.sp.j2", generator=GENERATOR, module=module, title=title,
                         notes=notes, ports=list(tdc_comparator.ports()), clk=clk, inputs=inputs,
-                        loads=load_devices(sizing), tstep=tstep, stop_ns=f"{function.stop_ns(plan, clock):g}",
+                        loads=load_devices(sizing, load_supply), load_supply=load_supply, tstep=tstep, stop_ns=f"{function.stop_ns(plan, clock):g}",
                         cycles=len(plan), period_ns=f"{clock.period_ns:g}", record=record,
-                        probes=[function.PROBES[name] for name in names])
+                        probes=[function.PROBES.get(name, name) for name in names])
 
 
 def function_deck(sizing):
@@ -82,8 +82,19 @@ def decision_deck(sizing):
                            decision.PLAN, clock, decision.RECORD, decision.NAMES, DECISION_TSTEP)
 
 
+def modes_deck(sizing):
+    clock = modes.CLOCK
+    notes = [f"The high phase of {clock.high_ns:g} ns holds twice the slowest predicted decision, mode 7 at ss_cold",
+             f"(9.10 ns); the low phase of {clock.low_ns:g} ns holds the slowest predicted reset, mode 7 at",
+             "ss_cold (6.28 ns), before set and the inputs change halfway through it.",
+             "The output loads have a supply of their own, so that i(vdd) is the comparator's."]
+    return comparator_deck(sizing, "modes", "tdc_comparator modes: modes 1 to 7 at +10 mV and -10 mV", notes,
+                           modes.PLAN, clock, modes.RECORD, modes.NAMES, load_supply="vload")
+
+
 def write(sizing, out):
-    decks = {"function.sp": function_deck(sizing), "decision.sp": decision_deck(sizing)}
+    decks = {"function.sp": function_deck(sizing), "decision.sp": decision_deck(sizing),
+             "modes.sp": modes_deck(sizing)}
     folder = Path(out)
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in decks.items():

@@ -34,7 +34,7 @@ RESET_FRACTION = 0.1
 SLEW_SPAN = 0.1
 
 SAVED = ("v(clk)", "v(tapp1)", "v(tapn1)", "v(linep)", "v(linen)", "v(outp)", "v(outn)",
-         "i(vfixed)")
+         "i(vfixed)", "i(vtapp1)", "i(vtapn1)")
 
 
 def ports():
@@ -181,6 +181,11 @@ def read_fixed(corner, outcome):
     charge = -float(np.trapezoid(waves["i(vfixed)"][window], time[window]))
     if not charge > 0:
         raise ExtractionError(f"{label}: the fixed path drew {charge:.3e} C from its supply")
+    # the selected transmission gates and node m of each multiplexer are charged from the
+    # taps, which in the comparator the stages draw from vdd; the charge that flows back into
+    # a tap as it falls goes to vss through the stage, so only the delivered part counts
+    charge += sum(float(np.trapezoid(np.clip(-waves[f"i(vtap{side}1)"][window], 0, None), time[window]))
+                  for side in SIDES)
 
     return FixedPath(corner.name, line_rise - tap_rise, out_rise - line_rise, corner.vdd * charge,
                      settled - clk_fall, line_slew, outcome.cpu_seconds)

@@ -132,6 +132,8 @@ class Record:
 
 def _vector_name(word):
     name = word.lower()
+    if name.endswith("#branch"):
+        return f"i({name.removesuffix('#branch')})"
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1]
     return name.removeprefix("xdut.")

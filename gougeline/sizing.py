@@ -503,8 +503,9 @@ def fixed_path(sizing, corners, root, jobs, wiring_means, constants):
     their taps rising as the calibrated stage's output does (its 10 % to 90 % rise taken
     as 80 % of a linear ramp)."""
     edges = {name: round(item.output_rise / 0.8 * 1e12) for name, item in constants.items()}
-    return fixedpath.characterise(sizing, corners, root, jobs, c_tap=wiring_means["tap_f"],
-                                  wiring=wiring_means["fixed_path_f"], edges=edges)
+    # the taps' own wiring is in the stage's energy, so the driven taps carry none here
+    return fixedpath.characterise(sizing, corners, root, jobs, wiring=wiring_means["fixed_path_f"],
+                                  edges=edges)
 
 
 def round_folder(root, devices):

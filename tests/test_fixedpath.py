@@ -16,9 +16,10 @@ EXTRACTED_T_PD_TT = 233e-12
 FACTOR_OF_TWO = (0.5, 2.0)
 LOADED_LINE = 50e-15
 
-# hand estimate of E_fixed: C · vdd² of every node that vfixed charges once per decision.
-# m of each multiplexer is charged from its tap through the transmission gate, so not from vfixed.
-SWITCHING = ("linep", "linen", "xmuxp_mb", "xmuxn_mb", "xpd_qp", "xpd_xhp_g", "xpd_xhp_x", "outp")
+# hand estimate of E_fixed: C · vdd² of every node that vfixed or a driven tap charges once per
+# decision, node m of each multiplexer included
+SWITCHING = ("linep", "linen", "xmuxp_m", "xmuxn_m", "xmuxp_mb", "xmuxn_mb", "xpd_qp", "xpd_xhp_g",
+             "xpd_xhp_x", "outp")
 GATE_CAPACITANCE = 9e-15  # F per um² of thin-oxide gate
 # overlap and junction per um of width of a drain or source on a switching node: about
 # 0.45 fF/um of overlap (lov 29 nm under 2.24 nm of oxide) and 0.34 fF/um of junction
@@ -68,6 +69,8 @@ def evaluation(outp_rises=True, outn_rises=False):
         "v(outp)": ramp((2.4, 0), (2.45, 1), (7.1, 1), (7.15, 0)) if outp_rises else low,
         "v(outn)": ramp((2.9, 0), (2.95, 1), (7.1, 1), (7.15, 0)) if outn_rises else low,
         "i(vfixed)": np.where((time >= 2e-9) & (time < 4e-9), -50e-6, 0.0),
+        "i(vtapp1)": np.where((time >= 2e-9) & (time < 2.2e-9), -100e-6, 0.0),
+        "i(vtapn1)": np.where((time >= 2.5e-9) & (time < 2.6e-9), -100e-6, 0.0),
     }
     return calibration.Outcome([plot], 3.5, False, Path("synthetic.raw"))
 
@@ -77,7 +80,8 @@ def test_figures_of_a_synthetic_record(corners):
     assert found.corner == "tt"
     assert found.t_mux == pytest.approx(0.2e-9, rel=1e-6)
     assert found.t_pd == pytest.approx(0.175e-9, rel=1e-6)
-    assert found.e_fixed == pytest.approx(VDD * 100e-15, rel=1e-3)
+    # 100 fC from the supply and 30 fC into the multiplexers from the taps
+    assert found.e_fixed == pytest.approx(VDD * 130e-15, rel=1e-3)
     assert found.t_reset == pytest.approx(7.49e-9 - 7.075e-9, rel=1e-6)
     assert found.line_slew == pytest.approx(VDD / 0.1e-9, rel=1e-6)
     assert found.cpu_seconds == 3.5

@@ -95,7 +95,13 @@ def draw(layout, sizing, kit):
     x_gap = line_p_ring.outer.right + GAP // 2
 
     # the axis channel's tracks, from the columns that land on them
-    line_x = {net: body.columns[channel, net][0] + x_line for channel, net, _ in LINE_COLUMNS}
+    # a line's port lands on the track of the net that the connectivity joins it to
+    shared = SHARED + ["clk"]
+    joined = {net: cell.instance("xlinep").pins[net] for net in shared}
+    if any({net: cell.instance(f"xline{side}").pins[net] for net in shared} != joined for side in ("p", "n")):
+        raise pr.LayoutError(f"{cell.name}: both lines must join their shared ports to the same nets")
+    line_x = {joined[net]: body.columns[channel, net][0] + x_line for channel, net, _ in LINE_COLUMNS
+              if net in joined}
     dec_x = {net: x + x_dec for (_, net), (x, _, _) in dec_body.columns.items()}
     axis = rows.Channel("axis")
     for net in SHARED + ["clk"]:
@@ -139,7 +145,7 @@ def draw(layout, sizing, kit):
         x, y_p = column(placed["p"], body, channel, net)
         _, y_n = column(placed["n"], body, channel, net)
         _drop(top, kit, x, y_p, y_n)
-        rows._via2(top, kit, x, axis_y[net])
+        rows._via2(top, kit, x, axis_y[joined[net]])
     for (channel, net), _ in dec_body.columns.items():
         x, y = column(dec_trans, dec_body, channel, net)
         _drop(top, kit, x, y, axis_y[net])
