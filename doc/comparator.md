@@ -71,31 +71,31 @@ where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men a
 
 The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two were iterated by hand: `make`, `make wiring`, `make` again. From the hand sizing's wiring (node a 13.6 fF, taps 36.6 fF), three passes moved the wiring by up to 4 %, then by 0.3 % and by 0.2 %, while mst went among 2.57 um, 2.61 um and 2.625 um and mn2 between 1.185 um and 1.19 um, where the loop was stopped. design/wiring.json therefore holds the wiring of the layout with mst 2.61 um, and names those sizes.
 
-The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, 15 % for noise_m7, since the noise law holds only the thermal noise of the starving devices. The sizing below was made by `make` at commit 82659d8 (`python -m gougeline size`, ten rounds, 117 s on three cores from an empty cache, 268 s of ngspice CPU over 570 runs, cached runs counted at their first CPU time).
+The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, 15 % for noise_m7, since the noise law holds only the thermal noise of the starving devices. The sizing below was made by `make` at commit 7e3a842, which adds the taps' charge to E_fixed (the sizes were those of commit 82659d8) (`python -m gougeline size`, ten rounds, 117 s on three cores from an empty cache, 268 s of ngspice CPU over 570 runs, cached runs counted at their first CPU time).
 
 | Row | Limit | Predicted, worst corner | Corner | Margin | Asked |
 |---|---|---|---|---|---|
 | decision_m1 | 5 ns | 2.214 ns | ss_cold | 55.7 % | 10 % |
-| energy_m7 | 5 pJ | 3.007 pJ | ff_hot | 39.9 % | 10 % |
+| energy_m7 | 5 pJ | 3.155 pJ | ff_hot | 36.9 % | 10 % |
 | noise_m7 | 150 uV | 127.0 uV | ff_hot | 15.4 % | 15 % |
 | offset_m7, 3σ | 15 mV | 5.46 mV | ff_hot | 63.6 % | 10 % |
 | area (drawn) | 30,000 um² | 9,647 um² | | 67.8 % | 10 % |
 
 noise_m7 at ff_hot binds. From the start the rounds moved the load off mcl and onto a wider mn2, whose gate adds to C_L and whose strength lowers V_M (0.884 V to 0.695 V at ff_hot), and widened mst at a shorter length so that the shorter window cuts the crowbar energy. Over the ten rounds noise_m7 fell from 179.5 uV to 127.0 uV and decision_m1 from 3.56 ns to 2.21 ns, while energy_m7 stayed between 3.00 pJ and 3.18 pJ (the rounds' calibrated figures in the command's log). The price is mst's headroom, 48 mV over V_DSsat at ss_cold by the laws.
 
-The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade`, commit 82659d8), one width changed at a time, each row at its worst corner:
+The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade`, commit 7e3a842), one width changed at a time, each row at its worst corner:
 
 | Change | mst W (um) | mcl W (um) | mn2 W (um) | mp2 W (um) | V_M at ff_hot (V) | decision_m1 (ns) | energy_m7 (pJ) | noise_m7 (uV) |
 |---|---|---|---|---|---|---|---|---|
-| sized | 2.625 | 1.74 | 1.19 | 1 | 0.695 | 2.214 | 3.007 | 127.0 |
-| mcl × 0.5 | 2.625 | 0.87 | 1.19 | 1 | 0.695 | 2.117 | 2.698 | 140.9 |
-| mcl × 1.5 | 2.625 | 2.61 | 1.19 | 1 | 0.695 | 2.310 | 3.316 | 116.5 |
-| mcl × 2 | 2.625 | 3.48 | 1.19 | 1 | 0.695 | 2.407 | 3.625 | 108.3 |
-| mn2 × 0.5 | 2.625 | 1.74 | 0.595 | 1 | 0.766 | 2.124 | 2.666 | 144.5 |
-| mn2 × 1.5 | 2.625 | 1.74 | 1.785 | 1 | 0.651 | 2.296 | 3.401 | 115.6 |
-| mst × 0.67 | 1.76 | 1.74 | 1.19 | 1 | 0.695 | 2.557 | 3.139 | 127.0 |
-| mst × 1.5 | 3.94 | 1.74 | 1.19 | 1 | 0.695 | 1.980 | 2.918 | 127.0 |
-| mp2 × 2 | 2.625 | 1.74 | 1.19 | 2 | 0.766 | 1.974 | 3.007 | 133.7 |
+| sized | 2.625 | 1.74 | 1.19 | 1 | 0.695 | 2.214 | 3.155 | 127.0 |
+| mcl × 0.5 | 2.625 | 0.87 | 1.19 | 1 | 0.695 | 2.117 | 2.846 | 140.9 |
+| mcl × 1.5 | 2.625 | 2.61 | 1.19 | 1 | 0.695 | 2.310 | 3.464 | 116.5 |
+| mcl × 2 | 2.625 | 3.48 | 1.19 | 1 | 0.695 | 2.407 | 3.772 | 108.3 |
+| mn2 × 0.5 | 2.625 | 1.74 | 0.595 | 1 | 0.766 | 2.124 | 2.813 | 144.5 |
+| mn2 × 1.5 | 2.625 | 1.74 | 1.785 | 1 | 0.651 | 2.296 | 3.549 | 115.6 |
+| mst × 0.67 | 1.76 | 1.74 | 1.19 | 1 | 0.695 | 2.557 | 3.286 | 127.0 |
+| mst × 1.5 | 3.94 | 1.74 | 1.19 | 1 | 0.695 | 1.980 | 3.065 | 127.0 |
+| mp2 × 2 | 2.625 | 1.74 | 1.19 | 2 | 0.766 | 1.974 | 3.154 | 133.7 |
 
 A larger mcl or a wider mn2 buys noise against energy, and a smaller one the reverse, while decision_m1 moves by tenths of a nanosecond against its 5 ns. mst's width changes the delay and the crowbar energy but not the noise. A wider mp2 speeds the stage but raises V_M and so the noise.
 
@@ -221,7 +221,7 @@ The sizing laws are written in sympy in gougeline/laws.py: the gain, the time di
 
 gougeline/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.2 fF) and on every output (35.0 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
 
-gougeline/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.44 ns at ff_hot to 0.57 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset, the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
+gougeline/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.44 ns at ff_hot to 0.57 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
 
 The constants of the sized stage, written beside the laws in design/comparator.json by the run named in Sizing, are below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
 
@@ -233,28 +233,28 @@ The constants of the sized stage, written beside the laws in design/comparator.j
 
 | Corner | t_mux (ns) | t_pd (ns) | E_fixed (fJ) | Reset of the fixed path (ns) | σ_stage (mV) | σ_t of the detector (ps) | k_A |
 |---|---|---|---|---|---|---|---|
-| tt | 0.427 | 0.223 | 274 | 0.891 | 3.40 | 0.851 | 2.34 |
-| ss_cold | 0.697 | 0.369 | 216 | 1.241 | 3.40 | 1.272 | 2.29 |
-| ff_hot | 0.304 | 0.160 | 372 | 0.756 | 3.40 | 0.641 | 2.14 |
+| tt | 0.427 | 0.223 | 394 | 0.891 | 3.40 | 0.851 | 2.34 |
+| ss_cold | 0.697 | 0.369 | 313 | 1.241 | 3.40 | 1.272 | 2.29 |
+| ff_hot | 0.304 | 0.160 | 520 | 0.756 | 3.40 | 0.641 | 2.14 |
 
 The predictions per mode and corner, in design/comparator.json by the same run, are below. t_reset is N times the stage's reset plus that of the fixed path, and F_max takes t_w = 1 ns, the output pulse that the receiving flip-flop is assumed to need.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | t_d (ns) | 1.45 | 2.25 | 3.05 | 3.85 | 4.65 | 5.45 | 6.25 |
-| tt | E (pJ) | 0.552 | 0.83 | 1.11 | 1.39 | 1.66 | 1.94 | 2.22 |
+| tt | E (pJ) | 0.672 | 0.95 | 1.23 | 1.51 | 1.78 | 2.06 | 2.34 |
 | tt | v_n (uV) | 232 | 164 | 134 | 116 | 104 | 94.8 | 87.8 |
 | tt | σ_os (mV) | 4.82 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
 | tt | t_reset (ns) | 1.47 | 2.04 | 2.62 | 3.19 | 3.77 | 4.34 | 4.92 |
 | tt | F_max (MHz) | 204 | 154 | 123 | 103 | 88 | 77 | 69 |
 | ss_cold | t_d (ns) | 2.21 | 3.36 | 4.51 | 5.66 | 6.8 | 7.95 | 9.1 |
-| ss_cold | E (pJ) | 0.427 | 0.639 | 0.851 | 1.06 | 1.27 | 1.49 | 1.7 |
+| ss_cold | E (pJ) | 0.525 | 0.737 | 0.948 | 1.16 | 1.37 | 1.58 | 1.79 |
 | ss_cold | v_n (uV) | 170 | 120 | 98 | 84.9 | 75.9 | 69.3 | 64.2 |
 | ss_cold | σ_os (mV) | 4.82 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
 | ss_cold | t_reset (ns) | 1.96 | 2.68 | 3.4 | 4.12 | 4.84 | 5.56 | 6.28 |
 | ss_cold | F_max (MHz) | 156 | 115 | 91 | 75 | 64 | 56 | 50 |
 | ff_hot | t_d (ns) | 1.11 | 1.75 | 2.4 | 3.04 | 3.69 | 4.33 | 4.97 |
-| ff_hot | E (pJ) | 0.748 | 1.12 | 1.5 | 1.88 | 2.25 | 2.63 | 3.01 |
+| ff_hot | E (pJ) | 0.896 | 1.27 | 1.65 | 2.02 | 2.4 | 2.78 | 3.15 |
 | ff_hot | v_n (uV) | 336 | 238 | 194 | 168 | 150 | 137 | 127 |
 | ff_hot | σ_os (mV) | 4.83 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
 | ff_hot | t_reset (ns) | 1.3 | 1.84 | 2.38 | 2.93 | 3.47 | 4.01 | 4.56 |
@@ -409,7 +409,7 @@ The bench runs with ngspice's KLU solver and a tstep of 100 ps. `signoff sim sig
 
 The slowest decision sets the clock: 40 ns holds more than twice the 9.22 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 4.95 ns at tt, 7.06 ns at ss_cold and 4.08 ns at ff_hot, since the winning line runs at 0.725 V.
 
-Against the sizing's predictions (design/comparator.json at commit 82659d8), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.32 ns against 6.26 ns predicted at tt, 9.22 ns against 9.10 ns at ss_cold and 4.99 ns against 4.97 ns at ff_hot. Mode 1 took 1.75 ns, 2.70 ns and 1.32 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 at tt (the 50 ps run) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
+Against the sizing's predictions (design/comparator.json at commit 82659d8, whose delays are those of commit 7e3a842), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.32 ns against 6.26 ns predicted at tt, 9.22 ns against 9.10 ns at ss_cold and 4.99 ns against 4.97 ns at ff_hot. Mode 1 took 1.75 ns, 2.70 ns and 1.32 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 at tt (the 50 ps run) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
 
 On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed.
 
@@ -426,3 +426,37 @@ The decision bench (benches/decision.sp, written by `python -m gougeline benches
 | ff_hot | 1.348 | nan (outp rose, outn did not) | 1.383 | 1.371 |
 
 With the top-rail feed the p line won both cycles at ff_hot. Its first stage was fed through 51 ohm against the n line's 69 ohm (the extracted Metal2 and Metal3 from the port to each mp2), so it led by about 2.6 ps at tap 1. That is 1.5 mV at the input in mode 1 at ff_hot, where A_t is 1.7 ps/mV. With the symmetric feed decision_m1 holds at every corner, 2.98 ns at ss_cold against the 5 ns limit (40 % margin), and the two signs decide within 17 ps of each other.
+
+### Modes of tdc_comparator
+
+The modes bench (benches/modes.sp, from gougeline/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps. The clock is 20 ns low and 20 ns high. The high phase holds twice the slowest predicted decision, mode 7 at ss_cold (9.10 ns), and the low phase holds the slowest predicted reset, mode 7 at ss_cold (6.28 ns), before set and the inputs change halfway through it. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk rises to the change of set, one evaluation and one reset. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
+
+`signoff sim signoff/comparator.toml modes -j 3` at commit 7e3a842, after `make`, took 287 s for the three corners together. The errors are those of the post script against the predictions of that commit.
+
+| Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | t_d predicted (ns) | 1.45 | 2.25 | 3.05 | 3.85 | 4.65 | 5.45 | 6.25 |
+| tt | t_d simulated (ns) | 1.76 | 2.54 | 3.32 | 4.05 | 4.83 | 5.59 | 6.32 |
+| tt | error (%) | +21.0 | +12.8 | +8.8 | +5.0 | +3.9 | +2.6 | +1.0 |
+| tt | E predicted (pJ) | 0.672 | 0.95 | 1.23 | 1.51 | 1.78 | 2.06 | 2.34 |
+| tt | E simulated (pJ) | 0.716 | 0.984 | 1.27 | 1.53 | 1.8 | 2.06 | 2.31 |
+| tt | error (%) | +6.4 | +3.5 | +3.1 | +1.6 | +0.7 | +0.1 | -1.2 |
+| ss_cold | t_d predicted (ns) | 2.21 | 3.36 | 4.51 | 5.66 | 6.8 | 7.95 | 9.1 |
+| ss_cold | t_d simulated (ns) | 2.7 | 3.83 | 4.93 | 6.01 | 7.11 | 8.19 | 9.22 |
+| ss_cold | error (%) | +21.9 | +13.8 | +9.5 | +6.3 | +4.5 | +3.1 | +1.4 |
+| ss_cold | E predicted (pJ) | 0.525 | 0.737 | 0.948 | 1.16 | 1.37 | 1.58 | 1.79 |
+| ss_cold | E simulated (pJ) | 0.555 | 0.768 | 0.986 | 1.19 | 1.4 | 1.6 | 1.8 |
+| ss_cold | error (%) | +5.8 | +4.2 | +4.0 | +2.9 | +2.2 | +1.4 | +0.1 |
+| ff_hot | t_d predicted (ns) | 1.11 | 1.75 | 2.4 | 3.04 | 3.69 | 4.33 | 4.97 |
+| ff_hot | t_d simulated (ns) | 1.32 | 1.93 | 2.57 | 3.19 | 3.79 | 4.39 | 4.99 |
+| ff_hot | error (%) | +18.8 | +10.3 | +7.2 | +4.7 | +2.8 | +1.5 | +0.3 |
+| ff_hot | E predicted (pJ) | 0.896 | 1.27 | 1.65 | 2.02 | 2.4 | 2.78 | 3.15 |
+| ff_hot | E simulated (pJ) | 0.996 | 1.37 | 1.75 | 2.1 | 2.45 | 2.81 | 3.15 |
+| ff_hot | error (%) | +11.2 | +8.0 | +6.0 | +3.7 | +2.0 | +1.1 | -0.3 |
+
+energy_m7 is 2.31 pJ at tt, 1.80 pJ at ss_cold and 3.15 pJ at ff_hot, against the 5 pJ limit (37 % margin at ff_hot). delay_prediction and energy_prediction hold within ±30 % at every corner. The largest errors are in mode 1, +21.9 % in delay at ss_cold and +11.2 % in energy at ff_hot, where the fixed path's share is largest. The fixed path is simulated at schematic level with lumped wiring, and the drawn taps rise more slowly than the calibrated stage's output (Function of tdc_comparator).
+
+decision_m1 (Decision of tdc_comparator) takes 2.98 ns at ss_cold with the symmetric vdd feed, against 2.21 ns predicted, a margin of 40 % against the 5 ns limit. At tt it is 1.85 ns (63 %) and at ff_hot 1.38 ns (72 %).
+
+The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction.
+
