@@ -4,9 +4,7 @@ signoff runs it with the system python3, so this module uses the standard librar
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from gougeline import function
 
@@ -61,12 +59,7 @@ def decisions(record, vdd, plan=PLAN, clock=CLOCK):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            path = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-        else:
-            raise function.RecordError(f"SIGNOFF_DIR is not set and no {RECORD} was named")
+        path = function.record_path(argv, RECORD)
         found = decisions(function.read(path, NAMES), function.supply())
     except function.RecordError as err:
         print(f"gougeline.decision: {err}", file=sys.stderr)

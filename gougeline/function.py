@@ -351,15 +351,19 @@ def supply():
     return vdd
 
 
+def record_path(argv, record):
+    """The record named on the command line, or the one in SIGNOFF_DIR."""
+    if argv:
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / record
+    raise RecordError(f"SIGNOFF_DIR is not set and no {record} was named")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            path = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-        else:
-            raise RecordError(f"SIGNOFF_DIR is not set and no {RECORD} was named")
+        path = record_path(argv, RECORD)
         result = count(read(path), supply())
     except RecordError as err:
         print(f"gougeline.function: {err}", file=sys.stderr)

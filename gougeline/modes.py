@@ -124,12 +124,7 @@ def lines(found, predicted):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            path = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / RECORD
-        else:
-            raise InputError(f"SIGNOFF_DIR is not set and no {RECORD} was named")
+        path = function.record_path(argv, RECORD)
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise InputError("SIGNOFF_CORNER is not set")
