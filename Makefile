@@ -7,7 +7,7 @@ ENVIRONMENT := $(VENV)/installed
 endif
 override PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-SOURCES := $(wildcard gougeline/*.py gougeline/cells/*.py gougeline/layout/*.py) design/comparator.json
+SOURCES := $(wildcard gougeline/*.py gougeline/*/*.py) design/comparator.json
 CELLS := delay_stage tap_mux mode_decoder phase_detector tdc_comparator
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
@@ -33,8 +33,8 @@ $(VENV)/installed: pyproject.toml
 MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib \
                      $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
 SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
-                 $(wildcard gougeline/templates/calibration_*.sp.j2) \
-                 $(addprefix gougeline/,sizing.py calibration.py fixedpath.py laws.py wiring.py) \
+                 $(wildcard gougeline/engine/templates/calibration_*.sp.j2) \
+                 $(addprefix gougeline/engine/,sizing.py calibration.py fixedpath.py laws.py wiring.py) \
                  $(wildcard gougeline/cells/*.py)
 
 design/comparator.json: $(SIZING_INPUTS) $(ENVIRONMENT)
@@ -84,11 +84,11 @@ rules: $(LAYOUTS)
 # reads; run after a layout change, then make again
 wiring: all
 	signoff extract signoff/comparator.toml tdc_comparator
-	$(PYTHON) -m gougeline.wiring
+	$(PYTHON) -m gougeline.engine.wiring
 
 # device and stage characterisation per corner, cached in build/calibration
 calibration: $(ENVIRONMENT)
-	$(PYTHON) -m gougeline.calibration
+	$(PYTHON) -m gougeline.engine.calibration
 
 # one extracted decision of mode 1 and of mode 7 at tt, into doc/cost.md
 cost: all

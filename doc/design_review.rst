@@ -268,9 +268,9 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        output pulse stated. A short run at F_max and the slowest corner
        takes modes 1 and 7 with the sign alternating, and make retarget is
        held to that F_max.
-     - F_max per mode and corner from the law in gougeline/laws.py, written
-       by gougeline size into design/comparator.json with t_w = 1 ns (50 MHz
-       in mode 7 at ss_cold, doc/comparator.md, Laws and calibration;
+     - F_max per mode and corner from the law in gougeline/engine/laws.py,
+       written by gougeline size into design/comparator.json with t_w = 1 ns
+       (50 MHz in mode 7 at ss_cold, doc/comparator.md, Laws and calibration;
        tests/test_sizing.py checks it against t_d, t_w and t_reset by hand).
        The run at F_max and the datasheet are not built yet
        (unbuilt:make:retarget for the run at F_max,
@@ -342,7 +342,7 @@ simulated. They are numbered on from the third round's table.
      - The sizing keeps mst 30 mV into saturation at V_M by the laws, and a
        round that the calibration still finds in triode is halved back
        towards the last calibrated round.
-     - gougeline/sizing.py, the calibration's saturation check
+     - gougeline/engine/sizing.py, the calibration's saturation check
        (tests/test_calibration.py).
    * - 7
      - The vdd port on the top rail favours the p line

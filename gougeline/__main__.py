@@ -66,7 +66,7 @@ def command_characterise(args):
 
 
 def command_size(args):
-    from gougeline import sizing as engine
+    from gougeline.engine import sizing as engine
     from gougeline import spice
 
     current = load_design(args.design)

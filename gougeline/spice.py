@@ -12,8 +12,10 @@ from pathlib import Path
 
 import jinja2
 
+# each part of the package keeps its decks in a templates folder of its own
 TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("gougeline", "templates"),
+    loader=jinja2.ChoiceLoader([jinja2.PackageLoader(package, "templates")
+                                for package in ("gougeline", "gougeline.engine")]),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )

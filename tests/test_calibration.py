@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 from scipy import constants
 
-from gougeline import calibration, spice, stage
+from gougeline import spice, stage
 from gougeline.cells import delay_stage
+from gougeline.engine import calibration
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -508,7 +509,7 @@ def test_constants_are_finite_and_positive(results):
 # the command
 
 def test_command_prints_the_constants_through_the_cache(results, runs):
-    done = subprocess.run([sys.executable, "-m", "gougeline.calibration", "--root", str(runs)],
+    done = subprocess.run([sys.executable, "-m", "gougeline.engine.calibration", "--root", str(runs)],
                           cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"))
     assert done.returncode == 0, done.stderr
@@ -518,7 +519,7 @@ def test_command_prints_the_constants_through_the_cache(results, runs):
 
 
 def test_command_with_an_unknown_corner_fails(runs):
-    done = subprocess.run([sys.executable, "-m", "gougeline.calibration", "--corners", "tt,fast",
+    done = subprocess.run([sys.executable, "-m", "gougeline.engine.calibration", "--corners", "tt,fast",
                            "--root", str(runs)],
                           cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"))

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gougeline import calibration, fixedpath, stage
+from gougeline import stage
+from gougeline.engine import calibration, fixedpath
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -152,7 +153,8 @@ def test_wiring_on_the_lines_slows_the_multiplexer(results, loaded):
 
 
 def test_command_prints_the_table_through_the_cache(results, runs):
-    done = subprocess.run([sys.executable, "-m", "gougeline.fixedpath", "--corners", "tt", "--root", str(runs)],
+    done = subprocess.run([sys.executable, "-m", "gougeline.engine.fixedpath", "--corners", "tt",
+                           "--root", str(runs)],
                           cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"))
     assert done.returncode == 0, done.stderr

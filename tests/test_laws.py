@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import sympy
 
-from gougeline import laws
+from gougeline.engine import laws
 
 NS = 1e-9
 MV = 1e-3

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from gougeline import calibration, design, kit, laws, sizing, spice
+from gougeline import design, kit, spice
+from gougeline.engine import calibration, laws, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design/comparator.json"

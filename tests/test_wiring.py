@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from gougeline import spice, wiring
+from gougeline import spice
+from gougeline.engine import wiring
 
 
 def netlist(scale=1.0, skip=None):

@@ -9,7 +9,7 @@ from gougeline import design, spice, stage
 
 STAGES = 7
 LINES = ("p", "n")
-GENERATOR = "python -m gougeline.wiring"
+GENERATOR = "python -m gougeline.engine.wiring"
 NETLIST = "build/signoff/comparator.extract.tdc_comparator/netlists/tdc_comparator.spice"
 
 
@@ -21,7 +21,7 @@ def tap(line, index):
     return f"tap{line}{index}"
 
 
-# the fixed path's nets as gougeline.fixedpath names them, and in the extracted comparator
+# the fixed path's nets as gougeline.engine.fixedpath names them, and in the extracted comparator
 FIXED_PATH = {f"xmux{line}_{net}": f"xline{line}_xmux_{net}" for line in LINES for net in ("m", "mb")}
 FIXED_PATH.update({f"line{line}": f"line{line}" for line in LINES})
 FIXED_PATH.update({net: net for net in (

@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from gougeline import design, spice
-from gougeline.calibration import (HIGH_NS, PERIOD_NS, RAW, START_NS, TSTEP,
-                                   ExtractionError, cached_run, fall_time, rise_time, single_plot,
-                                   vector)
 from gougeline.cells import mode_decoder, phase_detector, tap_mux
 from gougeline.connectivity import Cell
+from gougeline.engine.calibration import (HIGH_NS, PERIOD_NS, RAW, START_NS, TSTEP, ExtractionError,
+                                          cached_run, fall_time, rise_time, single_plot, vector)
 
 STAGES = tap_mux.TAPS
 SIDES = phase_detector.SIDES
@@ -223,7 +222,7 @@ def report_rows(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gougeline.fixedpath",
+    parser = argparse.ArgumentParser(prog="python -m gougeline.engine.fixedpath",
                                      description="delay and energy of the fixed path per corner, "
                                                  "through the cache")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")

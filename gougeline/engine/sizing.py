@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from gougeline import calibration, design, fixedpath, kit, laws, wiring
+from gougeline import design, kit
+from gougeline.engine import calibration, fixedpath, laws, wiring
 from gougeline.stage import V_COM
 
 MODES = range(1, 8)

@@ -17,8 +17,9 @@ import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from gougeline import design, laws, spice
+from gougeline import design, spice
 from gougeline.cells import delay_stage
+from gougeline.engine import laws
 from gougeline.stage import V_COM
 
 INPUT_STEP = 5e-3
@@ -829,7 +830,7 @@ def report_rows(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gougeline.calibration",
+    parser = argparse.ArgumentParser(prog="python -m gougeline.engine.calibration",
                                      description="device and stage constants per corner, through the cache")
     parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
     parser.add_argument("--design", default="design/comparator.json")

@@ -39,7 +39,7 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make signoff` | all, then `signoff run signoff/comparator.toml` |
 | `make lvs-deck` | xschem's LVS netlists in build/lvs/netlist, then the kit's KLayout LVS deck on every cell, with build/lvs/report.md; fails on any mismatch or deck error |
 | `make rules` | LU.b and the wide-metal spacing rules measured on every layout by gougeline/rules.py; fails on any violation |
-| `make calibration` | characterises the devices and the stage per corner for the sizing laws (gougeline/calibration.py), cached in build/calibration |
+| `make calibration` | characterises the devices and the stage per corner for the sizing laws (gougeline/engine/calibration.py), cached in build/calibration |
 | `make wiring` | extracts tdc_comparator with signoff and writes the wiring of its lines, multiplexers and detector to design/wiring.json, which the sizing reads |
 | `make cost` | extracts tdc_comparator and writes the CPU time of one decision of mode 1 and of mode 7 at tt to doc/cost.md |
 | `make clean` | removes build/ |
@@ -54,6 +54,6 @@ python -m gougeline schematics --design design/comparator.json --out build/xsche
 python -m gougeline layout --design design/comparator.json --out build/gds
 ```
 
-`python -m gougeline size` sizes the delay stage from the laws of gougeline/laws.py, calibrated per corner by gougeline/calibration.py and gougeline/fixedpath.py, and writes the sizes with the predicted delay, energy, noise and offset of every mode and corner into design/comparator.json. make runs it whenever the limits, design/wiring.json, the characterisation or the kit's models change. A row that no sizing can meet with the margin the design file states is refused with the row named, and the file is left as it was. `python -m gougeline size --trade` prints the rows by the laws with one width of the present sizing changed at a time.
+`python -m gougeline size` sizes the delay stage from the laws of gougeline/engine/laws.py, calibrated per corner by gougeline/engine/calibration.py and gougeline/engine/fixedpath.py, and writes the sizes with the predicted delay, energy, noise and offset of every mode and corner into design/comparator.json. make runs it whenever the limits, design/wiring.json, the characterisation or the kit's models change. A row that no sizing can meet with the margin the design file states is refused with the row named, and the file is left as it was. `python -m gougeline size --trade` prints the rows by the laws with one width of the present sizing changed at a time.
 
 A design file that can't be read, names an unknown kit, lacks a device or has a size off the 5 nm grid is refused with a message, and nothing is written. An instance that names a port its cell does not have, or leaves one of its ports unconnected, is refused with the cell and the port named, and nothing is written. The layout command also refuses a size that the kit's rules can't draw, such as a gate length under 0.13 um.

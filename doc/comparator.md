@@ -67,7 +67,7 @@ t_stage ≈ T_w + t_out, with T_w = C_L · (vdd − V_M) / I_D,
 
 where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. C_L is made of the gate of mcl, the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring, which in the drawn lines is 13 fF on node a and 35 fF on each tap (design/wiring.json). The noise of a stage is that of mst averaged over T_w, so v_stage² = S_v / (2 · T_w) with S_v ≈ 4kT · (2/3) / g_m, which gives v_stage² ∝ 1 / ((g_m/I_D) · C_L · (vdd − V_M)). The width of mst sets the speed but not the noise. The load capacitance and a low V_M buy noise, at the cost of energy (C_L · vdd² and the crowbar current of the second inverter, which flows for as long as node a takes to fall).
 
-`gougeline size` (gougeline/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
+`gougeline size` (gougeline/engine/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
 
 The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two were iterated by hand: `make`, `make wiring`, `make` again. From the hand sizing's wiring (node a 13.6 fF, taps 36.6 fF), three passes moved the wiring by up to 4 %, then by 0.3 % and by 0.2 %, while mst went among 2.57 um, 2.61 um and 2.625 um and mn2 between 1.185 um and 1.19 um, where the loop was stopped. design/wiring.json therefore holds the wiring of the layout with mst 2.61 um, and names those sizes.
 
@@ -217,11 +217,11 @@ Each tap runs from its stage to the multiplexer at the far end on a track of the
 
 ## Laws and calibration
 
-The sizing laws are written in sympy in gougeline/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N) with v_stage = √(S_v / (2 · T_w)) over the window T_w = C_L · (vdd − V_M) / I_D in which node a falls to the second inverter's switching point, the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. Each takes ΔV_in = vinp − vinn.
+The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N) with v_stage = √(S_v / (2 · T_w)) over the window T_w = C_L · (vdd − V_M) / I_D in which node a falls to the second inverter's switching point, the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. Each takes ΔV_in = vinp − vinn.
 
-gougeline/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.2 fF) and on every output (35.0 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
+gougeline/engine/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.2 fF) and on every output (35.0 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
 
-gougeline/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.44 ns at ff_hot to 0.57 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
+gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.44 ns at ff_hot to 0.57 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
 
 The constants of the sized stage, written beside the laws in design/comparator.json by the run named in Sizing, are below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
 
