@@ -47,7 +47,8 @@ def command_benches(args):
 def command_characterise(args):
     from concurrent.futures import ThreadPoolExecutor
 
-    from gougeline import spice, stage
+    from gougeline import spice
+    from gougeline.characterise import stage
 
     sizing = load_design(args.design)
     corners = spice.named_corners(args.limits, args.corners)

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 from scipy import constants
 
-from gougeline import spice, stage
+from gougeline import spice
 from gougeline.cells import delay_stage
+from gougeline.characterise import stage
 from gougeline.engine import calibration
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from gougeline import detector, waveform
-from gougeline.detector import Cycle, CycleResult, Decision, DetectorRun
+from gougeline import waveform
+from gougeline.characterise import detector
+from gougeline.characterise.detector import Cycle, CycleResult, Decision, DetectorRun
 from gougeline.waveform import Record, WaveformError
 
 VDD = 1.2

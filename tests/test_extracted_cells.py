@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from conftest import extract
-from gougeline import decoder, design, mux, spice, stage, waveform
+from gougeline import design, spice, waveform
+from gougeline.characterise import decoder, mux, stage
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from conftest import extract
-from gougeline import design, detector, spice, stage
+from gougeline import design, spice
+from gougeline.characterise import detector, stage
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")

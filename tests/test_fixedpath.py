@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gougeline import stage
+from gougeline.characterise import stage
 from gougeline.engine import calibration, fixedpath
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from gougeline import spice, stage
+from gougeline import spice
+from gougeline.characterise import stage
 
 TRANSITION = ["tstage", "treset", "qeval", "qreset"]
 

@@ -19,8 +19,8 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from gougeline import design, spice
 from gougeline.cells import delay_stage
+from gougeline.characterise.stage import V_COM
 from gougeline.engine import laws
-from gougeline.stage import V_COM
 
 INPUT_STEP = 5e-3
 

@@ -15,8 +15,8 @@ import numpy as np
 from scipy import optimize
 
 from gougeline import design, kit
+from gougeline.characterise.stage import V_COM
 from gougeline.engine import calibration, fixedpath, laws, wiring
-from gougeline.stage import V_COM
 
 MODES = range(1, 8)
 

@@ -5,7 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from gougeline import design, spice, stage
+from gougeline import design, spice
+from gougeline.characterise import stage
 
 STAGES = 7
 LINES = ("p", "n")

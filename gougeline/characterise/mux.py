@@ -5,8 +5,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from gougeline import spice, stage, waveform
+from gougeline import spice, waveform
 from gougeline.cells import gates, tap_mux
+from gougeline.characterise import stage
 
 TAPS = tap_mux.TAPS
 OUT = "v(out)"

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from gougeline import spice, stage, waveform
+from gougeline import spice, waveform
 from gougeline.cells import gates, phase_detector
+from gougeline.characterise import stage
 
 SIDES = phase_detector.SIDES
 OUTPUTS = {side: f"v(out{side})" for side in SIDES}

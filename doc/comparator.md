@@ -328,7 +328,7 @@ The figures below were made by `pytest -s tests/test_extracted_cells.py` at comm
 | ss_cold | 416.7 | 409.8 | | | | 1.49 |
 | ff_hot | 171.3 | 168.3 | | | | 1.86 |
 
-The hand estimate (gougeline/mux.py) takes its currents and device capacitances from one operating point with m, mb and out at vdd/2, adds the extracted wiring of each net, and sums three terms. The transmission gate charges m as R_on · C_m, with R_on = (vdd/2)/I taken from the gate's current while its tap sits at the rail and m at vdd/2 (3.39 kΩ rising, 3.51 kΩ falling). Each inverter moves its load by vdd/2 at the current of its switching device with V_GS = vdd, C · vdd/(2 · I_D), and half the length of its input's edge is added in quadrature, t = √(t_step² + (t_ramp/2)²), an empirical rule for a ramp input. The device capacitances include the overlap capacitances, which the kit's PSP model reports apart from cgg, and an inverter's gate-drain overlap counts twice.
+The hand estimate (gougeline/characterise/mux.py) takes its currents and device capacitances from one operating point with m, mb and out at vdd/2, adds the extracted wiring of each net, and sums three terms. The transmission gate charges m as R_on · C_m, with R_on = (vdd/2)/I taken from the gate's current while its tap sits at the rail and m at vdd/2 (3.39 kΩ rising, 3.51 kΩ falling). Each inverter moves its load by vdd/2 at the current of its switching device with V_GS = vdd, C · vdd/(2 · I_D), and half the length of its input's edge is added in quadrature, t = √(t_step² + (t_ramp/2)²), an empirical rule for a ramp input. The device capacitances include the overlap capacitances, which the kit's PSP model reports apart from cgg, and an inverter's gate-drain overlap counts twice.
 
 | Term at tt, rising | Value |
 |---|---|
@@ -349,7 +349,7 @@ At every corner every output of the decoder lay within 0.2 mV of the rail that t
 
 The figures below were made by `pytest -s tests/test_extracted_detector.py` at commit d0a2369, after `make`. The test extracts phase_detector with `signoff extract` and runs one deck per corner at tstep 10 ps through 20 clk periods of 4 ns. clk rises 0.2 ns into each period and falls at 2.2 ns. The earlier input rises at 0.8 ns and the later one by the separation after it, each as a 50 ps ramp, and both fall at 2.6 ns, or 0.6 ns apart in the reset cycles. Each output is loaded by one inverter of the logic drive size (W 1 um and 2 um, L 0.13 um). Delays run between vdd/2 crossings.
 
-t_pd is the delay from the earlier input to its output with the other input 100 ps behind, where the arbiter has locked before the later edge arrives. The hand estimate (gougeline/detector.py) follows the multiplexer's: currents and device capacitances of the p half's path from one operating point with inp high, inn low, clk high and every node of the path at vdd/2, the extracted wiring of each node added, each node moved by vdd/2 at its drive current, and half of the input's edge added in quadrature (the 50 ps input ramp for the arbiter). The filter's drive is its pmos fed through the n half's two arbiter pull-ups.
+t_pd is the delay from the earlier input to its output with the other input 100 ps behind, where the arbiter has locked before the later edge arrives. The hand estimate (gougeline/characterise/detector.py) follows the multiplexer's: currents and device capacitances of the p half's path from one operating point with inp high, inn low, clk high and every node of the path at vdd/2, the extracted wiring of each node added, each node moved by vdd/2 at its drive current, and half of the input's edge added in quadrature (the 50 ps input ramp for the arbiter). The filter's drive is its pmos fed through the n half's two arbiter pull-ups.
 
 | Corner | t_pd, inp first (ps) | t_pd, inn first (ps) | Hand estimate (ps) | Ratio | Decided in both orders down to (ps) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
