@@ -63,7 +63,7 @@ build/lvs/netlist/%.spice: build/xschem/%.sch
 $(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline layout --out build/gds
 
-$(BENCHES) &: $(SOURCES) gougeline/templates/comparator_bench.sp.j2 $(ENVIRONMENT)
+$(BENCHES) &: $(SOURCES) gougeline/benches/templates/comparator_bench.sp.j2 $(ENVIRONMENT)
 	$(PYTHON) -m gougeline benches --out build/benches
 
 # refresh the committed schematics and symbols, with those of the gates below the cells,

@@ -296,7 +296,7 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        linen has risen, and steps the input by ±10 mV in both orders.
      - The function bench counts an output that rises before linep or
        linen as a function error, with ±10 mV in both orders in modes 1
-       and 7 (gougeline/function.py, tests/test_function.py). On the
+       and 7 (gougeline/benches/function.py, tests/test_function.py). On the
        extracted tdc_comparator it counted 0 at tt, ss_cold and ff_hot at
        commit 0a9fbbe. The decision and modes benches, which must fail in
        the same case, are not built yet
@@ -326,10 +326,10 @@ simulated. They are numbered on from the third round's table.
        50 ps and 20 ps gave outp. A coarse step can as well pass a
        decision that a fine one fails.
      - high
-     - The function bench runs at 100 ps (gougeline/benches.py). At 100 ps
-       every cycle at every corner had the winner of a 50 ps run, with the
-       decision within 57 ps, for 10 minutes of CPU per corner against 14
-       to 28 minutes at 50 ps.
+     - The function bench runs at 100 ps (gougeline/benches/decks.py). At
+       100 ps every cycle at every corner had the winner of a 50 ps run,
+       with the decision within 57 ps, for 10 minutes of CPU per corner
+       against 14 to 28 minutes at 50 ps.
      - The function bench at three corners on the extracted comparator
        (doc/comparator.md, Function of tdc_comparator).
    * - 6

@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from gougeline import benches, cells, design, kit, schematic
+from gougeline import cells, design, kit, schematic
+from gougeline.benches import decks
 from gougeline.spice import SimulationError
 
 
@@ -41,7 +42,7 @@ def command_layout(args):
 
 
 def command_benches(args):
-    benches.write(load_design(args.design), args.out)
+    decks.write(load_design(args.design), args.out)
 
 
 def command_characterise(args):

@@ -5,7 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gougeline import benches, design, function, revision, spice
+from gougeline import design, revision, spice
+from gougeline.benches import decks, function
 from gougeline.cells import tdc_comparator
 
 MODES = (1, 7)
@@ -31,7 +32,7 @@ def deck(sizing, netlist, corner, mode, tstep=TSTEP):
                         netlist=str(Path(netlist).resolve()), low_ns=f"{LOW_NS:g}",
                         rise_ns=f"{LOW_NS + EDGE_NS:g}", stop_ns=f"{LOW_NS + HIGH_NS:g}",
                         bits=cycle.bits, vinp=f"{cycle.vinp:g}", vinn=f"{cycle.vinn:g}",
-                        ports=list(tdc_comparator.ports()), loads=benches.load_devices(sizing))
+                        ports=list(tdc_comparator.ports()), loads=decks.load_devices(sizing))
 
 
 def decision_ns(output):

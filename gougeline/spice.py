@@ -15,7 +15,8 @@ import jinja2
 # each part of the package keeps its decks in a templates folder of its own
 TEMPLATES = jinja2.Environment(
     loader=jinja2.ChoiceLoader([jinja2.PackageLoader(package, "templates")
-                                for package in ("gougeline", "gougeline.engine", "gougeline.characterise")]),
+                                for package in ("gougeline", "gougeline.engine", "gougeline.characterise",
+                                                "gougeline.benches")]),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from gougeline import decision, function
+from gougeline.benches import decision, function
 
 VDD = 1.2
 EDGE_NS = function.EDGE_NS

@@ -3,7 +3,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from gougeline import benches, design, function
+from gougeline import design
+from gougeline.benches import decks, function
 
 VDD = 1.2
 HALF = VDD / 2
@@ -379,7 +380,7 @@ def _level(points, at_ns):
 
 @pytest.fixture(scope="module")
 def deck():
-    return benches.function_deck(design.load(ROOT / "design/comparator.json"))
+    return decks.function_deck(design.load(ROOT / "design/comparator.json"))
 
 
 @pytest.mark.parametrize("index", [0, 3, 13, 14, 15, 17, 19, 20])
@@ -397,7 +398,7 @@ def test_deck_holds_the_sequence(deck, index):
 
 
 def test_deck_runs_the_whole_sequence_at_twenty_picoseconds(deck):
-    assert re.search(rf"(?m)^tran {benches.TSTEP} {function.stop_ns(PLAN):g}n$", deck)
+    assert re.search(rf"(?m)^tran {decks.TSTEP} {function.stop_ns(PLAN):g}n$", deck)
     assert re.search(r"(?m)^set num_threads=1$", deck)
     assert re.search(r"(?m)^vdd vdd 0 \{vdd\}$", deck)
     assert re.search(r"(?m)^xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator$", deck)

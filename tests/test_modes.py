@@ -4,7 +4,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from gougeline import function, modes
+from gougeline.benches import function, modes
 
 VDD = 1.2
 EDGE_NS = function.EDGE_NS

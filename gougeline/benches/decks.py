@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-from gougeline import decision, function, modes, spice
+from gougeline import spice
+from gougeline.benches import decision, function, modes
 from gougeline.cells import gates, tdc_comparator
 
 GENERATOR = "python -m gougeline benches"

@@ -366,7 +366,7 @@ def main(argv=None):
         path = record_path(argv, RECORD)
         result = count(read(path), supply())
     except RecordError as err:
-        print(f"gougeline.function: {err}", file=sys.stderr)
+        print(f"gougeline.benches.function: {err}", file=sys.stderr)
         return 1
     print(f"function_errors = {result.function_errors}")
     print(f"outputs_in_reset = {result.outputs_in_reset}")

@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from gougeline import function, decision
+from gougeline.benches import decision, function
 
 TAPS = function.TAPS
 SMALL_MV = function.SMALL_MV
@@ -131,7 +131,7 @@ def main(argv=None):
         predicted = predictions(os.environ.get("GOUGELINE_DESIGN", DESIGN), corner)
         found = cycles(function.read(path, NAMES), function.supply())
     except function.RecordError as err:
-        print(f"gougeline.modes: {err}", file=sys.stderr)
+        print(f"gougeline.benches.modes: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines(found, predicted)))
     return 0

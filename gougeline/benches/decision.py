@@ -6,7 +6,7 @@ signoff runs it with the system python3, so this module uses the standard librar
 import math
 import sys
 
-from gougeline import function
+from gougeline.benches import function
 
 MODE = 1
 DIFFERENCE_MV = 1.0
@@ -62,7 +62,7 @@ def main(argv=None):
         path = function.record_path(argv, RECORD)
         found = decisions(function.read(path, NAMES), function.supply())
     except function.RecordError as err:
-        print(f"gougeline.decision: {err}", file=sys.stderr)
+        print(f"gougeline.benches.decision: {err}", file=sys.stderr)
         return 1
     for cycle, seconds, wrong in found:
         print(f"tdec_ns = {seconds * 1e9:.4g}")

@@ -397,9 +397,9 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 ### Function of tdc_comparator
 
-The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
+The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/benches/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
 
-The bench runs with ngspice's KLU solver and a tstep of 100 ps. `signoff sim signoff/comparator.toml function -j 3` at commit cafb04d, with vdd fed halfway down the join, counted 0 and 0 at every corner with the same slowest decisions and resets as the table, to within 3 ps, in 825 s for the three corners together. The table comes from the decks that `signoff sim signoff/comparator.toml function -j 3` wrote for the extracted netlist at commit 4a2fca4, with their tstep set to 100 ps and run by hand, one ngspice per core, and the counts of gougeline/function.py on their records. CPU is ngspice's user time. The same decks at 50 ps (the `signoff sim` run itself, 1,671 s from start to end) gave the same winner in every cycle at every corner, decisions within 57 ps of those at 100 ps, and runs of 1,663 s at tt, 834 s at ss_cold and 803 s at ff_hot. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where runs of the first 130 ns at 100 ps, 50 ps and 20 ps decided correctly (doc/design_review.rst, Found while sizing).
+The bench runs with ngspice's KLU solver and a tstep of 100 ps. `signoff sim signoff/comparator.toml function -j 3` at commit cafb04d, with vdd fed halfway down the join, counted 0 and 0 at every corner with the same slowest decisions and resets as the table, to within 3 ps, in 825 s for the three corners together. The table comes from the decks that `signoff sim signoff/comparator.toml function -j 3` wrote for the extracted netlist at commit 4a2fca4, with their tstep set to 100 ps and run by hand, one ngspice per core, and the counts of gougeline/benches/function.py on their records. CPU is ngspice's user time. The same decks at 50 ps (the `signoff sim` run itself, 1,671 s from start to end) gave the same winner in every cycle at every corner, decisions within 57 ps of those at 100 ps, and runs of 1,663 s at tt, 834 s at ss_cold and 803 s at ff_hot. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where runs of the first 130 ns at 100 ps, 50 ps and 20 ps decided correctly (doc/design_review.rst, Found while sizing).
 
 | Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | CPU (s) |
 |---|---|---|---|---|---|
@@ -415,7 +415,7 @@ On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of 
 
 ### Decision of tdc_comparator
 
-The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 10 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. The clock is 10 ns low and 10 ns high. The high phase holds twice the 5 ns limit of decision_m1, so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold). The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise. decision_m1 judges every value printed.
+The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 10 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. The clock is 10 ns low and 10 ns high. The high phase holds twice the 5 ns limit of decision_m1, so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold). The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise. decision_m1 judges every value printed.
 
 `signoff sim signoff/comparator.toml decision -j 3`, after `make`, gave the table below. The first run (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) feeds it halfway down the Metal3 join of the two rails there (Floorplan) and took 209 s for the three corners together.
 
@@ -429,7 +429,7 @@ With the top-rail feed the p line won both cycles at ff_hot. Its first stage was
 
 ### Modes of tdc_comparator
 
-The modes bench (benches/modes.sp, from gougeline/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps. The clock is 20 ns low and 20 ns high. The high phase holds twice the slowest predicted decision, mode 7 at ss_cold (9.10 ns), and the low phase holds the slowest predicted reset, mode 7 at ss_cold (6.28 ns), before set and the inputs change halfway through it. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk rises to the change of set, one evaluation and one reset. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
+The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps. The clock is 20 ns low and 20 ns high. The high phase holds twice the slowest predicted decision, mode 7 at ss_cold (9.10 ns), and the low phase holds the slowest predicted reset, mode 7 at ss_cold (6.28 ns), before set and the inputs change halfway through it. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk rises to the change of set, one evaluation and one reset. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
 
 `signoff sim signoff/comparator.toml modes -j 3` at commit 7e3a842, after `make`, took 287 s for the three corners together. The errors are those of the post script against the predictions of that commit.
 
