@@ -74,11 +74,11 @@ views: $(SCHEMATICS) $(BENCHES)
 	cp build/benches/*.sp benches/
 
 lvs-deck: $(LVS_NETLISTS) $(LAYOUTS)
-	$(PYTHON) -m gougeline.lvsdeck --out build/lvs $(CELLS)
+	$(PYTHON) -m gougeline.checks.lvsdeck --out build/lvs $(CELLS)
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script
 rules: $(LAYOUTS)
-	$(PYTHON) -m gougeline.rules $(LAYOUTS)
+	$(PYTHON) -m gougeline.checks.rules $(LAYOUTS)
 
 # the drawn lines' wiring from signoff's extraction of the comparator, which the sizing
 # reads; run after a layout change, then make again
@@ -93,7 +93,7 @@ calibration: $(ENVIRONMENT)
 # one extracted decision of mode 1 and of mode 7 at tt, into doc/cost.md
 cost: all
 	signoff extract signoff/comparator.toml tdc_comparator
-	$(PYTHON) -m gougeline.cost --out doc/cost.md
+	$(PYTHON) -m gougeline.checks.cost --out doc/cost.md
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -12,11 +12,10 @@ from pathlib import Path
 
 import jinja2
 
-# each part of the package keeps its decks in a templates folder of its own
+# a template is found by name in the templates folder of any part
+PARTS = ("engine", "benches", "characterise", "checks")
 TEMPLATES = jinja2.Environment(
-    loader=jinja2.ChoiceLoader([jinja2.PackageLoader(package, "templates")
-                                for package in ("gougeline", "gougeline.engine", "gougeline.characterise",
-                                                "gougeline.benches")]),
+    loader=jinja2.ChoiceLoader([jinja2.PackageLoader(f"gougeline.{part}", "templates") for part in PARTS]),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )

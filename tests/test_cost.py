@@ -1,7 +1,8 @@
 import pytest
 
 from conftest import ROOT
-from gougeline import cost, design, spice
+from gougeline import design, spice
+from gougeline.checks import cost
 
 CORNER = spice.Corner("tt", "tt", 1.2, 27)
 

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from gougeline import design, layout, lvsdeck
+from gougeline import design, layout
+from gougeline.checks import lvsdeck
 
 FIXTURES = ROOT / "tests/fixtures/lvsdeck"
 XSCHEMRC = f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/xschem/xschemrc"

@@ -11,7 +11,7 @@ import pytest
 
 from gougeline import kit as kits
 from gougeline import layout as layouts
-from gougeline import rules
+from gougeline.checks import rules
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,7 +36,7 @@ def found(path, name):
 def run_rules():
     def run(*paths):
         env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
-        return subprocess.run([sys.executable, "-m", "gougeline.rules", *map(str, paths)],
+        return subprocess.run([sys.executable, "-m", "gougeline.checks.rules", *map(str, paths)],
                               cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     return run
 

@@ -219,7 +219,7 @@ def check(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m gougeline.rules",
+        prog="python -m gougeline.checks.rules",
         description="Measures LU.b and the wide-metal spacing rules on each layout's top cell. "
                     "Exits 1 on a violation and 2 when a layout can't be checked.")
     parser.add_argument("layouts", nargs="+", metavar="GDS")

@@ -67,7 +67,7 @@ def report(costs, corner, netlist, revision):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gougeline.cost")
+    parser = argparse.ArgumentParser(prog="python -m gougeline.checks.cost")
     parser.add_argument("--design", default="design/comparator.json")
     parser.add_argument("--netlist", default="build/extracted/tdc_comparator.spice")
     parser.add_argument("--limits", default="signoff/comparator.limits.toml")

@@ -103,7 +103,7 @@ def report(results, deck):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gougeline.lvsdeck")
+    parser = argparse.ArgumentParser(prog="python -m gougeline.checks.lvsdeck")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--layouts", default="build/gds")
     parser.add_argument("--netlists", default="build/lvs/netlist")

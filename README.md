@@ -38,7 +38,7 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make test` | all, then `$(PYTHON) -m pytest -q tests` |
 | `make signoff` | all, then `signoff run signoff/comparator.toml` |
 | `make lvs-deck` | xschem's LVS netlists in build/lvs/netlist, then the kit's KLayout LVS deck on every cell, with build/lvs/report.md; fails on any mismatch or deck error |
-| `make rules` | LU.b and the wide-metal spacing rules measured on every layout by gougeline/rules.py; fails on any violation |
+| `make rules` | LU.b and the wide-metal spacing rules measured on every layout by gougeline/checks/rules.py; fails on any violation |
 | `make calibration` | characterises the devices and the stage per corner for the sizing laws (gougeline/engine/calibration.py), cached in build/calibration |
 | `make wiring` | extracts tdc_comparator with signoff and writes the wiring of its lines, multiplexers and detector to design/wiring.json, which the sizing reads |
 | `make cost` | extracts tdc_comparator and writes the CPU time of one decision of mode 1 and of mode 7 at tt to doc/cost.md |

@@ -266,7 +266,7 @@ F_max is lowest in mode 7 at ss_cold, 49.5 MHz, where the high phase must hold t
 
 `make lvs-deck` runs the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) on every drawn cell against the netlist that xschem writes for LVS, where the kit's MOS symbols become M instances. A cell passes only if the deck exits cleanly, its summary reads PASS with matching netlists and no error, and it leaves its database. A changed device width counts as a mismatch, since the deck compares W and L. At commit 0a9fbbe all five cells matched (build/lvs/report.md), and the deck reported 4.7 s to 5.8 s for each cell, 5.8 s for tdc_comparator. At commit 8c9af18 `make lvs-deck` took 48 s on an idle machine.
 
-`make rules` measures two rules of the kit with KLayout regions (gougeline/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
+`make rules` measures two rules of the kit with KLayout regions (gougeline/checks/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
 
 `make cost` writes doc/cost.md: at commit 4435ecb one clock period of the function bench on the extracted comparator at tt, with a tstep of 20 ps and the KLU solver, took 75.6 s of CPU in mode 1 and 78.4 s in mode 7, 25 and 26 times the 3 s per mode-7 cycle of the time budget. The CPU time depends on the load of the machine: the same command took 153 s and 164 s while other simulations ran beside it, and at commit 3d2d4b7, before the taps were split, 121 s and 195 s.
 
