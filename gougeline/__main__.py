@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from gougeline import cells, design, kit, schematic
-from gougeline.benches import decks
+from gougeline.benches import clock, decks
 from gougeline.spice import SimulationError
 
 
@@ -125,7 +125,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (design.DesignError, kit.KitError, SimulationError) as err:
+    except (design.DesignError, kit.KitError, SimulationError, clock.ClockError) as err:
         print(f"gougeline: {err}", file=sys.stderr)
         return 1
     return 0

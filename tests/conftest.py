@@ -93,3 +93,14 @@ def extract(*cells):
     for path in found.values():
         assert path.is_file(), f"signoff extract wrote no {path}"
     return found
+
+
+def timing_design(path, delays_ns, resets_ns, corners=("tt",), pulse_ns=1.0, limit_ns=5.0, energies_pj=None):
+    """A design file with only the predictions that the bench clocks and post scripts read:
+    each mode's delay, reset and energy, the same at every corner."""
+    modes = {str(mode): {"delay_ns": delays_ns[mode], "reset_ns": resets_ns[mode],
+                         "energy_pj": (energies_pj or {}).get(mode, 1.0)} for mode in delays_ns}
+    path.write_text(json.dumps({"predictions": {
+        "receiver_pulse_ns": pulse_ns, "rows": {"decision_m1": {"limit": limit_ns}},
+        "corners": {corner: {"modes": modes} for corner in corners}}}))
+    return path

@@ -3,12 +3,17 @@ import math
 
 import pytest
 
-from conftest import ROOT
-from gougeline.benches import decision, function
+from conftest import ROOT, timing_design
+from gougeline.benches import clock, decision, function
 
 VDD = 1.2
 EDGE_NS = function.EDGE_NS
-CLOCK = decision.CLOCK
+DELAY_NS = 2.0
+RESET_NS = 2.0
+MODES = range(1, 8)
+TIMING = clock.Timing({mode: DELAY_NS for mode in MODES}, {mode: RESET_NS for mode in MODES},
+                      {mode: "tt" for mode in MODES}, {mode: "tt" for mode in MODES}, 1.0, 5.0)
+SCHEDULE = clock.schedule(decision.PLAN, TIMING, decision.high_ns(TIMING))
 
 
 class Record:
@@ -17,7 +22,7 @@ class Record:
     def __init__(self, decisions_ns=(2.0, 2.5), lines_ns=(1.5, 1.8)):
         self.corners = {name: [(0.0, 0.0)] for name in decision.NAMES}
         for index, cycle in enumerate(decision.PLAN):
-            rise, fall = function.rise_ns(index, CLOCK), function.fall_ns(index, CLOCK)
+            rise, fall = SCHEDULE.rise_ns(index), SCHEDULE.fall_ns(index)
             self.pulse("clk", rise, fall)
             self.pulse(f"line{cycle.winner}", rise + lines_ns[index], fall + 1.0)
             self.pulse(f"line{'n' if cycle.winner == 'p' else 'p'}", rise + lines_ns[index] + 0.01, fall + 1.0)
@@ -36,8 +41,8 @@ class Record:
         return corners[-1][1] if at >= corners[-1][0] else corners[0][1]
 
     def write(self, path):
-        stop = function.stop_ns(decision.PLAN, CLOCK)
-        times = sorted({round(index * 0.05, 6) for index in range(int(stop / 0.05) + 1)}
+        stop = SCHEDULE.stop_ns
+        times = sorted({round(index * 0.05, 6) for index in range(int(stop / 0.05) + 1)} | {round(stop, 6)}
                        | {round(at, 9) for points in self.corners.values() for at, _ in points if at <= stop})
         lines = [" ".join(["time"] + [function.PROBES[name] for name in decision.NAMES])]
         for at in times:
@@ -47,11 +52,14 @@ class Record:
 
 
 def times(path):
-    return [seconds for _, seconds, _ in decision.decisions(function.read(path, decision.NAMES), VDD)]
+    return [seconds for _, seconds, _ in decision.decisions(function.read(path, decision.NAMES), VDD, SCHEDULE)]
 
 
 def run_main(monkeypatch, capsys, folder, vdd=str(VDD)):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    design = timing_design(folder / "design.json", {mode: DELAY_NS for mode in MODES},
+                           {mode: RESET_NS for mode in MODES})
+    monkeypatch.setenv("GOUGELINE_DESIGN", str(design))
     if vdd is None:
         monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     else:
@@ -90,7 +98,7 @@ def test_a_missing_decision_is_nan(tmp_path, monkeypatch, capsys):
 
 def test_the_wrong_output_makes_the_cycle_nan(tmp_path):
     record = Record()
-    record.pulse("outn", function.rise_ns(0, CLOCK) + 2.2, function.fall_ns(0, CLOCK))
+    record.pulse("outn", SCHEDULE.rise_ns(0) + 2.2, SCHEDULE.fall_ns(0))
     found = times(record.write(tmp_path / decision.RECORD))
     assert math.isnan(found[0]) and not math.isnan(found[1])
 
@@ -102,7 +110,7 @@ def test_an_output_before_either_line_makes_the_cycle_nan(tmp_path):
 
 def test_an_output_high_while_clk_is_low_makes_the_cycle_nan(tmp_path):
     record = Record()
-    low = function.fall_ns(1, CLOCK) + 2.0
+    low = SCHEDULE.fall_ns(1) + 2.0
     record.pulse("outn", low, low + 0.5)
     found = times(record.write(tmp_path / decision.RECORD))
     assert not math.isnan(found[0]) and math.isnan(found[1])
@@ -136,10 +144,12 @@ def test_record_that_ends_early_fails(tmp_path, monkeypatch, capsys):
     assert code == 1
 
 
-def test_clock_follows_the_predictions_and_the_limit():
-    corners = json.loads((ROOT / "design/comparator.json").read_text())["predictions"]["corners"]
-    slowest = max(corner["modes"]["1"]["delay_ns"] for corner in corners.values())
-    reset = max(corner["modes"]["1"]["reset_ns"] for corner in corners.values())
-    assert CLOCK.high_ns >= 2 * slowest
-    assert CLOCK.high_ns >= 2 * 5.0
-    assert CLOCK.low_ns >= 2 * reset
+def test_high_phase_holds_the_limit_with_margin():
+    assert decision.high_ns(TIMING) == pytest.approx(6.5)
+    assert SCHEDULE.fall_ns(0) - SCHEDULE.rise_ns(0) >= 1.3 * 5.0 - 1e-9
+
+
+def test_high_phase_follows_a_slow_prediction_past_the_limit():
+    slow = clock.Timing({mode: 6.0 for mode in MODES}, TIMING.reset_ns, TIMING.delay_corner,
+                        TIMING.reset_corner, 1.0, 5.0)
+    assert decision.high_ns(slow) == pytest.approx(7.8)

@@ -2,15 +2,33 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, timing_design
 from gougeline import design
-from gougeline.benches import decks, function
+from gougeline.benches import clock, decks, function
 
 VDD = 1.2
 HALF = VDD / 2
 STEP_NS = 0.5
 EDGE_NS = function.EDGE_NS
 PLAN = function.cycles()
+
+# Long predictions, so that the ideal waves below fit every phase: a high phase of 40.01 ns
+# and a wait of 30.01 ns after clk falls before set and the inputs change.
+PREDICTED_NS = 30.77
+RESET_NS = 23.08
+
+
+@pytest.fixture(scope="module")
+def timing_file(tmp_path_factory):
+    modes = range(1, function.TAPS + 1)
+    return timing_design(tmp_path_factory.mktemp("design") / "design.json",
+                         {mode: PREDICTED_NS for mode in modes}, {mode: RESET_NS for mode in modes})
+
+
+@pytest.fixture(scope="module")
+def schedule(timing_file):
+    return function.design_schedule(PLAN, timing_file)
+
 
 # ideal delays in ns from the clk edge
 STAGE_NS = 1.0
@@ -28,11 +46,12 @@ class Waves:
     """Ideal waveforms of the whole sequence, each a list of (ns, V) corners, sampled on a
     coarse grid and at every corner."""
 
-    def __init__(self, plan=PLAN):
+    def __init__(self, schedule, plan=PLAN):
         self.plan = plan
+        self.schedule = schedule
         self.corners = {name: [(0.0, 0.0)] for name in function.NAMES}
         for index, cycle in enumerate(plan):
-            rise, fall = function.rise_ns(index), function.fall_ns(index)
+            rise, fall = schedule.rise_ns(index), schedule.fall_ns(index)
             self.pulse("clk", rise, fall)
             if cycle.mode == 0:
                 continue
@@ -51,7 +70,7 @@ class Waves:
 
     def remove(self, name, index):
         """Take out the pulse of a vector in one cycle."""
-        start, stop = function.rise_ns(index), function.rise_ns(index + 1)
+        start, stop = self.schedule.rise_ns(index), self.schedule.rise_ns(index + 1)
         self.corners[name] = [(at, value) for at, value in self.corners[name]
                               if not start <= at < stop] + [(start, 0.0)]
         self.corners[name].sort()
@@ -76,10 +95,10 @@ class Waves:
         return found
 
     def write(self, path, names=function.NAMES, stop_ns=None):
-        stop_ns = function.stop_ns(self.plan) if stop_ns is None else stop_ns
+        stop_ns = self.schedule.stop_ns if stop_ns is None else stop_ns
         grid = {round(index * STEP_NS, 6) for index in range(int(stop_ns / STEP_NS) + 1)}
         corners = {round(at, 9) for points in self.corners.values() for at, _ in points}
-        times = sorted(grid | {at for at in corners if at <= stop_ns})
+        times = sorted(grid | {at for at in corners if at <= stop_ns} | {round(stop_ns, 6)})
         columns = [self.levels(name, times) for name in names]
         lines = [" ".join(["time"] + [function.PROBES[name] for name in names])]
         for row, at in enumerate(times):
@@ -93,12 +112,9 @@ def cycle_of(mode, difference_mv):
                 if cycle.mode == mode and cycle.difference_mv == difference_mv)
 
 
-def counted(path):
-    return function.count(function.read(path), VDD)
-
-
-def run_main(monkeypatch, capsys, folder, vdd=str(VDD)):
+def run_main(monkeypatch, capsys, folder, design, vdd=str(VDD)):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("GOUGELINE_DESIGN", str(design))
     if vdd is None:
         monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     else:
@@ -109,8 +125,15 @@ def run_main(monkeypatch, capsys, folder, vdd=str(VDD)):
 
 
 @pytest.fixture
-def waves():
-    return Waves()
+def waves(schedule):
+    return Waves(schedule)
+
+
+@pytest.fixture
+def counted(schedule):
+    def count(path):
+        return function.count(function.read(path), VDD, PLAN, schedule)
+    return count
 
 
 @pytest.fixture
@@ -143,41 +166,41 @@ def test_inputs_sit_about_the_common_mode():
     assert cycle.bits == (1, 1, 0)
 
 
-def test_changes_fall_while_clk_is_low():
+def test_changes_fall_while_clk_is_low(committed):
     for index in range(1, len(PLAN)):
-        assert function.fall_ns(index - 1) + EDGE_NS < function.change_ns(index)
-        assert function.change_ns(index) + EDGE_NS < function.rise_ns(index)
+        assert committed.fall_ns(index - 1) + EDGE_NS < committed.change_ns(index)
+        assert committed.change_ns(index) + EDGE_NS < committed.rise_ns(index)
 
 
 # counting
 
-def test_clean_sequence_counts_nothing(waves, record_path):
+def test_clean_sequence_counts_nothing(counted, waves, record_path):
     result = counted(waves.write(record_path))
     assert (result.function_errors, result.outputs_in_reset, result.lines) == (0, 0, ())
 
 
-def test_entry_point_prints_both_counts(waves, tmp_path, monkeypatch, capsys):
+def test_entry_point_prints_both_counts(timing_file, waves, tmp_path, monkeypatch, capsys):
     waves.write(tmp_path / function.RECORD)
-    code, out, _ = run_main(monkeypatch, capsys, tmp_path)
+    code, out, _ = run_main(monkeypatch, capsys, tmp_path, timing_file)
     assert code == 0
     assert out.splitlines() == ["function_errors = 0", "outputs_in_reset = 0",
                                 "slowest_decision_ns = 7.6", "slowest_reset_ns = 1"]
 
 
-def test_wrong_decision_counts_once(waves, record_path, monkeypatch, capsys):
+def test_wrong_decision_counts_once(counted, schedule, waves, record_path, monkeypatch, capsys):
     index = cycle_of(4, 10.0)
     waves.remove("outp", index)
-    waves.pulse("outn", function.rise_ns(index) + 5.0, function.fall_ns(index))
+    waves.pulse("outn", schedule.rise_ns(index) + 5.0, schedule.fall_ns(index))
     result = counted(waves.write(record_path))
     assert (result.function_errors, result.outputs_in_reset) == (1, 0)
     assert "outp did not rise" in result.lines[0] and "outn rose" in result.lines[0]
 
 
-def test_fault_lines_do_not_read_as_figures(waves, tmp_path, monkeypatch, capsys):
+def test_fault_lines_do_not_read_as_figures(timing_file, waves, tmp_path, monkeypatch, capsys):
     index = cycle_of(2, -10.0)
     waves.remove("outn", index)
     waves.write(tmp_path / function.RECORD)
-    code, out, _ = run_main(monkeypatch, capsys, tmp_path)
+    code, out, _ = run_main(monkeypatch, capsys, tmp_path, timing_file)
     assert code == 0
     figures = [line for line in out.splitlines() if re.match(r"\s*[A-Za-z_]\w*\s*=", line)]
     assert figures == ["function_errors = 1", "outputs_in_reset = 0",
@@ -185,33 +208,33 @@ def test_fault_lines_do_not_read_as_figures(waves, tmp_path, monkeypatch, capsys
     assert len(out.splitlines()) == 5
 
 
-def test_output_high_at_one_reset_point_counts(waves, record_path):
+def test_output_high_at_one_reset_point_counts(counted, schedule, waves, record_path):
     index = cycle_of(5, 10.0)
-    waves.spike("outn", cross_ns(function.fall_ns(index)) + 10.0, VDD)
+    waves.spike("outn", cross_ns(schedule.fall_ns(index)) + 10.0, VDD)
     result = counted(waves.write(record_path))
     assert (result.function_errors, result.outputs_in_reset) == (0, 1)
     assert f"cycle {index + 1} " in result.lines[0]
 
 
-def test_output_before_either_line_counts(waves, record_path):
+def test_output_before_either_line_counts(counted, schedule, waves, record_path):
     index = cycle_of(6, -10.0)
     waves.remove("outn", index)
     # one gate delay after clk, as a stale arbiter state shows
-    waves.pulse("outn", function.rise_ns(index) + 0.2, function.fall_ns(index))
+    waves.pulse("outn", schedule.rise_ns(index) + 0.2, schedule.fall_ns(index))
     result = counted(waves.write(record_path))
     assert (result.function_errors, result.outputs_in_reset) == (1, 0)
     assert "outn rose before either line" in result.lines[0]
 
 
-def test_tap_past_the_mode_counts(waves, record_path):
+def test_tap_past_the_mode_counts(counted, schedule, waves, record_path):
     index = cycle_of(3, 10.0)
-    waves.pulse("tapn4", function.rise_ns(index) + 4 * STAGE_NS, function.fall_ns(index))
+    waves.pulse("tapn4", schedule.rise_ns(index) + 4 * STAGE_NS, schedule.fall_ns(index))
     result = counted(waves.write(record_path))
     assert result.function_errors == 1
     assert "tapn4 rose" in result.lines[0]
 
 
-def test_missing_tap_of_the_mode_counts(waves, record_path):
+def test_missing_tap_of_the_mode_counts(counted, waves, record_path):
     index = cycle_of(7, -10.0)
     waves.remove("tapp7", index)
     result = counted(waves.write(record_path))
@@ -220,81 +243,81 @@ def test_missing_tap_of_the_mode_counts(waves, record_path):
 
 
 @pytest.mark.parametrize("side, found", [("n", 0), ("p", 1)])
-def test_only_the_winning_line_must_finish_across_the_range(waves, record_path, side, found):
+def test_only_the_winning_line_must_finish_across_the_range(counted, waves, record_path, side, found):
     index = cycle_of(7, 250.0)
     waves.remove(f"tap{side}7", index)
     assert counted(waves.write(record_path)).function_errors == found
 
 
-def test_anything_rising_in_power_down_counts(waves, record_path):
+def test_anything_rising_in_power_down_counts(counted, schedule, waves, record_path):
     index = cycle_of(0, 10.0)
-    waves.pulse("linep", function.rise_ns(index) + 3.0, function.fall_ns(index))
+    waves.pulse("linep", schedule.rise_ns(index) + 3.0, schedule.fall_ns(index))
     result = counted(waves.write(record_path))
     assert result.function_errors == 1
     assert "linep rose in power-down" in result.lines[0]
 
 
-def test_several_faults_of_one_cycle_count_once(waves, record_path):
+def test_several_faults_of_one_cycle_count_once(counted, schedule, waves, record_path):
     index = cycle_of(2, 10.0)
     waves.remove("outp", index)
     waves.remove("tapn2", index)
-    waves.pulse("tapp3", function.rise_ns(index) + 3 * STAGE_NS, function.fall_ns(index))
+    waves.pulse("tapp3", schedule.rise_ns(index) + 3 * STAGE_NS, schedule.fall_ns(index))
     result = counted(waves.write(record_path))
     assert result.function_errors == 1
     assert len(result.lines) == 1
 
 
 @pytest.mark.parametrize("top, found", [(HALF + 0.001, 1), (HALF - 0.001, 0)])
-def test_reset_level_just_past_half_vdd(waves, record_path, top, found):
+def test_reset_level_just_past_half_vdd(counted, schedule, waves, record_path, top, found):
     index = cycle_of(1, -10.0)
-    waves.spike("outp", cross_ns(function.fall_ns(index)) + 5.0, top)
+    waves.spike("outp", cross_ns(schedule.fall_ns(index)) + 5.0, top)
     assert counted(waves.write(record_path)).outputs_in_reset == found
 
 
 @pytest.mark.parametrize("top, found", [(HALF + 0.001, 0), (HALF - 0.001, 1)])
-def test_decision_level_just_past_half_vdd(waves, record_path, top, found):
+def test_decision_level_just_past_half_vdd(counted, schedule, waves, record_path, top, found):
     index = cycle_of(5, -10.0)
     waves.remove("outn", index)
-    waves.pulse("outn", function.rise_ns(index) + 10.0, function.fall_ns(index), top)
+    waves.pulse("outn", schedule.rise_ns(index) + 10.0, schedule.fall_ns(index), top)
     assert counted(waves.write(record_path)).function_errors == found
 
 
 @pytest.mark.parametrize("after_ns, found", [(0.49, 0), (0.51, 1)])
-def test_reset_window_opens_half_a_nanosecond_after_clk_falls(waves, record_path, after_ns, found):
+def test_reset_window_opens_half_a_nanosecond_after_clk_falls(counted, schedule, waves, record_path, after_ns, found):
     index = cycle_of(7, 250.0)
-    waves.spike("outp", cross_ns(function.fall_ns(index)) + after_ns, VDD)
+    waves.spike("outp", cross_ns(schedule.fall_ns(index)) + after_ns, VDD)
     assert counted(waves.write(record_path)).outputs_in_reset == found
 
 
-def test_reset_window_closes_as_clk_rises(waves, record_path):
+def test_reset_window_closes_as_clk_rises(counted, schedule, waves, record_path):
     index = cycle_of(6, 10.0)
-    waves.spike("outn", cross_ns(function.rise_ns(index + 1)) - 0.01, VDD)
+    waves.spike("outn", cross_ns(schedule.rise_ns(index + 1)) - 0.01, VDD)
     assert counted(waves.write(record_path)).outputs_in_reset == 1
 
 
-def test_last_reset_is_judged(waves, record_path):
-    waves.spike("outn", cross_ns(function.fall_ns(len(PLAN) - 1)) + 10.0, VDD)
+def test_last_reset_is_judged(counted, schedule, waves, record_path):
+    waves.spike("outn", cross_ns(schedule.fall_ns(len(PLAN) - 1)) + 10.0, VDD)
     result = counted(waves.write(record_path))
     assert result.outputs_in_reset == 1
     assert result.lines[0].startswith(f"cycle {len(PLAN)} ")
 
 
-def _plant(waves, fault, index):
+def _plant(waves, schedule, fault, index):
     cycle = PLAN[index]
     if fault == "decision":
         waves.remove(f"out{cycle.winner}", index)
     elif fault == "several":
         waves.remove(f"out{cycle.winner}", index)
         waves.remove(f"tapp{cycle.mode}", index)
-        waves.spike("outp", cross_ns(function.fall_ns(index)) + 3.0, VDD)
-        waves.spike("outn", cross_ns(function.fall_ns(index)) + 4.0, VDD)
+        waves.spike("outp", cross_ns(schedule.fall_ns(index)) + 3.0, VDD)
+        waves.spike("outn", cross_ns(schedule.fall_ns(index)) + 4.0, VDD)
 
 
 @pytest.mark.parametrize("first, second", [("decision", "several"), ("several", "decision")])
-def test_unequal_faults_count_alike_in_either_order(waves, record_path, first, second):
+def test_unequal_faults_count_alike_in_either_order(schedule, counted, waves, record_path, first, second):
     early, late = cycle_of(2, -10.0), cycle_of(6, 10.0)
-    _plant(waves, first, early)
-    _plant(waves, second, late)
+    _plant(waves, schedule, first, early)
+    _plant(waves, schedule, second, late)
     result = counted(waves.write(record_path))
     assert (result.function_errors, result.outputs_in_reset) == (2, 1)
     assert len(result.lines) == 2
@@ -302,17 +325,17 @@ def test_unequal_faults_count_alike_in_either_order(waves, record_path, first, s
 
 # unreadable inputs
 
-def test_missing_file_fails(tmp_path, monkeypatch, capsys):
-    code, out, err = run_main(monkeypatch, capsys, tmp_path)
+def test_missing_file_fails(timing_file, tmp_path, monkeypatch, capsys):
+    code, out, err = run_main(monkeypatch, capsys, tmp_path, timing_file)
     assert code != 0 and "no such file" in err
     assert "function_errors" not in out
 
 
-def test_garbled_line_fails(waves, record_path, monkeypatch, capsys):
+def test_garbled_line_fails(timing_file, waves, record_path, monkeypatch, capsys):
     lines = waves.write(record_path).read_text().splitlines()
     lines[100] = lines[100][:40] + "x" + lines[100][41:]
     record_path.write_text("\n".join(lines) + "\n")
-    code, out, err = run_main(monkeypatch, capsys, record_path.parent)
+    code, out, err = run_main(monkeypatch, capsys, record_path.parent, timing_file)
     assert code != 0 and "line 101" in err
     assert out == ""
 
@@ -335,28 +358,28 @@ def test_nan_fails(waves, record_path):
         function.read(record_path)
 
 
-def test_missing_vector_fails(waves, record_path, monkeypatch, capsys):
+def test_missing_vector_fails(timing_file, waves, record_path, monkeypatch, capsys):
     waves.write(record_path, names=[name for name in function.NAMES if name != "tapn5"])
-    code, _, err = run_main(monkeypatch, capsys, record_path.parent)
+    code, _, err = run_main(monkeypatch, capsys, record_path.parent, timing_file)
     assert code != 0 and "v(xdut.tapn5)" in err
 
 
-def test_record_cut_short_fails(waves, record_path):
-    waves.write(record_path, stop_ns=function.stop_ns(PLAN) - 10.0)
+def test_record_cut_short_fails(counted, schedule, waves, record_path):
+    waves.write(record_path, stop_ns=schedule.stop_ns - 10.0)
     with pytest.raises(function.RecordError, match="the sequence needs"):
         counted(record_path)
 
 
-def test_record_missing_a_cycle_fails(waves, record_path):
-    waves.write(record_path, stop_ns=function.rise_ns(len(PLAN) - 1) - 1.0)
+def test_record_missing_a_cycle_fails(counted, schedule, waves, record_path):
+    waves.write(record_path, stop_ns=schedule.rise_ns(len(PLAN) - 1) - 1.0)
     with pytest.raises(function.RecordError, match="clk rises 20 times"):
         counted(record_path)
 
 
 @pytest.mark.parametrize("vdd", [None, "", "1.2V", "nan"])
-def test_missing_or_unparsable_supply_fails(waves, tmp_path, monkeypatch, capsys, vdd):
+def test_missing_or_unparsable_supply_fails(timing_file, waves, tmp_path, monkeypatch, capsys, vdd):
     waves.write(tmp_path / function.RECORD)
-    code, out, err = run_main(monkeypatch, capsys, tmp_path, vdd)
+    code, out, err = run_main(monkeypatch, capsys, tmp_path, timing_file, vdd)
     assert code != 0 and "SIGNOFF_VDD" in err
     assert out == ""
 
@@ -383,22 +406,27 @@ def deck():
     return decks.function_deck(design.load(ROOT / "design/comparator.json"))
 
 
+@pytest.fixture(scope="module")
+def committed():
+    return function.design_schedule(PLAN, ROOT / "design/comparator.json")
+
+
 @pytest.mark.parametrize("index", [0, 3, 13, 14, 15, 17, 19, 20])
-def test_deck_holds_the_sequence(deck, index):
+def test_deck_holds_the_sequence(deck, committed, index):
     cycle = PLAN[index]
     sources = {node: _pwl(deck, node) for node in ("clk", "set0", "set1", "set2", "vinp", "vinn")}
-    high = function.rise_ns(index) + function.HIGH_NS / 2
+    high = (committed.rise_ns(index) + committed.fall_ns(index)) / 2
     assert _level(sources["clk"], high) == pytest.approx(VDD)
-    assert _level(sources["clk"], function.rise_ns(index) - 1.0) == pytest.approx(0.0)
+    assert _level(sources["clk"], committed.rise_ns(index) - 0.3) == pytest.approx(0.0)
     # what the cycle reads is set before clk rises and held until it falls
-    for at in (function.rise_ns(index) - 1.0, high, function.fall_ns(index) + 1.0):
+    for at in (committed.rise_ns(index) - 0.3, high, committed.fall_ns(index) + 1.0):
         assert tuple(round(_level(sources[f"set{bit}"], at) / VDD) for bit in range(3)) == cycle.bits
         assert _level(sources["vinp"], at) == pytest.approx(cycle.vinp)
         assert _level(sources["vinn"], at) == pytest.approx(cycle.vinn)
 
 
-def test_deck_runs_the_whole_sequence_at_twenty_picoseconds(deck):
-    assert re.search(rf"(?m)^tran {decks.TSTEP} {function.stop_ns(PLAN):g}n$", deck)
+def test_deck_runs_the_whole_sequence_at_its_step(deck, committed):
+    assert re.search(rf"(?m)^tran {decks.TSTEP} {committed.stop_ns:g}n$", deck)
     assert re.search(r"(?m)^set num_threads=1$", deck)
     assert re.search(r"(?m)^vdd vdd 0 \{vdd\}$", deck)
     assert re.search(r"(?m)^xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator$", deck)
@@ -415,32 +443,32 @@ def test_deck_starts_with_a_title_and_says_it_is_generated(deck):
 # slowest decision and reset
 
 @pytest.mark.parametrize("late_ns", [(2.0, 1.0), (1.0, 2.0)])
-def test_slowest_decision_is_the_greatest_in_either_order(waves, record_path, late_ns):
+def test_slowest_decision_is_the_greatest_in_either_order(counted, schedule, waves, record_path, late_ns):
     for (mode, difference), late in zip(((7, 10.0), (7, -10.0)), late_ns):
         index = cycle_of(mode, difference)
         name = "outp" if difference > 0 else "outn"
         waves.remove(name, index)
-        rise = function.rise_ns(index) + 7 * STAGE_NS + MUX_NS + DETECTOR_NS + late
-        waves.pulse(name, rise, function.fall_ns(index))
+        rise = schedule.rise_ns(index) + 7 * STAGE_NS + MUX_NS + DETECTOR_NS + late
+        waves.pulse(name, rise, schedule.fall_ns(index))
     found = counted(waves.write(record_path))
     assert found.function_errors == 0
     assert found.slowest_decision_s * 1e9 == pytest.approx(7 * STAGE_NS + MUX_NS + DETECTOR_NS + 2.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("late_ns", [(3.0, 1.5), (1.5, 3.0)])
-def test_slowest_reset_is_the_greatest_in_either_order(waves, record_path, late_ns):
+def test_slowest_reset_is_the_greatest_in_either_order(counted, schedule, waves, record_path, late_ns):
     for side, late in zip(function.SIDES, late_ns):
         index = cycle_of(4, 10.0)
         waves.remove(f"line{side}", index)
-        arrival = function.rise_ns(index) + 4 * STAGE_NS + (0.0 if side == "p" else LOSER_EXTRA_NS) + MUX_NS
-        waves.pulse(f"line{side}", arrival, function.fall_ns(index) + late)
+        arrival = schedule.rise_ns(index) + 4 * STAGE_NS + (0.0 if side == "p" else LOSER_EXTRA_NS) + MUX_NS
+        waves.pulse(f"line{side}", arrival, schedule.fall_ns(index) + late)
     assert counted(waves.write(record_path)).slowest_reset_s * 1e9 == pytest.approx(3.0, abs=1e-3)
 
 
-def test_tap_still_high_at_the_next_clk_edge_is_an_error(waves, record_path):
+def test_tap_still_high_at_the_next_clk_edge_is_an_error(counted, schedule, waves, record_path):
     index = cycle_of(3, 10.0)
     waves.remove("tapp2", index)
-    waves.pulse("tapp2", function.rise_ns(index) + 2 * STAGE_NS, function.rise_ns(index + 1) + 0.2)
+    waves.pulse("tapp2", schedule.rise_ns(index) + 2 * STAGE_NS, schedule.rise_ns(index + 1) + 0.2)
     found = counted(waves.write(record_path))
     assert found.function_errors >= 1
     assert any("still high" in line for line in found.lines)

@@ -3,24 +3,31 @@ import math
 
 import pytest
 
-from conftest import ROOT
-from gougeline.benches import function, modes
+from conftest import ROOT, timing_design
+from gougeline.benches import clock, function, modes
 
 VDD = 1.2
 EDGE_NS = function.EDGE_NS
-CLOCK = modes.CLOCK
 PREDICTED = {mode: (1e-9 * (1 + mode), 1e-12 * (0.5 + 0.4 * mode)) for mode in range(1, 8)}
+# a receiver pulse of 3 ns gives every high phase room for a decision 30 % past its
+# prediction, and the lines reset within 1.3 ns
+PULSE_NS = 3.0
+RESET_NS = 1.0
+SCHEDULE = clock.schedule(modes.PLAN, clock.Timing(
+    {mode: delay * 1e9 for mode, (delay, _) in PREDICTED.items()}, {mode: RESET_NS for mode in PREDICTED},
+    {mode: "tt" for mode in PREDICTED}, {mode: "tt" for mode in PREDICTED}, PULSE_NS, 5.0))
 
 
 class Record:
     """Ideal waveforms of the modes bench: each cycle's correct output at a set delay, and
     a supply current pulse that carries a set charge within the cycle."""
 
-    def __init__(self, delays_ns, energies_pj):
+    def __init__(self, delays_ns, energies_pj, schedule=None):
+        self.schedule = schedule or SCHEDULE
         self.corners = {name: [(0.0, 0.0)] for name in modes.NAMES}
         self.current = []   # (start ns, stop ns, amps)
         for index, cycle in enumerate(modes.PLAN):
-            rise, fall = function.rise_ns(index, CLOCK), function.fall_ns(index, CLOCK)
+            rise, fall = self.schedule.rise_ns(index), self.schedule.fall_ns(index)
             self.pulse("clk", rise, fall)
             delay = delays_ns[index]
             for side in ("p", "n"):
@@ -47,11 +54,11 @@ class Record:
         return -sum(amps for start, stop, amps in self.current if start <= at < stop)
 
     def write(self, path):
-        stop = function.stop_ns(modes.PLAN, CLOCK)
+        stop = self.schedule.stop_ns
         edges = {round(at, 9) for points in self.corners.values() for at, _ in points if at <= stop}
         edges |= {round(at + shift, 9) for start, end, _ in self.current for at in (start, end)
                   for shift in (-1e-6, 0.0)}
-        times = sorted({round(index * 0.1, 6) for index in range(int(stop / 0.1) + 1)} | edges)
+        times = sorted({round(index * 0.1, 6) for index in range(int(stop / 0.1) + 1)} | edges | {round(stop, 6)})
         header = ["time"] + [function.PROBES.get(name, name) for name in modes.NAMES]
         lines = [" ".join(header)]
         for at in times:
@@ -69,11 +76,9 @@ def plain(delay_scale=1.0, energy_scale=1.0):
 
 
 def design_file(tmp_path, predicted=PREDICTED, corner="tt"):
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps({"predictions": {"corners": {corner: {"modes": {
-        str(mode): {"delay_ns": delay * 1e9, "energy_pj": energy * 1e12}
-        for mode, (delay, energy) in predicted.items()}}}}}))
-    return path
+    return timing_design(tmp_path / "design.json", {mode: delay * 1e9 for mode, (delay, _) in predicted.items()},
+                         {mode: RESET_NS for mode in predicted}, (corner,), PULSE_NS,
+                         energies_pj={mode: energy * 1e12 for mode, (_, energy) in predicted.items()})
 
 
 def run_main(monkeypatch, capsys, folder, design, corner="tt"):
@@ -173,12 +178,17 @@ def test_garbled_design_fails(tmp_path, monkeypatch, capsys):
     assert code == 1 and "unreadable" in err
 
 
-def test_clock_follows_the_predictions():
-    corners = json.loads((ROOT / "design/comparator.json").read_text())["predictions"]["corners"]
-    slowest = max(corner["modes"][str(mode)]["delay_ns"] for corner in corners.values() for mode in range(1, 8))
-    reset = max(corner["modes"][str(mode)]["reset_ns"] for corner in corners.values() for mode in range(1, 8))
-    assert CLOCK.high_ns >= 2 * slowest
-    assert CLOCK.low_ns / 2 >= reset
+def test_energy_window_closes_at_the_next_change(tmp_path):
+    # charge drawn after the next change of set belongs to the decoder, not to the cycle
+    delays, energies = plain()
+    record = Record(delays, energies)
+    record.current.append((SCHEDULE.change_ns(1) + 0.05, SCHEDULE.change_ns(1) + 0.5, 1e-3))
+    path = record.write(tmp_path / modes.RECORD)
+    found = modes.cycles(function.read(path, modes.NAMES), VDD, SCHEDULE)
+    assert found[0][2] == pytest.approx(energies[0] * 1e-12, rel=1e-3)
+    record.current[-1] = (SCHEDULE.change_ns(1) - 0.5, SCHEDULE.change_ns(1) - 0.05, 1e-3)
+    found = modes.cycles(function.read(record.write(tmp_path / modes.RECORD), modes.NAMES), VDD, SCHEDULE)
+    assert found[0][2] > energies[0] * 1e-12 * 1.5
 
 
 def test_mode_7_delay_at_tt_against_the_measured_stage_multiplexer_and_detector():

@@ -6,21 +6,24 @@ signoff runs it with the system python3, so this module uses the standard librar
 import math
 import sys
 
-from gougeline.benches import function
+from gougeline.benches import clock, function
 
 MODE = 1
 DIFFERENCE_MV = 1.0
 PLAN = (function.Cycle(MODE, DIFFERENCE_MV), function.Cycle(MODE, -DIFFERENCE_MV))
 
-# clock in ns, low phase first. The high phase holds twice the 5 ns limit of decision_m1,
-# so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted
-# mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted
-# mode-1 reset (1.96 ns at ss_cold). Both predictions are design/comparator.json's, and
-# tests/test_decision.py holds the clock to them.
-CLOCK = function.Clock(10.0, 10.0)
-
 RECORD = "decision.txt"
 NAMES = ("clk", "outp", "outn", "linep", "linen")
+
+
+def high_ns(timing):
+    """1.3 times the row's limit, so that a decision which misses the row is measured rather
+    than cut off, and never under the clock's rule for mode 1."""
+    return max(clock.up(clock.MARGIN * timing.limit_ns), clock.up(clock.least_high_ns(timing, MODE)))
+
+
+def design_schedule(design=None):
+    return function.design_schedule(PLAN, design, high_ns)
 
 
 def faults(record, level, cycle, window):
@@ -45,11 +48,11 @@ def faults(record, level, cycle, window):
     return found
 
 
-def decisions(record, vdd, plan=PLAN, clock=CLOCK):
+def decisions(record, vdd, schedule, plan=PLAN):
     """(cycle, time from clk to the correct output in s or nan, faults) of every cycle."""
     level = vdd / 2
     found = []
-    for cycle, window in zip(plan, function.windows(record, level, plan, clock)):
+    for cycle, window in zip(plan, function.windows(record, level, plan, schedule)):
         wrong = faults(record, level, cycle, window)
         decided = function.first_above(record, f"out{cycle.winner}", level, window.rise_s, window.fall_s)
         found.append((cycle, math.nan if wrong else decided - window.rise_s, tuple(wrong)))
@@ -60,7 +63,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         path = function.record_path(argv, RECORD)
-        found = decisions(function.read(path, NAMES), function.supply())
+        found = decisions(function.read(path, NAMES), function.supply(), design_schedule())
     except function.RecordError as err:
         print(f"gougeline.benches.decision: {err}", file=sys.stderr)
         return 1

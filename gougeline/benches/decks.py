@@ -3,18 +3,18 @@
 from pathlib import Path
 
 from gougeline import spice
-from gougeline.benches import decision, function, modes
+from gougeline.benches import clock, decision, function, modes
 from gougeline.cells import gates, tdc_comparator
 
 GENERATOR = "python -m gougeline benches"
-# ngspice never steps further than tstep, and the arbiter must see the lines' order. With
-# the sized stage a mode-1 cycle at +10 mV and ff_hot brings linep 21 to 25 ps ahead of
-# linen: at 200 ps the extracted comparator let outn win the first cycle, while 100, 50
-# and 20 ps gave outp. At 100 ps every cycle at every corner had the winner of a 50 ps run
-# and its decision within 57 ps, for 10 minutes of CPU per corner against 14 to 28.
+# Each step was chosen against a 5 ps reference (tests/cases/steps/, make step-case). At
+# 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.13 ps of it, which
+# the decision bench needs at 1 mV in mode 1, where the lines are 1.7 ps to 6 ps apart.
+# The function and modes benches judge only the winner at 10 mV, where the lines are at
+# least 21 ps apart, and delays against 30 %: at 100 ps the lines' difference was within
+# 4.8 ps and the decision 59 ps late, at a third of the cost of 20 ps.
 TSTEP = "100p"
-# at 1 mV in mode 1 the lines are 1.7 ps to 5.9 ps apart by the predictions
-DECISION_TSTEP = "10p"
+DECISION_TSTEP = "20p"
 
 
 def load_devices(sizing, supply="vdd"):
@@ -38,59 +38,73 @@ def _points(changes):
     return [f"{time:.10g}n {level}" for time, level in points]
 
 
-def sources(plan, clock=function.CLOCK):
+def sources(plan, schedule):
     """PWL points of clk, set0 to set2, vinp and vinn through the cycles of plan, by node."""
     high = "{vdd}"
     clk = [(0.0, 0)]
     for index in range(len(plan)):
-        clk += [(function.rise_ns(index, clock), high), (function.fall_ns(index, clock), 0)]
+        clk += [(schedule.rise_ns(index), high), (schedule.fall_ns(index), 0)]
     found = {"clk": clk}
     for bit in range(3):
-        found[f"set{bit}"] = [(function.change_ns(index, clock), high if cycle.bits[bit] else 0)
+        found[f"set{bit}"] = [(schedule.change_ns(index), high if cycle.bits[bit] else 0)
                               for index, cycle in enumerate(plan)]
-    found["vinp"] = [(function.change_ns(index, clock), f"{cycle.vinp:g}") for index, cycle in enumerate(plan)]
-    found["vinn"] = [(function.change_ns(index, clock), f"{cycle.vinn:g}") for index, cycle in enumerate(plan)]
+    found["vinp"] = [(schedule.change_ns(index), f"{cycle.vinp:g}") for index, cycle in enumerate(plan)]
+    found["vinn"] = [(schedule.change_ns(index), f"{cycle.vinn:g}") for index, cycle in enumerate(plan)]
     return {name: _points(changes) for name, changes in found.items()}
 
 
-def comparator_deck(sizing, module, title, notes, plan, clock, record, names, tstep=TSTEP, load_supply="vdd"):
-    points = sources(plan, clock)
+def comparator_deck(sizing, module, title, notes, plan, schedule, record, names, tstep=TSTEP, load_supply="vdd"):
+    points = sources(plan, schedule)
     clk = points.pop("clk")
     inputs = [(node if node.startswith("v") else f"v{node}", node, values) for node, values in points.items()]
     return spice.render("comparator_bench.sp.j2", generator=GENERATOR, module=module, title=title,
                         notes=notes, ports=list(tdc_comparator.ports()), clk=clk, inputs=inputs,
-                        loads=load_devices(sizing, load_supply), load_supply=load_supply, tstep=tstep, stop_ns=f"{function.stop_ns(plan, clock):g}",
-                        cycles=len(plan), period_ns=f"{clock.period_ns:g}", record=record,
+                        loads=load_devices(sizing, load_supply), load_supply=load_supply, tstep=tstep,
+                        stop_ns=f"{schedule.stop_ns:g}", cycles=len(plan), record=record,
                         probes=[function.PROBES.get(name, name) for name in names])
 
 
+def clock_notes(plan, timing, high_ns=None):
+    """The deck's comment on its clock: the rule, and the predictions that set each phase."""
+    return [f"Each high phase holds {clock.MARGIN:g} times the slowest predicted decision of its mode, and",
+            f"at least that decision and the receiver's {timing.pulse_ns:g} ns pulse. After clk falls, set and",
+            f"the inputs wait {clock.MARGIN:g} times the slowest predicted reset of the mode just evaluated,",
+            f"then clk waits {clock.up(clock.MARGIN * clock.DECODER_SETTLE_NS):g} ns for the decoder where set changed "
+            f"({clock.DECODER_SETTLE_NS:g} ns at ss_cold)",
+            f"and {clock.INPUT_SETTLE_NS:g} ns where only the inputs did. Mode 0 is clocked as mode 7.",
+            *clock.notes(plan, timing, high_ns)]
+
+
 def function_deck(sizing):
-    notes = ["The slowest decision of the sequence, mode 7 at 10 mV at ss_cold, took 9.2 ns on the",
-             f"extracted comparator, and the high phase of {function.HIGH_NS:g} ns holds more than twice that.",
-             "The last tap of a mode-7 line fell 6.0 ns after clk at ss_cold, inside the low phase",
-             f"of {function.LOW_NS:g} ns. The counter prints both, as slowest_decision_ns and slowest_reset_ns."]
+    plan = function.cycles()
+    timing = clock.timing_of(sizing)
+    notes = clock_notes(plan, timing) + [
+        "The counter prints the slowest decision and reset it saw, as slowest_decision_ns and",
+        "slowest_reset_ns."]
     return comparator_deck(sizing, "function", "tdc_comparator function: modes 0 to 7, changes of set in "
-                           "reset, a step across the input range", notes, function.cycles(), function.CLOCK,
+                           "reset, a step across the input range", notes, plan, clock.schedule(plan, timing),
                            function.RECORD, function.NAMES)
 
 
 def decision_deck(sizing):
-    clock = decision.CLOCK
-    notes = [f"The high phase of {clock.high_ns:g} ns holds twice the 5 ns limit of decision_m1 and 4.5 times",
-             "the slowest predicted mode-1 decision (2.21 ns at ss_cold); the low phase of",
-             f"{clock.low_ns:g} ns holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold)."]
+    timing = clock.timing_of(sizing)
+    high = decision.high_ns(timing)
+    notes = clock_notes(decision.PLAN, timing, high) + [
+        f"The high phase of {high:g} ns holds {clock.MARGIN:g} times the {timing.limit_ns:g} ns limit of decision_m1, so that",
+        "a decision which misses the row is measured rather than cut off."]
     return comparator_deck(sizing, "decision", "tdc_comparator decision: mode 1 at +1 mV and -1 mV", notes,
-                           decision.PLAN, clock, decision.RECORD, decision.NAMES, DECISION_TSTEP)
+                           decision.PLAN, clock.schedule(decision.PLAN, timing, high), decision.RECORD,
+                           decision.NAMES, DECISION_TSTEP)
 
 
 def modes_deck(sizing):
-    clock = modes.CLOCK
-    notes = [f"The high phase of {clock.high_ns:g} ns holds twice the slowest predicted decision, mode 7 at ss_cold",
-             f"(9.10 ns); the low phase of {clock.low_ns:g} ns holds the slowest predicted reset, mode 7 at",
-             "ss_cold (6.28 ns), before set and the inputs change halfway through it.",
-             "The output loads have a supply of their own, so that i(vdd) is the comparator's."]
+    timing = clock.timing_of(sizing)
+    notes = clock_notes(modes.PLAN, timing) + [
+        "A cycle's energy is read from its clk edge to the next change of set and the inputs.",
+        "The output loads have a supply of their own, so that i(vdd) is the comparator's."]
     return comparator_deck(sizing, "modes", "tdc_comparator modes: modes 1 to 7 at +10 mV and -10 mV", notes,
-                           modes.PLAN, clock, modes.RECORD, modes.NAMES, load_supply="vload")
+                           modes.PLAN, clock.schedule(modes.PLAN, timing), modes.RECORD, modes.NAMES,
+                           load_supply="vload")
 
 
 def write(sizing, out):

@@ -10,36 +10,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from gougeline.benches import clock
+
 TAPS = 7
 SIDES = ("p", "n")
 VCOM = 0.6
 SMALL_MV = 10.0
 LARGE_MV = 250.0
-
-# clock in ns, low phase first. The slowest decision of the sequence, mode 7 at 10 mV at
-# ss_cold, took 9.2 ns on the extracted tdc_comparator with the sized stage, and the high
-# phase holds more than twice that. The last tap of a mode-7 line fell 6.0 ns after clk at
-# ss_cold, inside the low phase. The counter prints both figures, slowest_decision_ns and
-# slowest_reset_ns, on every run (the tdc_comparator document, Measured figures).
-PERIOD_NS = 80.0
-HIGH_NS = 40.0
-LOW_NS = PERIOD_NS - HIGH_NS
-EDGE_NS = 0.1
-
-
-@dataclass(frozen=True)
-class Clock:
-    """A clock that starts with a low phase, in ns; set and the inputs change halfway
-    through each low phase."""
-    low_ns: float
-    high_ns: float
-
-    @property
-    def period_ns(self):
-        return self.low_ns + self.high_ns
-
-
-CLOCK = Clock(LOW_NS, HIGH_NS)
+EDGE_NS = clock.EDGE_NS
 
 # The outputs fall for a gate delay after the clk gate closes, so the reset window opens
 # this long after clk falls.
@@ -100,27 +78,18 @@ def cycles():
     return tuple(found)
 
 
-def rise_ns(index, clock=CLOCK):
-    """Start of the clk edge that opens cycle index."""
-    return clock.low_ns + index * clock.period_ns
-
-
-def fall_ns(index, clock=CLOCK):
-    return rise_ns(index, clock) + clock.high_ns
-
-
-def change_ns(index, clock=CLOCK):
-    """When set and the inputs take the values of cycle index."""
-    return 0.0 if index == 0 else fall_ns(index - 1, clock) + clock.low_ns / 2
-
-
-def stop_ns(plan, clock=CLOCK):
-    # the last cycle's reset is judged too
-    return fall_ns(len(plan) - 1, clock) + clock.low_ns
-
-
 class RecordError(Exception):
     pass
+
+
+def design_schedule(plan, design=None, high=None):
+    """The clock of plan from the design file that the deck was written from; high, where
+    given, gives the high phase of every cycle from the timing."""
+    try:
+        timing = clock.timing(design or os.environ.get("GOUGELINE_DESIGN", clock.DESIGN))
+        return clock.schedule(plan, timing, high(timing) if high else None)
+    except clock.ClockError as err:
+        raise RecordError(str(err)) from None
 
 
 @dataclass(frozen=True)
@@ -215,20 +184,21 @@ class Window:
     end_s: float    # the next rise, or the record's end
 
 
-def windows(record, level, plan, clock=CLOCK):
-    """The clk phases of each cycle of plan, from clk's crossings of level."""
+def windows(record, level, plan, schedule):
+    """The clk phases of each cycle of plan, from clk's crossings of level, held to the
+    schedule that the deck was written with."""
     time, clk = record.time, record.vectors["clk"]
     rises = crossings(time, clk, level, True)
     falls = crossings(time, clk, level, False)
     if len(rises) != len(plan) or len(falls) != len(plan):
         raise RecordError(f"{record.source}: clk rises {len(rises)} times and falls {len(falls)} times, "
                           f"the sequence has {len(plan)} cycles")
-    if time[-1] < stop_ns(plan, clock) * 1e-9 * (1 - 1e-9):
+    if time[-1] < schedule.stop_ns * 1e-9 * (1 - 1e-9):
         raise RecordError(f"{record.source}: ends at {time[-1] * 1e9:.6g} ns, "
-                          f"the sequence needs {stop_ns(plan, clock):.6g} ns")
+                          f"the sequence needs {schedule.stop_ns:.6g} ns")
     found = []
     for index, (rise, fall) in enumerate(zip(rises, falls)):
-        expected = (rise_ns(index, clock) + EDGE_NS / 2) * 1e-9
+        expected = (schedule.rise_ns(index) + EDGE_NS / 2) * 1e-9
         end = rises[index + 1] if index + 1 < len(plan) else time[-1]
         if abs(rise - expected) > EDGE_NS * 1e-9 or not rise < fall < end:
             raise RecordError(f"{record.source}: clk rises at {rise * 1e9:.6g} ns in cycle {index + 1}, "
@@ -310,13 +280,12 @@ class Count:
     slowest_reset_s: float
 
 
-def count(record, vdd, plan=None):
-    plan = plan or cycles()
+def count(record, vdd, plan, schedule):
     level = vdd / 2
     function_errors = outputs_in_reset = 0
     lines = []
     decisions, resets = [], []
-    for index, (cycle, window) in enumerate(zip(plan, windows(record, level, plan))):
+    for index, (cycle, window) in enumerate(zip(plan, windows(record, level, plan, schedule))):
         faults = cycle_faults(record, level, cycle, window)
         in_reset = reset_faults(record, level, window)
         if cycle.mode:
@@ -364,7 +333,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         path = record_path(argv, RECORD)
-        result = count(read(path), supply())
+        plan = cycles()
+        result = count(read(path), supply(), plan, design_schedule(plan))
     except RecordError as err:
         print(f"gougeline.benches.function: {err}", file=sys.stderr)
         return 1

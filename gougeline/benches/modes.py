@@ -15,13 +15,6 @@ TAPS = function.TAPS
 SMALL_MV = function.SMALL_MV
 PLAN = tuple(function.Cycle(mode, sign * SMALL_MV) for mode in range(1, TAPS + 1) for sign in (1, -1))
 
-# clock in ns, low phase first. The high phase holds twice the slowest predicted decision,
-# mode 7 at ss_cold (9.10 ns). The low phase holds the slowest predicted reset, mode 7 at
-# ss_cold (6.28 ns), before set and the inputs change halfway through it, so each cycle's
-# energy is read from its rising clk to that change without the decoder's switching.
-# tests/test_modes.py holds the clock to design/comparator.json.
-CLOCK = function.Clock(20.0, 20.0)
-
 RECORD = "modes.txt"
 SUPPLY = "i(vdd)"
 NAMES = decision.NAMES + (SUPPLY,)
@@ -74,14 +67,20 @@ def charge(record, start, stop):
     return -total
 
 
-def cycles(record, vdd, plan=PLAN, clock=CLOCK):
-    """(cycle, delay in s or nan, energy in J or nan, faults) of every cycle."""
+def design_schedule(design=None):
+    return function.design_schedule(PLAN, design)
+
+
+def cycles(record, vdd, schedule, plan=PLAN):
+    """(cycle, delay in s or nan, energy in J or nan, faults) of every cycle. A cycle's energy
+    runs from its clk edge to the change of set and the inputs after it, so the decoder's
+    switching is left out."""
     level = vdd / 2
     found = []
-    for index, (cycle, window) in enumerate(zip(plan, function.windows(record, level, plan, clock))):
+    for index, (cycle, window) in enumerate(zip(plan, function.windows(record, level, plan, schedule))):
         wrong = decision.faults(record, level, cycle, window)
         decided = function.first_above(record, f"out{cycle.winner}", level, window.rise_s, window.fall_s)
-        stop = window.fall_s + clock.low_ns / 2 * 1e-9 - function.EDGE_NS * 1e-9
+        stop = schedule.closing_ns(index) * 1e-9
         energy = vdd * charge(record, window.rise_s - function.EDGE_NS * 1e-9, stop)
         if wrong:
             found.append((cycle, math.nan, math.nan, tuple(wrong)))
@@ -128,8 +127,9 @@ def main(argv=None):
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise InputError("SIGNOFF_CORNER is not set")
-        predicted = predictions(os.environ.get("GOUGELINE_DESIGN", DESIGN), corner)
-        found = cycles(function.read(path, NAMES), function.supply())
+        design = os.environ.get("GOUGELINE_DESIGN", DESIGN)
+        predicted = predictions(design, corner)
+        found = cycles(function.read(path, NAMES), function.supply(), design_schedule(design))
     except function.RecordError as err:
         print(f"gougeline.benches.modes: {err}", file=sys.stderr)
         return 1
