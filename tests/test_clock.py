@@ -72,7 +72,7 @@ def test_change_before_the_reset_of_the_mode_just_evaluated_fails(shift_ns, fail
 def test_clk_rising_before_the_decoder_settles_fails():
     schedule = clock.schedule(PLAN, TIMING)
     # mode 7 to mode 2 changes set, so clk waits for the decoder
-    assert schedule.rise_ns(2) - schedule.change_ns(2) == pytest.approx(clock.up(1.3 * clock.DECODER_SETTLE_NS))
+    assert schedule.rise_ns(2) - schedule.change_ns(2) == pytest.approx(clock.up(clock.DECODER_SETTLE_NS))
     assert schedule.rise_ns(1) - schedule.change_ns(1) == pytest.approx(clock.INPUT_SETTLE_NS)
     with pytest.raises(clock.ClockError, match="cycle 3 .*settle"):
         clock.check(PLAN, moved(schedule, 2, change=1.0), TIMING)

@@ -417,9 +417,11 @@ def test_deck_holds_the_sequence(deck, committed, index):
     sources = {node: _pwl(deck, node) for node in ("clk", "set0", "set1", "set2", "vinp", "vinn")}
     high = (committed.rise_ns(index) + committed.fall_ns(index)) / 2
     assert _level(sources["clk"], high) == pytest.approx(VDD)
-    assert _level(sources["clk"], committed.rise_ns(index) - 0.3) == pytest.approx(0.0)
+    # the inputs finish their 0.1 ns edge 0.1 ns before clk rises where only they change
+    before = committed.rise_ns(index) - 0.05
+    assert _level(sources["clk"], before) == pytest.approx(0.0)
     # what the cycle reads is set before clk rises and held until it falls
-    for at in (committed.rise_ns(index) - 0.3, high, committed.fall_ns(index) + 1.0):
+    for at in (before, high, committed.fall_ns(index) + 1.0):
         assert tuple(round(_level(sources[f"set{bit}"], at) / VDD) for bit in range(3)) == cycle.bits
         assert _level(sources["vinp"], at) == pytest.approx(cycle.vinp)
         assert _level(sources["vinn"], at) == pytest.approx(cycle.vinn)

@@ -14,13 +14,17 @@ EDGE_NS = 0.1
 GRID_NS = 0.01
 DESIGN = "design/comparator.json"
 
-# Slowest settle of the decoder's outputs on the extracted tdc_comparator at ss_cold: the
-# last ctl, sel or selb piece within 10 % of vdd of its final level 3.51 ns after set
-# changes (selb4, mode 3 to 4). tests/cases/steps/ holds the run, and a change of set is
-# given this with the same margin before clk rises.
-DECODER_SETTLE_NS = 3.51
-# only the inputs change: the starving gates follow an ideal source through wiring alone
-INPUT_SETTLE_NS = 0.5
+# The decoder's slowest output on the extracted tdc_comparator at ss_cold: the last ctl, sel
+# or selb piece enters 10 % of vdd around its final level 4.045 ns after set starts to change
+# (a piece of sel1, mode 7 to 0), in tests/cases/steps/decoder.json. clk waits this, rounded up to the grid,
+# without the 1.3 of the delays and resets, since the 10 % band is itself the margin: the
+# pieces cross vdd/2 well before it, and the sel and selb lines are needed only when the
+# taps arrive, a stage delay or more after clk rises.
+DECODER_SETTLE_NS = 4.05
+# The inputs, which reach the starving gates through wiring alone, settle within 1 mV
+# 0.104 ns after they start their 0.1 ns edge, on the function bench's 500 mV step at
+# ss_cold (tests/cases/steps/inputs.json); clk waits 0.2 ns.
+INPUT_SETTLE_NS = 0.2
 
 
 class ClockError(Exception):
@@ -110,9 +114,9 @@ def least_hold_ns(timing, mode):
 
 
 def settle_ns(before, after):
-    """The wait after a change before clk rises: the decoder's, with the margin, where set
-    changes."""
-    return up(MARGIN * DECODER_SETTLE_NS) if before.bits != after.bits else INPUT_SETTLE_NS
+    """The wait after a change before clk rises: the decoder's where set changes, and the
+    inputs' where only they do."""
+    return up(DECODER_SETTLE_NS) if before.bits != after.bits else INPUT_SETTLE_NS
 
 
 @dataclass(frozen=True)

@@ -69,9 +69,9 @@ def clock_notes(plan, timing, high_ns=None):
     return [f"Each high phase holds {clock.MARGIN:g} times the slowest predicted decision of its mode, and",
             f"at least that decision and the receiver's {timing.pulse_ns:g} ns pulse. After clk falls, set and",
             f"the inputs wait {clock.MARGIN:g} times the slowest predicted reset of the mode just evaluated,",
-            f"then clk waits {clock.up(clock.MARGIN * clock.DECODER_SETTLE_NS):g} ns for the decoder where set changed "
-            f"({clock.DECODER_SETTLE_NS:g} ns at ss_cold)",
-            f"and {clock.INPUT_SETTLE_NS:g} ns where only the inputs did. Mode 0 is clocked as mode 7.",
+            f"then clk waits {clock.up(clock.DECODER_SETTLE_NS):g} ns for the decoder where set changed (its slowest",
+            f"piece within 10 % of vdd at ss_cold) and {clock.INPUT_SETTLE_NS:g} ns where only the inputs did.",
+            "Mode 0 is clocked as mode 7.",
             *clock.notes(plan, timing, high_ns)]
 
 
