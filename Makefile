@@ -7,18 +7,18 @@ ENVIRONMENT := $(VENV)/installed
 endif
 override PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-SOURCES := $(wildcard gougeline/*.py gougeline/*/*.py) design/comparator.json
+SOURCES := $(wildcard gougeline/*.py gougeline/*/*.py gougeline/*/templates/*.j2) design/comparator.json
 CELLS := delay_stage tap_mux mode_decoder phase_detector tdc_comparator
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LVS_NETLISTS := $(CELLS:%=build/lvs/netlist/%.spice)
-BENCHES := build/benches/function.sp build/benches/decision.sp
+BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/modes.sp
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -35,7 +35,7 @@ MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib
 SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
                  $(wildcard gougeline/engine/templates/calibration_*.sp.j2) \
                  $(addprefix gougeline/engine/,sizing.py calibration.py fixedpath.py laws.py wiring.py) \
-                 $(wildcard gougeline/cells/*.py)
+                 $(wildcard gougeline/cells/*.py) gougeline/characterise/stage.py
 
 design/comparator.json: $(SIZING_INPUTS) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline size
@@ -90,10 +90,16 @@ wiring: all
 calibration: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.engine.calibration
 
-# one extracted decision of mode 1 and of mode 7 at tt, into doc/cost.md
-cost: all
-	signoff extract signoff/comparator.toml tdc_comparator
-	$(PYTHON) -m gougeline.checks.cost --out doc/cost.md
+# the Newton iterations and CPU time of every bench run of the last make signoff, or of the
+# signoff run in RUN, against the time budget in gougeline/checks/budget.toml, into doc/cost.md;
+# each run's deck is run again in build/cost to time it, two at a time
+cost: RUN := build/signoff/comparator
+cost: $(ENVIRONMENT)
+	$(PYTHON) -m gougeline.checks.cost --run $(RUN) --copies build/cost --jobs 2 --out doc/cost.md
+
+# each bench's time step against a 5 ps reference and the decoder's settling, into tests/cases/steps
+step-case: $(ENVIRONMENT)
+	$(PYTHON) -m gougeline.checks.steps
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,38 +1,188 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
-from conftest import ROOT
-from gougeline import design, spice
+from conftest import CASES
 from gougeline.checks import cost
 
-CORNER = spice.Corner("tt", "tt", 1.2, 27)
+CASE = CASES / "cost"
 
 
-@pytest.fixture(scope="module")
-def sizing():
-    return design.load(ROOT / "design/comparator.json")
+@pytest.fixture
+def project(monkeypatch):
+    # the configuration includes its limits file from the project's root
+    monkeypatch.chdir(CASE)
+    return lambda name="comparator.toml": cost.load_project(name)
 
 
-def test_decision_runs_from_the_clk_edge():
-    assert cost.decision_ns("decided             =  5.259e-08\n") == pytest.approx(52.59 - 40.05)
+@pytest.fixture
+def budget():
+    return cost.load_budget(CASE / "budget.toml")
 
 
-@pytest.mark.parametrize("output", ["", "decided = failed\n", "decided = 5e-08\ndecided = 6e-08\n",
-                                    "tran done\n", "decided = nan\n"])
-def test_missing_or_garbled_output_fails(output):
-    with pytest.raises(spice.SimulationError):
-        cost.decision_ns(output)
+# git ignores *.log, so the cases keep ngspice's logs as .out and a run gets its run.log here
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE / "run", folder)
+    for log in folder.rglob("run.out"):
+        log.rename(log.with_suffix(".log"))
+    return folder
 
 
-@pytest.mark.parametrize("mode, bits", [(1, "1.2 0 0"), (7, "1.2 1.2 1.2")])
-def test_deck_sets_the_mode_and_the_step(sizing, mode, bits):
-    text = cost.deck(sizing, "netlist.spice", CORNER, mode)
-    levels = [line.split()[-1] for line in text.splitlines() if line.startswith("vset")]
-    assert " ".join(f"{float(level):g}" for level in levels) == bits
-    assert "\ntran 20p 80n\n" in text and ".option klu" in text
-    assert "vinp vinp 0 0.605" in text and "vinn vinn 0 0.595" in text
+def put(run, log, bench, corner, fault=""):
+    shutil.copy(CASE / "logs" / log, cost.spec_folder(run, fault) / bench / corner / "run.log")
 
 
-def test_report_divides_by_the_budget():
-    text = cost.report([cost.Cost(1, 30.0, 2.8), cost.Cost(7, 96.0, 12.6)], CORNER, "net.spice", "abc1234")
-    assert "| 7 | 96.0 | 12.60 | 32.0 |" in text and "| 1 | 30.0 | 2.80 | 10.0 |" in text
-    assert "commit abc1234" in text
+def status(result, name):
+    return next(status for line, _, _, status in result.lines if line.name == name)
+
+
+def test_the_transients_of_a_log_add_up(project, budget, run):
+    text = (CASE / "logs/three_transients.out").read_text()
+    assert cost.count_iterations(text, "log") == 95 + 1400 + 2
+
+    result = cost.count(budget, project(), run)
+    function_tt = [item for item in result.runs if item.key == ("", "function", "tt")]
+    assert [item.iterations for item in function_tt] == [120 + 180]
+
+
+def test_a_line_met_exactly_passes_and_an_unbuilt_line_is_no_failure(project, budget, run):
+    result = cost.count(budget, project(), run)
+    assert result.problems == [] and result.over == []
+    assert status(result, "decision") == "within, 0 to spare"
+    assert status(result, "noise") == "not built"
+    assert status(result, "ctl swap, modes bench") == "within, 60 to spare"
+
+
+def test_one_iteration_over_fails(project, budget, run):
+    put(run, "one_over.out", "decision", "tt")
+    result = cost.count(budget, project(), run)
+    assert result.over == ["decision: 801 iterations, over its 800 by 1"]
+
+
+@pytest.mark.parametrize("config", ["comparator.toml", "reversed.toml"])
+def test_every_line_over_is_named_in_a_fixed_order(project, budget, run, config):
+    put(run, "far_over.out", "modes", "tt")
+    put(run, "far_over.out", "function", "ss_cold")
+    result = cost.count(budget, project(config), run)
+    assert result.over == [
+        "Comparator simulation: 10,440 iterations, over its 9,000 by 1,440",
+        "function, decision and modes benches: 9,900 iterations, over its 3,000 by 6,900",
+        "function: 4,600 iterations, over its 1,200 by 3,400",
+        "modes: 4,500 iterations, over its 1,000 by 3,500",
+    ]
+
+
+@pytest.mark.parametrize("log, says", [
+    ("no_count.out", "has no 'Total iterations' line"),
+    ("garbled.out", "has a garbled line 'Total iterations = 3.0e+02'"),
+])
+def test_an_unreadable_log_fails(project, budget, run, log, says):
+    put(run, log, "modes", "ss_cold")
+    result = cost.count(budget, project(), run)
+    assert len(result.problems) == 1
+    assert result.problems[0].startswith("modes at ss_cold: ") and says in result.problems[0]
+    assert status(result, "modes") == "incomplete"
+
+
+def test_a_run_without_log_or_folder_fails(project, budget, run):
+    (run / "spec/decision/ff_hot/run.log").unlink()
+    shutil.rmtree(run / "spec/function/tt")
+    result = cost.count(budget, project(), run)
+    assert result.problems == [f"decision at ff_hot: no run.log in {run / 'spec/decision/ff_hot'}",
+                               f"function at tt: no run folder in {run / 'spec/function'}"]
+
+
+def test_missing_fault_runs_fail_their_line(project, budget, run):
+    shutil.rmtree(run / "faults")
+    result = cost.count(budget, project(), run)
+    assert result.problems == [f"modes at {corner} under fault ctl_swap: no run folder in "
+                               f"{run / 'faults/ctl_swap/run/spec/modes'}" for corner in ("ff_hot", "ss_cold", "tt")]
+    assert status(result, "ctl swap, modes bench") == "incomplete"
+
+
+def test_a_bench_that_no_line_counts_fails(project, budget, run):
+    result = cost.count(budget, project("unlisted.toml"), run)
+    assert result.problems == ["settling: no line of the budget counts this bench"]
+
+
+def test_samples_and_conditions_belong_to_their_corner():
+    corners = ("tt", "ss_cold", "ff_hot")
+    assert cost.corner_of("ss_cold_sample_3", corners) == "ss_cold"
+    assert cost.corner_of("tt_vcom_0.4_sample_12", corners) == "tt"
+    assert cost.corner_of("ss_hot", corners) is None
+
+
+def test_a_rerun_must_repeat_the_logged_count():
+    run = cost.Run("", "modes", "tt", Path("run"), iterations=1000)
+    with pytest.raises(cost.CostError, match="not the run that CI made"):
+        cost.same_run(run, 1001, "vin in 0 pulse(0 1 0 1n 1n 5n 10n)\n")
+    cost.same_run(run, 1001, "vn n 0 trnoise(1u 50p 0 0)\n")
+
+
+def arguments(run, out):
+    return ["--run", str(run), "--config", "comparator.toml", "--budget", "budget.toml", "--no-rerun",
+            "--out", str(out)]
+
+
+def test_the_report_names_the_commit_and_the_unmeasured_figures(project, run, tmp_path):
+    out = tmp_path / "cost.md"
+    assert cost.main(arguments(run, out)) == 0
+    text = out.read_text()
+    assert "Generated by `make cost` at commit " in text
+    assert "| of which decision | 800 | 800 | not measured | within, 0 to spare |" in text
+    assert "| ctl_swap | modes | tt | 1 | 180 | not measured | not measured |" in text
+    assert "| CPU of an iteration, two runs side by side (taskset -c 0,1) | not measured | | |" in text
+    assert "hold 559,140 iterations at 11.16 ms each" in text
+
+
+def test_a_line_over_exits_1_and_a_failure_2(project, run, tmp_path, capsys):
+    put(run, "one_over.out", "decision", "tt")
+    assert cost.main(arguments(run, tmp_path / "cost.md")) == 1
+    put(run, "garbled.out", "function", "tt")
+    assert cost.main(arguments(run, tmp_path / "cost.md")) == 2
+    assert cost.main(arguments(tmp_path / "absent", tmp_path / "cost.md")) == 2
+    assert "no signoff run; run `make signoff` first" in capsys.readouterr().err
+
+
+def test_a_rerun_needs_the_deck_and_its_cells(tmp_path):
+    shutil.copy(CASE / "ladder/run.sp", tmp_path / "run.sp")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    run = cost.Run("", "ladder", "tt", tmp_path, iterations=1000)
+    with pytest.raises(cost.CostError, match="ladder at tt: no .*cells.spice"):
+        cost.rerun(run, tmp_path / ".spiceinit", tmp_path / "copy")
+
+
+def test_the_cpu_of_a_run_agrees_with_time(tmp_path, monkeypatch):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    folder = tmp_path / "run"
+    shutil.copytree(CASE / "ladder", folder)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+
+    # the runner starts time, which runs ngspice, so both measure one run; two runs apart
+    # differ by up to 30 % on a loaded virtual machine
+    wrapper = tmp_path / "bin/ngspice"
+    wrapper.parent.mkdir()
+    wrapper.write_text(f'#!/bin/sh\nexec /usr/bin/time -f "%U %S" -o time.txt {ngspice} "$@"\n')
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{wrapper.parent}:{os.environ['PATH']}")
+    output, cpu_s = cost.run_alone(folder, timeout_s=600)
+
+    timed_s = sum(map(float, (folder / "time.txt").read_text().split()))
+    assert timed_s > 2.0
+    assert cpu_s == pytest.approx(timed_s, rel=0.1)
+    assert cost.count_iterations(output, "the run") > 100000
+
+
+def test_the_budget_holds_a_line_for_every_bench_and_fault(monkeypatch, root):
+    monkeypatch.chdir(root)
+    budget = cost.load_budget(cost.BUDGET)
+    project = cost.load_project("signoff/comparator.toml")
+    assert cost.placement_problems(budget, project, [], [], root / "build/signoff/comparator") == []
+    assert sum(line.limit for line in budget.lines if not line.part_of) == 470000

@@ -1,0 +1,23 @@
+include = "limits.toml"
+
+[[fault]]
+name = "ctl_swap"
+patch = "tests/faults/ctl_swap.patch"
+build = "make all"
+fails = "spec:delay_prediction"
+
+[[bench]]
+name = "function"
+deck = "benches/function.sp"
+
+[[bench]]
+name = "decision"
+deck = "benches/decision.sp"
+
+[[bench]]
+name = "modes"
+deck = "benches/modes.sp"
+
+[[bench]]
+name = "settling"
+deck = "benches/settling.sp"

@@ -41,7 +41,8 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make rules` | LU.b and the wide-metal spacing rules measured on every layout by gougeline/checks/rules.py; fails on any violation |
 | `make calibration` | characterises the devices and the stage per corner for the sizing laws (gougeline/engine/calibration.py), cached in build/calibration |
 | `make wiring` | extracts tdc_comparator with signoff and writes the wiring of its lines, multiplexers and detector to design/wiring.json, which the sizing reads |
-| `make cost` | extracts tdc_comparator and writes the CPU time of one decision of mode 1 and of mode 7 at tt to doc/cost.md |
+| `make cost` | after `make signoff` (or with RUN=build/signoff/comparator of another checkout), counts the Newton iterations of every bench run that the sign-off made, per bench and corner, runs each deck again in build/cost to take its CPU time, and writes both beside the time budget of gougeline/checks/budget.toml into doc/cost.md; fails when a bench exceeds its line |
+| `make step-case` | runs the time-step study of gougeline/checks/steps.py on build/extracted/tdc_comparator.spice (from `signoff extract signoff/comparator.toml tdc_comparator`): one cycle at every step against a 5 ps reference, and the settling of the decoder and the inputs, into tests/cases/steps |
 | `make clean` | removes build/ |
 
 The connectivity of each cell is described once, in gougeline/cells/ (one module per cell, with the logic gates in gates.py), and its layout generator has the same name in gougeline/layout/. A cell can hold instances of other cells, and the schematic, the symbol, the netlist and the layout of a parent are all written from that description. The schematics and symbols in xschem/, those of the gates included, are committed. `make` rebuilds them into build/xschem and signoff compares the two, so after a change of sizing or wiring `make views` must be run and the new files committed with the change. The netlists are written by xschem from the built schematics with the kit's xschemrc, the layouts by `python -m gougeline layout` and the bench decks in benches/ by `python -m gougeline benches`, which signoff also compares with the committed ones. doc/floorplan.png is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py`.
