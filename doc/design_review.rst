@@ -6,7 +6,9 @@ are listed in the document "Design review of the plan", whose numbering the
 tables keep. The first table holds the findings of the first review. The
 second and third tables hold the cases of a second review and the findings of
 a third, both made by reading the plan, and the third review also worked cases
-by hand. The plan cites them as "second review, case N" and "third review,
+by hand. The fourth table holds the findings of a fourth review, made after
+the drawn comparator's simulation cost was measured. The plan cites them as
+"second review, case N", "third review, finding N" and "fourth review,
 finding N". A fix that is not built yet stands in signoff/pending under the key
 given in its row, and no limit was eased to close any finding or case.
 
@@ -34,12 +36,15 @@ Findings of the plan
        searches take at most 6 cycles and drift is taken at 3 values of
        V_com. Benches use a tstep of 20 ps or more, no run may take over
        15 minutes, and the budget is counted in mode-7 cycles (about 1,130).
+       The budget has since been recast in Newton iterations (fourth
+       round, finding 1).
      - ``python -m gougeline characterise --corners tt --jobs 1`` times one
        extracted transition of delay_stage: 0.34 s to 0.44 s of CPU at a
        tstep of 20 ps and 1.13 s to 1.23 s at 5 ps (doc/comparator.md,
-       Measured figures). make cost on the drawn
-       comparator and the CI wall time on two cores are not built yet
-       (unbuilt:make:cost).
+       Measured figures). make cost counts the Newton iterations of every
+       bench run of a signoff run against the lines of the time budget
+       (fourth round, finding 1). The wall time of CI on two cores is not
+       measured yet.
    * - 2
      - Probit noise is too coarse and does not repeat
      - 200 decisions give a standard error of 12 %. With a perfect model,
@@ -59,9 +64,13 @@ Findings of the plan
      - high
      - The high phase is at least twice the predicted delay at the slowest
        corner, and the low phase covers the reset. F_max is reported as a
-       derived figure.
-     - The modes bench at every corner, not built yet
-       (unbuilt:benches:modes).
+       derived figure. The plan has since cut the margin to 30 % and holds
+       the low phase as in fourth round, finding 4.
+     - The modes bench (benches/modes.sp, post script
+       gougeline/benches/modes.py) runs modes 1 to 7 at ±10 mV at three
+       corners, with the clock of fourth round, finding 4. Its figures in
+       tdc_comparator, Modes of tdc_comparator, were taken at commit
+       7e3a842 with the earlier clock, 20 ns high and 20 ns low.
    * - 4
      - The ctl[3] and ctl[5] swap is reported as an error, not a catch
      - The swap stops modes 3 and 4 at stage 3. A post script that exits
@@ -72,8 +81,14 @@ Findings of the plan
      - A mode without a decision prints nan, which fails its row. A post
        script exits non-zero only when its own inputs are missing, and the
        per-mode measures are listed in may_fail.
-     - The ctl swap fault, tried with ``signoff run --only faults``, not
-       built yet (unbuilt:faults:ctl-swap).
+     - tests/faults/ctl_swap.patch swaps ctl3 and ctl5 where the
+       connectivity joins the lines to the decoder, so both views carry it,
+       and its entry in signoff/comparator.toml must fail
+       spec:delay_prediction. The modes bench lists its per-mode figures in
+       may_fail. Its post script prints nan for a mode without a decision
+       and exits non-zero only when its record, design file, corner or
+       supply is missing or unreadable (tests/test_modes.py). No run of the
+       fault with ``signoff run --only faults`` is recorded yet.
    * - 5
      - trnoise cannot be placed at each starving gate
      - signoff simulates the flat extracted netlist, in which all starving
@@ -101,15 +116,19 @@ Findings of the plan
        and a C·V² law misses by 600 %.
      - high
      - delay_stage limits the second inverter's current with mn2, a narrow
-       long-channel NMOS (W 0.3 um, L 1 um) whose gate is node a alone.
+       long-channel NMOS (L 1 um, W 0.3 um before the sizing and 1.19 um
+       after it) whose gate is node a alone.
        The option of starving it with the line's input is removed (second
        review, case 3). E_stage is taken from a simulated supply charge per corner,
        E(7) at ff_hot is a sizing constraint, and the starving W/L is sized
        at the slower of ss_cold and ff_hot.
      - tests/test_extracted_stage.py compares the supply charge of one
-       ff_hot transition of the extracted delay_stage with C·vdd². The rows
-       energy_m7 and energy_prediction at ff_hot are not built yet
-       (comparator:spec:energy_m7, comparator:spec:energy_prediction).
+       ff_hot transition of the extracted delay_stage with C·vdd². The
+       modes bench prints energy_m7_pj and energy_error_pct at every corner,
+       ff_hot included, for the rows energy_m7 and energy_prediction. At
+       commit 7e3a842, with the earlier clock, energy_m7 was 3.15 pJ at
+       ff_hot against the 5 pJ limit, and energy_prediction held within
+       ±30 % at every corner (tdc_comparator, Modes of tdc_comparator).
    * - 8
      - The VGA gain law leaves out r_o and g_mb
      - With g_m·r_o of 12 to 27, an 18 dB pair reads 2.3 dB to 4.7 dB below
@@ -164,9 +183,13 @@ Second round
      - ΔV_in = vinp − vinn in every law, bench and row. Gain goes with
        (ΔV_in/2)², noise and offset go with √(2/N), and the detector's
        offset is referred to the input through N·A_t.
-     - Law tests in sympy against hand values, not built yet
-       (unbuilt:laws:delta-vin-full-difference). The noise_prediction and
-       offset rows are not built yet either (comparator:spec:noise_prediction,
+     - gougeline/engine/laws.py writes every law in sympy with
+       ΔV_in = vinp − vinn, (ΔV_in/2)² in the gain, √(2/N) in the noise and
+       the offset, and the detector's offset over N·A_t.
+       tests/test_laws.py holds each law to a hand value and fails a value
+       of twice or half of it. The benches set vinp and vinn to
+       V_com ± ΔV_in/2 (gougeline/benches/function.py). The noise_prediction
+       and offset rows are not built yet (comparator:spec:noise_prediction,
        comparator:spec:offset_m7).
    * - 2
      - The arbiter can decide again during reset
@@ -190,8 +213,12 @@ Second round
        The function bench counts the same on the extracted
        tdc_comparator (row outputs_in_reset, 0 at tt, ss_cold and ff_hot
        in `signoff sim signoff/comparator.toml function` at commit
-       0a9fbbe). The decision and modes benches, which must fail in the
-       same case, are not built yet (unbuilt:benches:outputs-low-in-reset).
+       0a9fbbe). The decision bench prints nan for a cycle in which either
+       output stands above vdd/2 from 0.5 ns after clk falls until clk rises
+       again (gougeline/benches/decision.py, tests/test_decision.py). The
+       modes bench judges each cycle the same way, so such a cycle makes its
+       mode nan (gougeline/benches/modes.py), but tests/test_modes.py has
+       no case of it.
    * - 3
      - A second inverter starved by the input lets an old decision survive
        reset
@@ -283,9 +310,16 @@ through the narrow NMOS of the second inverter, and found no fault in them.
      - medium
      - The error of each mode is printed under the same name, and no post
        script takes max() or min() over the modes.
-     - Post-script tests with the nan first, in the middle and last, and
-       the ctl swap fault entry, not built yet
-       (unbuilt:checks:post-scripts, unbuilt:faults:ctl-swap).
+     - The modes post script prints delay_error_pct and energy_error_pct
+       once per mode in mode order and reduces neither over the modes
+       (gougeline/benches/modes.py). tests/test_modes.py takes away the
+       decision of mode 1, 4 or 7, one at a time, and checks that
+       delay_error_pct is nan for that mode alone and that its
+       energy_error_pct is nan. Two modes without a decision, as under the
+       ctl swap, have no test. The function bench's slowest_decision_ns
+       and slowest_reset_ns are maxima over its cycles, but no row judges
+       them, and a missing decision counts in function_errors. The ctl swap
+       fault entry is built (Findings of the plan, finding 4).
    * - 4
      - Behind the clk gates, the count of outputs in reset cannot fail
      - A line that resets late is still high at the next rising edge, and
@@ -298,9 +332,189 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        linen as a function error, with ±10 mV in both orders in modes 1
        and 7 (gougeline/benches/function.py, tests/test_function.py). On the
        extracted tdc_comparator it counted 0 at tt, ss_cold and ff_hot at
-       commit 0a9fbbe. The decision and modes benches, which must fail in
-       the same case, are not built yet
-       (unbuilt:benches:outputs-low-in-reset).
+       commit 0a9fbbe. The decision bench prints nan for a cycle in which
+       an output rises before either line (gougeline/benches/decision.py,
+       tests/test_decision.py). The modes bench judges each cycle the same
+       way, so such a cycle makes its mode nan, but tests/test_modes.py has
+       no case of it.
+
+Fourth round
+------------
+
+The drawn comparator proved far dearer to simulate than the plan assumed.
+One clock period of the function bench took 26 times the plan's 3 s per
+mode-7 cycle (make cost at commit 4435ecb), so the benches, their clocks and
+the time budget of the plan were rewritten. A fourth review read the changed
+parts again, by hand, against the requirements, the plan, the documents of
+the built design and a planning probe of the extracted comparator's cost.
+Finding 6 came up while the plan was rewritten, before the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 25 7 28 23
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The budget is priced at an idle core, but CI runs two simulations
+       at once
+     - 590,000 iterations at 9.3 ms and 600 s of build come to 6,110 CPU
+       seconds, 51 minutes on two cores at the idle rate. The same deck of
+       make cost took 153 s with other runs beside it and 76 s alone, and a
+       rate only 1.2 times slower uses up the reserve.
+     - high
+     - The lines are cut to 470,000 iterations and planned at 1.2 times the
+       idle rate until the cost of an iteration with two runs side by side
+       under ``taskset -c 0,1`` is measured, and are then derived again
+       from it. Every run is counted with its operating point and
+       start-up, and the wall time of .ci/run on two cores is recorded
+       whenever a bench is added.
+     - make cost (gougeline/checks/cost.py, tests/test_cost.py) adds up,
+       per bench and corner, the Newton iterations that ngspice's rusage
+       totiter prints for every bench run of a signoff run, the faults
+       check's runs included. It runs each deck again, two at a time, for
+       its CPU time with start-up, writes the page Simulation cost beside
+       the lines of gougeline/checks/budget.toml, and exits 1 when a line
+       is exceeded. The lines add up to 470,000 iterations, and the cost of
+       an iteration alone (9.3 ms) is recorded with commit 4435ecb. The
+       cost with two runs side by side and the wall time of .ci/run on two
+       cores are not measured yet, so make cost derives the budget from the
+       idle rate times 1.2.
+   * - 2
+     - The drift bench at V_com = 0.4 V is cut off by a clock set from the
+       0.6 V predictions
+     - At ss_cold V_th is 0.36 V, so 0.4 V leaves 40 mV of overdrive and
+       mode 7 takes 70 ns to 85 ns by hand. A high phase of 11.8 ns cuts
+       off every run, and all 10 samples print nan. A fixed clock long
+       enough for it would cost 70,000 to 270,000 iterations.
+     - high
+     - The laws predict the delay at each V_com. Each run stops once both
+       lines have risen, bounded at ten times the prediction, ngspice
+       chooses the step on the slow ramps, and the bench has a budget line
+       of its own.
+     - The offset_drift bench at three corners, not built yet
+       (unbuilt:benches:offset_drift, unbuilt:stretch:offset_drift). Its
+       line of 60,000 iterations stands in gougeline/checks/budget.toml.
+   * - 3
+     - noise_prediction fails CI at random in mode 1
+     - Mode 1 rests on stage 1 alone. At K = 33 its variance has a
+       standard error of 18 % (9 % on the rms), and a gain taken at ±1 mV
+       adds 6 % at ff_hot. With a law error of +10 % in mode 1 about 7 % of
+       CI runs would fail, because trnoise does not repeat.
+     - medium
+     - The gain is taken at ±10 mV, and runs that stop at tap 1 are added
+       until stage 1 has enough samples. For every mode and corner three
+       standard errors and the law's error must stay inside the 30 % of
+       the row, which make noise-long checks.
+     - The noise bench in its short and long forms, not built yet
+       (unbuilt:benches:noise, comparator:spec:noise_prediction,
+       unbuilt:make:noise-long).
+   * - 4
+     - A low phase sized to the reset alone lets set and the inputs change
+       during reset
+     - In mode 7 at ss_cold a low phase of 8.16 ns changes set 4.08 ns
+       after clk falls, before the measured reset of 5.96 ns ends, so
+       energy_m7 reads 8 % to 17 % low. From mode 6 to mode 7, ctl7 rises
+       while tap 6 is still high for about 1.2 ns, longer than T_w of
+       0.70 ns, and stage 7 fires in the low phase.
+     - medium
+     - The low phase first holds the reset of the mode just evaluated with
+       a margin of 30 %. Then set and the inputs change, and clk rises once
+       the decoder has settled. A cycle's energy window closes at the
+       change.
+     - gougeline/benches/clock.py writes every bench's clock from
+       design/comparator.json. A high phase holds 1.3 times the slowest
+       predicted decision of its mode, and at least that decision and the
+       receiver's 1 ns pulse. After clk falls, set and the inputs wait 1.3
+       times the slowest predicted reset of the mode just evaluated. clk
+       then waits 4.05 ns where set changed, the time the decoder's slowest
+       output piece takes to settle within 10 % of vdd at ss_cold on the
+       extracted comparator (tests/cases/steps/decoder.json, from make
+       step-case), and 0.2 ns where only the inputs changed
+       (tests/cases/steps/inputs.json). The modes bench closes a cycle's
+       energy window at the next change. tests/test_clock.py fails a change
+       of set and the inputs before the hold ends and a rise of clk before
+       the decoder settles, each with the cycle named, and holds the
+       committed decks to the predictions. tests/test_steps.py holds the
+       waits to the committed cases, and tests/test_modes.py the energy
+       window. The function and modes benches at three corners run it.
+       Their figures in tdc_comparator (Function of tdc_comparator, Modes of
+       tdc_comparator) were taken with the earlier fixed clocks, and no run
+       with this clock is recorded yet.
+   * - 5
+     - F_max rests on the mode-1 prediction, which is 22 % low
+     - In mode 1 at ss_cold F_max = 1/(2·(2.214 ns + 1.0 ns)) is
+       155.6 MHz, with a high phase of 3.21 ns. The measured decision takes
+       2.70 ns (2.98 ns at 1 mV), so outp is high for 0.23 ns to 0.51 ns
+       against the 1 ns assumed, and the run at F_max, which checks only
+       the winner, passes.
+     - medium
+     - F_max is taken from the larger of the predicted and the measured
+       t_d, and the run at F_max fails an output pulse shorter than t_w.
+     - gougeline size still writes F_max from the predicted t_d alone
+       (155.6 MHz in mode 1 at ss_cold in design/comparator.json). The
+       measured t_d, the run at F_max of make retarget and the datasheet
+       are not built yet (unbuilt:make:retarget,
+       unbuilt:datasheet:comparator).
+   * - 6
+     - A decision bench clocked from the predictions cuts off a slow
+       decision
+     - At 1 mV the detector adds up to 0.6 ns near metastability. The
+       mode-1 decision at ss_cold takes 2.98 ns against 2.21 ns predicted,
+       so a high phase of 1.3 times the prediction (2.87 ns) ends first,
+       and decision_m1 gets no value.
+     - medium
+     - The decision bench's high phase is at least 1.3 times the 5 ns
+       limit of decision_m1.
+     - gougeline/benches/decision.py takes the larger of 1.3 times the
+       limit (6.5 ns) and the clock's rule for mode 1, and prints a
+       decision past the limit as measured. tests/test_decision.py holds the
+       rule, and tests/test_clock.py the committed deck. The decision bench
+       at three corners runs it. Its figures in tdc_comparator, Decision of
+       tdc_comparator, were taken with the earlier clock, high for 10 ns.
+   * - 7
+     - The trnoise interpolation loses more variance than the plan said
+     - With NT = T_w/7 a window with sharp edges loses 6.7 % of its
+       variance (about 0.47·NT/T_w), not the less than 3 % that the plan
+       gave.
+     - low
+     - NT is a tenth of T_w at each corner, and the bench states the
+       remaining bias of 4.7 % of the variance with its figures.
+     - The trnoise density test and the noise bench, not built yet
+       (unbuilt:tests:trnoise-density, unbuilt:checks:noise-sizing,
+       unbuilt:benches:noise).
+   * - 8
+     - The short form cannot see a small correlation between stages
+     - At K = 33 the correlation of adjacent increments has a standard
+       error of about 0.17 per pair, while a correlation of 0.1 between
+       neighbouring stages biases the mode-7 variance by about 17 %.
+     - low
+     - The long form checks that the stages are independent, with both
+       estimators and the pooled correlation of all adjacent pairs.
+     - make noise-long, not built yet (unbuilt:make:noise-long).
+
+The review also found the following sound by its own reading and hand work:
+
+- the ctl swap under the new clocks, which still leaves modes 3 and 4 at nan
+- the quarter-width fault at tt, whose offsets of 60 mV to 90 mV are finite,
+  differ between samples and are found about 0.4 ns before the high phase
+  ends
+- the decision bench's high phase of 6.5 ns against the 2.98 ns decision
+- the mode-1 high phase at ss_cold against the measured 2.70 ns
+- noise_m7 at ff_hot, three standard errors inside 150 uV
+- the detector's offsets of 0.04 mV in mode 7 and 0.3 mV in mode 1
+- the gaps between the stages' windows against 2·NT
+
+Of these the project's own figures bear out the two high phases. The decision
+bench's is 6.5 ns against 2.98 ns at ss_cold (tdc_comparator, Decision of
+tdc_comparator), and mode 1's is 3.22 ns at ss_cold against the 2.70 ns that
+the modes bench measured at commit 7e3a842. The other items rest on the
+review alone, since the quarter-width fault and the noise bench are not built
+and no run of the ctl swap with the new clocks is recorded.
 
 Found while sizing
 ------------------
@@ -320,18 +534,28 @@ simulated. They are numbered on from the third round's table.
      - Covered by
    * - 5
      - The function bench's 200 ps step lets the wrong line win
-     - With the sized stage a mode-1 cycle at +10 mV and ff_hot brings
-       linep 21 ps to 25 ps ahead of linen. At a tstep of 200 ps the
-       extracted comparator let outn win the first cycle, while 100 ps,
-       50 ps and 20 ps gave outp. A coarse step can as well pass a
-       decision that a fine one fails.
+     - With the sized stage the function bench's first cycle (mode 1,
+       +10 mV, ff_hot) brings linep 21.6 ps ahead of linen at a tstep of
+       5 ps. At 150 ps and 200 ps the extracted comparator lets outn win
+       that cycle, while 5 ps, 20 ps and 100 ps give outp. A coarse step
+       can as well pass a decision that a fine one fails.
      - high
-     - The function bench runs at 100 ps (gougeline/benches/decks.py). At
-       100 ps every cycle at every corner had the winner of a 50 ps run,
-       with the decision within 57 ps, for 10 minutes of CPU per corner
-       against 14 to 28 minutes at 50 ps.
-     - The function bench at three corners on the extracted comparator
-       (doc/comparator.md, Function of tdc_comparator).
+     - The decision bench runs at 20 ps, and the function and modes
+       benches at 100 ps (gougeline/checks/steps.py,
+       gougeline/benches/decks.py), each step chosen against a 5 ps
+       reference on the extracted comparator. At commit 4a2fca4, with the
+       earlier clock, the function bench at 100 ps gave the winner of a
+       50 ps run in every cycle at every corner, with the decision within
+       57 ps.
+     - tests/cases/steps/finding5.json, written by make step-case on the
+       extracted comparator of commit 580e4aa, runs that cycle from clk low
+       at 5, 20, 100, 150 and 200 ps. tests/test_steps.py holds that
+       100 ps gives outp with the lines within a quarter of their 5 ps
+       difference, and that 150 ps and 200 ps still show the fault, a wrong
+       winner or lines further off than at 100 ps. In the case both let
+       outn win. The function bench at three corners on the extracted
+       comparator covers the whole sequence (tdc_comparator, Function of
+       tdc_comparator).
    * - 6
      - The stage's noise law needs mst in saturation until node a reaches
        V_M
