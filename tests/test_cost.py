@@ -124,9 +124,9 @@ def test_a_rerun_must_repeat_the_logged_count():
     cost.same_run(run, 1001, "vn n 0 trnoise(1u 50p 0 0)\n")
 
 
-def arguments(run, out):
+def arguments(run, out, step_cases=CASES / "steps"):
     return ["--run", str(run), "--config", "comparator.toml", "--budget", "budget.toml", "--no-rerun",
-            "--out", str(out)]
+            "--steps", str(step_cases), "--out", str(out)]
 
 
 def test_the_report_names_the_commit_and_the_unmeasured_figures(project, run, tmp_path):
@@ -138,6 +138,40 @@ def test_the_report_names_the_commit_and_the_unmeasured_figures(project, run, tm
     assert "| ctl_swap | modes | tt | 1 | 180 | not measured | not measured |" in text
     assert "| CPU of an iteration, two runs side by side (taskset -c 0,1) | not measured | | |" in text
     assert "hold 559,140 iterations at 11.16 ms each" in text
+
+
+def test_the_report_gives_each_chosen_step_with_its_error(project, run, tmp_path):
+    out = tmp_path / "cost.md"
+    assert cost.main(arguments(run, out)) == 0
+    text = out.read_text()
+    assert "## Steps" in text
+    rows = {line.split(" | ")[0].removeprefix("| "): line for line in text.splitlines() if line.startswith("| ")}
+    assert rows["decision"].startswith("| decision | 20p | lines ")
+    assert rows["time differences (noise and offset)"].startswith("| time differences (noise and offset) | 20p | tap 7 ")
+    assert "| function | 100p | winner outp in the finding-5 cycle" in text
+    assert "| refused | 200p | winner outn (wrong) in the finding-5 cycle" in text
+
+
+def test_the_steps_quoted_are_those_of_the_case():
+    cases = cost.load_step_cases(CASES / "steps")
+    reference = cases["reference"]
+    by_hand = max(abs(run["tap_error_ps"][reading]) for run in reference["runs"] if run["step"] == "20p"
+                  for reading in ("linear", "cubic"))
+    assert cost.worst_step_error(reference, "20p", "tap_ps") == pytest.approx(by_hand, abs=2e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no run"])
+def test_a_missing_or_garbled_step_case_fails(project, run, tmp_path, damage):
+    folder = tmp_path / "steps"
+    shutil.copytree(CASES / "steps", folder)
+    if damage == "missing":
+        (folder / "finding5.json").unlink()
+    elif damage == "garbled":
+        (folder / "reference.json").write_text("{\"runs\": [")
+    else:
+        text = (folder / "reference.json").read_text().replace('"step": "20p"', '"step": "21p"')
+        (folder / "reference.json").write_text(text)
+    assert cost.main(arguments(run, tmp_path / "cost.md", folder)) == 2
 
 
 def test_a_line_over_exits_1_and_a_failure_2(project, run, tmp_path, capsys):

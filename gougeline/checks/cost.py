@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import shutil
@@ -14,8 +15,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gougeline import revision
+from gougeline.checks import steps
 
 BUDGET = Path(__file__).with_name("budget.toml")
+STEP_CASES = ("reference", "finding5")
 TOTAL = "Comparator simulation"
 ITERATIONS = re.compile(r"^[ \t]*Total iterations\b(.*)$", re.MULTILINE)
 
@@ -494,14 +497,100 @@ def derivation(budget, limit):
             f"{fit:,.0f} iterations at {ms:.2f} ms each ({basis}), {verdict}.")
 
 
+def load_step_cases(folder):
+    """The committed step cases that the report quotes."""
+    found = {}
+    for name in STEP_CASES:
+        path = Path(folder) / f"{name}.json"
+        try:
+            found[name] = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise CostError(f"{path}: no step case; run `make step-case`") from None
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+            raise CostError(f"{path}: unreadable ({err})") from None
+    return found
+
+
+def worst_step_error(case, step, key):
+    """The largest error, either reading, of a figure over the runs of a case at step."""
+    try:
+        runs = [run for run in case["runs"] if run["step"] == step]
+        errors = [abs(steps.error(case, run, key, reading)) for run in runs for reading in steps.READINGS]
+    except (KeyError, TypeError, steps.StepError) as err:
+        raise CostError(f"a step case can't be read at {step}: {err}") from None
+    if not errors:
+        raise CostError(f"no run at {step} in the step case of {case.get('corner', '?')}")
+    return max(errors)
+
+
+def winners(case, step):
+    """The winners at step, each marked where it is the wrong one."""
+    try:
+        runs = [run for run in case["runs"] if run["step"] == step]
+        found = [run["winner"] + ("" if run["winner"] == run["expected"] else " (wrong)") for run in runs]
+    except (KeyError, TypeError) as err:
+        raise CostError(f"a step case can't be read at {step}: {err}") from None
+    if not found:
+        raise CostError(f"no run at {step} in the step case of {case.get('corner', '?')}")
+    return ", ".join(found)
+
+
+def iterations_at(case, step):
+    runs = [run for run in case["runs"] if run["step"] == step]
+    return f"{sum(run['iterations'] for run in runs) / len(runs):,.0f}"
+
+
+def steps_section(cases):
+    """The chosen step of each bench with its error against the 5 ps reference."""
+    reference, finding = cases["reference"], cases["finding5"]
+    chosen = steps.STEPS
+    rows = [
+        ("decision", chosen["decision"],
+         f"lines {worst_step_error(reference, chosen['decision'], 'line_ps'):.3f} ps "
+         f"(at most {steps.LINE_ERROR_PS:g}), decision {worst_step_error(reference, chosen['decision'], 'decision_ps'):.2f} ps "
+         f"(at most {steps.DECISION_ERROR_PS:g})", iterations_at(reference, chosen["decision"])),
+        ("time differences (noise and offset)", chosen["time_difference"],
+         f"tap 7 {worst_step_error(reference, chosen['time_difference'], 'tap_ps'):.3f} ps "
+         f"(at most {steps.TAP_ERROR_PS:g})", iterations_at(reference, chosen["time_difference"])),
+    ]
+    for bench in ("function", "modes"):
+        step = chosen[bench]
+        rows.append((bench, step,
+                     f"winner {winners(finding, step)} in the finding-5 cycle, its lines "
+                     f"{worst_step_error(finding, step, 'line_ps'):.3f} ps off; at tt, mode 7, tap 7 "
+                     f"{worst_step_error(reference, step, 'tap_ps'):.3f} ps and the decision "
+                     f"{worst_step_error(reference, step, 'decision_ps'):.1f} ps off",
+                     iterations_at(reference, step)))
+    for step in steps.COARSE_STEPS:
+        rows.append(("refused", step, f"winner {winners(finding, step)} in the finding-5 cycle",
+                     iterations_at(reference, step)))
+    text = ["## Steps", "",
+            f"Each step was chosen against a {reference['reference_step']} reference run of one cycle from the "
+            f"operating point with clk low: {reference['corner']}, mode {reference['mode']}, at "
+            f"{' and '.join(f'{run:+g} mV' for run in sorted({r['difference_mv'] for r in reference['runs']}, reverse=True))}, "
+            f"and the first cycle of the function bench ({finding['corner']}, mode {finding['mode']}, "
+            f"{finding['runs'][0]['difference_mv']:+g} mV), where a coarse step let the wrong line win "
+            "(review table, found while sizing, finding 5). An error is the largest over both inputs and "
+            "both readings of a crossing (linear and cubic) against the reference read with a cubic. "
+            "`make step-case` wrote the cases in tests/cases/steps, "
+            f"{reference['generated'].removeprefix('by `make step-case` ').split(';')[0]}.",
+            "",
+            "| Bench | Step | Error against the reference | Iterations of the tt cycle |",
+            "|---|---|---|---|"]
+    text += [f"| {bench} | {step} | {error} | {iterations} |" for bench, step, error, iterations in rows]
+    text.append("")
+    return text
+
+
 def figure_row(name, entry, unit):
     if entry.value is None:
         return f"| {name} | not measured | | |"
     return f"| {name} | {entry.value:g} {unit} | {entry.commit} | `{entry.command}` |"
 
 
-def report(result, budget, project, run_root, commit, jobs=None):
-    """doc/cost.md; jobs is None when nothing was re-run."""
+def report(result, budget, project, run_root, commit, jobs=None, step_cases=None):
+    """doc/cost.md; jobs is None when nothing was re-run, and step_cases are the committed step
+    cases that it quotes."""
     if jobs is None:
         how = "The CPU time was not measured for this page, which was made with --no-rerun."
     else:
@@ -556,6 +645,8 @@ def report(result, budget, project, run_root, commit, jobs=None):
     else:
         text.append("No fault of the configuration runs a bench.")
     text += ["", "## Derived budget", "", derivation(budget, limit), ""]
+    if step_cases is not None:
+        text += steps_section(step_cases)
 
     text += ["## Measured figures", "",
              "| Figure | Value | Commit | Command |", "|---|---|---|---|",
@@ -592,6 +683,7 @@ def main(argv=None):
     parser.add_argument("--copies", default="build/cost", help="folder of the re-runs")
     parser.add_argument("--jobs", type=jobs_count, default=2, help="re-runs at a time")
     parser.add_argument("--no-rerun", action="store_true", help="count the iterations only")
+    parser.add_argument("--steps", default="tests/cases/steps", help="folder of the committed step cases")
     parser.add_argument("--out", default="doc/cost.md")
     args = parser.parse_args(argv)
     jobs = None if args.no_rerun else args.jobs
@@ -599,8 +691,9 @@ def main(argv=None):
     try:
         budget = load_budget(args.budget)
         project = load_project(args.config)
+        cases = load_step_cases(args.steps)
         result = count(budget, project, args.run, None if args.no_rerun else args.copies, args.jobs)
-        text = report(result, budget, project, args.run, revision.commit(), jobs)
+        text = report(result, budget, project, args.run, revision.commit(), jobs, cases)
     except (CostError, revision.RevisionError) as err:
         print(f"cost: {err}", file=sys.stderr)
         return 2
