@@ -131,7 +131,7 @@ def test_a_garbled_record_fails(tmp_path, text, message):
 
 
 def test_a_missing_record_fails(tmp_path):
-    with pytest.raises(spice.SimulationError, match="no such record"):
+    with pytest.raises(spice.SimulationError, match="no such file"):
         steps.read(tmp_path / "wave.txt")
 
 
@@ -408,3 +408,10 @@ def test_the_bench_clock_waits_for_the_inputs():
     assert found["corner"] == "ss_cold" and found["difference_mv"] == [250.0, -250.0]
     assert {piece.split("__")[0] for piece in found["settle_ns"]} == {"vinp", "vinn"}
     assert steps.input_settle_faults(found, INPUT_SETTLE_NS) == []
+
+
+def test_the_bench_decks_use_the_chosen_steps():
+    from gougeline.benches import decks
+
+    assert decks.DECISION_TSTEP == steps.STEPS["decision"]
+    assert decks.TSTEP == steps.STEPS["function"] == steps.STEPS["modes"]

@@ -47,15 +47,19 @@ def _positive(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
-def timing(path=DESIGN):
+def design_data(path=DESIGN):
+    """The content of a design file."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise ClockError(f"{path}: no such design file") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
         raise ClockError(f"{path}: unreadable ({err})") from None
-    return timing_of(data, path)
+
+
+def timing(path=DESIGN):
+    return timing_of(design_data(path), Path(path))
 
 
 def timing_of(data, path=DESIGN):

@@ -7,12 +7,13 @@ from gougeline.benches import clock, decision, function, modes
 from gougeline.cells import gates, tdc_comparator
 
 GENERATOR = "python -m gougeline benches"
-# Each step was chosen against a 5 ps reference (tests/cases/steps/, make step-case). At
-# 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.13 ps of it, which
-# the decision bench needs at 1 mV in mode 1, where the lines are 1.7 ps to 6 ps apart.
-# The function and modes benches judge only the winner at 10 mV, where the lines are at
-# least 21 ps apart, and delays against 30 %: at 100 ps the lines' difference was within
-# 4.8 ps and the decision 59 ps late, at a third of the cost of 20 ps.
+# Each step was chosen against a 5 ps reference (tests/cases/steps/, make step-case, whose
+# STEPS tests/test_steps.py holds these to). At 20 ps a mode-7 cycle at 1 mV kept the lines'
+# time difference within 0.11 ps of it, which the decision bench needs at 1 mV in mode 1,
+# where the lines are 1.7 ps to 6 ps apart. The function and modes benches judge only the
+# winner at 10 mV, where the lines are at least 21 ps apart, and delays against 30 %: at
+# 100 ps the lines' difference was within 4.8 ps and the decision 59 ps late, at a third of
+# the cost of 20 ps, while 150 ps let the wrong line win the function bench's first cycle.
 TSTEP = "100p"
 DECISION_TSTEP = "20p"
 

@@ -99,7 +99,7 @@ class Record:
     vectors: dict
 
 
-def _vector_name(word):
+def vector_name(word):
     name = word.lower()
     if name.endswith("#branch"):
         return f"i({name.removesuffix('#branch')})"
@@ -120,7 +120,7 @@ def read(path, names=NAMES):
     if not lines:
         raise RecordError(f"{path}: empty")
 
-    header = [_vector_name(word) for word in lines[0].split()]
+    header = [vector_name(word) for word in lines[0].split()]
     if not header or header[0] != "time":
         raise RecordError(f"{path}: the header does not start with time: {lines[0].strip()!r}")
     missing = [PROBES.get(name, name) for name in names if name not in header]

@@ -3,13 +3,12 @@
 signoff runs it with the system python3, so this module uses the standard library only.
 """
 
-import json
 import math
 import os
 import sys
 from pathlib import Path
 
-from gougeline.benches import decision, function
+from gougeline.benches import clock, decision, function
 
 TAPS = function.TAPS
 SMALL_MV = function.SMALL_MV
@@ -29,11 +28,9 @@ def predictions(path, corner):
     """Predicted delay in s and energy in J of each mode at the corner."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path}: no such design file") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise InputError(f"{path}: unreadable ({err})") from None
+        data = clock.design_data(path)
+    except clock.ClockError as err:
+        raise InputError(str(err)) from None
     try:
         modes = data["predictions"]["corners"][corner]["modes"]
     except (KeyError, TypeError):

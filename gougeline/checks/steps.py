@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from gougeline import design, revision, spice, waveform
+from gougeline.benches import function
 from gougeline.cells import gates, mode_decoder, tdc_comparator
 
 GENERATOR = "make step-case"
@@ -109,53 +110,26 @@ def seconds(step):
 
 # records
 
-def _vector_name(word):
-    name = word.lower()
-    if name.endswith("#branch"):
-        return f"i({name.removesuffix('#branch')})"
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name.removeprefix("xdut.")
-
-
 def read(path):
-    """A wrdata record with one time column and a header; vectors are named without v() and
-    the xdut prefix, currents as i(source)."""
+    """A wrdata record with one time column and a header, read by the benches' reader; vectors
+    are named without v() and the xdut prefix, currents as i(source)."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        with path.open() as text:
+            header = [function.vector_name(word) for word in text.readline().split()]
     except FileNotFoundError:
-        raise StepError(f"{path}: no such record") from None
+        raise StepError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as err:
         raise StepError(f"{path}: unreadable ({err})") from None
-    if not lines:
-        raise StepError(f"{path}: empty")
-
-    header = [_vector_name(word) for word in lines[0].split()]
-    if not header or header[0] != "time":
-        raise StepError(f"{path}: the header does not start with time: {lines[0].strip()!r}")
-    if len(set(header)) != len(header):
+    names = header[1:]
+    if len(set(names)) != len(names):
         raise StepError(f"{path}: the header names a vector twice")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise StepError(f"{path}, line {number}: {len(words)} values under {len(header)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise StepError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise StepError(f"{path}: fewer than two time points")
-
-    data = np.array(rows)
     try:
-        return waveform.Record(str(path), data[:, 0],
-                               {name: data[:, index] for index, name in enumerate(header[1:], start=1)})
-    except waveform.WaveformError as err:
+        found = function.read(path, names)
+    except function.RecordError as err:
         raise StepError(str(err)) from None
+    return waveform.Record(found.source, np.asarray(found.time),
+                           {name: np.asarray(values) for name, values in found.vectors.items()})
 
 
 # crossings
