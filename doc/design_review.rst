@@ -87,8 +87,11 @@ Findings of the plan
        spec:delay_prediction. The modes bench lists its per-mode figures in
        may_fail. Its post script prints nan for a mode without a decision
        and exits non-zero only when its record, design file, corner or
-       supply is missing or unreadable (tests/test_modes.py). No run of the
-       fault with ``signoff run --only faults`` is recorded yet.
+       supply is missing or unreadable (tests/test_modes.py). In the whole
+       signoff run of .ci/run at commit db94b4c the faults check caught it
+       by spec:delay_prediction at tt, ss_cold and ff_hot: modes 3 and 4
+       printed nan at each corner, and the other modes' delay errors stayed
+       within 0.15 percentage points of the clean run's.
    * - 5
      - trnoise cannot be placed at each starving gate
      - signoff simulates the flat extracted netlist, in which all starving
@@ -379,11 +382,14 @@ Finding 6 came up while the plan was rewritten, before the review.
        check's runs included. It runs each deck again, two at a time, for
        its CPU time with start-up, writes the page Simulation cost beside
        the lines of gougeline/checks/budget.toml, and exits 1 when a line
-       is exceeded. The lines add up to 470,000 iterations, and the cost of
-       an iteration alone (9.3 ms) is recorded with commit 4435ecb. The
-       cost with two runs side by side and the wall time of .ci/run on two
-       cores are not measured yet, so make cost derives the budget from the
-       idle rate times 1.2.
+       is exceeded. The lines add up to 470,000 iterations. The cost of an
+       iteration was measured on the decision deck at tt at commit d46b3b0:
+       10.8 ms for one run alone and 16.7 ms for two runs under one
+       ``taskset -c 0,1`` mask (a factor of 1.55, not 1.2), and budget.toml
+       records both with the commit. The page Simulation cost derives the
+       budget from the second figure and says by how much the lines exceed
+       it, and it records the wall time of .ci/run on two cores and on all
+       cores with the commit.
    * - 2
      - The drift bench at V_com = 0.4 V is cut off by a clock set from the
        0.6 V predictions
@@ -441,10 +447,10 @@ Finding 6 came up while the plan was rewritten, before the review.
        the decoder settles, each with the cycle named, and holds the
        committed decks to the predictions. tests/test_steps.py holds the
        waits to the committed cases, and tests/test_modes.py the energy
-       window. The function and modes benches at three corners run it.
-       Their figures in tdc_comparator (Function of tdc_comparator, Modes of
-       tdc_comparator) were taken with the earlier fixed clocks, and no run
-       with this clock is recorded yet.
+       window. The function and modes benches ran with this clock at three
+       corners (signoff sim at commit d46b3b0, in tdc_comparator, Function
+       of tdc_comparator and Modes of tdc_comparator): no function error
+       and no output in reset, and every modes row met.
    * - 5
      - F_max rests on the mode-1 prediction, which is 22 % low
      - In mode 1 at ss_cold F_max = 1/(2·(2.214 ns + 1.0 ns)) is
@@ -474,8 +480,8 @@ Finding 6 came up while the plan was rewritten, before the review.
        limit (6.5 ns) and the clock's rule for mode 1, and prints a
        decision past the limit as measured. tests/test_decision.py holds the
        rule, and tests/test_clock.py the committed deck. The decision bench
-       at three corners runs it. Its figures in tdc_comparator, Decision of
-       tdc_comparator, were taken with the earlier clock, high for 10 ns.
+       ran with it at three corners (signoff sim at commit d46b3b0, in
+       tdc_comparator, Decision of tdc_comparator).
    * - 7
      - The trnoise interpolation loses more variance than the plan said
      - With NT = T_w/7 a window with sharp edges loses 6.7 % of its
@@ -513,8 +519,9 @@ Of these the project's own figures bear out the two high phases. The decision
 bench's is 6.5 ns against 2.98 ns at ss_cold (tdc_comparator, Decision of
 tdc_comparator), and mode 1's is 3.22 ns at ss_cold against the 2.70 ns that
 the modes bench measured at commit 7e3a842. The other items rest on the
-review alone, since the quarter-width fault and the noise bench are not built
-and no run of the ctl swap with the new clocks is recorded.
+review alone, since the quarter-width fault and the noise bench are not built.
+The ctl swap ran with the new clocks in the signoff run of .ci/run at commit
+db94b4c, where modes 3 and 4 printed nan at each corner, as the review said.
 
 Found while sizing
 ------------------

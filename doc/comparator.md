@@ -268,7 +268,22 @@ F_max is lowest in mode 7 at ss_cold, 49.5 MHz, where the high phase must hold t
 
 `make rules` measures two rules of the kit with KLayout regions (gougeline/checks/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
 
-`make cost` writes doc/cost.md: at commit 4435ecb one clock period of the function bench on the extracted comparator at tt, with a tstep of 20 ps and the KLU solver, took 75.6 s of CPU in mode 1 and 78.4 s in mode 7, 25 and 26 times the 3 s per mode-7 cycle of the time budget. The CPU time depends on the load of the machine: the same command took 153 s and 164 s while other simulations ran beside it, and at commit 3d2d4b7, before the taps were split, 121 s and 195 s.
+`make cost` (gougeline/checks/cost.py) counts the cost of a whole signoff run, build/signoff/comparator after `make signoff` unless RUN names another. For every bench run, those of the faults check included, it adds up per bench and corner the Newton iterations that ngspice's `rusage totiter` prints after each transient in run.log. It then runs each deck again in build/cost, one thread and two runs at a time, and takes the CPU time of each ngspice process alone, start-up included. A re-run whose count differs from the logged one is refused as a different run, unless its deck draws trnoise. The command writes both to doc/cost.md beside the lines of the time budget in gougeline/checks/budget.toml, with the budget derived again from CI's minutes and the cost of an iteration, and with each bench's step and its error from the committed step cases. It exits 1 when a line or the total is exceeded, and 2 when a run that the budget expects is missing or a run cannot be counted. The budget is kept in iterations because their count does not depend on the load of the machine, while the CPU time does. budget.toml records the cost of one iteration of the extracted comparator, measured on the decision deck at tt at commit d46b3b0: 10.8 ms of CPU for one run alone and 16.7 ms with two runs side by side under one `taskset -c 0,1` mask. The counts and CPU times of a signoff run are those that `make cost` writes to doc/cost.md, and they are not repeated here.
+
+`make step-case` (gougeline/checks/steps.py) runs the cases that chose the benches' steps and the clock's waits on build/extracted/tdc_comparator.spice, from `signoff extract signoff/comparator.toml tdc_comparator`, and writes them to tests/cases/steps. reference.json holds one cycle from the operating point with clk low, mode 7 at tt at +1 mV and −1 mV, at steps from 5 ps to 200 ps. finding5.json holds the function bench's first cycle (mode 1 at +10 mV, ff_hot) at 5, 20, 100, 150 and 200 ps, where a coarse step let the wrong line win (doc/design_review.rst, Found while sizing, finding 5). decoder.json holds the settling of every extracted piece of ctl, sel and selb after seven changes of set with clk low, at ss_cold and tt. inputs.json holds that of vinp and vinn after the function bench's step from +250 mV to −250 mV at ss_cold. Each crossing is read at vdd/2 both by a straight line and by a cubic through four points, and an error is the larger of the two against the 5 ps run read with the cubic. tests/test_steps.py holds the committed cases to the steps of STEPS in gougeline/checks/steps.py and to the clock's waits, with the limits below. The case figures are those of `make step-case` at commit 49c45eb, committed in db94b4c. The first cases, written at commit 580e4aa from the same extracted netlist (by its SHA-256), gave the same figures.
+
+| Test | Limit | Case |
+|---|---|---|
+| time-difference step (20 ps), tap 7 in mode 7 at tt | 0.2 ps | 0.022 ps |
+| decision bench's step (20 ps), lines in mode 7 at tt | 0.2 ps | 0.108 ps |
+| decision bench's step (20 ps), decision in mode 7 at tt | 5 ps | 2.64 ps |
+| function and modes benches' step (100 ps), finding-5 cycle | outp, lines within a quarter of their 21.6 ps | outp, 4.03 ps |
+| 150 ps and 200 ps, finding-5 cycle | outn wins, or the lines are further off than at 100 ps | outn at both |
+| modes bench's step (100 ps), decision and energy in mode 7 at tt | 3 % | 0.92 %, 1.30 % |
+| decoder, slowest piece at ss_cold | the clock's 4.05 ns | 4.045 ns (a piece of sel1, mode 7 to 0) |
+| inputs, slowest piece at ss_cold | the clock's 0.2 ns | 0.104 ns (a piece of vinn) |
+
+At 100 ps the mode-7 cycle at tt took 500 and 591 Newton iterations, against 1,478 and 1,578 at 20 ps and 5,074 and 5,172 at 5 ps.
 
 ## Rules for parts not built yet
 
@@ -284,7 +299,7 @@ The detector's time offset is referred to the input through the line's total del
 
 ### Outputs in reset
 
-phase_detector gates outp and outn with clk through matched gates, so both are low whenever clk is low (Phase detector). During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The function bench counts every cycle in which either output stands above vdd/2 while clk is low (outputs_in_reset). Behind the gates a stale arbiter state shows one gate delay after clk rises, before either line has risen, so the function bench also counts such an output as an error (third review, finding 4). The decision and modes benches, which are not built yet, must fail in the same cases.
+phase_detector gates outp and outn with clk through matched gates, so both are low whenever clk is low (Phase detector). During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The function bench counts every cycle in which either output stands above vdd/2 while clk is low (outputs_in_reset). Behind the gates a stale arbiter state shows one gate delay after clk rises, before either line has risen, so the function bench also counts such an output as an error (third review, finding 4). The decision and modes benches judge both cases with the same functions (gougeline/benches/decision.py). A cycle in which an output rises before either line, or stands above vdd/2 from 0.5 ns after clk falls until clk rises again or the record ends, prints nan for its decision, or for its mode's delay and energy, so decision_m1, delay_prediction and energy_prediction fail.
 
 The function bench also steps the input across its full range between two mode-7 cycles, from +250 mV to −250 mV, and the second decision must follow the new sign.
 
@@ -314,7 +329,7 @@ Reset at the line's input extremes (second review, case 3): the same deck at ss_
 | 0.60 | 0.669 | 0.316 |
 | 0.85 | 0.331 | 0.315 |
 
-A stage of 28 ns at vin = 0.35 V means a mode-7 line at that input takes about 200 ns at ss_cold. No row of the specification is judged at that input yet, and the modes bench is not built.
+A stage of 28 ns at vin = 0.35 V means a mode-7 line at that input takes about 200 ns at ss_cold. No row of the specification is judged at that input yet. The modes bench holds its inputs at 0.595 V and 0.605 V, and the lowest line input of any comparator bench is the losing line's 0.475 V in the function bench's ±250 mV cycles, where only the winning line must finish.
 
 The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at commit 36fc93a. The stage delay agreed to 1 ps between the two steps.
 
@@ -397,66 +412,95 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 ### Function of tdc_comparator
 
-The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles of an 80 ns clock, high for 40 ns: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change halfway through each low phase, so every change of mode takes effect in the next cycle, around V_com = 0.6 V. Each output drives one inverter of the logic drive size. The counter (gougeline/benches/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
+The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles around V_com = 0.6 V: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change only while clk is low, so every change of mode takes effect in the next cycle. Each output drives one inverter of the logic drive size. The counter (gougeline/benches/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
 
-The bench runs with ngspice's KLU solver and a tstep of 100 ps. `signoff sim signoff/comparator.toml function -j 3` at commit cafb04d, with vdd fed halfway down the join, counted 0 and 0 at every corner with the same slowest decisions and resets as the table, to within 3 ps, in 825 s for the three corners together. The table comes from the decks that `signoff sim signoff/comparator.toml function -j 3` wrote for the extracted netlist at commit 4a2fca4, with their tstep set to 100 ps and run by hand, one ngspice per core, and the counts of gougeline/benches/function.py on their records. CPU is ngspice's user time. The same decks at 50 ps (the `signoff sim` run itself, 1,671 s from start to end) gave the same winner in every cycle at every corner, decisions within 57 ps of those at 100 ps, and runs of 1,663 s at tt, 834 s at ss_cold and 803 s at ff_hot. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, where runs of the first 130 ns at 100 ps, 50 ps and 20 ps decided correctly (doc/design_review.rst, Found while sizing).
+The clock of the function, decision and modes benches is written by gougeline/benches/clock.py from the predictions in design/comparator.json, and the header of each deck names the predictions that set its phases. A high phase holds 1.3 times the slowest predicted decision of its mode over the corners, and at least that decision with the receiver's 1 ns pulse after it. After clk falls, set and the inputs wait 1.3 times the slowest predicted reset of the mode just evaluated. clk then waits 4.05 ns where set changed, for the decoder, and 0.2 ns where only the inputs changed. The first clk edge starts 0.2 ns into the record, and the record ends one hold after the last fall. Mode 0 is clocked as mode 7, so that a stage or tap that wrongly fires in power-down has the whole line's time to show and to reset. Every phase is rounded up to 10 ps. tests/test_clock.py fails a phase shorter than the rule, with the cycle named, and holds the committed decks to the predictions.
 
-| Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | CPU (s) |
+| Mode | Slowest predicted decision (ns) | High phase (ns) | Slowest predicted reset (ns) | Hold after clk falls (ns) |
+|---|---|---|---|---|
+| 1 | 2.214 | 3.22 | 1.96 | 2.55 |
+| 2 | 3.361 | 4.37 | 2.679 | 3.49 |
+| 3 | 4.508 | 5.87 | 3.398 | 4.42 |
+| 4 | 5.655 | 7.36 | 4.118 | 5.36 |
+| 5 | 6.802 | 8.85 | 4.837 | 6.29 |
+| 6 | 7.949 | 10.34 | 5.556 | 7.23 |
+| 7 and 0 | 9.096 | 11.83 | 6.275 | 8.16 |
+
+The table is that of the headers of benches/function.sp and benches/modes.sp as committed at commit d46b3b0, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phase of mode 1, and the factor of 1.3 those of modes 2 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.045 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
+
+The bench runs with ngspice's KLU solver and a tstep of 100 ps, the step that STEPS in gougeline/checks/steps.py gives the function and modes benches. Against a 5 ps reference it gives the right winner in the cycle where 150 ps and 200 ps let outn win (Own checks). The deck simulates 332.87 ns. With the earlier fixed clock (commit be6465e), an 80 ns period high for 40 ns with set and the inputs changed 20 ns after clk fell, it simulated 1,720 ns.
+
+`signoff sim signoff/comparator.toml function` at commit d46b3b0, on the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.function/spec/function/ for each corner).
+
+| Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | Newton iterations |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 6.32 | 4.58 | 605 |
-| ss_cold | 0 | 0 | 9.22 | 5.96 | 626 |
-| ff_hot | 0 | 0 | 4.99 | 4.17 | 608 |
+| tt | 0 | 0 | 6.322 | 4.581 | 13,462 |
+| ss_cold | 0 | 0 | 9.225 | 5.944 | 13,827 |
+| ff_hot | 0 | 0 | 4.987 | 4.165 | 13,286 |
 
-The slowest decision sets the clock: 40 ns holds more than twice the 9.22 ns of ss_cold. The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. The decisions at ±250 mV took 4.95 ns at tt, 7.06 ns at ss_cold and 4.08 ns at ff_hot, since the winning line runs at 0.725 V.
+The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. Read from the same records with the counter's functions, the decisions at ±250 mV took 4.95 ns and 4.97 ns at tt, 7.07 ns at ss_cold and 4.08 ns and 4.07 ns at ff_hot, since the winning line runs at 0.725 V. The phases are tightest in mode 1 at ss_cold. There the correct output rose up to 2.71 ns after clk, about 0.5 ns before clk fell, which is half the receiver's pulse (fourth review, finding 5), and the lines and taps had reset 1.62 ns after clk fell, 0.93 ns before set and the inputs changed. In mode 7 at ss_cold the decision left 2.6 ns of the high phase and the reset 2.2 ns of the hold.
 
-Against the sizing's predictions (design/comparator.json at commit 82659d8, whose delays are those of commit 7e3a842), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.32 ns against 6.26 ns predicted at tt, 9.22 ns against 9.10 ns at ss_cold and 4.99 ns against 4.97 ns at ff_hot. Mode 1 took 1.75 ns, 2.70 ns and 1.32 ns against 1.45 ns, 2.21 ns and 1.11 ns, about 20 % more. In mode 1 at tt (the 50 ps run) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench, which holds these predictions to 30 %, is not built yet.
+At commit 4a2fca4, under the fixed clock, with the decks run by hand at 100 ps, the bench counted 0 and 0 at every corner with slowest decisions of 6.32 ns, 9.22 ns and 4.99 ns and slowest resets of 4.58 ns, 5.96 ns and 4.17 ns at tt, ss_cold and ff_hot, and took 605 s, 626 s and 608 s of ngspice CPU. The present clock moved these figures by 16 ps at most. `signoff sim signoff/comparator.toml function -j 3` at commit cafb04d, with vdd fed halfway down the join, gave the same figures to within 3 ps in 825 s for the three corners together. The decks of commit 4a2fca4 at 50 ps gave the same winner in every cycle at every corner, with decisions within 57 ps of those at 100 ps. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, the cycle of tests/cases/steps/finding5.json (doc/design_review.rst, Found while sizing).
 
-On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle of the time budget. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed.
+Against the sizing's predictions (design/comparator.json at commit 82659d8, whose delays are those of commit 7e3a842), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.322 ns against 6.255 ns predicted at tt, 9.225 ns against 9.096 ns at ss_cold and 4.987 ns against 4.974 ns at ff_hot. Mode 1 takes 20 % to 22 % more than predicted (Modes of tdc_comparator). In mode 1 at tt (the 50 ps run of commit 4a2fca4) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench holds these predictions to 30 %.
+
+On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle that the time budget then allowed. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The budget is now kept in Newton iterations (Own checks).
 
 ### Decision of tdc_comparator
 
-The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 10 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. The clock is 10 ns low and 10 ns high. The high phase holds twice the 5 ns limit of decision_m1, so a slow decision is measured rather than cut off, and 4.5 times the slowest predicted mode-1 decision (2.21 ns at ss_cold). The low phase holds 5 times the slowest predicted mode-1 reset (1.96 ns at ss_cold). The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise. decision_m1 judges every value printed.
+The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 20 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. At 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.2 ps of a 5 ps run and the decision within 5 ps (Own checks). The clock follows the rule of the function bench, except that the high phase is the larger of 1.3 times the 5 ns limit of decision_m1 (6.5 ns) and the rule's 3.22 ns for mode 1, so that a decision which misses the row is measured rather than cut off. clk rises at 0.2 ns and at 9.45 ns, for 6.5 ns each time. The inputs change 2.55 ns after the first fall, 1.3 times the slowest predicted mode-1 reset (1.96 ns at ss_cold), and clk rises 0.2 ns later. The deck simulates 18.5 ns. The earlier clock (commit be6465e) was 10 ns low and 10 ns high at a tstep of 10 ps, and its deck simulated 50 ns. The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise or the end of the record. decision_m1 judges every value printed.
 
-`signoff sim signoff/comparator.toml decision -j 3`, after `make`, gave the table below. The first run (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) feeds it halfway down the Metal3 join of the two rails there (Floorplan) and took 209 s for the three corners together.
+`signoff sim signoff/comparator.toml decision` at commit d46b3b0, on the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.decision/spec/decision/ for each corner).
 
-| Corner | +1 mV, top-rail feed (ns) | −1 mV, top-rail feed (ns) | +1 mV, symmetric feed (ns) | −1 mV, symmetric feed (ns) |
+| Corner | +1 mV (ns) | −1 mV (ns) | Newton iterations |
+|---|---|---|---|
+| tt | 1.849 | 1.840 | 2,629 |
+| ss_cold | 2.977 | 2.964 | 2,709 |
+| ff_hot | 1.382 | 1.372 | 2,396 |
+
+decision_m1 holds at every corner, 2.977 ns at ss_cold against the 5 ns limit (40 % margin), and the two signs decide within 13 ps of each other.
+
+The earlier runs below used the clock of 10 ns low and 10 ns high and a tstep of 10 ps (`signoff sim signoff/comparator.toml decision -j 3`, after `make`). The first (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) fed it halfway down the Metal3 join of the two rails there (Floorplan), as the present comparator does, and took 209 s for the three corners together. Against the second, the present clock and step moved no decision by more than 2 ps.
+
+| Corner | +1 mV, top-rail feed, commit 34a98f4 (ns) | −1 mV, top-rail feed, commit 34a98f4 (ns) | +1 mV, symmetric feed, commit cafb04d (ns) | −1 mV, symmetric feed, commit cafb04d (ns) |
 |---|---|---|---|---|
 | tt | 1.803 | 2.043 | 1.850 | 1.840 |
 | ss_cold | 2.865 | 3.244 | 2.979 | 2.962 |
 | ff_hot | 1.348 | nan (outp rose, outn did not) | 1.383 | 1.371 |
 
-With the top-rail feed the p line won both cycles at ff_hot. Its first stage was fed through 51 ohm against the n line's 69 ohm (the extracted Metal2 and Metal3 from the port to each mp2), so it led by about 2.6 ps at tap 1. That is 1.5 mV at the input in mode 1 at ff_hot, where A_t is 1.7 ps/mV. With the symmetric feed decision_m1 holds at every corner, 2.98 ns at ss_cold against the 5 ns limit (40 % margin), and the two signs decide within 17 ps of each other.
+With the top-rail feed the p line won both cycles at ff_hot. Its first stage was fed through 51 ohm against the n line's 69 ohm (the extracted Metal2 and Metal3 from the port to each mp2), so it led by about 2.6 ps at tap 1. That is 1.5 mV at the input in mode 1 at ff_hot, where A_t is 1.7 ps/mV.
 
 ### Modes of tdc_comparator
 
-The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps. The clock is 20 ns low and 20 ns high. The high phase holds twice the slowest predicted decision, mode 7 at ss_cold (9.10 ns), and the low phase holds the slowest predicted reset, mode 7 at ss_cold (6.28 ns), before set and the inputs change halfway through it. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk rises to the change of set, one evaluation and one reset. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
+The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 204.58 ns. With the earlier clock (commit be6465e), 20 ns low and 20 ns high with set and the inputs changed halfway through the low phase, the deck simulated 580 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
 
-`signoff sim signoff/comparator.toml modes -j 3` at commit 7e3a842, after `make`, took 287 s for the three corners together. The errors are those of the post script against the predictions of that commit.
+`signoff sim signoff/comparator.toml modes` at commit d46b3b0, on the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json, unchanged since commit 7e3a842, and the errors are those that the post script printed. The runs took 8,600 Newton iterations at tt, 8,812 at ss_cold and 8,467 at ff_hot.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | t_d predicted (ns) | 1.45 | 2.25 | 3.05 | 3.85 | 4.65 | 5.45 | 6.25 |
-| tt | t_d simulated (ns) | 1.76 | 2.54 | 3.32 | 4.05 | 4.83 | 5.59 | 6.32 |
-| tt | error (%) | +21.0 | +12.8 | +8.8 | +5.0 | +3.9 | +2.6 | +1.0 |
-| tt | E predicted (pJ) | 0.672 | 0.95 | 1.23 | 1.51 | 1.78 | 2.06 | 2.34 |
-| tt | E simulated (pJ) | 0.716 | 0.984 | 1.27 | 1.53 | 1.8 | 2.06 | 2.31 |
-| tt | error (%) | +6.4 | +3.5 | +3.1 | +1.6 | +0.7 | +0.1 | -1.2 |
-| ss_cold | t_d predicted (ns) | 2.21 | 3.36 | 4.51 | 5.66 | 6.8 | 7.95 | 9.1 |
-| ss_cold | t_d simulated (ns) | 2.7 | 3.83 | 4.93 | 6.01 | 7.11 | 8.19 | 9.22 |
-| ss_cold | error (%) | +21.9 | +13.8 | +9.5 | +6.3 | +4.5 | +3.1 | +1.4 |
-| ss_cold | E predicted (pJ) | 0.525 | 0.737 | 0.948 | 1.16 | 1.37 | 1.58 | 1.79 |
-| ss_cold | E simulated (pJ) | 0.555 | 0.768 | 0.986 | 1.19 | 1.4 | 1.6 | 1.8 |
-| ss_cold | error (%) | +5.8 | +4.2 | +4.0 | +2.9 | +2.2 | +1.4 | +0.1 |
-| ff_hot | t_d predicted (ns) | 1.11 | 1.75 | 2.4 | 3.04 | 3.69 | 4.33 | 4.97 |
-| ff_hot | t_d simulated (ns) | 1.32 | 1.93 | 2.57 | 3.19 | 3.79 | 4.39 | 4.99 |
-| ff_hot | error (%) | +18.8 | +10.3 | +7.2 | +4.7 | +2.8 | +1.5 | +0.3 |
-| ff_hot | E predicted (pJ) | 0.896 | 1.27 | 1.65 | 2.02 | 2.4 | 2.78 | 3.15 |
-| ff_hot | E simulated (pJ) | 0.996 | 1.37 | 1.75 | 2.1 | 2.45 | 2.81 | 3.15 |
-| ff_hot | error (%) | +11.2 | +8.0 | +6.0 | +3.7 | +2.0 | +1.1 | -0.3 |
+| tt | t_d predicted (ns) | 1.451 | 2.252 | 3.052 | 3.853 | 4.654 | 5.454 | 6.255 |
+| tt | t_d simulated (ns) | 1.752 | 2.524 | 3.311 | 4.06 | 4.827 | 5.593 | 6.314 |
+| tt | error (%) | +20.8 | +12.1 | +8.5 | +5.4 | +3.7 | +2.5 | +1.0 |
+| tt | E predicted (pJ) | 0.6723 | 0.9501 | 1.228 | 1.506 | 1.784 | 2.062 | 2.339 |
+| tt | E simulated (pJ) | 0.7107 | 0.9791 | 1.261 | 1.529 | 1.798 | 2.064 | 2.311 |
+| tt | error (%) | +5.7 | +3.1 | +2.7 | +1.5 | +0.8 | +0.1 | −1.2 |
+| ss_cold | t_d predicted (ns) | 2.214 | 3.361 | 4.508 | 5.655 | 6.802 | 7.949 | 9.096 |
+| ss_cold | t_d simulated (ns) | 2.69 | 3.82 | 4.937 | 6.006 | 7.106 | 8.192 | 9.221 |
+| ss_cold | error (%) | +21.5 | +13.7 | +9.5 | +6.2 | +4.5 | +3.1 | +1.4 |
+| ss_cold | E predicted (pJ) | 0.5249 | 0.7365 | 0.9481 | 1.16 | 1.371 | 1.583 | 1.795 |
+| ss_cold | E simulated (pJ) | 0.5528 | 0.7684 | 0.9915 | 1.196 | 1.403 | 1.606 | 1.797 |
+| ss_cold | error (%) | +5.3 | +4.3 | +4.6 | +3.1 | +2.3 | +1.5 | +0.1 |
+| ff_hot | t_d predicted (ns) | 1.108 | 1.753 | 2.397 | 3.041 | 3.686 | 4.33 | 4.974 |
+| ff_hot | t_d simulated (ns) | 1.331 | 1.946 | 2.564 | 3.159 | 3.785 | 4.388 | 4.98 |
+| ff_hot | error (%) | +20.2 | +11.0 | +7.0 | +3.9 | +2.7 | +1.4 | +0.1 |
+| ff_hot | E predicted (pJ) | 0.896 | 1.272 | 1.649 | 2.025 | 2.402 | 2.778 | 3.155 |
+| ff_hot | E simulated (pJ) | 0.9603 | 1.33 | 1.709 | 2.058 | 2.417 | 2.776 | 3.119 |
+| ff_hot | error (%) | +7.2 | +4.6 | +3.6 | +1.6 | +0.6 | −0.1 | −1.1 |
 
-energy_m7 is 2.31 pJ at tt, 1.80 pJ at ss_cold and 3.15 pJ at ff_hot, against the 5 pJ limit (37 % margin at ff_hot). delay_prediction and energy_prediction hold within ±30 % at every corner. The largest errors are in mode 1, +21.9 % in delay at ss_cold and +11.2 % in energy at ff_hot, where the fixed path's share is largest. The fixed path is simulated at schematic level with lumped wiring, and the drawn taps rise more slowly than the calibrated stage's output (Function of tdc_comparator).
+energy_m7 is 2.311 pJ at tt, 1.797 pJ at ss_cold and 3.119 pJ at ff_hot, against the 5 pJ limit (38 % margin at ff_hot). delay_error_pct runs from +0.95 % to +20.76 % at tt, from +1.38 % to +21.51 % at ss_cold and from +0.12 % to +20.16 % at ff_hot. energy_error_pct runs from −1.19 % to +5.72 %, from +0.10 % to +5.31 % and from −1.15 % to +7.17 %. delay_prediction and energy_prediction therefore hold within ±30 % at every corner. The largest errors are in mode 1, where the fixed path's share is largest. The fixed path is simulated at schematic level with lumped wiring, and the drawn taps rise more slowly than the calibrated stage's output (Function of tdc_comparator).
 
-decision_m1 (Decision of tdc_comparator) takes 2.98 ns at ss_cold with the symmetric vdd feed, against 2.21 ns predicted, a margin of 40 % against the 5 ns limit. At tt it is 1.85 ns (63 %) and at ff_hot 1.38 ns (72 %).
+`signoff sim signoff/comparator.toml modes -j 3` at commit 7e3a842, with the earlier clock, took 287 s for the three corners together. Its delays lay within 31 ps of the present ones, and its energies within 1 % at tt and ss_cold. At ff_hot its energies were 1 % to 4 % higher, with 0.996 pJ in mode 1 and 3.15 pJ in mode 7, and energy_prediction reached +11.2 % in mode 1, where it is now +7.2 %. The energy window then ran 30 ns, the high phase of 20 ns and 10 ns of the low phase. It now closes at the change of set and the inputs, 1.3 times the slowest predicted reset after the fall, so it spans 5.8 ns in mode 1 and 20 ns in mode 7, and less leakage is counted. The difference is largest at ff_hot, where the comparator still draws 1.3 uA to 1.6 uA from vdd over the last 0.3 ns of the holds of modes 3 to 7 in the present run's records.
 
-The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction.
+decision_m1 (Decision of tdc_comparator) takes 2.977 ns at ss_cold in the run of commit d46b3b0, against 2.214 ns predicted, a margin of 40 % against the 5 ns limit. At tt it is 1.849 ns (63 %) and at ff_hot 1.382 ns (72 %).
 
+The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the whole signoff run of .ci/run at commit db94b4c (under `taskset -c 0,1`) the faults check caught it that way at tt, ss_cold and ff_hot, with delay_error_pct of the other modes within 0.15 percentage points of the clean run's, in 8,125, 8,238 and 7,919 Newton iterations.
