@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from gougeline import design, revision, spice, waveform
-from gougeline.benches import function
-from gougeline.cells import gates, mode_decoder, tdc_comparator
+from gougeline.benches import decks, function
+from gougeline.cells import mode_decoder, tdc_comparator
 
 GENERATOR = "make step-case"
 
@@ -46,7 +46,6 @@ REFERENCE_STEP = "5p"
 READINGS = ("linear", "cubic")
 OUTPUTS = ("outp", "outn")
 TAPS = 7
-VCOM = 0.6
 RECORD = "wave.txt"
 TIMEOUT_S = 3600
 
@@ -322,19 +321,15 @@ def deck(title, corner, netlist, sources, loads, probes, tstep, stop_ns):
 
 
 def load_devices(sizing):
-    """An inverter at the logic drive size on each output, fed by vload so that i(vdd) is the
-    comparator's alone."""
-    inverter = gates.library(sizing)["inv_drive"]
-    return [device.renamed(f"load{side}_{device.name}", {"a": f"out{side}", "y": f"load{side}",
-                                                         "vdd": "vload", "vss": "vss"})
-            for side in "pn" for device in inverter.devices]
+    """The benches' output loads, fed by vload so that i(vdd) is the comparator's alone."""
+    return decks.load_devices(sizing, "vload")
 
 
 def cycle_deck(corner, mode, difference_mv, step, stop_ns, netlist, loads):
-    bits = [(mode >> bit) & 1 for bit in range(3)]
+    cycle = function.Cycle(mode, difference_mv)
     sources = {"clk": f"pwl(0 0 {RISE_NS:g}n 0 {RISE_NS + EDGE_NS:g}n {corner.vdd:g})",
-               **{f"set{bit}": f"{value * corner.vdd:g}" for bit, value in enumerate(bits)},
-               "vinp": f"{VCOM + difference_mv / 2000:g}", "vinn": f"{VCOM - difference_mv / 2000:g}"}
+               **{f"set{bit}": f"{value * corner.vdd:g}" for bit, value in enumerate(cycle.bits)},
+               "vinp": f"{cycle.vinp:g}", "vinn": f"{cycle.vinn:g}"}
     title = f"step case: mode {mode} at {corner.name}, {difference_mv:+g} mV, tstep {step}, one cycle from clk low"
     return deck(title, corner, netlist, sources, loads, CYCLE_PROBES, step, stop_ns)
 
@@ -344,7 +339,7 @@ def settle_deck(corner, change, netlist, loads, pieces):
     for bit in range(3):
         before, after = (((code >> bit) & 1) * corner.vdd for code in change)
         sources[f"set{bit}"] = f"pwl(0 {before:g} {SET_NS:g}n {before:g} {SET_NS + EDGE_NS:g}n {after:g})"
-    sources["vinp"] = sources["vinn"] = f"{VCOM:g}"
+    sources["vinp"] = sources["vinn"] = f"{function.VCOM:g}"
     probes = [probe(name) for names in pieces.values() for name in names]
     title = f"step case: mode decoder settling at {corner.name}, set {change[0]} to {change[1]} with clk low"
     return deck(title, corner, netlist, sources, loads, probes, DECODER_STEP, DECODER_STOP_NS)
@@ -356,7 +351,8 @@ def probe(piece):
 
 
 def input_levels(difference_mv):
-    return {"vinp": VCOM + difference_mv / 2000, "vinn": VCOM - difference_mv / 2000}
+    cycle = function.Cycle(TAPS, difference_mv)
+    return {"vinp": cycle.vinp, "vinn": cycle.vinn}
 
 
 def input_deck(corner, netlist, loads, pieces):
