@@ -225,12 +225,14 @@ def test_the_budget_holds_a_line_for_every_bench_and_fault(monkeypatch, root):
 def test_the_report_names_the_commit_of_the_run(tmp_path):
     root = tmp_path / "clone"
     (root / "build/signoff/comparator").mkdir(parents=True)
-    assert "is not a git checkout" in cost.run_commit_words(root / "build/signoff/comparator")
+    assert cost.run_words(root / "build/signoff/comparator") == (
+        "the signoff run build/signoff/comparator of a folder that is no git checkout, so its commit can't be named")
     git = ["git", "-C", str(root), "-c", "user.name=cost", "-c", "user.email=cost@example.invalid"]
     subprocess.run([*git, "init", "-q"], check=True)
     (root / "file").write_text("one\n")
     subprocess.run([*git, "add", "file"], check=True)
     subprocess.run([*git, "commit", "-q", "-m", "one"], check=True)
     head = subprocess.run([*git, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    assert cost.run_commit_words(root / "build/signoff/comparator") == (
-        f", made at commit {head} of the checkout in {root.resolve()}")
+    words = cost.run_words(root / "build/signoff/comparator")
+    assert words == f"the signoff run build/signoff/comparator of a checkout at commit {head}"
+    assert str(tmp_path) not in words
