@@ -34,7 +34,7 @@ MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib
                      $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
 SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
                  $(wildcard gougeline/engine/templates/calibration_*.sp.j2) \
-                 $(addprefix gougeline/engine/,sizing.py calibration.py fixedpath.py laws.py wiring.py) \
+                 $(addprefix gougeline/engine/,sizing.py calibration.py fixedpath.py laws.py noisesource.py wiring.py) \
                  $(wildcard gougeline/cells/*.py) gougeline/characterise/stage.py
 
 design/comparator.json: $(SIZING_INPUTS) $(ENVIRONMENT)

@@ -389,10 +389,12 @@ def test_cache_reruns_exactly_the_runs_that_depend_on_a_change(results, runs, co
     assert again.noise_density == pytest.approx(first.noise_density, rel=1e-9)
     assert sorted(again.simulated) == every_run
 
-    # tap wiring reaches the stage decks only
+    # tap wiring reaches the stage and sensitivity decks only
+    sensitivity = ["sensitivity_reference"] + [f"sensitivity_{index:02d}"
+                                                for index in range(calibration.SENSITIVITY_PULSES)]
     ran.clear()
     loaded = calibration.calibrate(comparator_sizing, tt, root, jobs=3, c_out=5e-15)["tt"]
-    assert sorted(ran) == ["stage_vin_0.595", "stage_vin_0.605"]
+    assert sorted(ran) == sorted(["stage_vin_0.595", "stage_vin_0.605"] + sensitivity)
     assert loaded.stage_delay > first.stage_delay
 
     # a resized mn2 reaches its own sweep and every deck that holds the second inverter
@@ -400,8 +402,8 @@ def test_cache_reruns_exactly_the_runs_that_depend_on_a_change(results, runs, co
     resized = {**comparator_sizing, "delay_stage": {"devices": {
         **comparator_sizing["delay_stage"]["devices"], "mn2": {"w": 0.4, "l": 1.0, "ng": 1}}}}
     calibration.calibrate(resized, tt, root, jobs=3, c_out=5e-15)
-    assert sorted(ran) == ["bias", "nmos_w0.4_l1_ng1", "noise", "stage_vin_0.595", "stage_vin_0.605",
-                           "switching_point"]
+    assert sorted(ran) == sorted(["bias", "nmos_w0.4_l1_ng1", "noise", "stage_vin_0.595", "stage_vin_0.605",
+                                  "switching_point"] + sensitivity)
 
     ran.clear()
     calibration.calibrate(resized, tt, root, jobs=3, c_out=5e-15)
@@ -526,3 +528,50 @@ def test_command_with_an_unknown_corner_fails(runs):
                           env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"))
     assert done.returncode == 1
     assert "no corner fast" in done.stderr
+
+
+# noise window from the gate pulses
+
+def pulse_delays(shape, width=50e-12, step=10e-3, reference=0.8e-9):
+    """Delays under contiguous gate pulses for a sensitivity of the given values in s/(V·s)."""
+    return [reference - value * step * width for value in shape], width, step, reference
+
+
+def test_flat_sensitivity_gives_its_span():
+    delays, width, step, reference = pulse_delays([4.0] * 10)
+    window, area = calibration.noise_window(reference, delays, width, step)
+    assert window == pytest.approx(10 * width, rel=1e-9)
+    assert area == pytest.approx(4.0 * 10 * width, rel=1e-9)
+
+
+def test_triangular_sensitivity_gives_three_quarters_of_its_span():
+    # (T/2)² / (T/3) = 3T/4 in the limit of fine pulses
+    count = 400
+    delays, width, step, reference = pulse_delays([(index + 0.5) / count for index in range(count)], width=1e-12)
+    window, _ = calibration.noise_window(reference, delays, width, step)
+    assert window == pytest.approx(0.75 * count * width, rel=1e-4)
+
+
+def test_zero_or_negative_sensitivity_fails():
+    for shape in ([0.0] * 5, [-1.0] * 5):
+        delays, width, step, reference = pulse_delays(shape)
+        with pytest.raises(calibration.ExtractionError, match="not a positive gain"):
+            calibration.noise_window(reference, delays, width, step)
+
+
+def test_pulses_cover_the_stage_from_before_its_input():
+    pulses = calibration.sensitivity_pulses(1.0e-9, 0.8e-9)
+    assert len(pulses) == calibration.SENSITIVITY_PULSES
+    assert pulses[0][0] == pytest.approx(1.0e-9 - calibration.SENSITIVITY_LEAD * 0.8e-9)
+    end = pulses[-1][0] + pulses[-1][1]
+    assert end == pytest.approx(1.0e-9 + 1.25 * 0.8e-9)
+    for before, after in zip(pulses, pulses[1:]):
+        assert after[0] == pytest.approx(before[0] + before[1])
+
+
+def test_sensitivity_deck_moves_only_the_gate_of_the_stage_under_test(cell, corners):
+    text = calibration.sensitivity_deck(cell, corners["tt"], 35e-15, 13e-15, (1.2e-9, 0.1e-9), 3.0)
+    assert "xdut t0 t1 gate ctl vdd vss delay_stage" in text
+    assert "xdrive clk t0 vin ctl vdd vss delay_stage" in text
+    assert "vgate gate 0 pwl(0 0.6 1.2n 0.6 1.201n 0.61 1.3n 0.61 1.301n 0.6)" in text
+    assert "tran 5p 3n" in text

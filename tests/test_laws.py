@@ -74,13 +74,13 @@ def test_window():
     agrees(laws.window(30e-15, 1.2, 0.7, 20e-6), 0.75 * NS)
 
 
-@pytest.mark.parametrize("S_v, T_w, hand", [
+@pytest.mark.parametrize("S_v, T_n, hand", [
     (1e-15, 0.5 * NS, 1 * MV),          # √(1e-15 / 1e-9)
     (1.5e-15, 0.75 * NS, 1 * MV),       # √(1.5e-15 / 1.5e-9)
     (4e-16, 0.5 * NS, 0.6324555 * MV),  # √(4e-16 / 1e-9)
 ])
-def test_stage_noise(S_v, T_w, hand):
-    agrees(laws.stage_noise(S_v, T_w), hand)
+def test_stage_noise(S_v, T_n, hand):
+    agrees(laws.stage_noise(S_v, T_n), hand)
 
 
 def test_input_noise_falls_as_root_of_two_over_n():
@@ -155,8 +155,8 @@ def test_laws_lambdify_and_differentiate():
     (lambda: laws.input_noise(2.5, 1 * MV), "N"),
     (lambda: laws.energy(7.0, 180e-15, 250e-15), "N"),
     (lambda: laws.offset_sigma(True, 3.9 * MV, 0.1e-12, 3.7e-9), "N"),
-    (lambda: laws.stage_noise(1e-15, 0.0), "T_w"),
-    (lambda: laws.stage_noise(1e-15, -0.5 * NS), "T_w"),
+    (lambda: laws.stage_noise(1e-15, 0.0), "T_n"),
+    (lambda: laws.stage_noise(1e-15, -0.5 * NS), "T_n"),
     (lambda: laws.stage_noise(-1e-15, 0.5 * NS), "S_v"),
     (lambda: laws.stage_noise(float("nan"), 0.5 * NS), "S_v"),
     (lambda: laws.window(30e-15, 1.2, 1.2, 20e-6), "V_M"),

@@ -181,7 +181,7 @@ def test_mode_7_figures_at_tt_from_the_constants_by_hand(committed):
     assert mode_7["delay_ns"] == pytest.approx(delay, rel=2e-3)
     energy = (7 * 2 * constants["e_stage_fj"] + constants["e_fixed_fj"]) / 1000
     assert mode_7["energy_pj"] == pytest.approx(energy, rel=2e-3)
-    v_stage = math.sqrt(constants["s_v_nv_per_rthz"] ** 2 * 1e-18 / (2 * constants["t_w_ns"] * 1e-9))
+    v_stage = math.sqrt(constants["s_v_nv_per_rthz"] ** 2 * 1e-18 / (2 * constants["t_n_ns"] * 1e-9))
     assert constants["v_stage_uv"] == pytest.approx(v_stage * 1e6, rel=2e-3)
     assert mode_7["noise_uv"] == pytest.approx(v_stage * math.sqrt(2 / 7) * 1e6, rel=2e-3)
     # twice as many stages per line as mode 1 halves nothing: the gain is N times A_t

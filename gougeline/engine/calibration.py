@@ -54,6 +54,16 @@ HIGH_NS = 6
 PERIOD_NS = 12
 TSTEP = "20p"
 
+# the stage delay's sensitivity to its own gate: contiguous pulses of SENSITIVITY_MV, each an
+# eighth of the stage delay wide, from half a delay before the input's edge to a quarter past
+# the output's, at a step fine enough to resolve a fraction of a picosecond
+SENSITIVITY_MV = 10.0
+SENSITIVITY_PULSES = 14
+SENSITIVITY_LEAD = 0.5
+SENSITIVITY_TSTEP = "5p"
+# the pulses' summed sensitivity must give the A_t of the two-input runs within this share
+SENSITIVITY_AGREEMENT = 0.05
+
 KIT = "ihp-sg13g2"
 RAW = "deck.raw"
 DECK = "deck.sp"
@@ -548,6 +558,52 @@ def read_transition(vin, corner, outcome, switching_point):
                       rise_high - rise_low)
 
 
+def sensitivity_deck(cell, corner, c_out, c_a, pulse=None, stop_ns=START_NS + HIGH_NS):
+    """The stage under test at V_com with its gate alone moved by a pulse (start, width) in s,
+    or held at V_com for the reference run, which runs as long as the stage decks' high phase."""
+    level = V_COM + SENSITIVITY_MV * 1e-3
+    if pulse is None:
+        gate, description = f"vgate gate 0 {V_COM:g}", "reference"
+    else:
+        start, width = (value * 1e9 for value in pulse)
+        gate = (f"vgate gate 0 pwl(0 {V_COM:g} {start:.6g}n {V_COM:g} {start + 0.001:.6g}n {level:g} "
+                f"{start + width:.6g}n {level:g} {start + width + 0.001:.6g}n {V_COM:g})")
+        description = f"{SENSITIVITY_MV:g} mV from {start:.4g} ns for {width:.4g} ns"
+    return spice.render("calibration_sensitivity.sp.j2", corner=corner, devices=cell.devices, vin=V_COM,
+                        gate=gate, c_out=c_out, c_a=c_a, start_ns=START_NS, tstep=SENSITIVITY_TSTEP,
+                        stop_ns=f"{stop_ns:.6g}", description=description,
+                        raw=RAW)
+
+
+def read_edges(corner, outcome):
+    """The input's and the output's rise through vdd/2 of the stage under test."""
+    plot = single_plot(outcome)
+    time = vector(plot, "time", outcome.raw)
+    level = corner.vdd / 2
+    rise_in = rise_time(time, vector(plot, "v(t0)", outcome.raw), level, START_NS * 1e-9, outcome.raw)
+    rise_out = rise_time(time, vector(plot, "v(t1)", outcome.raw), level, rise_in, outcome.raw)
+    return rise_in, rise_out
+
+
+def sensitivity_pulses(rise_in, delay):
+    width = (SENSITIVITY_LEAD + 1.25) * delay / SENSITIVITY_PULSES
+    first = rise_in - SENSITIVITY_LEAD * delay
+    return [(first + index * width, width) for index in range(SENSITIVITY_PULSES)]
+
+
+def noise_window(reference_delay, delays, width, step):
+    """T_n = (∫h)² / ∫h² of the delay's sensitivity h to the gate, from the delays under
+    contiguous pulses of one width and height step; with ∫h, which is A_t."""
+    if not (width > 0 and step > 0):
+        raise ExtractionError("the sensitivity pulses need a positive width and height")
+    sensitivity = [(reference_delay - delay) / (step * width) for delay in delays]
+    area = sum(sensitivity) * width
+    energy = sum(value**2 for value in sensitivity) * width
+    if not (area > 0 and energy > 0):
+        raise ExtractionError(f"the delay's sensitivity to the gate sums to {area:.3e} s/V, not a positive gain")
+    return area**2 / energy, area
+
+
 def delay_gain(transitions, label=""):
     """A_t in s/V from transitions at two inputs, positive when the higher input is faster."""
     low, high = sorted(transitions, key=lambda item: item.vin)
@@ -690,7 +746,9 @@ class Calibration:
     stage_energy is E_stage = Q · vdd over one evaluation and one reset, the mean of the two
     inputs. starving is mst at V_GS = V_com and V_DS = vdd/2 from its sweep. noise_density
     is S_v, single-sided in V²/Hz: mst's own channel noise at node a over the squared gain
-    from its gate, averaged over the points below node a's pole.
+    from its gate, averaged over the points below node a's pole. noise_window is T_n, over which
+    a white gate noise moves the delay as one of that density averaged over T_n would: (∫h)²/∫h²
+    of the delay's sensitivity h to the stage's own gate.
     """
     corner: spice.Corner
     sweeps: dict
@@ -702,6 +760,7 @@ class Calibration:
     delay_gain: float
     stage_energy: float
     noise: NoiseResult
+    noise_window: float
     candidates: dict
     diodes: dict
     cpu_seconds: dict
@@ -768,21 +827,29 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0, c_a=
             decks["bias"] = bias_deck(cell, corner)
             for vin in stage_inputs():
                 decks[f"stage_vin_{vin:.3f}"] = stage_deck(cell, corner, vin, c_out, c_a)
+            decks["sensitivity_reference"] = sensitivity_deck(cell, corner, c_out, c_a)
             first[corner.name] = {name: pool.submit(cached_run, deck, folder / name)
                                   for name, deck in decks.items()}
         outcomes = {name: {run: future.result() for run, future in runs.items()}
                     for name, runs in first.items()}
 
-        biases, noise = {}, {}
+        biases, second = {}, {}
         for corner in corners:
             done = outcomes[corner.name]
             switching_point = read_switching_point(done["switching_point"])
             pullup = read_bias(done["bias"], switching_point)
             biases[corner.name] = (switching_point, pullup)
-            noise[corner.name] = pool.submit(cached_run, noise_deck(cell, corner, pullup),
-                                             root / corner.name / "noise")
+            runs = {"noise": pool.submit(cached_run, noise_deck(cell, corner, pullup), root / corner.name / "noise")}
+            rise_in, rise_out = read_edges(corner, done["sensitivity_reference"])
+            # a pulse moves the output by picoseconds, so a delay past the reference's is room enough
+            stop_ns = (2 * rise_out - rise_in) * 1e9
+            for index, pulse in enumerate(sensitivity_pulses(rise_in, rise_out - rise_in)):
+                runs[f"sensitivity_{index:02d}"] = pool.submit(
+                    cached_run, sensitivity_deck(cell, corner, c_out, c_a, pulse, stop_ns),
+                    root / corner.name / f"sensitivity_{index:02d}")
+            second[corner.name] = runs
         for corner in corners:
-            outcomes[corner.name]["noise"] = noise[corner.name].result()
+            outcomes[corner.name].update({name: future.result() for name, future in second[corner.name].items()})
 
     found = {}
     for corner in corners:
@@ -802,12 +869,28 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0, c_a=
                             for vin in stage_inputs())
         gain = delay_gain(transitions, corner.name)
         energy = corner.vdd * sum(item.charge for item in transitions) / len(transitions)
+        window = stage_noise_window(corner, done, gain)
         found[corner.name] = Calibration(
             corner, sweeps, roles, starving, starving_sweep.v_th, switching_point, transitions, gain,
-            energy, read_noise(cell, done["noise"], switching_point, pullup), candidates, diode_sweeps,
+            energy, read_noise(cell, done["noise"], switching_point, pullup), window, candidates, diode_sweeps,
             {name: outcome.cpu_seconds for name, outcome in done.items()},
             tuple(name for name, outcome in done.items() if outcome.simulated))
     return found
+
+
+def stage_noise_window(corner, done, gain):
+    rise_in, rise_out = read_edges(corner, done["sensitivity_reference"])
+    pulses = sensitivity_pulses(rise_in, rise_out - rise_in)
+    delays = []
+    for index in range(len(pulses)):
+        start, end = read_edges(corner, done[f"sensitivity_{index:02d}"])
+        delays.append(end - start)
+    window, area = noise_window(rise_out - rise_in, delays, pulses[0][1], SENSITIVITY_MV * 1e-3)
+    if abs(area / gain - 1) > SENSITIVITY_AGREEMENT:
+        raise ExtractionError(f"{corner.name}: the gate pulses give A_t = {area * 1e9:.3f} ps/mV against "
+                              f"{gain * 1e9:.3f} ps/mV from the two inputs, more than "
+                              f"{SENSITIVITY_AGREEMENT:.0%} apart")
+    return window
 
 
 # report
@@ -815,8 +898,8 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0, c_a=
 def report_rows(results):
     header = ("| corner | V_th (V) | I_D (uA) | g_m (uS) | g_m/I_D (1/V) | g_ds (uS) | C_gg (fF) "
               "| V_M (V) | t_stage (ns) | T_w (ns) | reset (ns) | A_t (ps/mV) | E_stage (fJ) "
-              "| S_v (nV/√Hz) | noise pole (MHz) | CPU (s) |")
-    rows = [header, "|" + "---|" * 16]
+              "| S_v (nV/√Hz) | T_n (ns) | noise pole (MHz) | CPU (s) |")
+    rows = [header, "|" + "---|" * 17]
     for item in results.values():
         point = item.starving
         rows.append(
@@ -825,7 +908,7 @@ def report_rows(results):
             f"| {item.switching_point:.3f} | {item.stage_delay * 1e9:.4f} | {item.window * 1e9:.4f} "
             f"| {item.reset_delay * 1e9:.4f} | {item.delay_gain * 1e9:.3f} "
             f"| {item.stage_energy * 1e15:.1f} | {math.sqrt(item.noise_density) * 1e9:.2f} "
-            f"| {item.noise.corner_frequency / 1e6:.0f} | {sum(item.cpu_seconds.values()):.2f} |")
+            f"| {item.noise_window * 1e9:.4f} | {item.noise.corner_frequency / 1e6:.0f} | {sum(item.cpu_seconds.values()):.2f} |")
     return rows
 
 

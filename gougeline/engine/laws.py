@@ -36,6 +36,7 @@ S_v = sympy.Symbol("S_v", nonnegative=True)
 V_M = sympy.Symbol("V_M", positive=True)
 I_D = sympy.Symbol("I_D", positive=True)
 T_w = sympy.Symbol("T_w", positive=True)
+T_n = sympy.Symbol("T_n", positive=True)
 v_stage = sympy.Symbol("v_stage", nonnegative=True)
 v_n = sympy.Symbol("v_n", nonnegative=True)
 
@@ -74,6 +75,7 @@ SYMBOLS = {
     V_M: ("V", "switching point of the second inverter"),
     I_D: ("A", "current of the pull-down stack"),
     T_w: ("s", "window in which node a falls from vdd to V_M"),
+    T_n: ("s", "noise window of one stage, (∫h)²/∫h² of its delay's sensitivity h to its gate"),
     v_stage: ("V", "rms noise of one stage at its own gate"),
     v_n: ("V", "rms input-referred noise of the line pair"),
     A_VT: ("V·m", "Pelgrom coefficient of one device's threshold"),
@@ -93,7 +95,7 @@ LAWS = {
     t_d: N * t_stage + t_mux + t_pd,
     E: N * E_pair + E_fixed,
     T_w: C_L * (vdd - V_M) / I_D,
-    v_stage: sympy.sqrt(S_v / (2 * T_w)),
+    v_stage: sympy.sqrt(S_v / (2 * T_n)),
     v_n: v_stage * sympy.sqrt(2 / N),
     sigma_stage: A_VT / sympy.sqrt(W * L),
     sigma_os: sympy.sqrt(2 / N * sigma_stage**2 + (sigma_t_det / (N * A_t))**2),
@@ -170,12 +172,14 @@ def window(C_L, vdd, V_M, I_D):
     return _evaluate(LAWS[T_w], C_L=C_L, vdd=vdd, V_M=V_M, I_D=I_D)
 
 
-def stage_noise(S_v, T_w):
-    """v_stage = √(S_v / (2 · T_w)). S_v is single-sided, so a white input averaged over
-    T_w has the variance S_v / (2 · T_w)."""
+def stage_noise(S_v, T_n):
+    """v_stage = √(S_v / (2 · T_n)). S_v is single-sided, so a white gate noise moves the
+    delay by h over the stage's sensitivity h with the variance (S_v/2) · ∫h², which is
+    that of the noise averaged over T_n = (∫h)²/∫h² and referred through A_t = ∫h. A
+    sensitivity flat over node a's fall gives T_n = T_w."""
     _not_negative(S_v=S_v)
-    _positive(T_w=T_w)
-    return _evaluate(LAWS[v_stage], S_v=S_v, T_w=T_w)
+    _positive(T_n=T_n)
+    return _evaluate(LAWS[v_stage], S_v=S_v, T_n=T_n)
 
 
 def input_noise(N, v_stage):

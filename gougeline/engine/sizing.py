@@ -16,7 +16,7 @@ from scipy import optimize
 
 from gougeline import design, kit
 from gougeline.characterise.stage import V_COM
-from gougeline.engine import calibration, fixedpath, laws, wiring
+from gougeline.engine import calibration, fixedpath, laws, noisesource, wiring
 
 MODES = range(1, 8)
 
@@ -306,8 +306,13 @@ class StageModel:
         return self.constants.noise_density * ratio
 
     @remembered
+    def noise_window(self, x):
+        """T_n at the calibrated point, scaled with node a's window."""
+        return self.constants.noise_window * self.window(x) / self.constants.window
+
+    @remembered
     def stage_noise(self, x):
-        return laws.stage_noise(self.noise_density(x), self.window(x))
+        return laws.stage_noise(self.noise_density(x), self.noise_window(x))
 
     @remembered
     def headroom(self, x):
@@ -645,6 +650,7 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
                 "f_max_mhz": significant(laws.max_frequency(figures["delay"], RECEIVER_PULSE, reset) / 1e6),
             }
         point = constants.starving
+        amplitude, interval = noisesource.size(model.noise_density(x), model.window(x))
         corners[name] = {
             "constants": {
                 "v_th_v": significant(constants.v_th),
@@ -654,6 +660,7 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
                 "c_l_from_window_ff": significant(model.load(x) * 1e15),
                 "t_stage_ns": significant(constants.stage_delay * 1e9),
                 "t_w_ns": significant(constants.window * 1e9),
+                "t_n_ns": significant(model.noise_window(x) * 1e9),
                 "t_reset_stage_ns": significant(constants.reset_delay * 1e9),
                 "a_t_ps_per_mv": significant(a_t * 1e12 * 1e-3),
                 "e_stage_fj": significant(constants.stage_energy * 1e15),
@@ -670,6 +677,7 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
                                                       V_COM - constants.v_th)),
             },
             "modes": modes,
+            "noise_source": {"na_uv": significant(amplitude * 1e6), "nt_ps": significant(interval * 1e12)},
         }
     rows = {}
     for row, (value, corner) in chosen.rows.items():
