@@ -192,9 +192,9 @@ def test_energy_window_closes_at_the_next_change(tmp_path):
 
 
 def test_mode_7_delay_at_tt_against_the_measured_stage_multiplexer_and_detector():
-    # the function bench on the extracted comparator at tt, commit cafb04d, mode 7 at +10 mV:
-    # tapp1 at 0.798 ns and tapp7 at 5.512 ns after clk, so 0.786 ns a stage, linep 0.508 ns
-    # after tapp7 and outp 0.287 ns after linep
-    hand = 7 * 0.7857 + 0.5076 + 0.287
+    # the function bench on the extracted comparator at tt, with the sizing of the noise window
+    # (design file of commit SIZING), mode 7 at +10 mV: tapp1 at 0.683 ns and tapp7 at 4.642 ns
+    # after clk, so 0.660 ns a stage, linep 0.503 ns after tapp7 and outp 0.297 ns after linep
+    hand = 7 * 0.6597 + 0.5029 + 0.2974
     corners = json.loads((ROOT / "design/comparator.json").read_text())["predictions"]["corners"]
     assert corners["tt"]["modes"]["7"]["delay_ns"] == pytest.approx(hand, rel=0.10)
