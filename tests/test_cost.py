@@ -93,7 +93,7 @@ def test_a_run_without_log_or_folder_fails(project, budget, run):
     (run / "spec/decision/ff_hot/run.log").unlink()
     shutil.rmtree(run / "spec/function/tt")
     result = cost.count(budget, project(), run)
-    assert result.problems == [f"decision at ff_hot: no run.log in {run / 'spec/decision/ff_hot'}",
+    assert result.problems == [f"decision at ff_hot: no run.log or command.log in {run / 'spec/decision/ff_hot'}",
                                f"function at tt: no run folder in {run / 'spec/function'}"]
 
 
@@ -236,3 +236,33 @@ def test_the_report_names_the_commit_of_the_run(tmp_path):
     words = cost.run_words(root / "build/signoff/comparator")
     assert words == f"the signoff run build/signoff/comparator of a checkout at commit {head}"
     assert str(tmp_path) not in words
+
+
+def command_run(tmp_path, text):
+    folder = tmp_path / "spec/noise/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return cost.Run("", "noise", "tt", folder)
+
+
+def test_a_command_bench_counts_from_its_own_output(tmp_path):
+    run = command_run(tmp_path, "Total iterations = 41250\nngspice_cpu_s = 512.5\nnoise_m7_uv = 98\n")
+    assert cost.read_iterations(run) == 41250
+    assert cost.is_command(run)
+    assert cost.command_cpu(run) == 512.5
+
+
+@pytest.mark.parametrize("text, says", [
+    ("Total iterations = 10\n", "0 'ngspice_cpu_s' lines"),
+    ("Total iterations = 10\nngspice_cpu_s = 5\nngspice_cpu_s = 6\n", "2 'ngspice_cpu_s' lines"),
+    ("Total iterations = 10\nngspice_cpu_s = five\n", "garbled"),
+    ("Total iterations = 10\nngspice_cpu_s = 0\n", "gives 0.0 CPU seconds"),
+])
+def test_a_command_bench_without_one_readable_cpu_figure_fails(tmp_path, text, says):
+    with pytest.raises(cost.CostError, match=says):
+        cost.command_cpu(command_run(tmp_path, text))
+
+
+def test_a_command_bench_without_iterations_fails(tmp_path):
+    with pytest.raises(cost.CostError, match="noise at tt: .*no 'Total iterations'"):
+        cost.read_iterations(command_run(tmp_path, "ngspice_cpu_s = 5\n"))

@@ -193,7 +193,7 @@ def test_energy_window_closes_at_the_next_change(tmp_path):
 
 def test_mode_7_delay_at_tt_against_the_measured_stage_multiplexer_and_detector():
     # the function bench on the extracted comparator at tt, with the sizing of the noise window
-    # (design file of commit SIZING), mode 7 at +10 mV: tapp1 at 0.683 ns and tapp7 at 4.642 ns
+    # (design file of commit fec1982), mode 7 at +10 mV: tapp1 at 0.683 ns and tapp7 at 4.642 ns
     # after clk, so 0.660 ns a stage, linep 0.503 ns after tapp7 and outp 0.297 ns after linep
     hand = 7 * 0.6597 + 0.5029 + 0.2974
     corners = json.loads((ROOT / "design/comparator.json").read_text())["predictions"]["corners"]

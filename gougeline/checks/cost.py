@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import re
 import shutil
@@ -266,14 +267,43 @@ def count_iterations(text, source):
     return total
 
 
+def log_of(run):
+    """A deck's run.log, or the output of a command bench, which runs its own decks."""
+    for name in ("run.log", "command.log"):
+        if (run.folder / name).is_file():
+            return run.folder / name
+    raise CostError(f"{label(run.key)}: no run.log or command.log in {run.folder}")
+
+
+def is_command(run):
+    return log_of(run).name == "command.log"
+
+
 def read_iterations(run):
-    log = run.folder / "run.log"
     try:
+        log = log_of(run)
         return count_iterations(log.read_text(errors="replace"), log)
-    except FileNotFoundError:
-        raise CostError(f"{label(run.key)}: no run.log in {run.folder}") from None
     except CostError as err:
-        raise CostError(f"{label(run.key)}: {err}") from None
+        message = str(err)
+        raise CostError(message if message.startswith(label(run.key)) else f"{label(run.key)}: {message}") from None
+
+
+COMMAND_CPU = re.compile(r"^[ \t]*ngspice_cpu_s[ \t]*=(.*)$", re.MULTILINE)
+
+
+def command_cpu(run):
+    """The CPU seconds that a command bench measured of its own ngspice runs, in CI."""
+    log = log_of(run)
+    printed = COMMAND_CPU.findall(log.read_text(errors="replace"))
+    if len(printed) != 1:
+        raise CostError(f"{label(run.key)}: {log} has {len(printed)} 'ngspice_cpu_s' lines, not one")
+    try:
+        value = float(printed[0])
+    except ValueError:
+        raise CostError(f"{label(run.key)}: {log} has a garbled line 'ngspice_cpu_s ={printed[0]}'") from None
+    if not (math.isfinite(value) and value > 0):
+        raise CostError(f"{label(run.key)}: {log} gives {value} CPU seconds")
+    return value
 
 
 # re-runs
@@ -342,6 +372,13 @@ def rerun(run, spiceinit, copy, timeout_s=RUN_MINUTES * 60):
 def measure_cpu(runs, run_root, copies, project, jobs):
     """The CPU seconds of each run, re-run up to jobs at a time; returns why some could not be."""
     def one(run):
+        # a command bench runs many decks of its own and measures their CPU itself
+        try:
+            if is_command(run):
+                run.cpu_s = command_cpu(run)
+                return None
+        except CostError as err:
+            return str(err)
         spiceinit = spec_folder(run_root, run.fault).parent / "spice" / ".spiceinit"
         copy = Path(copies) / (f"faults/{run.fault}" if run.fault else "") / run.bench / run.folder.name
         try:
