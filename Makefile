@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/mod
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -96,6 +96,11 @@ calibration: $(ENVIRONMENT)
 cost: RUN := build/signoff/comparator
 cost: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.checks.cost --run $(RUN) --copies build/cost --jobs 2 --out doc/cost.md
+
+# the noise bench's long form on the extracted comparator, its three corners at once, with the
+# checks of the stages' independence and of the sizing's noise margins, into build/noise-long
+noise-long: $(ENVIRONMENT)
+	$(PYTHON) -m gougeline.benches.noiselong --netlist build/extracted/tdc_comparator.spice --out build/noise-long
 
 # each bench's time step against a 5 ps reference and the decoder's settling, into tests/cases/steps
 step-case: $(ENVIRONMENT)
