@@ -588,3 +588,27 @@ simulated. They are numbered on from the third round's table.
      - The decision bench at three corners on the extracted comparator
        (doc/comparator.md, Decision of tdc_comparator).
 
+   * - 8
+     - The noise law's window is too short
+     - The law averaged mst's noise over T_w, node a's fall to V_M. The
+       stage's delay responds to its gate from before its input's edge
+       until its output rises, over a rounder and longer window. On the
+       sizing of commit 5dde811 one schematic-level stage at tt with trnoise
+       on its gate jittered by 0.371 ps rms over 299 cycles, against 0.492 ps
+       by the law, and a trial of the noise bench on the extracted
+       comparator (8 mode-7 cycles each at tt and ff_hot) read 11 % to 25 %
+       under the law in every mode. The short form's standard error is 6 %
+       to 9 % per mode, so noise_prediction's margin of three standard
+       errors plus the law's error could not be held.
+     - high
+     - The calibration applies fourteen contiguous 10 mV pulses to the gate
+       of the calibrated stage and takes the noise window T_n = (∫h)²/∫h² of
+       the delay's sensitivity h, which it holds within 5 % of the two-input
+       A_t through ∫h. v_stage = √(S_v/(2·T_n)). T_n was 1.46, 1.27 and 1.61
+       times T_w at tt, ss_cold and ff_hot. The stage was sized again with
+       a noise_m7 margin of 25 %, three short-form standard errors and 7 %
+       for the law (commit fec1982).
+     - noise_prediction at three corners in CI, and make noise-long, which
+       holds the law's error and three short-form standard errors within
+       30 % for every mode and corner (doc/comparator.md, Noise of
+       tdc_comparator).

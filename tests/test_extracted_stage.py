@@ -16,8 +16,8 @@ DELAY_BAND = (1 / math.sqrt(2), math.sqrt(2))
 # limited doubles it at ff_hot
 ENERGY_BAND = (0.9, 2.0)
 # second review, case 3: the reset of out must not depend on the line's input. A pull-down
-# starved by vin would scale with the starved current, which changes about 80-fold between
-# these inputs at ss_cold (extracted, 41 ns against 0.51 ns per stage)
+# starved by vin would scale with the starved current, which changes about 77-fold between
+# these inputs at ss_cold (extracted, 20.2 ns against 0.52 ns per stage, commit fec1982)
 RESET_INPUTS = (0.35, 0.6, 0.85)
 RESET_SPREAD = 1.1
 
@@ -54,7 +54,7 @@ def test_starved_delay_matches_hand_calculation(results, corner):
 
 
 # the hand sizing aimed at 0.5 ns to 1 ns for the bare cell; the sizing engine's stage, wider
-# and with a lower V_M, takes 0.475 ns there (and about 1.4 ns in the drawn line), a listed miss
+# and with a lower V_M, takes 0.360 ns there (0.65 ns in the drawn line, commit fec1982), a listed miss
 @pytest.mark.xfail(reason="the engine's sizing leaves the hand sizing's 0.5 ns to 1 ns aim at tt", strict=True)
 def test_stage_delay_at_tt_is_on_target(results):
     delay = results["tt"].transition.tstage_s

@@ -43,6 +43,7 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make wiring` | extracts tdc_comparator with signoff and writes the wiring of its lines, multiplexers and detector to design/wiring.json, which the sizing reads |
 | `make cost` | after `make signoff` (or with RUN=build/signoff/comparator of another checkout), counts the Newton iterations of every bench run that the sign-off made, per bench and corner, runs each deck again in build/cost to take its CPU time, and writes both beside the time budget of gougeline/checks/budget.toml into doc/cost.md; fails when a bench exceeds its line |
 | `make step-case` | runs the time-step study of gougeline/checks/steps.py on build/extracted/tdc_comparator.spice (from `signoff extract signoff/comparator.toml tdc_comparator`): one cycle at every step against a 5 ps reference, and the settling of the decoder and the inputs, into tests/cases/steps |
+| `make noise-long` | the noise bench's long form (100 mode-7 cycles, 8 gain runs and 150 stage-1 runs per corner) on build/extracted/tdc_comparator.spice at tt, ss_cold and ff_hot at once, about an hour on three cores, with the checks of the stages' independence and of the sizing's noise margins against the short form; writes build/noise-long/summary.md and fails when a check is not held |
 | `make clean` | removes build/ |
 
 The connectivity of each cell is described once, in gougeline/cells/ (one module per cell, with the logic gates in gates.py), and its layout generator has the same name in gougeline/layout/. A cell can hold instances of other cells, and the schematic, the symbol, the netlist and the layout of a parent are all written from that description. The schematics and symbols in xschem/, those of the gates included, are committed. `make` rebuilds them into build/xschem and signoff compares the two, so after a change of sizing or wiring `make views` must be run and the new files committed with the change. The netlists are written by xschem from the built schematics with the kit's xschemrc, the layouts by `python -m gougeline layout` and the bench decks in benches/ by `python -m gougeline benches`, which signoff also compares with the committed ones. doc/floorplan.png is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py`.
@@ -55,6 +56,6 @@ python -m gougeline schematics --design design/comparator.json --out build/xsche
 python -m gougeline layout --design design/comparator.json --out build/gds
 ```
 
-`python -m gougeline size` sizes the delay stage from the laws of gougeline/engine/laws.py, calibrated per corner by gougeline/engine/calibration.py and gougeline/engine/fixedpath.py, and writes the sizes with the predicted delay, energy, noise and offset of every mode and corner into design/comparator.json. make runs it whenever the limits, design/wiring.json, the characterisation or the kit's models change. A row that no sizing can meet with the margin the design file states is refused with the row named, and the file is left as it was. `python -m gougeline size --trade` prints the rows by the laws with one width of the present sizing changed at a time.
+`python -m gougeline size` sizes the delay stage from the laws of gougeline/engine/laws.py, calibrated per corner by gougeline/engine/calibration.py and gougeline/engine/fixedpath.py, and writes the sizes with the predicted delay, energy, noise and offset of every mode and corner, and the trnoise source of each corner for the noise bench, into design/comparator.json. make runs it whenever the limits, design/wiring.json, the characterisation or the kit's models change. A row that no sizing can meet with the margin the design file states is refused with the row named, and the file is left as it was. `python -m gougeline size --trade` prints the rows by the laws with one width of the present sizing changed at a time.
 
 A design file that can't be read, names an unknown kit, lacks a device or has a size off the 5 nm grid is refused with a message, and nothing is written. An instance that names a port its cell does not have, or leaves one of its ports unconnected, is refused with the cell and the port named, and nothing is written. The layout command also refuses a size that the kit's rules can't draw, such as a gate length under 0.13 um.

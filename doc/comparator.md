@@ -51,11 +51,11 @@ The sizes below are those of design/comparator.json, where mst, mcl, mp2 and mn2
 | mpu | sg13_lv_pmos | 1.0 | 0.13 | 1 | a, in, vdd, vdd | unstarved pull-up, resets node a |
 | mnin | sg13_lv_nmos | 2.0 | 0.13 | 1 | a, in, n1, vss | input switch of the pull-down |
 | men | sg13_lv_nmos | 2.0 | 0.13 | 1 | n1, ctl, n2, vss | enable switch |
-| mst | sg13_lv_nmos | 2.625 | 0.5 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
+| mst | sg13_lv_nmos | 2.46 | 0.5 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
 | mkp | sg13_lv_pmos | 0.3 | 0.13 | 1 | a, ctl, vdd, vdd | holds node a high in a disabled stage |
 | mp2 | sg13_lv_pmos | 1.0 | 0.13 | 1 | out, a, vdd, vdd | drives the rising edge of out |
-| mn2 | sg13_lv_nmos | 1.19 | 1.0 | 1 | out, a, vss, vss | resets out, and with mp2 sets the switching point V_M |
-| mcl | sg13_lv_nmos | 1.74 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
+| mn2 | sg13_lv_nmos | 0.75 | 1.0 | 1 | out, a, vss, vss | resets out, and with mp2 sets the switching point V_M |
+| mcl | sg13_lv_nmos | 1.13 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
 
 The stage of the paper (Section III.A) also starves the second inverter with a PMOS gated by the opposite input. That device is left out, because at ss_cold its source-gate voltage is only 1.08 V − 0.6 V = 0.48 V. The second inverter's NMOS is gated by node a alone and never by the line's input. An NMOS starved by a low input would reset out too slowly, and the previous decision could survive into the next cycle.
 
@@ -65,39 +65,41 @@ The delay is the time node a takes to fall from vdd to the switching point V_M o
 
 t_stage ≈ T_w + t_out, with T_w = C_L · (vdd − V_M) / I_D,
 
-where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. C_L is made of the gate of mcl, the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring, which in the drawn lines is 13 fF on node a and 35 fF on each tap (design/wiring.json). The noise of a stage is that of mst averaged over T_w, so v_stage² = S_v / (2 · T_w) with S_v ≈ 4kT · (2/3) / g_m, which gives v_stage² ∝ 1 / ((g_m/I_D) · C_L · (vdd − V_M)). The width of mst sets the speed but not the noise. The load capacitance and a low V_M buy noise, at the cost of energy (C_L · vdd² and the crowbar current of the second inverter, which flows for as long as node a takes to fall).
+where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. C_L is made of the gate of mcl, the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring, which in the drawn lines is 13 fF on node a and 35 fF on each tap (design/wiring.json). The noise of a stage is mst's channel noise, of density S_v ≈ 4kT · (2/3) / g_m at its gate, seen through the delay's sensitivity to that gate. This gives v_stage² = S_v / (2 · T_n), where the noise window T_n is measured by the calibration (Laws and calibration) and scales with T_w, so v_stage² ∝ 1 / ((g_m/I_D) · C_L · (vdd − V_M)). The width of mst sets the speed but not the noise. The load capacitance and a low V_M buy noise, at the cost of energy (C_L · vdd² and the crowbar current of the second inverter, which flows for as long as node a takes to fall).
 
-`gougeline size` (gougeline/engine/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
+`gougeline size` (gougeline/engine/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, T_n with T_w, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
 
-The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two were iterated by hand: `make`, `make wiring`, `make` again. From the hand sizing's wiring (node a 13.6 fF, taps 36.6 fF), three passes moved the wiring by up to 4 %, then by 0.3 % and by 0.2 %, while mst went among 2.57 um, 2.61 um and 2.625 um and mn2 between 1.185 um and 1.19 um, where the loop was stopped. design/wiring.json therefore holds the wiring of the layout with mst 2.61 um, and names those sizes.
+The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, and 25 % for noise_m7. The noise margin covers three standard errors of the noise bench's short form, about 6 % each in mode 7, and 7 % for the error of the noise law (the noise bench is described under its own heading).
 
-The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, 15 % for noise_m7, since the noise law holds only the thermal noise of the starving devices. The sizing below was made by `make` at commit 7e3a842, which adds the taps' charge to E_fixed (the sizes were those of commit 82659d8) (`python -m gougeline size`, ten rounds, 117 s on three cores from an empty cache, 268 s of ngspice CPU over 570 runs, cached runs counted at their first CPU time).
+The sizing is that of commit fec1982, whose `python -m gougeline size` took eight rounds from the start (predictions.rounds in design/comparator.json). Its log was not kept, so the table gives the rows as the design file records them (predictions.rows).
 
 | Row | Limit | Predicted, worst corner | Corner | Margin | Asked |
 |---|---|---|---|---|---|
-| decision_m1 | 5 ns | 2.214 ns | ss_cold | 55.7 % | 10 % |
-| energy_m7 | 5 pJ | 3.155 pJ | ff_hot | 36.9 % | 10 % |
-| noise_m7 | 150 uV | 127.0 uV | ff_hot | 15.4 % | 15 % |
-| offset_m7, 3σ | 15 mV | 5.46 mV | ff_hot | 63.6 % | 10 % |
-| area (drawn) | 30,000 um² | 9,647 um² | | 67.8 % | 10 % |
+| decision_m1 | 5 ns | 2.064 ns | ss_cold | 58.7 % | 10 % |
+| energy_m7 | 5 pJ | 2.83 pJ | ff_hot | 43.4 % | 10 % |
+| noise_m7 | 150 uV | 111.8 uV | ff_hot | 25.5 % | 25 % |
+| offset_m7, 3σ | 15 mV | 5.643 mV | ff_hot | 62.4 % | 10 % |
+| area (drawn) | 30,000 um² | 9,584 um² | | 68.1 % | 10 % |
 
-noise_m7 at ff_hot binds. From the start the rounds moved the load off mcl and onto a wider mn2, whose gate adds to C_L and whose strength lowers V_M (0.884 V to 0.695 V at ff_hot), and widened mst at a shorter length so that the shorter window cuts the crowbar energy. Over the ten rounds noise_m7 fell from 179.5 uV to 127.0 uV and decision_m1 from 3.56 ns to 2.21 ns, while energy_m7 stayed between 3.00 pJ and 3.18 pJ (the rounds' calibrated figures in the command's log). The price is mst's headroom, 48 mV over V_DSsat at ss_cold by the laws.
+noise_m7 at ff_hot binds. The sizing ends at mst 2.46 um/0.5 um, mcl 1.13 um, mn2 0.75 um and mp2 1 um. The previous sizing (design/comparator.json at commit 7e3a842) averaged mst's noise over T_w with a margin of 15 % and bound on noise_m7 at 127.0 uV with mst 2.625 um, mcl 1.74 um and mn2 1.19 um. T_n is 1.34 to 1.86 times T_w at the present sizes, so the same load gives less noise by the law. The sizing therefore took load off node a in spite of the larger margin. mcl and mn2 are narrower, V_M at ff_hot rose from 0.695 V to 0.743 V, and energy_m7 fell from 3.155 pJ to 2.83 pJ. mst keeps 58 mV over V_DSsat at ss_cold by the laws.
 
-The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade`, commit 7e3a842), one width changed at a time, each row at its worst corner:
+The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two were iterated by hand: `make`, `make wiring`, `make` again. Starting from the wiring of the previous sizing (node a 13.2 fF, taps 35.0 fF on average), three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF. The loop was stopped at mst 2.46 um, mn2 0.75 um and mcl 1.13 um. design/wiring.json therefore holds the wiring of the layout drawn before the last sizing, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average).
+
+The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade` at commit fec1982, all runs from the calibration cache), changes one width at a time and gives each row at its worst corner. mcl × 0.5 stops at 0.3 um per finger, the narrowest finger the sizing allows.
 
 | Change | mst W (um) | mcl W (um) | mn2 W (um) | mp2 W (um) | V_M at ff_hot (V) | decision_m1 (ns) | energy_m7 (pJ) | noise_m7 (uV) |
 |---|---|---|---|---|---|---|---|---|
-| sized | 2.625 | 1.74 | 1.19 | 1 | 0.695 | 2.214 | 3.155 | 127.0 |
-| mcl × 0.5 | 2.625 | 0.87 | 1.19 | 1 | 0.695 | 2.117 | 2.846 | 140.9 |
-| mcl × 1.5 | 2.625 | 2.61 | 1.19 | 1 | 0.695 | 2.310 | 3.464 | 116.5 |
-| mcl × 2 | 2.625 | 3.48 | 1.19 | 1 | 0.695 | 2.407 | 3.772 | 108.3 |
-| mn2 × 0.5 | 2.625 | 1.74 | 0.595 | 1 | 0.766 | 2.124 | 2.813 | 144.5 |
-| mn2 × 1.5 | 2.625 | 1.74 | 1.785 | 1 | 0.651 | 2.296 | 3.549 | 115.6 |
-| mst × 0.67 | 1.76 | 1.74 | 1.19 | 1 | 0.695 | 2.557 | 3.286 | 127.0 |
-| mst × 1.5 | 3.94 | 1.74 | 1.19 | 1 | 0.695 | 1.980 | 3.065 | 127.0 |
-| mp2 × 2 | 2.625 | 1.74 | 1.19 | 2 | 0.766 | 1.974 | 3.154 | 133.7 |
+| sized | 2.46 | 1.13 | 0.75 | 1 | 0.743 | 2.064 | 2.830 | 111.8 |
+| mcl × 0.5 | 2.46 | 0.6 | 0.75 | 1 | 0.743 | 2.003 | 2.623 | 121.6 |
+| mcl × 1.5 | 2.46 | 1.69 | 0.75 | 1 | 0.743 | 2.130 | 3.048 | 103.6 |
+| mcl × 2 | 2.46 | 2.26 | 0.75 | 1 | 0.743 | 2.196 | 3.270 | 96.8 |
+| mn2 × 0.5 | 2.46 | 1.13 | 0.375 | 1 | 0.810 | 2.002 | 2.528 | 126.0 |
+| mn2 × 1.5 | 2.46 | 1.13 | 1.125 | 1 | 0.701 | 2.122 | 3.189 | 102.4 |
+| mst × 0.67 | 1.65 | 1.13 | 0.75 | 1 | 0.743 | 2.342 | 2.985 | 111.8 |
+| mst × 1.5 | 3.69 | 1.13 | 0.75 | 1 | 0.743 | 1.876 | 2.725 | 111.8 |
+| mp2 × 2 | 2.46 | 1.13 | 0.75 | 2 | 0.810 | 1.836 | 2.826 | 117.4 |
 
-A larger mcl or a wider mn2 buys noise against energy, and a smaller one the reverse, while decision_m1 moves by tenths of a nanosecond against its 5 ns. mst's width changes the delay and the crowbar energy but not the noise. A wider mp2 speeds the stage but raises V_M and so the noise.
+A larger mcl or a wider mn2 buys noise against energy, and a smaller one the reverse, while decision_m1 moves by tenths of a nanosecond against its 5 ns. mst's width changes the delay and the crowbar energy but not the noise. A wider mp2 speeds the stage but raises V_M and so the noise. Each row that narrows mcl or mn2 or widens mp2 puts noise_m7 over its target of 112.5 uV (150 uV less 25 %).
 
 ## Tap multiplexer
 
@@ -176,7 +178,7 @@ While both inputs are low, qp and qn are high. The input that rises first pulls 
 | xgate (mna, mnb) | sg13_lv_nmos | 1.0 | 0.13 | x, g, n1 and n1, clk, vss | clk gate, g next to the output |
 | xout (mp, mn) | sg13_lv_pmos, sg13_lv_nmos | 2.0, 1.0 | 0.13 | out, x | output inverter |
 
-Sizes are the phase_detector section of design/comparator.json. The wiring of qp and qn, which run the length of both routing channels and cross between the halves, is 17 fF of the 48 fF on each node, so the arbiter devices are wide to raise g_m against that load. A first sizing, with 1 um arbiter devices, a 0.5 um nmos in the clk gate and a 1 um filter pmos, was extracted and run through the same deck while this cell was drawn, and was not committed. It took 400 ps for t_pd at tt and 683 ps at ss_cold, and at ss_cold a separation of 1 ps was not decided within the 1.4 ns left in the clk-high phase. The sizes above give 232 ps and 383 ps and decide 1 ps at every corner (Measured figures). The wider arbiter loads the multiplexer's buffer with 7 um of gate per line input.
+Sizes are the phase_detector section of design/comparator.json. The wiring of qp and qn, which run the length of both routing channels and cross between the halves, is 17 fF of the 48 fF on each node, so the arbiter devices are wide to raise g_m against that load. A first sizing, with 1 um arbiter devices, a 0.5 um nmos in the clk gate and a 1 um filter pmos, was extracted and run through the same deck while this cell was drawn, and was not committed. It took 400 ps for t_pd at tt and 683 ps at ss_cold, and at ss_cold a separation of 1 ps was not decided within the 1.4 ns left in the clk-high phase. The sizes above give 233 ps and 385 ps and decide 1 ps at every corner (Measured figures). The wider arbiter loads the multiplexer's buffer with 7 um of gate per line input.
 
 ## Layout
 
@@ -184,13 +186,13 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 
 | Cell | Width (um) | Height (um) | Area (um²) |
 |---|---|---|---|
-| delay_stage | 13.46 | 9.56 | 128.6 |
+| delay_stage | 13.46 | 9.40 | 126.5 |
 | tap_mux | 18.57 | 12.04 | 223.6 |
 | mode_decoder | 66.61 | 13.72 | 913.9 |
 | phase_detector | 23.37 | 16.04 | 374.9 |
-| tdc_comparator | 196.88 | 49.00 | 9,647 |
+| tdc_comparator | 196.88 | 48.68 | 9,584 |
 
-The areas are signoff's figures of `signoff run signoff/comparator.toml --only drc,lvs,pex` at commit 4a2fca4, with the sized stage (the other cells have not changed since commit f97205b, phase_detector since commit d0a2369), and the widths and heights are the bounding boxes of the same GDS files. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The figures are the bounding boxes of build/gds at commit fec1982, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. signoff's figure tdc_comparator.area_um2 was 9,647 um² on the previous sizing (commit 4a2fca4, with delay_stage 9.56 um tall), the same as that layout's bounding box. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -198,7 +200,7 @@ phase_detector is drawn as one half and its mirror image about a vertical axis, 
 
 ![tdc_comparator as drawn](floorplan.png)
 
-The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at the commit named in Measured figures. tdc_comparator is 196.88 um wide and 49.00 um tall, 9,647 um² against the 30,000 um² of the specification (signoff's figure tdc_comparator.area_um2 at commit 4a2fca4).
+The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py` (Activ green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan, NWell yellow), at commit fec1982. tdc_comparator is 196.88 um wide and 48.68 um tall, 9,584 um² against the 30,000 um² of the specification (the bounding box at commit fec1982, Layout).
 
 | Block | Place |
 |---|---|
@@ -211,56 +213,68 @@ The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.p
 
 Each line is one pair of rows drawn by the row generator from the flat devices of tdc_line, stage by stage from the input end, then the dummy stage and the multiplexer, with a dummy gate beside each end of both rows. The n line is the p line mirrored about the axis, so stage i of one line faces stage i of the other and the nmos rows, with the starving devices, lie next to the axis. Every net that the two lines share leaves each line towards the axis in one Metal3 column at the same x, runs straight through the channel on the axis from one line to the other and drops a via onto its own track there. The decoder's outputs come down into the same channel, so each enable runs from the decoder along its track to the column of its stage, and from there by equal lengths to both lines. The dummy stage of each line takes sel0 as its enable. sel0 is high only in mode 0, when tap7 stays low, so the dummy loads stage 7 like the others and never switches.
 
-The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. The vdd port is labelled on Metal3 halfway down the join at the input end, so that the supply reaches both rails through the same length of Metal3. With the port on the top rail (until commit 241e184) the n line's first stage was fed through 18 ohm more than the p line's, and the p line led by about 2.6 ps at tap 1. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). With the sized stage (commit 4a2fca4, function bench at 50 ps) tapp1 leads by 35.8 ps at +10 mV and tapn1 by 29.6 ps at −10 mV at tt, 66.5 ps and 58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of 3 ps to 4 ps in favour of the p line, 0.6 mV to 1.8 mV at the input in mode 1. With vdd fed halfway down the join (commit cafb04d, function bench at 100 ps) the residue at tap 1 is 1.1 ps at tt, 1.3 ps at ss_cold and 0.8 ps at ff_hot, 0.2 mV to 0.5 mV at the input in mode 1, and at tap 7 0.7 ps, 2.0 ps and 0.8 ps. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
+The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. The vdd port is labelled on Metal3 halfway down the join at the input end, so that the supply reaches both rails through the same length of Metal3. With the port on the top rail (until commit 241e184) the n line's first stage was fed through 18 ohm more than the p line's, and the p line led by about 2.6 ps at tap 1. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). With the sizing of commit 4a2fca4 (function bench at 50 ps) tapp1 leads by 35.8 ps at +10 mV and tapn1 by 29.6 ps at −10 mV at tt, 66.5 ps and 58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of 3 ps to 4 ps in favour of the p line, 0.6 mV to 1.8 mV at the input in mode 1. With vdd fed halfway down the join, on the comparator of commit fec1982 (the function bench's run named in Function of tdc_comparator, at 100 ps), the residue at tap 1 is 1.0 ps at tt, 1.1 ps at ss_cold and 0.7 ps at ff_hot, 0.2 mV to 0.6 mV at the input in mode 1, and at tap 7 0.9 ps, 1.7 ps and 1.5 ps. Each residue is half the difference between the p line's lead at +10 mV and the n line's at −10 mV, averaged over the bench's ±10 mV cycles in which both lines reach that tap. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
 
-Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. With the sized stage (design/wiring.json, extracted from the layout with mst 2.61 um wide, one step of the wiring loop before the final 2.625 um) the wiring of tapp1 is 46 fF and that of tapp7 22 fF (35 fF on average), against 0.9 fF on out of the delay_stage cell, and node a of a stage carries 12.5 fF to 14.1 fF (13.2 fF on average) against 3.7 fF. `make wiring` writes these figures, with those of every internal net of the multiplexers and the detector, to design/wiring.json, and the sizing counts them (Laws and calibration). Before the sizing counted them (commit 0a9fbbe) mode 7 at 10 mV decided in 11.8 ns at tt on the extracted comparator, where seven delay_stage cells, t_mux and t_pd added up to 6.98 ns.
+Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. With the sized stage (design/wiring.json, extracted from the layout with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, drawn before the last sizing, Sizing) the wiring of tapp1 is 46 fF and that of tapp7 22 fF (34.9 fF on average), against 0.9 fF on out of the delay_stage cell, and node a of a stage carries 12.3 fF to 13.9 fF (13.0 fF on average) against 3.5 fF. `make wiring` writes these figures, with those of every internal net of the multiplexers and the detector, to design/wiring.json, and the sizing counts them (Laws and calibration). Before the sizing counted them (commit 0a9fbbe) mode 7 at 10 mV decided in 11.8 ns at tt on the extracted comparator, where seven delay_stage cells, t_mux and t_pd added up to 6.98 ns.
 
 ## Laws and calibration
 
-The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N) with v_stage = √(S_v / (2 · T_w)) over the window T_w = C_L · (vdd − V_M) / I_D in which node a falls to the second inverter's switching point, the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. Each takes ΔV_in = vinp − vinn.
+The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N), the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. Each takes ΔV_in = vinp − vinn. T_w = C_L · (vdd − V_M) / I_D is the window in which node a falls to the second inverter's switching point.
 
-gougeline/engine/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.2 fF) and on every output (35.0 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
+The noise of one stage at its own gate is v_stage = √(S_v / (2 · T_n)), with S_v the single-sided density of mst's noise referred to its gate. T_n = (∫h)² / ∫h² is the stage's noise window, where h(t) is the sensitivity of the stage delay to its gate voltage at time t. A white gate noise moves the delay with the variance (S_v / 2) · ∫h², which is that of the noise averaged over T_n and referred through A_t = ∫h. A sensitivity that is flat over node a's fall would give T_n = T_w, the window of the law before commit f4c524d. The measured sensitivity is longer and rounder, and T_n is 1.34 to 1.86 times T_w at the present sizes. The noise bench, which measures the comparator's noise under trnoise, is described under its own heading.
 
-gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.44 ns at ff_hot to 0.57 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
+gougeline/engine/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.0 fF) and on every output (34.9 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
 
-The constants of the sized stage, written beside the laws in design/comparator.json by the run named in Sizing, are below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
+T_n comes from the same stage at vin = 0.6 V with a tstep of 5 ps (sensitivity_deck, noise_window and stage_noise_window). A reference run gives the stage delay. Fourteen more runs each raise the stage's own gate by 10 mV for one of fourteen contiguous pulses, each an eighth of the delay wide, from half a delay before the input's edge to a quarter of a delay past the output's. Each pulse's change of the delay, over its height and width, is one sample of h. The calibration refuses a ∫h more than 5 % off the A_t of the two-input runs. The sizing takes T_n at the calibrated sizes and scales it with T_w about them. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change.
 
-| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | C_L from T_w (fF) | t_stage (ns) | T_w (ns) | Reset (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) | v_stage (uV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.265 | 85.4 | 5.96 | 0.560 | 60.9 | 0.801 | 0.456 | 0.576 | 3.00 | 138.9 | 4.96 | 164 |
-| ss_cold | 0.360 | 58.1 | 8.26 | 0.467 | 66.2 | 1.147 | 0.699 | 0.719 | 5.94 | 105.8 | 4.49 | 120 |
-| ff_hot | 0.134 | 102.1 | 4.29 | 0.695 | 56.6 | 0.644 | 0.346 | 0.543 | 1.68 | 188.2 | 6.25 | 238 |
+gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.41 ns at ff_hot to 0.56 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
+
+The constants of the sized stage are written beside the laws in design/comparator.json by the sizing of commit fec1982 and are given below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
+
+| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | C_L from T_w (fF) | t_stage (ns) | T_w (ns) | T_n (ns) | Reset (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) | v_stage (uV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.2662 | 79.54 | 5.976 | 0.5914 | 45.85 | 0.6838 | 0.3508 | 0.5569 | 0.6809 | 2.422 | 121.5 | 5.09 | 152.5 |
+| ss_cold | 0.3612 | 53.88 | 8.286 | 0.4844 | 51.11 | 1.002 | 0.565 | 0.7564 | 0.8499 | 4.954 | 93.59 | 4.615 | 118.6 |
+| ff_hot | 0.1348 | 95.36 | 4.299 | 0.7426 | 41.49 | 0.5393 | 0.2512 | 0.4671 | 0.6539 | 1.327 | 165.2 | 6.39 | 209.1 |
 
 | Corner | t_mux (ns) | t_pd (ns) | E_fixed (fJ) | Reset of the fixed path (ns) | σ_stage (mV) | σ_t of the detector (ps) | k_A |
 |---|---|---|---|---|---|---|---|
-| tt | 0.427 | 0.223 | 394 | 0.891 | 3.40 | 0.851 | 2.34 |
-| ss_cold | 0.697 | 0.369 | 313 | 1.241 | 3.40 | 1.272 | 2.29 |
-| ff_hot | 0.304 | 0.160 | 520 | 0.756 | 3.40 | 0.641 | 2.14 |
+| tt | 0.422 | 0.2226 | 393.8 | 0.8782 | 3.517 | 0.859 | 2.331 |
+| ss_cold | 0.6935 | 0.369 | 312.8 | 1.233 | 3.517 | 1.271 | 2.285 |
+| ff_hot | 0.2972 | 0.1603 | 517.7 | 0.7323 | 3.517 | 0.6255 | 2.15 |
 
-The predictions per mode and corner, in design/comparator.json by the same run, are below. t_reset is N times the stage's reset plus that of the fixed path, and F_max takes t_w = 1 ns, the output pulse that the receiving flip-flop is assumed to need.
+The sizing also writes each corner's input source for the noise bench, trnoise(NA NT), to predictions.corners.*.noise_source (gougeline/engine/noisesource.py). NT is a tenth of T_w, and NA is chosen so that 2 · NA² · NT equals S_v. ngspice interpolates the source linearly between its samples, so its density is 2 · NA² · NT · sinc⁴(f · NT). gougeline/checks/noisesource.py holds the written sources to their constants and a simulated source's density to that shape.
+
+| Corner | NA (uV) | NT (ps) |
+|---|---|---|
+| tt | 607.7 | 35.08 |
+| ss_cold | 434.1 | 56.5 |
+| ff_hot | 901.5 | 25.12 |
+
+The predictions per mode and corner, in design/comparator.json from the same sizing, are below. t_reset is N times the stage's reset plus that of the fixed path, and F_max takes t_w = 1 ns, the output pulse that the receiving flip-flop is assumed to need.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | t_d (ns) | 1.45 | 2.25 | 3.05 | 3.85 | 4.65 | 5.45 | 6.25 |
-| tt | E (pJ) | 0.672 | 0.95 | 1.23 | 1.51 | 1.78 | 2.06 | 2.34 |
-| tt | v_n (uV) | 232 | 164 | 134 | 116 | 104 | 94.8 | 87.8 |
-| tt | σ_os (mV) | 4.82 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
-| tt | t_reset (ns) | 1.47 | 2.04 | 2.62 | 3.19 | 3.77 | 4.34 | 4.92 |
-| tt | F_max (MHz) | 204 | 154 | 123 | 103 | 88 | 77 | 69 |
-| ss_cold | t_d (ns) | 2.21 | 3.36 | 4.51 | 5.66 | 6.8 | 7.95 | 9.1 |
-| ss_cold | E (pJ) | 0.525 | 0.737 | 0.948 | 1.16 | 1.37 | 1.58 | 1.79 |
-| ss_cold | v_n (uV) | 170 | 120 | 98 | 84.9 | 75.9 | 69.3 | 64.2 |
-| ss_cold | σ_os (mV) | 4.82 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
-| ss_cold | t_reset (ns) | 1.96 | 2.68 | 3.4 | 4.12 | 4.84 | 5.56 | 6.28 |
-| ss_cold | F_max (MHz) | 156 | 115 | 91 | 75 | 64 | 56 | 50 |
-| ff_hot | t_d (ns) | 1.11 | 1.75 | 2.4 | 3.04 | 3.69 | 4.33 | 4.97 |
-| ff_hot | E (pJ) | 0.896 | 1.27 | 1.65 | 2.02 | 2.4 | 2.78 | 3.15 |
-| ff_hot | v_n (uV) | 336 | 238 | 194 | 168 | 150 | 137 | 127 |
-| ff_hot | σ_os (mV) | 4.83 | 3.41 | 2.78 | 2.41 | 2.15 | 1.97 | 1.82 |
-| ff_hot | t_reset (ns) | 1.3 | 1.84 | 2.38 | 2.93 | 3.47 | 4.01 | 4.56 |
-| ff_hot | F_max (MHz) | 237 | 182 | 147 | 124 | 107 | 94 | 84 |
+| tt | t_d (ns) | 1.328 | 2.012 | 2.696 | 3.38 | 4.064 | 4.747 | 5.431 |
+| tt | E (pJ) | 0.6369 | 0.88 | 1.123 | 1.366 | 1.609 | 1.852 | 2.095 |
+| tt | v_n (uV) | 215.7 | 152.5 | 124.5 | 107.8 | 96.46 | 88.06 | 81.52 |
+| tt | σ_os (mV) | 4.986 | 3.521 | 2.874 | 2.488 | 2.225 | 2.031 | 1.88 |
+| tt | t_reset (ns) | 1.559 | 2.24 | 2.921 | 3.602 | 4.283 | 4.964 | 5.645 |
+| tt | F_max (MHz) | 214.7 | 166 | 135.3 | 114.2 | 98.74 | 86.99 | 77.75 |
+| ss_cold | t_d (ns) | 2.064 | 3.066 | 4.068 | 5.07 | 6.072 | 7.074 | 8.076 |
+| ss_cold | E (pJ) | 0.5 | 0.6871 | 0.8743 | 1.061 | 1.249 | 1.436 | 1.623 |
+| ss_cold | v_n (uV) | 167.8 | 118.6 | 96.87 | 83.89 | 75.04 | 68.5 | 63.42 |
+| ss_cold | σ_os (mV) | 4.98 | 3.519 | 2.872 | 2.487 | 2.225 | 2.031 | 1.88 |
+| ss_cold | t_reset (ns) | 2.083 | 2.933 | 3.783 | 4.633 | 5.483 | 6.332 | 7.182 |
+| ss_cold | F_max (MHz) | 163.2 | 123 | 98.65 | 82.37 | 70.7 | 61.92 | 55.09 |
+| ff_hot | t_d (ns) | 0.9969 | 1.536 | 2.076 | 2.615 | 3.154 | 3.693 | 4.233 |
+| ff_hot | E (pJ) | 0.848 | 1.178 | 1.509 | 1.839 | 2.169 | 2.5 | 2.83 |
+| ff_hot | v_n (uV) | 295.7 | 209.1 | 170.7 | 147.8 | 132.2 | 120.7 | 111.8 |
+| ff_hot | σ_os (mV) | 4.995 | 3.524 | 2.876 | 2.489 | 2.226 | 2.032 | 1.881 |
+| ff_hot | t_reset (ns) | 1.386 | 2.04 | 2.694 | 3.348 | 4.002 | 4.656 | 5.31 |
+| ff_hot | F_max (MHz) | 250.4 | 197.1 | 162.6 | 138.3 | 120.4 | 106.5 | 94.17 |
 
-F_max is lowest in mode 7 at ss_cold, 49.5 MHz, where the high phase must hold t_d + t_w = 10.10 ns. Mode 1 at ff_hot predicts 336 uV of noise, over the 300 uV of the stretch row noise_m1, which no check judges yet.
+F_max is lowest in mode 7 at ss_cold, 55.09 MHz, where the high phase must hold t_d + t_w = 9.08 ns. Mode 1 at ff_hot predicts 295.7 uV of noise, 1.4 % under the 300 uV of the stretch row noise_m1.
 
 ## Own checks
 
@@ -309,39 +323,41 @@ A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V
 
 ## Measured figures
 
-The table below was made at commit 4a2fca4 by `pytest -s tests/test_extracted_stage.py` after `make`, which runs `signoff extract signoff/comparator.toml delay_stage` and the same calculation as `python -m gougeline characterise`, and judges it. Each deck drives the extracted stage from a second extracted stage and loads it with a third, with vin = 0.6 V and ctl high, and the stage under test has a supply of its own. The window runs from in at vdd/2 to node a at V_M, and the delay from in to out at vdd/2, on the rising clock edge. E is the supply charge of the stage under test over one evaluation and one reset, times vdd, and C is C_a + C_out. The cell carries only its own wiring (3.7 fF on node a, 0.9 fF on out), not that of the drawn lines.
+The figures of this section, down to the phase detector's, were made at commit fec1982 by `PDK_ROOT=/opt/pdk .venv/bin/python -m pytest -s tests/test_extracted_stage.py tests/test_extracted_cells.py tests/test_extracted_detector.py` on the views built from that commit (38 passed and 1 expected failure, in 88 s). Each test extracts its cells with `signoff extract signoff/comparator.toml` and prints its figures.
+
+tests/test_extracted_stage.py runs the same calculation as `python -m gougeline characterise` and judges it. Each deck drives the extracted stage from a second extracted stage and loads it with a third, with vin = 0.6 V and ctl high, and the stage under test has a supply of its own. The window runs from in at vdd/2 to node a at V_M, and the delay from in to out at vdd/2, on the rising clock edge. E is the supply charge of the stage under test over one evaluation and one reset, times vdd, and C is C_a + C_out. The cell carries only its own wiring (3.5 fF on node a, 0.9 fF on out), not that of the drawn lines.
 
 | Corner | I_D (uA) | C_a (fF) | C_out (fF) | C_a·(vdd − V_M)/I_D (ns) | Window (ns) | Ratio | Delay (ns) | Reset delay (ns) | E (fJ) | C·vdd² (fJ) | Ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 79.8 | 36.1 | 2.8 | 0.290 | 0.338 | 1.17 | 0.475 | 0.247 | 70.0 | 56.1 | 1.25 |
-| ss_cold | 51.8 | 34.8 | 2.4 | 0.412 | 0.491 | 1.19 | 0.669 | 0.316 | 50.3 | 43.4 | 1.16 |
-| ff_hot | 98.8 | 38.0 | 2.9 | 0.241 | 0.265 | 1.10 | 0.380 | 0.230 | 101.0 | 71.4 | 1.41 |
+| tt | 74.6 | 25.2 | 2.6 | 0.206 | 0.234 | 1.14 | 0.360 | 0.246 | 53.2 | 40.1 | 1.33 |
+| ss_cold | 48.2 | 24.3 | 2.2 | 0.300 | 0.359 | 1.19 | 0.521 | 0.311 | 38.9 | 31.0 | 1.26 |
+| ff_hot | 92.5 | 26.5 | 2.8 | 0.165 | 0.171 | 1.03 | 0.278 | 0.232 | 75.5 | 51.0 | 1.48 |
 
-V_M is 0.560 V at tt, 0.467 V at ss_cold and 0.695 V at ff_hot. The test passes a window ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. With the sized stage the rise of out (mp2 of 1 um) is about 30 % of the delay, so the test holds the window, which is what the noise law takes, and checks that the delay is longer. Until the sizing (commit 36fc93a, hand sizes) it held the delay against C_a · vdd / (2 · I_D), with ratios of 1.10, 1.39 and 0.79. The hand sizing aimed the cell's delay at 0.5 ns to 1 ns at tt. The sized cell takes 0.475 ns, so tests/test_extracted_stage.py keeps that aim as an expected failure, a listed miss.
+V_M is 0.591 V at tt, 0.484 V at ss_cold and 0.743 V at ff_hot. The test passes a window ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. With the sized stage the rise of out (mp2 of 1 um) is 31 % to 38 % of the delay, so the test holds the window against the hand calculation and checks that the delay is longer. Until the sizing (commit 36fc93a, hand sizes) it held the delay against C_a · vdd / (2 · I_D), with ratios of 1.10, 1.39 and 0.79. The hand sizing aimed the cell's delay at 0.5 ns to 1 ns at tt. The sized cell takes 0.360 ns, so tests/test_extracted_stage.py keeps that aim as an expected failure, a listed miss.
 
-The supply energy at ff_hot is 1.41 times C·vdd², and the test passes 0.9 to 2.0. At commit 36fc93a, with the hand sizes, a schematic-level probe with mn2 replaced by a 2 um/0.13 um device took 173 fJ per cycle at ff_hot against 89 fJ for the 0.3 um/1 um mn2. The sizing widened mn2 to 1.19 um at 1 um length, which the energy law counts through the crowbar term (Sizing).
+The supply energy at ff_hot is 1.48 times C·vdd², and the test passes 0.9 to 2.0. At commit 36fc93a, with the hand sizes, a schematic-level probe with mn2 replaced by a 2 um/0.13 um device took 173 fJ per cycle at ff_hot against 89 fJ for the 0.3 um/1 um mn2. The sizing keeps mn2 at 1 um length (0.75 um wide), and the energy law counts its crowbar current (Sizing).
 
-Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below (`pytest -s tests/test_extracted_stage.py -k reset_does_not` at commit 4a2fca4). The reset delay changes by a factor of 1.01 while the starved delay changes 84-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
+Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below (the test test_reset_does_not_depend_on_the_input_at_ss_cold, in the same run). The reset delay changes by a factor of 1.01 while the starved delay changes 77-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
 
 | vin (V) | Starved delay (ns) | Reset delay (ns) |
 |---|---|---|
-| 0.35 | 27.722 | 0.317 |
-| 0.60 | 0.669 | 0.316 |
-| 0.85 | 0.331 | 0.315 |
+| 0.35 | 20.169 | 0.312 |
+| 0.60 | 0.521 | 0.311 |
+| 0.85 | 0.263 | 0.310 |
 
-A stage of 28 ns at vin = 0.35 V means a mode-7 line at that input takes about 200 ns at ss_cold. No row of the specification is judged at that input yet. The modes bench holds its inputs at 0.595 V and 0.605 V, and the lowest line input of any comparator bench is the losing line's 0.475 V in the function bench's ±250 mV cycles, where only the winning line must finish.
+A stage of 20 ns at vin = 0.35 V means a mode-7 line at that input takes about 140 ns at ss_cold. No row of the specification is judged at that input yet. The modes bench holds its inputs at 0.595 V and 0.605 V, and the lowest line input of any comparator bench is the losing line's 0.475 V in the function bench's ±250 mV cycles, where only the winning line must finish.
 
-The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at commit 36fc93a. The stage delay agreed to 1 ps between the two steps.
+The CPU time of one such deck at tt (three extracted stages over 13 ns, ngspice's start-up and model loading included) was 0.34 s to 0.44 s with a tstep of 20 ps and 1.13 s to 1.23 s with 5 ps, over three runs each of `python -m gougeline characterise --corners tt --jobs 1 --tstep 20p` and `--tstep 5p` at commit 36fc93a, on the hand-sized stage. The stage delay agreed to 1 ps between the two steps, and the test runs at 20 ps.
 
 ### Tap multiplexer and mode decoder
 
-The figures below were made by `pytest -s tests/test_extracted_cells.py` at commit 9343008, after `make`. The test extracts both cells with `signoff extract` and simulates them at tstep 20 ps (multiplexer) and 50 ps (decoder). Each tap of the multiplexer is driven by a 100 ps ramp, and out is loaded by one inverter of sg13_lv devices at the logic drive size (W 1 um and 2 um, L 0.13 um), in place of the phase detector, which is not drawn yet. t_mux runs from the selected tap's vdd/2 crossing to out's, and the table gives the greatest over the seven selects.
+The figures below are those of tests/test_extracted_cells.py in the run at commit fec1982 (Measured figures). They are the same as at commit 9343008, apart from the CPU times, since neither cell has changed. The test extracts both cells and simulates them at tstep 20 ps (multiplexer) and 50 ps (decoder). Each tap of the multiplexer is driven by a 100 ps ramp, and out is loaded by one inverter of sg13_lv devices at the logic drive size (W 1 um and 2 um, L 0.13 um), in place of the phase detector. t_mux runs from the selected tap's vdd/2 crossing to out's, and the table gives the greatest over the seven selects.
 
 | Corner | t_mux rising (ps) | t_mux falling (ps) | Hand estimate rising (ps) | Hand estimate falling (ps) | Ratio | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 249.0 | 241.3 | 277.8 | 281.6 | 0.90, 0.86 | 1.45 |
-| ss_cold | 416.7 | 409.8 | | | | 1.49 |
-| ff_hot | 171.3 | 168.3 | | | | 1.86 |
+| tt | 249.0 | 241.3 | 277.8 | 281.6 | 0.90, 0.86 | 1.39 |
+| ss_cold | 416.7 | 409.8 | | | | 1.44 |
+| ff_hot | 171.3 | 168.3 | | | | 1.38 |
 
 The hand estimate (gougeline/characterise/mux.py) takes its currents and device capacitances from one operating point with m, mb and out at vdd/2, adds the extracted wiring of each net, and sums three terms. The transmission gate charges m as R_on · C_m, with R_on = (vdd/2)/I taken from the gate's current while its tap sits at the rail and m at vdd/2 (3.39 kΩ rising, 3.51 kΩ falling). Each inverter moves its load by vdd/2 at the current of its switching device with V_GS = vdd, C · vdd/(2 · I_D), and half the length of its input's edge is added in quadrature, t = √(t_step² + (t_ramp/2)²), an empirical rule for a ramp input. The device capacitances include the overlap capacitances, which the kit's PSP model reports apart from cgg, and an inverter's gate-drain overlap counts twice.
 
@@ -356,21 +372,21 @@ The hand estimate (gougeline/characterise/mux.py) takes its currents and device 
 
 The test passes a ratio of simulated to hand delay between 1/√2 and √2 for each edge. With every input taken as a step, the sum is 179.4 ps rising and 180.1 ps falling, ratios 1.39 and 1.34, so the slopes account for a third of the delay. R_on is taken at the crossing, not with both ends of the gate at vdd/2, where both of its devices are at their weakest, because the tap end of the gate sits at the rail during an edge.
 
-Most of C_m is wiring: node m reaches all fourteen transmission-gate devices and runs the full width of both routing channels, beside the tracks of the taps and selects. The schematic netlist, without that wiring, gave 130.4 ps rising and 128.6 ps falling at tt. The rising and falling delays differ by 3 %, because the buffer is balanced, so the comparison with the hand estimate would not catch an exchange of the two edges.
+Most of C_m is wiring: node m reaches all fourteen transmission-gate devices and runs the full width of both routing channels, beside the tracks of the taps and selects. The schematic netlist, without that wiring, gave 130.4 ps rising and 128.6 ps falling at tt (commit 9343008). The rising and falling delays differ by 3 %, because the buffer is balanced, so the comparison with the hand estimate would not catch an exchange of the two edges.
 
-At every corner every output of the decoder lay within 0.2 mV of the rail that the architecture's table gives, for all eight codes, against the limit of 10 % of vdd. The decoder's outputs are not loaded in this test, so it says nothing of how fast ctl settles under the lines' load. Each decoder deck took 5.3 s to 7.5 s of ngspice CPU and each multiplexer deck 1.5 s to 1.9 s. The hand estimate's operating point took 0.34 s. The whole file took about 30 s.
+At every corner every output of the decoder lay within 0.11 mV of the rail that the architecture's table gives, for all eight codes, against the limit of 10 % of vdd. The decoder's outputs are not loaded in this test, so it says nothing of how fast ctl settles under the lines' load. Each decoder deck took 5.0 s to 7.3 s of ngspice CPU and each multiplexer deck 1.4 s. The hand estimate's operating point took 0.21 s.
 
 ### Phase detector
 
-The figures below were made by `pytest -s tests/test_extracted_detector.py` at commit d0a2369, after `make`. The test extracts phase_detector with `signoff extract` and runs one deck per corner at tstep 10 ps through 20 clk periods of 4 ns. clk rises 0.2 ns into each period and falls at 2.2 ns. The earlier input rises at 0.8 ns and the later one by the separation after it, each as a 50 ps ramp, and both fall at 2.6 ns, or 0.6 ns apart in the reset cycles. Each output is loaded by one inverter of the logic drive size (W 1 um and 2 um, L 0.13 um). Delays run between vdd/2 crossings.
+The figures below are those of tests/test_extracted_detector.py in the run at commit fec1982 (Measured figures). They are the same as at commit d0a2369, apart from the CPU times, since the cell has not changed. The test extracts phase_detector and runs one deck per corner at tstep 10 ps through 20 clk periods of 4 ns. clk rises 0.2 ns into each period and falls at 2.2 ns. The earlier input rises at 0.8 ns and the later one by the separation after it, each as a 50 ps ramp, and both fall at 2.6 ns, or 0.6 ns apart in the reset cycles. Each output is loaded by one inverter of the logic drive size (W 1 um and 2 um, L 0.13 um). Delays run between vdd/2 crossings.
 
 t_pd is the delay from the earlier input to its output with the other input 100 ps behind, where the arbiter has locked before the later edge arrives. The hand estimate (gougeline/characterise/detector.py) follows the multiplexer's: currents and device capacitances of the p half's path from one operating point with inp high, inn low, clk high and every node of the path at vdd/2, the extracted wiring of each node added, each node moved by vdd/2 at its drive current, and half of the input's edge added in quadrature (the 50 ps input ramp for the arbiter). The filter's drive is its pmos fed through the n half's two arbiter pull-ups.
 
 | Corner | t_pd, inp first (ps) | t_pd, inn first (ps) | Hand estimate (ps) | Ratio | Decided in both orders down to (ps) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 233.1 | 232.7 | 207.6 | 1.12 | 0.2 | 10.77 |
-| ss_cold | 385.3 | 384.7 | | | 0.5 | 11.94 |
-| ff_hot | 168.1 | 167.9 | | | 0.2 | 8.60 |
+| tt | 233.1 | 232.7 | 207.6 | 1.12 | 0.2 | 10.37 |
+| ss_cold | 385.3 | 384.7 | | | 0.5 | 8.69 |
+| ff_hot | 168.1 | 167.9 | | | 0.2 | 8.58 |
 
 | Node at tt | Drive current (uA) | Capacitance, of which wiring (fF) | Term (ps) |
 |---|---|---|---|
@@ -400,7 +416,7 @@ The resolution table gives the delay from the later input to the winning output,
 | 0.1 | inp | outn rose | neither output rose | outn rose |
 | 0.1 | inn | 491.1 | 1197.1 | 327.6 |
 
-The smallest separation that the extracted detector decides correctly in both orders, with every larger one, is 0.2 ps at tt and ff_hot and 0.5 ps at ss_cold. Below that inn wins or the arbiter is still metastable when clk falls (1.4 ns after the inputs rise), and inputs that rise together give outn at every corner. This systematic preference for inn, between 0.1 ps and 0.2 ps at tt and ff_hot, comes from the crossing of qp and qn between the halves (Layout). At ss_cold the stage's delay falls by 0.92 ns from vin = 0.6 V to 0.85 V (Measured figures, delay_stage), an average of 3.7 ps per mV, so 1 mV gives a mode-1 decision several times the preference there. The arbiter's device mismatch is not simulated here. At ss_cold a decision of 1 ps takes 0.97 ns from the later input.
+The smallest separation that the extracted detector decides correctly in both orders, with every larger one, is 0.2 ps at tt and ff_hot and 0.5 ps at ss_cold. Below that inn wins or the arbiter is still metastable when clk falls (1.4 ns after the inputs rise), and inputs that rise together give outn at every corner. This systematic preference for inn, between 0.1 ps and 0.2 ps at tt and ff_hot, comes from the crossing of qp and qn between the halves (Layout). At ss_cold 1 mV of ΔV_in puts the lines 5.0 ps apart in mode 1 by the laws (A_t, Laws and calibration), many times the preference. The arbiter's device mismatch is not simulated here. At ss_cold a decision of 1 ps takes 0.97 ns from the later input.
 
 | Corner | Losing output, highest (mV) | Both outputs at once, highest (mV) | Either output while clk is low, highest (mV) | Inputs rising together | Arbiter decided again in reset |
 |---|---|---|---|---|---|
@@ -418,49 +434,49 @@ The clock of the function, decision and modes benches is written by gougeline/be
 
 | Mode | Slowest predicted decision (ns) | High phase (ns) | Slowest predicted reset (ns) | Hold after clk falls (ns) |
 |---|---|---|---|---|
-| 1 | 2.214 | 3.22 | 1.96 | 2.55 |
-| 2 | 3.361 | 4.37 | 2.679 | 3.49 |
-| 3 | 4.508 | 5.87 | 3.398 | 4.42 |
-| 4 | 5.655 | 7.36 | 4.118 | 5.36 |
-| 5 | 6.802 | 8.85 | 4.837 | 6.29 |
-| 6 | 7.949 | 10.34 | 5.556 | 7.23 |
-| 7 and 0 | 9.096 | 11.83 | 6.275 | 8.16 |
+| 1 | 2.064 | 3.07 | 2.083 | 2.71 |
+| 2 | 3.066 | 4.07 | 2.933 | 3.82 |
+| 3 | 4.068 | 5.29 | 3.783 | 4.92 |
+| 4 | 5.07 | 6.6 | 4.633 | 6.03 |
+| 5 | 6.072 | 7.9 | 5.483 | 7.13 |
+| 6 | 7.074 | 9.2 | 6.332 | 8.24 |
+| 7 and 0 | 8.076 | 10.5 | 7.182 | 9.34 |
 
-The table is that of the headers of benches/function.sp and benches/modes.sp as committed at commit d46b3b0, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phase of mode 1, and the factor of 1.3 those of modes 2 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.045 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
+The table is that of the headers of benches/function.sp and benches/modes.sp at commit fec1982, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phases of modes 1 and 2, and the factor of 1.3 those of modes 3 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.045 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json, from the comparator of commit 49c45eb). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
 
-The bench runs with ngspice's KLU solver and a tstep of 100 ps, the step that STEPS in gougeline/checks/steps.py gives the function and modes benches. Against a 5 ps reference it gives the right winner in the cycle where 150 ps and 200 ps let outn win (Own checks). The deck simulates 332.87 ns. With the earlier fixed clock (commit be6465e), an 80 ns period high for 40 ns with set and the inputs changed 20 ns after clk fell, it simulated 1,720 ns.
+The bench runs with ngspice's KLU solver and a tstep of 100 ps, the step that STEPS in gougeline/checks/steps.py gives the function and modes benches. Against a 5 ps reference it gives the right winner in the cycle where 150 ps and 200 ps let outn win (Own checks). The deck simulates 331.1 ns. With the earlier fixed clock (commit be6465e), an 80 ns period high for 40 ns with set and the inputs changed 20 ns after clk fell, it simulated 1,720 ns.
 
-`signoff sim signoff/comparator.toml function` at commit d46b3b0, on the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.function/spec/function/ for each corner).
+`signoff sim signoff/comparator.toml function` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.function/spec/function/ for each corner).
 
 | Corner | function_errors | outputs_in_reset | Slowest decision, mode 7 at 10 mV (ns) | Slowest reset (ns) | Newton iterations |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 6.322 | 4.581 | 13,462 |
-| ss_cold | 0 | 0 | 9.225 | 5.944 | 13,827 |
-| ff_hot | 0 | 0 | 4.987 | 4.165 | 13,286 |
+| tt | 0 | 0 | 5.455 | 5.317 | 13,520 |
+| ss_cold | 0 | 0 | 8.174 | 6.939 | 13,732 |
+| ff_hot | 0 | 0 | 4.185 | 4.925 | 13,142 |
 
-The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. Read from the same records with the counter's functions, the decisions at ±250 mV took 4.95 ns and 4.97 ns at tt, 7.07 ns at ss_cold and 4.08 ns and 4.07 ns at ff_hot, since the winning line runs at 0.725 V. The phases are tightest in mode 1 at ss_cold. There the correct output rose up to 2.71 ns after clk, about 0.5 ns before clk fell, which is half the receiver's pulse (fourth review, finding 5), and the lines and taps had reset 1.62 ns after clk fell, 0.93 ns before set and the inputs changed. In mode 7 at ss_cold the decision left 2.6 ns of the high phase and the reset 2.2 ns of the hold.
+The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. Read from the same records with the counter's functions, the decisions at ±250 mV took 4.34 ns and 4.35 ns at tt, 6.36 ns and 6.35 ns at ss_cold and 3.47 ns and 3.45 ns at ff_hot, since the winning line runs at 0.725 V. The phases are tightest in mode 1 at ss_cold. There the correct output rose up to 2.57 ns after clk, 0.50 ns before clk fell, which is half the receiver's pulse (fourth review, finding 5), and the lines and taps had reset 1.91 ns after clk fell, 0.75 ns before set and the inputs changed. In mode 7 at ss_cold the decision left 2.33 ns of the high phase and the reset 2.35 ns of the hold.
 
-At commit 4a2fca4, under the fixed clock, with the decks run by hand at 100 ps, the bench counted 0 and 0 at every corner with slowest decisions of 6.32 ns, 9.22 ns and 4.99 ns and slowest resets of 4.58 ns, 5.96 ns and 4.17 ns at tt, ss_cold and ff_hot, and took 605 s, 626 s and 608 s of ngspice CPU. The present clock moved these figures by 16 ps at most. `signoff sim signoff/comparator.toml function -j 3` at commit cafb04d, with vdd fed halfway down the join, gave the same figures to within 3 ps in 825 s for the three corners together. The decks of commit 4a2fca4 at 50 ps gave the same winner in every cycle at every corner, with decisions within 57 ps of those at 100 ps. At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. With the sized stage and a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, the cycle of tests/cases/steps/finding5.json (doc/design_review.rst, Found while sizing).
+At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. On the sizing of commit 4a2fca4 with a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, the cycle of tests/cases/steps/finding5.json (doc/design_review.rst, Found while sizing).
 
-Against the sizing's predictions (design/comparator.json at commit 82659d8, whose delays are those of commit 7e3a842), the decision of mode 7 at 10 mV, measured from clk's crossing, took 6.322 ns against 6.255 ns predicted at tt, 9.225 ns against 9.096 ns at ss_cold and 4.987 ns against 4.974 ns at ff_hot. Mode 1 takes 20 % to 22 % more than predicted (Modes of tdc_comparator). In mode 1 at tt (the 50 ps run of commit 4a2fca4) tapp1 rose 0.86 ns after clk's crossing, linep 0.54 ns later and outp 0.32 ns after that, against t_stage 0.80 ns, t_mux 0.43 ns and t_pd 0.22 ns. The taps of the drawn line rise more slowly than the calibrated stage's output (0.56 ns to 1.04 ns from 10 % to 90 % against 0.35 ns to 0.46 ns), and tapp1 carries the longest wire. The modes bench holds these predictions to 30 %.
+Against the sizing's predictions (design/comparator.json at commit fec1982), the decision of mode 7 at 10 mV, measured from clk's crossing, took 5.455 ns against 5.431 ns predicted at tt, 8.174 ns against 8.076 ns at ss_cold and 4.185 ns against 4.233 ns at ff_hot. Mode 1 takes 21 % to 24 % more than predicted (Modes of tdc_comparator). In mode 1 at tt, in the first cycle, tapp1 rose 0.75 ns after clk's crossing, linep 0.55 ns later and outp 0.35 ns after that, against t_stage 0.684 ns, t_mux 0.422 ns and t_pd 0.223 ns. Most of the excess is in the multiplexer and the detector. The fixed path's characterisation drives tapp1 with the calibrated stage's edge (0.35 ns from 10 % to 90 % at tt), while in mode 1 the drawn tapp1, which drives node m through the selected gate, rose in 0.76 ns at tt, 1.04 ns at ss_cold and 0.62 ns at ff_hot. These rise times are read from the records at the 100 ps step, with seven to twelve points on each edge. The modes bench holds the predictions to 30 %.
 
 On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle that the time budget then allowed. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The budget is now kept in Newton iterations (Own checks).
 
 ### Decision of tdc_comparator
 
-The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 20 ps, since the lines are only 1.7 ps to 5.9 ps apart there by the predictions. At 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.2 ps of a 5 ps run and the decision within 5 ps (Own checks). The clock follows the rule of the function bench, except that the high phase is the larger of 1.3 times the 5 ns limit of decision_m1 (6.5 ns) and the rule's 3.22 ns for mode 1, so that a decision which misses the row is measured rather than cut off. clk rises at 0.2 ns and at 9.45 ns, for 6.5 ns each time. The inputs change 2.55 ns after the first fall, 1.3 times the slowest predicted mode-1 reset (1.96 ns at ss_cold), and clk rises 0.2 ns later. The deck simulates 18.5 ns. The earlier clock (commit be6465e) was 10 ns low and 10 ns high at a tstep of 10 ps, and its deck simulated 50 ns. The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise or the end of the record. decision_m1 judges every value printed.
+The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 20 ps, since the lines are only 1.3 ps to 5.0 ps apart there by the predictions. At 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.2 ps of a 5 ps run and the decision within 5 ps (Own checks). The clock follows the rule of the function bench, except that the high phase is the larger of 1.3 times the 5 ns limit of decision_m1 (6.5 ns) and the rule's 3.07 ns for mode 1, so that a decision which misses the row is measured rather than cut off. clk rises at 0.2 ns and at 9.61 ns, for 6.5 ns each time. The inputs change 2.71 ns after the first fall, 1.3 times the slowest predicted mode-1 reset (2.083 ns at ss_cold), and clk rises 0.2 ns later. The deck simulates 18.82 ns. The earlier clock (commit be6465e) was 10 ns low and 10 ns high at a tstep of 10 ps, and its deck simulated 50 ns. The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise or the end of the record. decision_m1 judges every value printed.
 
-`signoff sim signoff/comparator.toml decision` at commit d46b3b0, on the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.decision/spec/decision/ for each corner).
+`signoff sim signoff/comparator.toml decision` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.decision/spec/decision/ for each corner).
 
 | Corner | +1 mV (ns) | −1 mV (ns) | Newton iterations |
 |---|---|---|---|
-| tt | 1.849 | 1.840 | 2,629 |
-| ss_cold | 2.977 | 2.964 | 2,709 |
-| ff_hot | 1.382 | 1.372 | 2,396 |
+| tt | 1.737 | 1.724 | 2,740 |
+| ss_cold | 2.868 | 2.833 | 2,752 |
+| ff_hot | 1.273 | 1.255 | 2,527 |
 
-decision_m1 holds at every corner, 2.977 ns at ss_cold against the 5 ns limit (40 % margin), and the two signs decide within 13 ps of each other.
+decision_m1 holds at every corner, 2.868 ns at ss_cold against the 5 ns limit (43 % margin) and 2.064 ns predicted. The −1 mV cycle decides faster than the +1 mV cycle at every corner, by 13 ps at tt, 35 ps at ss_cold and 18 ps at ff_hot.
 
-The earlier runs below used the clock of 10 ns low and 10 ns high and a tstep of 10 ps (`signoff sim signoff/comparator.toml decision -j 3`, after `make`). The first (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) fed it halfway down the Metal3 join of the two rails there (Floorplan), as the present comparator does, and took 209 s for the three corners together. Against the second, the present clock and step moved no decision by more than 2 ps.
+The earlier runs below used the clock of 10 ns low and 10 ns high and a tstep of 10 ps (`signoff sim signoff/comparator.toml decision -j 3`, after `make`), on the sizing of commit 4a2fca4. The first (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) fed it halfway down the Metal3 join of the two rails there (Floorplan), as the present comparator does.
 
 | Corner | +1 mV, top-rail feed, commit 34a98f4 (ns) | −1 mV, top-rail feed, commit 34a98f4 (ns) | +1 mV, symmetric feed, commit cafb04d (ns) | −1 mV, symmetric feed, commit cafb04d (ns) |
 |---|---|---|---|---|
@@ -468,39 +484,39 @@ The earlier runs below used the clock of 10 ns low and 10 ns high and a tstep of
 | ss_cold | 2.865 | 3.244 | 2.979 | 2.962 |
 | ff_hot | 1.348 | nan (outp rose, outn did not) | 1.383 | 1.371 |
 
-With the top-rail feed the p line won both cycles at ff_hot. Its first stage was fed through 51 ohm against the n line's 69 ohm (the extracted Metal2 and Metal3 from the port to each mp2), so it led by about 2.6 ps at tap 1. That is 1.5 mV at the input in mode 1 at ff_hot, where A_t is 1.7 ps/mV.
+With the top-rail feed the p line won both cycles at ff_hot. Its first stage was fed through 51 ohm against the n line's 69 ohm (the extracted Metal2 and Metal3 from the port to each mp2), so it led by about 2.6 ps at tap 1. That was 1.5 mV at the input in mode 1 at ff_hot, where A_t was then 1.7 ps/mV.
 
 ### Modes of tdc_comparator
 
-The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 204.58 ns. With the earlier clock (commit be6465e), 20 ns low and 20 ns high with set and the inputs changed halfway through the low phase, the deck simulated 580 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
+The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 203.54 ns. With the earlier clock (commit be6465e), 20 ns low and 20 ns high with set and the inputs changed halfway through the low phase, the deck simulated 580 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. It spans 5.8 ns in mode 1 and 19.9 ns in mode 7. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
 
-`signoff sim signoff/comparator.toml modes` at commit d46b3b0, on the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json, unchanged since commit 7e3a842, and the errors are those that the post script printed. The runs took 8,600 Newton iterations at tt, 8,812 at ss_cold and 8,467 at ff_hot.
+`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | t_d predicted (ns) | 1.451 | 2.252 | 3.052 | 3.853 | 4.654 | 5.454 | 6.255 |
-| tt | t_d simulated (ns) | 1.752 | 2.524 | 3.311 | 4.06 | 4.827 | 5.593 | 6.314 |
-| tt | error (%) | +20.8 | +12.1 | +8.5 | +5.4 | +3.7 | +2.5 | +1.0 |
-| tt | E predicted (pJ) | 0.6723 | 0.9501 | 1.228 | 1.506 | 1.784 | 2.062 | 2.339 |
-| tt | E simulated (pJ) | 0.7107 | 0.9791 | 1.261 | 1.529 | 1.798 | 2.064 | 2.311 |
-| tt | error (%) | +5.7 | +3.1 | +2.7 | +1.5 | +0.8 | +0.1 | −1.2 |
-| ss_cold | t_d predicted (ns) | 2.214 | 3.361 | 4.508 | 5.655 | 6.802 | 7.949 | 9.096 |
-| ss_cold | t_d simulated (ns) | 2.69 | 3.82 | 4.937 | 6.006 | 7.106 | 8.192 | 9.221 |
-| ss_cold | error (%) | +21.5 | +13.7 | +9.5 | +6.2 | +4.5 | +3.1 | +1.4 |
-| ss_cold | E predicted (pJ) | 0.5249 | 0.7365 | 0.9481 | 1.16 | 1.371 | 1.583 | 1.795 |
-| ss_cold | E simulated (pJ) | 0.5528 | 0.7684 | 0.9915 | 1.196 | 1.403 | 1.606 | 1.797 |
-| ss_cold | error (%) | +5.3 | +4.3 | +4.6 | +3.1 | +2.3 | +1.5 | +0.1 |
-| ff_hot | t_d predicted (ns) | 1.108 | 1.753 | 2.397 | 3.041 | 3.686 | 4.33 | 4.974 |
-| ff_hot | t_d simulated (ns) | 1.331 | 1.946 | 2.564 | 3.159 | 3.785 | 4.388 | 4.98 |
-| ff_hot | error (%) | +20.2 | +11.0 | +7.0 | +3.9 | +2.7 | +1.4 | +0.1 |
-| ff_hot | E predicted (pJ) | 0.896 | 1.272 | 1.649 | 2.025 | 2.402 | 2.778 | 3.155 |
-| ff_hot | E simulated (pJ) | 0.9603 | 1.33 | 1.709 | 2.058 | 2.417 | 2.776 | 3.119 |
-| ff_hot | error (%) | +7.2 | +4.6 | +3.6 | +1.6 | +0.6 | −0.1 | −1.1 |
+| tt | t_d predicted (ns) | 1.328 | 2.012 | 2.696 | 3.38 | 4.064 | 4.747 | 5.431 |
+| tt | t_d simulated (ns) | 1.633 | 2.271 | 2.921 | 3.553 | 4.204 | 4.831 | 5.448 |
+| tt | error (%) | +23.0 | +12.9 | +8.4 | +5.1 | +3.4 | +1.8 | +0.3 |
+| tt | E predicted (pJ) | 0.6369 | 0.88 | 1.123 | 1.366 | 1.609 | 1.852 | 2.095 |
+| tt | E simulated (pJ) | 0.6742 | 0.8995 | 1.139 | 1.37 | 1.596 | 1.827 | 2.039 |
+| tt | error (%) | +5.9 | +2.2 | +1.5 | +0.3 | −0.8 | −1.3 | −2.7 |
+| ss_cold | t_d predicted (ns) | 2.064 | 3.066 | 4.068 | 5.07 | 6.072 | 7.074 | 8.076 |
+| ss_cold | t_d simulated (ns) | 2.553 | 3.495 | 4.465 | 5.398 | 6.341 | 7.283 | 8.172 |
+| ss_cold | error (%) | +23.7 | +14.0 | +9.8 | +6.5 | +4.4 | +3.0 | +1.2 |
+| ss_cold | E predicted (pJ) | 0.5 | 0.6871 | 0.8743 | 1.061 | 1.249 | 1.436 | 1.623 |
+| ss_cold | E simulated (pJ) | 0.5276 | 0.7109 | 0.9068 | 1.087 | 1.268 | 1.446 | 1.611 |
+| ss_cold | error (%) | +5.5 | +3.5 | +3.7 | +2.4 | +1.5 | +0.7 | −0.8 |
+| ff_hot | t_d predicted (ns) | 0.9969 | 1.536 | 2.076 | 2.615 | 3.154 | 3.693 | 4.233 |
+| ff_hot | t_d simulated (ns) | 1.209 | 1.702 | 2.199 | 2.693 | 3.192 | 3.693 | 4.18 |
+| ff_hot | error (%) | +21.3 | +10.8 | +5.9 | +3.0 | +1.2 | +0.0 | −1.2 |
+| ff_hot | E predicted (pJ) | 0.848 | 1.178 | 1.509 | 1.839 | 2.169 | 2.5 | 2.83 |
+| ff_hot | E simulated (pJ) | 0.9172 | 1.223 | 1.556 | 1.853 | 2.154 | 2.459 | 2.761 |
+| ff_hot | error (%) | +8.2 | +3.8 | +3.1 | +0.8 | −0.7 | −1.6 | −2.4 |
 
-energy_m7 is 2.311 pJ at tt, 1.797 pJ at ss_cold and 3.119 pJ at ff_hot, against the 5 pJ limit (38 % margin at ff_hot). delay_error_pct runs from +0.95 % to +20.76 % at tt, from +1.38 % to +21.51 % at ss_cold and from +0.12 % to +20.16 % at ff_hot. energy_error_pct runs from −1.19 % to +5.72 %, from +0.10 % to +5.31 % and from −1.15 % to +7.17 %. delay_prediction and energy_prediction therefore hold within ±30 % at every corner. The largest errors are in mode 1, where the fixed path's share is largest. The fixed path is simulated at schematic level with lumped wiring, and the drawn taps rise more slowly than the calibrated stage's output (Function of tdc_comparator).
+energy_m7 is 2.039 pJ at tt, 1.611 pJ at ss_cold and 2.761 pJ at ff_hot, against the 5 pJ limit (45 % margin at ff_hot). delay_error_pct runs from +0.31 % to +22.99 % at tt, from +1.20 % to +23.68 % at ss_cold and from −1.25 % to +21.28 % at ff_hot. energy_error_pct runs from −2.67 % to +5.85 %, from −0.76 % to +5.51 % and from −2.43 % to +8.16 %. delay_prediction and energy_prediction therefore hold within ±30 % at every corner. The largest errors are in mode 1, where the fixed path's share is largest. The fixed path is simulated at schematic level with lumped wiring, and the drawn taps rise more slowly than the calibrated stage's output (Function of tdc_comparator).
 
-`signoff sim signoff/comparator.toml modes -j 3` at commit 7e3a842, with the earlier clock, took 287 s for the three corners together. Its delays lay within 31 ps of the present ones, and its energies within 1 % at tt and ss_cold. At ff_hot its energies were 1 % to 4 % higher, with 0.996 pJ in mode 1 and 3.15 pJ in mode 7, and energy_prediction reached +11.2 % in mode 1, where it is now +7.2 %. The energy window then ran 30 ns, the high phase of 20 ns and 10 ns of the low phase. It now closes at the change of set and the inputs, 1.3 times the slowest predicted reset after the fall, so it spans 5.8 ns in mode 1 and 20 ns in mode 7, and less leakage is counted. The difference is largest at ff_hot, where the comparator still draws 1.3 uA to 1.6 uA from vdd over the last 0.3 ns of the holds of modes 3 to 7 in the present run's records.
+The energy window closed 10 ns into the low phase under the earlier clock (commit 7e3a842, 30 ns in all), so it counted more leakage. At ff_hot that run's energies were 1 % to 4 % above those of the clock of commit d46b3b0, and energy_prediction reached +11.2 % in mode 1.
 
-decision_m1 (Decision of tdc_comparator) takes 2.977 ns at ss_cold in the run of commit d46b3b0, against 2.214 ns predicted, a margin of 40 % against the 5 ns limit. At tt it is 1.849 ns (63 %) and at ff_hot 1.382 ns (72 %).
+decision_m1 (Decision of tdc_comparator) takes 2.868 ns at ss_cold in the run of commit fec1982, against 2.064 ns predicted, a margin of 43 % against the 5 ns limit. At tt it is 1.737 ns (65 %) and at ff_hot 1.273 ns (75 %).
 
-The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the whole signoff run of .ci/run at commit db94b4c (under `taskset -c 0,1`) the faults check caught it that way at tt, ss_cold and ff_hot, with delay_error_pct of the other modes within 0.15 percentage points of the clean run's, in 8,125, 8,238 and 7,919 Newton iterations.
+The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the whole signoff run of .ci/run at commit db94b4c (under `taskset -c 0,1`), on the sizing before commit fec1982, the faults check caught it that way at tt, ss_cold and ff_hot, with delay_error_pct of the other modes within 0.15 percentage points of the clean run's, in 8,125, 8,238 and 7,919 Newton iterations.
