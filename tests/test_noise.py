@@ -302,6 +302,8 @@ def test_session_deck_runs_each_plan_entry_once():
     assert text.count("\nreset\n") == len(runs)
     assert "stop when v(first) > 0.6" in text and text.count("stop when v(last) > 0.6") == 4
     assert ".include cells.spice" in text and ".include nodeset.inc" in text
+    # delete all clears the save list, so every run saves its probes again after it
+    assert text.count("\ndelete all\nsave v(clk) ") == len(runs)
 
 
 def test_step_is_the_time_difference_step():

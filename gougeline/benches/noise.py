@@ -53,7 +53,7 @@ class Form:
     first_runs: int   # runs at ±SMALL_MV, stopped at tap 1, for stage 1
 
 
-FORMS = {"short": Form(cycles=12, gain_runs=1, first_runs=36),
+FORMS = {"short": Form(cycles=14, gain_runs=1, first_runs=25),
          "long": Form(cycles=100, gain_runs=4, first_runs=150)}
 
 
@@ -228,16 +228,17 @@ def session_deck(header, netlist, vdd, corner, runs):
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        "set wr_singlescale",
-        f"save {probes} v(first) v(last)"]
+        "set wr_singlescale"]
     for run in runs:
         mode = 1 if run.kind == "first" else TAPS
         bound_ns = CLK_START_NS + BOUND * corner.delay_s[mode] * 1e9
         watched = "first" if run.kind == "first" else "last"
+        # delete all clears the save list with the breakpoints, so it is given again
         lines += [f"* {run.label}",
                   f"alterparam dv={run.difference_mv:g}m",
                   "reset",
                   "delete all",
+                  f"save {probes} v(first) v(last)",
                   f"stop when v({watched}) > {level:.6g}",
                   f"tran {TSTEP} {bound_ns:.4g}n",
                   "rusage totiter",
