@@ -102,6 +102,12 @@ cost: $(ENVIRONMENT)
 noise-long: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.benches.noiselong --netlist build/extracted/tdc_comparator.spice --out build/noise-long
 
+# the schematic-level noise cases at tt: one trnoise source at each starving gate against one at
+# each input port, and the bench's mode-1 figure against a probit fit over decisions, into
+# tests/cases/noise (about 45 minutes on two cores)
+noise-case: $(ENVIRONMENT) build/netlist/tdc_comparator.spice
+	$(PYTHON) -m gougeline.checks.noisecase
+
 # each bench's time step against a 5 ps reference and the decoder's settling, into tests/cases/steps
 step-case: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.checks.steps
