@@ -93,5 +93,18 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
 def test_judging_without_records_fails(tmp_path, capsys):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* empty\n")
+    (tmp_path / noiselong.RUN_NOTE).write_text("abc1234\n")
     assert noiselong.main(["--netlist", str(netlist), "--out", str(tmp_path), "--judge"]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_judging_needs_the_note_of_the_simulated_commit(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    out = tmp_path / "long"
+    out.mkdir()
+    assert noiselong.main(["--netlist", str(netlist), "--out", str(out), "--judge"]) == 1
+    assert "no note of the commit" in capsys.readouterr().err
+    (out / noiselong.RUN_NOTE).write_text("\n")
+    assert noiselong.main(["--netlist", str(netlist), "--out", str(out), "--judge"]) == 1
+    assert "is empty" in capsys.readouterr().err

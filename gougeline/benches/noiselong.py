@@ -13,6 +13,7 @@ from pathlib import Path
 from gougeline import revision, spice
 from gougeline.benches import clock, noise
 
+RUN_NOTE = "run.txt"
 LIMIT_UV = 150.0
 PREDICTION_PCT = 30.0
 SIGMAS = 3.0
@@ -92,9 +93,9 @@ def checks(corner, result, short):
 
 
 def table(results, corners, short, long_form, commit, command):
-    lines = [f"Run: `{command}` at commit {commit}, {long_form.cycles} mode-7 cycles, "
+    lines = [f"Run: `{command}`, simulated at commit {commit}, {long_form.cycles} mode-7 cycles, "
              f"{2 * long_form.gain_runs} gain runs and {long_form.first_runs} stage-1 runs per corner. "
-             f"Short-form standard errors are projected for {short.cycles} cycles, {2 * short.gain_runs} gain runs "
+             f"Short-form standard errors are projected for {short.cycles} mode-7 cycles, {2 * short.gain_runs} gain runs "
              f"and {short.first_runs} stage-1 runs.", "",
              "| corner | mode | noise (uV) | SE (%) | predicted (uV) | law error (%) | spread at tap (uV) "
              "| short-form SE (%) |",
@@ -126,7 +127,17 @@ def main(argv=None):
                             "tdc_comparator)")
         data = clock.design_data(args.design)
         corners = spice.corners(args.limits)
-        if not args.judge:
+        if args.judge:
+            try:
+                simulated = (out / RUN_NOTE).read_text().strip()
+            except FileNotFoundError:
+                raise LongError(f"{out / RUN_NOTE}: no note of the commit that the records were simulated at") from None
+            if not simulated:
+                raise LongError(f"{out / RUN_NOTE} is empty")
+        else:
+            simulated = revision.commit()
+            out.mkdir(parents=True, exist_ok=True)
+            (out / RUN_NOTE).write_text(simulated + "\n")
             with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
                 outputs = list(pool.map(lambda corner: run_corner(corner, args.netlist, out / corner.name, args.form,
                                                                   args.design), corners))
@@ -147,7 +158,7 @@ def main(argv=None):
     short = noise.FORMS["short"]
     found = [check for corner in corners for check in checks(by_name[corner.name], results[corner.name], short)]
     command = "make noise-long"
-    lines = table(results, by_name, short, form, revision.commit(), command)
+    lines = table(results, by_name, short, form, simulated, command)
     lines += ["", "| corner | check | figure | bound | held |", "|---|---|---|---|---|"]
     lines += [f"| {check.corner} | {check.what} | {check.figure} | {check.bound} | {'yes' if check.held else 'no'} |"
               for check in found]
