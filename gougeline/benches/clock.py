@@ -15,14 +15,14 @@ GRID_NS = 0.01
 DESIGN = "design/comparator.json"
 
 # The decoder's slowest output on the extracted tdc_comparator at ss_cold: the last ctl, sel
-# or selb piece enters 10 % of vdd around its final level 4.045 ns after set starts to change
+# or selb piece enters 10 % of vdd around its final level 4.032 ns after set starts to change
 # (a piece of sel1, mode 7 to 0), in tests/cases/steps/decoder.json. clk waits this, rounded up to the grid,
 # without the 1.3 of the delays and resets, since the 10 % band is itself the margin: the
 # pieces cross vdd/2 well before it, and the sel and selb lines are needed only when the
 # taps arrive, a stage delay or more after clk rises.
 DECODER_SETTLE_NS = 4.05
 # The inputs, which reach the starving gates through wiring alone, settle within 1 mV
-# 0.104 ns after they start their 0.1 ns edge, on the function bench's 500 mV step at
+# 0.103 ns after they start their 0.1 ns edge, on the function bench's 500 mV step at
 # ss_cold (tests/cases/steps/inputs.json); clk waits 0.2 ns.
 INPUT_SETTLE_NS = 0.2
 
