@@ -610,5 +610,19 @@ simulated. They are numbered on from the third round's table.
        for the law (commit fec1982).
      - noise_prediction at three corners in CI, and make noise-long, which
        holds the law's error and three short-form standard errors within
-       30 % for every mode and corner (doc/comparator.md, Noise of
-       tdc_comparator).
+       30 % for every mode and corner. Its run on the sizing of commit
+       fec1982 found the law within −4.6 % to +6.4 % of 100 cycles per
+       corner, and held 20 of the 21 modes and corners. Mode 2 at tt
+       reaches 31.2 % (doc/comparator.md, Noise of tdc_comparator).
+   * - 9
+     - The input wiring couples to tap 1
+     - The extracted tdc_comparator of commit fec1982 joins vinp to tapp1
+       through 15.6 fF (four pieces of 3.9 fF each) and vinn to tapn1 alike,
+       against 23 fF from vinp to vss. Tap 1's edge of 1.2 V therefore
+       kicks the input, and a noise source at the input port reaches tap 1
+       through the wiring as well as through the starving gates, a path
+       that the devices' own noise does not have.
+     - medium
+     - None yet. The coupling stays in the layout until the kickback bench
+       measures it; the noise bench's figures include it.
+     - The kickback bench (signoff/pending, unbuilt:benches:kickback).

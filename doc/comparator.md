@@ -282,22 +282,26 @@ F_max is lowest in mode 7 at ss_cold, 55.09 MHz, where the high phase must hold 
 
 `make rules` measures two rules of the kit with KLayout regions (gougeline/checks/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
 
-`make cost` (gougeline/checks/cost.py) counts the cost of a whole signoff run, build/signoff/comparator after `make signoff` unless RUN names another. For every bench run, those of the faults check included, it adds up per bench and corner the Newton iterations that ngspice's `rusage totiter` prints after each transient in run.log. It then runs each deck again in build/cost, one thread and two runs at a time, and takes the CPU time of each ngspice process alone, start-up included. A re-run whose count differs from the logged one is refused as a different run, unless its deck draws trnoise. The command writes both to doc/cost.md beside the lines of the time budget in gougeline/checks/budget.toml, with the budget derived again from CI's minutes and the cost of an iteration, and with each bench's step and its error from the committed step cases. It exits 1 when a line or the total is exceeded, and 2 when a run that the budget expects is missing or a run cannot be counted. The budget is kept in iterations because their count does not depend on the load of the machine, while the CPU time does. budget.toml records the cost of one iteration of the extracted comparator, measured on the decision deck at tt at commit d46b3b0: 10.8 ms of CPU for one run alone and 16.7 ms with two runs side by side under one `taskset -c 0,1` mask. The counts and CPU times of a signoff run are those that `make cost` writes to doc/cost.md, and they are not repeated here.
+`python -m gougeline.checks.noisesource` holds the noise bench's trnoise sources against the calibration. At every corner it compares 2 · NA² · NT of the design file with S_v and NT with T_w/10, each within the rounding of four significant digits (0.25 % and 0.10 %). At one corner, tt by default, it then simulates the sized source alone into a resistor over 150,000 intervals NT and estimates the record's density by Welch's method (Hann window, segments of 1,024 samples of the record resampled at NT/16). Every bin up to 0.1/NT must lie within 10 % of 2 · NA² · NT · sinc⁴(f · NT), and the plateau, the mean of the bins over sinc⁴, within 5 % of S_v. Their standard errors are 1.5 % per bin and 0.8 % on the plateau, so a correct source fails with a probability under 1e-8. tests/test_noisesource.py runs it at tt in every test run (about 5 s of ngspice), and in the run of .ci/run at commit 843cbc7 the worst bin lay +1.8 % off the shape and the plateau +0.7 % off S_v.
 
-`make step-case` (gougeline/checks/steps.py) runs the cases that chose the benches' steps and the clock's waits on build/extracted/tdc_comparator.spice, from `signoff extract signoff/comparator.toml tdc_comparator`, and writes them to tests/cases/steps. reference.json holds one cycle from the operating point with clk low, mode 7 at tt at +1 mV and −1 mV, at steps from 5 ps to 200 ps. finding5.json holds the function bench's first cycle (mode 1 at +10 mV, ff_hot) at 5, 20, 100, 150 and 200 ps, where a coarse step let the wrong line win (doc/design_review.rst, Found while sizing, finding 5). decoder.json holds the settling of every extracted piece of ctl, sel and selb after seven changes of set with clk low, at ss_cold and tt. inputs.json holds that of vinp and vinn after the function bench's step from +250 mV to −250 mV at ss_cold. Each crossing is read at vdd/2 both by a straight line and by a cubic through four points, and an error is the larger of the two against the 5 ps run read with the cubic. tests/test_steps.py holds the committed cases to the steps of STEPS in gougeline/checks/steps.py and to the clock's waits, with the limits below. The case figures are those of `make step-case` at commit 49c45eb, committed in db94b4c. The first cases, written at commit 580e4aa from the same extracted netlist (by its SHA-256), gave the same figures.
+`make noise-case` (gougeline/checks/noisecase.py) writes the schematic-level noise cases at tt into tests/cases/noise, which tests/test_noisecase.py holds. placement.json runs the noise bench's plan with 160 mode-7 cycles, 8 gain runs and 400 stage-1 runs twice, once with the bench's source in each input port and once with fourteen sources of the same size, one at each starving gate of a copy of tdc_line whose stages have gates of their own (the dummy stage stays on the noiseless port). The mode-7 figures must agree within 10 % with a combined standard error under 3 %. probit.json makes 1,200 mode-1 decisions at the outputs, 200 at each of ΔV_in = ±1, ±1.5 and ±2 times the predicted mode-1 noise, fits the probability of outp by a probit with its offset and sigma by maximum likelihood, and holds the sigma against the port placement's mode-1 figure within three combined standard errors. Both cases were written by `python -m gougeline.checks.noisecase` on the design file of commit fec1982 (recorded as 615ca55 with uncommitted changes, the tree before the noise bench's commits). The two placements gave 109.29 uV ± 1.49 % and 109.02 uV ± 1.48 %, 0.25 % apart. The probit gave 264.6 ± 10.9 uV (offset −21 ± 13 uV) against the estimator's 293.8 ± 6.9 uV, 2.26 combined standard errors apart. At schematic level the taps carry no wiring, so both figures lie above the predictions, which count the drawn wiring. The probit reads the noise of mode 1 itself, where tap 1 drives the selected multiplexer input, while the estimator reads tap 1 in mode-7 runs, where it does not. In the decision runs tap 1 rose 42 ps later and its gain was 1.63 ps/mV against 1.42 ps/mV, and tap 1 of those runs referred through its own gain gave 270 uV ± 3.1 %, close to the probit. The estimator's mode-1 figure therefore reads about 10 % high at schematic level, which the test's three standard errors still pass.
+
+`make cost` (gougeline/checks/cost.py) counts the cost of a whole signoff run, build/signoff/comparator after `make signoff` unless RUN names another. For every bench run, those of the faults check included, it adds up per bench and corner the Newton iterations that ngspice's `rusage totiter` prints after each transient in run.log. It then runs each deck again in build/cost, one thread and two runs at a time, and takes the CPU time of each ngspice process alone, start-up included. A re-run whose count differs from the logged one is refused as a different run, unless its deck draws trnoise. A command bench such as the noise bench, which writes and runs its own decks, is counted from its command.log, and its CPU time is the one it measured of its own ngspice runs within the signoff run, so it carries the load of that run. The command writes both to doc/cost.md beside the lines of the time budget in gougeline/checks/budget.toml, with the budget derived again from CI's minutes and the cost of an iteration, and with each bench's step and its error from the committed step cases. It exits 1 when a line or the total is exceeded, and 2 when a run that the budget expects is missing or a run cannot be counted. The budget is kept in iterations because their count does not depend on the load of the machine, while the CPU time does. budget.toml records the cost of one iteration of the extracted comparator, measured on the decision deck at tt at commit d46b3b0: 10.8 ms of CPU for one run alone and 16.7 ms with two runs side by side under one `taskset -c 0,1` mask. The counts and CPU times of a signoff run are those that `make cost` writes to doc/cost.md, and they are not repeated here.
+
+`make step-case` (gougeline/checks/steps.py) runs the cases that chose the benches' steps and the clock's waits on build/extracted/tdc_comparator.spice, from `signoff extract signoff/comparator.toml tdc_comparator`, and writes them to tests/cases/steps. reference.json holds one cycle from the operating point with clk low, mode 7 at tt at +1 mV and −1 mV, at steps from 5 ps to 200 ps. finding5.json holds the function bench's first cycle (mode 1 at +10 mV, ff_hot) at 5, 20, 100, 150 and 200 ps, where a coarse step let the wrong line win (doc/design_review.rst, Found while sizing, finding 5). decoder.json holds the settling of every extracted piece of ctl, sel and selb after seven changes of set with clk low, at ss_cold and tt. inputs.json holds that of vinp and vinn after the function bench's step from +250 mV to −250 mV at ss_cold. Each crossing is read at vdd/2 both by a straight line and by a cubic through four points, and an error is the larger of the two against the 5 ps run read with the cubic. tests/test_steps.py holds the committed cases to the steps of STEPS in gougeline/checks/steps.py and to the clock's waits, with the limits below. The case figures are those of `make step-case` on the extracted comparator of the sizing of commit fec1982 (recorded as 615ca55 with uncommitted changes). On the previous sizing (commit 49c45eb) the finding-5 cycle's lines were 21.6 ps apart and 150 ps and 200 ps let outn win it. On the present one they are 17.4 ps apart, and 150 ps and 200 ps let outp win with the lines 13.3 ps and 14.5 ps off, against 2.5 ps at 100 ps.
 
 | Test | Limit | Case |
 |---|---|---|
 | time-difference step (20 ps), tap 7 in mode 7 at tt | 0.2 ps | 0.022 ps |
-| decision bench's step (20 ps), lines in mode 7 at tt | 0.2 ps | 0.108 ps |
-| decision bench's step (20 ps), decision in mode 7 at tt | 5 ps | 2.64 ps |
-| function and modes benches' step (100 ps), finding-5 cycle | outp, lines within a quarter of their 21.6 ps | outp, 4.03 ps |
-| 150 ps and 200 ps, finding-5 cycle | outn wins, or the lines are further off than at 100 ps | outn at both |
-| modes bench's step (100 ps), decision and energy in mode 7 at tt | 3 % | 0.92 %, 1.30 % |
-| decoder, slowest piece at ss_cold | the clock's 4.05 ns | 4.045 ns (a piece of sel1, mode 7 to 0) |
-| inputs, slowest piece at ss_cold | the clock's 0.2 ns | 0.104 ns (a piece of vinn) |
+| decision bench's step (20 ps), lines in mode 7 at tt | 0.2 ps | 0.119 ps |
+| decision bench's step (20 ps), decision in mode 7 at tt | 5 ps | 2.40 ps |
+| function and modes benches' step (100 ps), finding-5 cycle | outp, lines within a quarter of their 17.4 ps | outp, 2.48 ps |
+| 150 ps and 200 ps, finding-5 cycle | outn wins, or the lines are further off than at 100 ps | outp, lines 13.3 ps and 14.5 ps off |
+| modes bench's step (100 ps), decision and energy in mode 7 at tt | 3 % | 1.39 %, 1.59 % |
+| decoder, slowest piece at ss_cold | the clock's 4.05 ns | 4.032 ns (a piece of sel1, mode 7 to 0) |
+| inputs, slowest piece at ss_cold | the clock's 0.2 ns | 0.103 ns (a piece of vinn) |
 
-At 100 ps the mode-7 cycle at tt took 500 and 591 Newton iterations, against 1,478 and 1,578 at 20 ps and 5,074 and 5,172 at 5 ps.
+At 100 ps the mode-7 cycle at tt took 502 Newton iterations at both signs, against 1,439 and 1,434 at 20 ps and 4,897 and 4,899 at 5 ps.
 
 ## Rules for parts not built yet
 
@@ -442,7 +446,7 @@ The clock of the function, decision and modes benches is written by gougeline/be
 | 6 | 7.074 | 9.2 | 6.332 | 8.24 |
 | 7 and 0 | 8.076 | 10.5 | 7.182 | 9.34 |
 
-The table is that of the headers of benches/function.sp and benches/modes.sp at commit fec1982, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phases of modes 1 and 2, and the factor of 1.3 those of modes 3 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.045 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json, from the comparator of commit 49c45eb). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
+The table is that of the headers of benches/function.sp and benches/modes.sp at commit fec1982, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phases of modes 1 and 2, and the factor of 1.3 those of modes 3 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.032 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json, from the comparator of the sizing of commit fec1982, and 4.045 ns on the previous sizing). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
 
 The bench runs with ngspice's KLU solver and a tstep of 100 ps, the step that STEPS in gougeline/checks/steps.py gives the function and modes benches. Against a 5 ps reference it gives the right winner in the cycle where 150 ps and 200 ps let outn win (Own checks). The deck simulates 331.1 ns. With the earlier fixed clock (commit be6465e), an 80 ns period high for 40 ns with set and the inputs changed 20 ns after clk fell, it simulated 1,720 ns.
 
@@ -519,4 +523,60 @@ The energy window closed 10 ns into the low phase under the earlier clock (commi
 
 decision_m1 (Decision of tdc_comparator) takes 2.868 ns at ss_cold in the run of commit fec1982, against 2.064 ns predicted, a margin of 43 % against the 5 ns limit. At tt it is 1.737 ns (65 %) and at ff_hot 1.273 ns (75 %).
 
-The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the whole signoff run of .ci/run at commit db94b4c (under `taskset -c 0,1`), on the sizing before commit fec1982, the faults check caught it that way at tt, ss_cold and ff_hot, with delay_error_pct of the other modes within 0.15 percentage points of the clean run's, in 8,125, 8,238 and 7,919 Newton iterations.
+The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the whole signoff run of .ci/run at commit db94b4c (under `taskset -c 0,1`), on the sizing before commit fec1982, the faults check caught it that way at tt, ss_cold and ff_hot, with delay_error_pct of the other modes within 0.15 percentage points of the clean run's, in 8,125, 8,238 and 7,919 Newton iterations. In the run of .ci/run at commit 843cbc7 under `taskset -c 0,1`, on the present sizing, modes 3 and 4 printed nan at all three corners again, and the other modes' delay_error_pct ran from −1.2 % to +23.6 %, in 8,215, 8,211 and 7,965 Newton iterations at tt, ss_cold and ff_hot.
+
+### Noise of tdc_comparator
+
+The noise bench is a command bench (gougeline/benches/noise.py, `command = "python3 -m gougeline.benches.noise"` in signoff/comparator.toml). signoff runs it once per corner on the extracted tdc_comparator, and it writes its decks for SIGNOFF_CORNER from design/comparator.json into the run folder. The first deck finds the operating point with clk low in mode 7, and its node voltages become a .nodeset for the second, so that each noisy run's operating point takes about five Newton iterations where it took about 220. The second deck is one ngspice session of noisy runs. The trnoise source of the corner (Laws and calibration) is written into both input sources, vinp at 0.6 V + ΔV_in/2 and vinn at 0.6 V − ΔV_in/2, because a separate source in series with an input made the operating point fail. Each run sets ΔV_in with `alterparam`, draws new noise after `reset`, starts from the operating point with clk low, raises clk once at 0.1 ns and stops, by `stop when` on a behavioural source that follows the lower of two taps, once both lines have passed the run's last tap, at a tstep of 20 ps (tests/cases/steps). A run that reaches three times the mode's slowest predicted decision without its last tap fails the bench with the run named. The outputs carry no load, since every run stops before the multiplexers and the detector switch.
+
+The short form in CI holds one run at each of ΔV_in = +10 mV and −10 mV stopped at tap 7, for the gain of every tap, 14 mode-7 cycles at +1 mV and −1 mV in turn, stopped at tap 7, and 25 runs at ±1 mV stopped at tap 1, which add samples of stage 1 for mode 1. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise, all through vdd/2. Each stage's variance is pooled within the two signs, stage 1 over the mode-7 and the stage-1 runs and later stages over the mode-7 runs. The variance of the time difference at tap k is estimated as the sum of the stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k, the difference of the mean time differences at ±10 mV over 20 mV. The standard error combines that of the summed variance, √(Σ 2·V²/ν) over the parts, with that of the gain. Beside each mode's figure the bench prints the spread of the time difference at tap k alone, the correlation of each pair of adjacent stage increments of each line and their mean with its standard error, and the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance, which the figures do not correct (−2.4 % on the rms). It prints noise_m7_uv, noise_m1_uv and noise_error_pct for modes 1 to 7 against the predictions, each mode's under the same name. It exits non-zero when a run lacks a tap, a record is missing or garbled, a stage has fewer than three samples in either sign, or the mean adjacent correlation lies beyond ±0.3, where the stages can no longer be summed as independent.
+
+The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000 (doc/cost.md), and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
+
+| Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | noise (uV) | 216.9 | 154.0 | 120.7 | 108.6 | 92.0 | 85.7 | 79.8 |
+| tt | SE (%) | 8.7 | 8.1 | 7.2 | 6.7 | 6.2 | 5.8 | 5.5 |
+| tt | error (%) | +0.6 | +1.0 | −3.0 | +0.8 | −4.7 | −2.7 | −2.2 |
+| ss_cold | noise (uV) | 180.0 | 128.6 | 101.2 | 84.0 | 73.3 | 68.0 | 64.2 |
+| ss_cold | SE (%) | 8.4 | 8.1 | 7.1 | 6.5 | 5.9 | 5.5 | 5.3 |
+| ss_cold | error (%) | +7.3 | +8.5 | +4.5 | +0.1 | −2.3 | −0.7 | +1.3 |
+| ff_hot | noise (uV) | 266.5 | 236.6 | 177.8 | 151.6 | 136.1 | 128.2 | 118.6 |
+| ff_hot | SE (%) | 8.5 | 10.3 | 8.9 | 7.8 | 6.9 | 6.3 | 5.8 |
+| ff_hot | error (%) | −9.9 | +13.2 | +4.2 | +2.6 | +3.0 | +6.2 | +6.1 |
+
+noise_m7 is 79.8, 64.2 and 118.6 uV against 150 uV, noise_prediction runs from −9.9 % to +13.2 %, and the stretch row noise_m1 is 216.9, 180.0 and 266.5 uV against 300 uV. In the run of .ci/run at commit 843cbc7 under `taskset -c 0,1`, with 12 mode-7 cycles and 36 stage-1 runs, noise_m7 was 79.7, 68.7 and 116.3 uV and noise_prediction ran from −12.5 % to +11.9 %.
+
+`make noise-long` (gougeline/benches/noiselong.py) runs the same bench with 100 mode-7 cycles, four runs at each of ±10 mV and 150 stage-1 runs per corner, the three corners at once on build/extracted/tdc_comparator.spice with headers of its own, and then judges the records. It projects each mode's standard error for the short form from the long form's stage variances and gains, and it checks that noise_m7 plus three such standard errors stays within 150 uV at every corner, that the law's error plus three short-form standard errors stays within 30 % for every mode and corner, that the mean adjacent correlation lies within three of its standard errors of zero, and that the spread at each tap agrees with the estimator within three combined standard errors. It writes the tables below to build/noise-long/summary.md and exits 1 when a check is not held.
+
+`make noise-long` on the extracted comparator of the sizing of commit fec1982 (simulated with the bench and the driver of commit 615ca55) gave the table below, each figure with its own standard error, beside the prediction of design/comparator.json. The runs took 286,103, 309,573 and 285,630 Newton iterations at tt, ss_cold and ff_hot, and 4,485, 4,947 and 4,253 s of ngspice CPU, 84 minutes of wall time (15:24 to 16:48) on three cores beside other runs. The last column is the standard error that the short form of 14 mode-7 cycles, 2 gain runs and 25 stage-1 runs gives with these stage variances.
+
+| Corner | Mode | Noise (uV) | SE (%) | Predicted (uV) | Law's error (%) | Spread at the tap (uV) | Short form's SE (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 221.7 | 3.3 | 215.7 | +2.8 | 215.8 | 8.4 |
+| tt | 2 | 162.3 | 3.0 | 152.5 | +6.4 | 161.2 | 8.3 |
+| tt | 3 | 131.1 | 2.6 | 124.5 | +5.3 | 135.3 | 7.3 |
+| tt | 4 | 112.4 | 2.3 | 107.8 | +4.2 | 115.2 | 6.6 |
+| tt | 5 | 100.5 | 2.1 | 96.5 | +4.2 | 104.5 | 6.0 |
+| tt | 6 | 92.4 | 2.0 | 88.1 | +4.9 | 93.5 | 5.6 |
+| tt | 7 | 85.0 | 1.9 | 81.5 | +4.3 | 83.9 | 5.2 |
+| ss_cold | 1 | 160.1 | 3.2 | 167.8 | −4.6 | 159.0 | 8.3 |
+| ss_cold | 2 | 117.0 | 3.0 | 118.6 | −1.3 | 118.5 | 8.2 |
+| ss_cold | 3 | 97.6 | 2.6 | 96.9 | +0.8 | 100.9 | 7.3 |
+| ss_cold | 4 | 84.6 | 2.3 | 83.9 | +0.9 | 89.7 | 6.6 |
+| ss_cold | 5 | 75.6 | 2.1 | 75.0 | +0.8 | 81.7 | 6.0 |
+| ss_cold | 6 | 69.6 | 2.0 | 68.5 | +1.6 | 69.8 | 5.6 |
+| ss_cold | 7 | 63.5 | 1.8 | 63.4 | +0.1 | 60.2 | 5.2 |
+| ff_hot | 1 | 287.7 | 3.3 | 295.7 | −2.7 | 273.3 | 8.5 |
+| ff_hot | 2 | 214.1 | 3.1 | 209.1 | +2.4 | 207.4 | 8.4 |
+| ff_hot | 3 | 179.2 | 2.7 | 170.7 | +5.0 | 181.7 | 7.5 |
+| ff_hot | 4 | 152.8 | 2.4 | 147.8 | +3.4 | 151.0 | 6.6 |
+| ff_hot | 5 | 135.9 | 2.2 | 132.2 | +2.8 | 127.0 | 6.0 |
+| ff_hot | 6 | 125.2 | 2.0 | 120.7 | +3.8 | 123.4 | 5.6 |
+| ff_hot | 7 | 114.4 | 1.9 | 111.8 | +2.3 | 106.9 | 5.2 |
+
+The law of the noise window holds every mode within −4.6 % to +6.4 % of the long form at every corner, and noise_m7 lies at 85.0, 63.5 and 114.4 uV (±1.9 %) against the 150 uV limit. With three short-form standard errors added it stays within 98.4, 73.4 and 132.4 uV, so the sizing's noise margin holds at every corner. The law's error plus three short-form standard errors stays within the 30 % of noise_prediction in 20 of the 21 modes and corners. Mode 2 at tt reaches 31.2 % (+6.4 % and three times 8.3 %), so `make noise-long` exits 1 on that check. No allocation of the short form within its line of 140,000 iterations holds all 21. Among those tried against these variances, 12 cycles and 36 stage-1 runs reach 32.3 %, 13 and 30 reach 31.7 %, 15 and 20 reach 31.0 % at ss_cold in mode 1, and 16 and 12 reach 34.3 %. With these errors and standard errors, the sum over modes and corners of the chance that a short form leaves ±30 % is 0.65 %, which bounds the chance that a CI run fails noise_prediction, and noise_m7 at ff_hot passes 150 uV with a chance of about 1e-9.
+
+The stages add as independent in the long form. The mean correlation of adjacent stage increments is +0.022, −0.012 and +0.004 at tt, ss_cold and ff_hot, each with a standard error of 0.029, and the spread at each tap alone agrees with the estimator within −6.6 % to +8.0 %, against combined standard errors of 7.4 % to 7.8 %.
+
+The noise source sits in the input port, so besides the starving gates it reaches every net that the input wiring couples to. In the extracted comparator vinp is joined to tapp1 through 15.6 fF (and vinn to tapn1 alike), so the port's noise also moves tap 1 directly, a path that the devices' own noise does not have (doc/design_review.rst, found while sizing, finding 9). The bench's figures include that path.
