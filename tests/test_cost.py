@@ -149,7 +149,8 @@ def test_the_report_gives_each_chosen_step_with_its_error(project, run, tmp_path
     assert rows["decision"].startswith("| decision | 20p | lines ")
     assert rows["time differences (noise and offset)"].startswith("| time differences (noise and offset) | 20p | tap 7 ")
     assert "| function | 100p | winner outp in the finding-5 cycle" in text
-    assert "| refused | 200p | winner outn (wrong) in the finding-5 cycle" in text
+    # on the sizing of the committed case 200 ps keeps outp but moves the lines by 14.5 ps
+    assert "| refused | 200p | winner outp in the finding-5 cycle, its lines 14.512 ps off" in text
 
 
 def test_the_steps_quoted_are_those_of_the_case():

@@ -599,15 +599,15 @@ def steps_section(cases):
                      f"{worst_step_error(reference, step, 'decision_ps'):.1f} ps off",
                      iterations_at(reference, step)))
     for step in steps.COARSE_STEPS:
-        rows.append(("refused", step, f"winner {winners(finding, step)} in the finding-5 cycle",
-                     iterations_at(reference, step)))
+        rows.append(("refused", step, f"winner {winners(finding, step)} in the finding-5 cycle, its lines "
+                     f"{worst_step_error(finding, step, 'line_ps'):.3f} ps off", iterations_at(reference, step)))
     text = ["## Steps", "",
             f"Each step was chosen against a {reference['reference_step']} reference run of one cycle from the "
             f"operating point with clk low: {reference['corner']}, mode {reference['mode']}, at "
             f"{' and '.join(f'{run:+g} mV' for run in sorted({r['difference_mv'] for r in reference['runs']}, reverse=True))}, "
             f"and the first cycle of the function bench ({finding['corner']}, mode {finding['mode']}, "
-            f"{finding['runs'][0]['difference_mv']:+g} mV), where a coarse step let the wrong line win "
-            "(review table, found while sizing, finding 5). An error is the largest over both inputs and "
+            f"{finding['runs'][0]['difference_mv']:+g} mV), where a coarse step let the wrong line win on an "
+            "earlier sizing (review table, found while sizing, finding 5). An error is the largest over both inputs and "
             "both readings of a crossing (linear and cubic) against the reference read with a cubic. "
             "`make step-case` wrote the cases in tests/cases/steps, "
             f"{reference['generated'].removeprefix('by `make step-case` ').split(';')[0]}.",
