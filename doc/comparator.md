@@ -494,7 +494,7 @@ With the top-rail feed the p line won both cycles at ff_hot. Its first stage was
 
 The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 203.54 ns. With the earlier clock (commit be6465e), 20 ns low and 20 ns high with set and the inputs changed halfway through the low phase, the deck simulated 580 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. It spans 5.8 ns in mode 1 and 19.9 ns in mode 7. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
 
-`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot.
+`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot, 25,937 in all. The same deck took 8,668, 8,957 and 8,417, 26,042 in all, in the signoff run of .ci/run at commit 3255581, 42 over the modes share of 26,000 in gougeline/checks/budget.toml, so `make cost` on that run fails on the share (doc/cost.md). Two attempts to cut it did not: a decoder wait of 4.04 ns, which the decoder case of the present sizing allows, gave 26,236, and `.option noopiter` gave 26,135. The counts of one deck moved by about 100 iterations between runs and with small changes of the clock.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
