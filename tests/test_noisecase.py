@@ -234,9 +234,9 @@ def test_the_decision_decks_run_mode_1_until_an_output_rises():
 
 def test_the_header_names_the_corners_models():
     corner = noisecase.spice.Corner("ss_cold", "ss", 1.08, -40)
-    lines = noisecase.header(corner, "/opt/pdk").splitlines()
+    lines = noisecase.header(corner, "/kit").splitlines()
     assert lines[0] == "* ss_cold"
-    assert ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in lines
+    assert ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in lines
     assert {".temp -40", ".param vdd=1.08", ".option seed=1 klu"} <= set(lines)
 
 

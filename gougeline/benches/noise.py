@@ -233,20 +233,26 @@ def session_deck(header, netlist, vdd, corner, runs):
         mode = 1 if run.kind == "first" else TAPS
         bound_ns = CLK_START_NS + BOUND * corner.delay_s[mode] * 1e9
         watched = "first" if run.kind == "first" else "last"
-        # delete all clears the save list with the breakpoints, so it is given again
-        lines += [f"* {run.label}",
-                  f"alterparam dv={run.difference_mv:g}m",
-                  "reset",
-                  "delete all",
-                  f"save {probes} v(first) v(last)",
-                  f"stop when v({watched}) > {level:.6g}",
-                  f"tran {TSTEP} {bound_ns:.4g}n",
-                  "rusage totiter",
-                  f"wrdata {run.record} {probes}",
-                  # each run's plot would stay in memory to the session's end
-                  "destroy all"]
+        lines += run_control(run, probes, f"{probes} v(first) v(last)", watched, level, bound_ns)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_control(run, probes, saved, watched, level, bound_ns):
+    """The control lines of one noisy run: new noise after reset, a stop once the watched net
+    passes level, and the probes written to the run's record."""
+    # delete all clears the save list with the breakpoints, so it is given again
+    return [f"* {run.label}",
+            f"alterparam dv={run.difference_mv:.10g}m",
+            "reset",
+            "delete all",
+            f"save {saved}",
+            f"stop when v({watched}) > {level:.6g}",
+            f"tran {TSTEP} {bound_ns:.4g}n",
+            "rusage totiter",
+            f"wrdata {run.record} {probes}",
+            # each run's plot would stay in memory to the session's end
+            "destroy all"]
 
 
 # running

@@ -17,7 +17,7 @@ import numpy as np
 from scipy import optimize, special
 
 from gougeline import design, revision, spice
-from gougeline.benches import function, noise
+from gougeline.benches import function, noise, noiselong
 from gougeline.checks import steps
 
 GENERATOR = "python -m gougeline.checks.noisecase"
@@ -58,15 +58,9 @@ def digest(path):
 
 
 def header(corner, root):
-    """Models, options and supply of a corner, included first by every deck."""
-    models = Path(root) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return "\n".join([f"* {corner.name}",
-                      f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-                      f".lib {models / 'cornerRES.lib'} res_typ",
-                      f".lib {models / 'cornerCAP.lib'} cap_typ",
-                      ".option seed=1 klu",
-                      f".temp {corner.temp:g}",
-                      f".param vdd={corner.vdd:g}", ""])
+    """Models, options and supply of a corner, included first by every deck, as the long form
+    of the noise bench writes them."""
+    return noiselong.header(corner, Path(root) / "ihp-sg13g2/libs.tech/ngspice/models")
 
 
 # the netlist with a source at each starving gate
@@ -307,17 +301,7 @@ def decision_session_deck(header_path, netlist, vdd, corner, runs):
         "set wr_vecnames",
         "set wr_singlescale"]
     for run in runs:
-        # delete all removes the save list with the stop, so each run saves again
-        lines += [f"* {run.label}",
-                  f"alterparam dv={run.difference_mv:.10g}m",
-                  "reset",
-                  "delete all",
-                  f"save {probes} v(decided)",
-                  f"stop when v(decided) > {level:.6g}",
-                  f"tran {noise.TSTEP} {bound_ns:.4g}n",
-                  "rusage totiter",
-                  f"wrdata {run.record} {probes}",
-                  "destroy all"]
+        lines += noise.run_control(run, probes, f"{probes} v(decided)", "decided", level, bound_ns)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -2,7 +2,6 @@
 corner against its own constants, and the Welch density of one simulated source at one corner."""
 
 import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -12,6 +11,7 @@ import numpy as np
 from scipy import signal
 
 from gougeline import spice
+from gougeline.benches import clock
 from gougeline.engine import calibration, noisesource
 
 DESIGN = "design/comparator.json"
@@ -106,13 +106,10 @@ class Verdict:
 # design file
 
 def design_data(path):
-    path = Path(path)
     try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise NoiseSourceError(f"{path}: no such design file") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise NoiseSourceError(f"{path}: unreadable design file ({err})") from None
+        return clock.design_data(path)
+    except clock.ClockError as err:
+        raise NoiseSourceError(str(err)) from None
 
 
 def source(data, corner, path=DESIGN):

@@ -327,7 +327,7 @@ A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V
 
 ## Measured figures
 
-The figures of this section, down to the phase detector's, were made at commit fec1982 by `PDK_ROOT=/opt/pdk .venv/bin/python -m pytest -s tests/test_extracted_stage.py tests/test_extracted_cells.py tests/test_extracted_detector.py` on the views built from that commit (38 passed and 1 expected failure, in 88 s). Each test extracts its cells with `signoff extract signoff/comparator.toml` and prints its figures.
+The figures of this section, down to the phase detector's, were made at commit fec1982 with PDK_ROOT set, by `.venv/bin/python -m pytest -s tests/test_extracted_stage.py tests/test_extracted_cells.py tests/test_extracted_detector.py` on the views built from that commit (38 passed and 1 expected failure, in 88 s). Each test extracts its cells with `signoff extract signoff/comparator.toml` and prints its figures.
 
 tests/test_extracted_stage.py runs the same calculation as `python -m gougeline characterise` and judges it. Each deck drives the extracted stage from a second extracted stage and loads it with a third, with vin = 0.6 V and ctl high, and the stage under test has a supply of its own. The window runs from in at vdd/2 to node a at V_M, and the delay from in to out at vdd/2, on the rising clock edge. E is the supply charge of the stage under test over one evaluation and one reset, times vdd, and C is C_a + C_out. The cell carries only its own wiring (3.5 fF on node a, 0.9 fF on out), not that of the drawn lines.
 
