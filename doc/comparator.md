@@ -494,7 +494,7 @@ With the top-rail feed the p line won both cycles at ff_hot. Its first stage was
 
 The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 203.54 ns. With the earlier clock (commit be6465e), 20 ns low and 20 ns high with set and the inputs changed halfway through the low phase, the deck simulated 580 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. It spans 5.8 ns in mode 1 and 19.9 ns in mode 7. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
 
-`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot, 25,937 in all. The same deck took 8,668, 8,957 and 8,417, 26,042 in all, in the signoff run of .ci/run at commit 3255581, 42 over the modes share of 26,000 in gougeline/checks/budget.toml, so `make cost` on that run fails on the share (doc/cost.md). Two attempts to cut it did not: a decoder wait of 4.04 ns, which the decoder case of the present sizing allows, gave 26,236, and `.option noopiter` gave 26,135. The counts of one deck moved by about 100 iterations between runs and with small changes of the clock.
+`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot, 25,937 in all. The same deck took 8,668, 8,957 and 8,417, 26,042 in all, in the signoff run of .ci/run at commit 3255581, 42 over the modes share of 26,000 in gougeline/checks/budget.toml, and 26,056 in the run at commit 0f33595 under `taskset -c 0,1` that doc/cost.md counts, so `make cost` fails on the share. Two attempts to cut it did not: a decoder wait of 4.04 ns, which the decoder case of the present sizing allows, gave 26,236, and `.option noopiter` gave 26,135. The counts of one deck moved by about 100 iterations between runs and with small changes of the clock.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -531,7 +531,7 @@ The noise bench is a command bench (gougeline/benches/noise.py, `command = "pyth
 
 The short form in CI holds one run at each of ΔV_in = +10 mV and −10 mV stopped at tap 7, for the gain of every tap, 14 mode-7 cycles at +1 mV and −1 mV in turn, stopped at tap 7, and 25 runs at ±1 mV stopped at tap 1, which add samples of stage 1 for mode 1. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise, all through vdd/2. Each stage's variance is pooled within the two signs, stage 1 over the mode-7 and the stage-1 runs and later stages over the mode-7 runs. The variance of the time difference at tap k is estimated as the sum of the stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k, the difference of the mean time differences at ±10 mV over 20 mV. The standard error combines that of the summed variance, √(Σ 2·V²/ν) over the parts, with that of the gain. Beside each mode's figure the bench prints the spread of the time difference at tap k alone, the correlation of each pair of adjacent stage increments of each line and their mean with its standard error, and the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance, which the figures do not correct (−2.4 % on the rms). It prints noise_m7_uv, noise_m1_uv and noise_error_pct for modes 1 to 7 against the predictions, each mode's under the same name. It exits non-zero when a run lacks a tap, a record is missing or garbled, a stage has fewer than three samples in either sign, or the mean adjacent correlation lies beyond ±0.3, where the stages can no longer be summed as independent.
 
-The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000 (doc/cost.md), and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
+The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000, and 134,329 in the run of .ci/run at commit 0f33595 under `taskset -c 0,1` that doc/cost.md counts, and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
