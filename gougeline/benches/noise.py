@@ -286,10 +286,14 @@ def ngspice(folder, deck, log):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     output = (folder / log).read_text(errors="replace")
-    if process.returncode != 0:
-        raise NoiseError(f"{folder / deck}: ngspice exited {process.returncode}; see {folder / log}")
     iterations = sum(int(value) for value in ITERATIONS.findall(output))
-    return output, iterations, usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        failure = NoiseError(f"{folder / deck}: ngspice exited {process.returncode}; see {folder / log}")
+        # what the failed run spent, for a caller that tries again
+        failure.spent = (iterations, cpu)
+        raise failure
+    return output, iterations, cpu
 
 
 def simulate(folder, header, netlist, vdd, corner, runs):
