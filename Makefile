@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/mod
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case clean
 
 all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
@@ -107,6 +107,12 @@ noise-long: $(ENVIRONMENT)
 # tests/cases/noise (about 45 minutes on two cores)
 noise-case: $(ENVIRONMENT) build/netlist/tdc_comparator.spice
 	$(PYTHON) -m gougeline.checks.noisecase
+
+# the first offset_m7 sample at tt read again by a search on the decision at the outputs, by the
+# two-point form and at 5 ps and 20 ps, into tests/cases/offset
+offset-case: $(ENVIRONMENT) all
+	signoff sim signoff/comparator.toml offset_m7 --corner tt --samples 1
+	$(PYTHON) -m gougeline.checks.offsetcase
 
 # each bench's time step against a 5 ps reference and the decoder's settling, into tests/cases/steps
 step-case: $(ENVIRONMENT)
