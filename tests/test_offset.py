@@ -109,8 +109,9 @@ def rising(start_ns, level=VDD):
 def write_record(path, rises, header=None, end_ns=12.0):
     names = offset.NAMES
     header = header or "time " + " ".join(offset.probe(name) for name in names)
+    # two points on each side of every crossing lie on its straight ramp, so the cubic reads it exactly
     times = sorted({0.0, end_ns, *(round(edge, 6) for start in rises.values() if start is not None
-                                   for edge in (start - 0.05, start + 0.05))})
+                                   for edge in (start - 0.05, start - 0.02, start + 0.02, start + 0.05))})
     rows = []
     for moment in times:
         row = [moment * 1e-9]
@@ -197,6 +198,30 @@ def test_main_fails_without_a_corner_of_the_design(tmp_path, monkeypatch):
     assert offset.main(["--mode", "7", "--records", str(tmp_path)]) == 1
 
 
+# cubic reading
+
+def test_cubic_reading_finds_a_curved_rise_that_the_straight_line_misses():
+    # v = 0.6 + 0.2 (t - 1) + (t - 1)^3 crosses 0.6 at t = 1 exactly, sampled unevenly around it
+    time = [0.0, 0.5, 0.9, 1.3, 1.6, 2.0]
+    values = [0.6 + 0.2 * (moment - 1) + (moment - 1) ** 3 for moment in time]
+    found = offset.cubic_rise(time, values, 0.6, -1.0)
+    assert found == pytest.approx(1.0, abs=1e-9)
+    straight = offset.function.crossings(time, values, 0.6, True)[0]
+    assert abs(straight - 1.0) > 0.02
+
+
+def test_cubic_reading_takes_the_straight_line_at_the_record_end():
+    time, values = [0.0, 1.0, 2.0], [0.0, 0.2, 1.0]
+    assert offset.cubic_rise(time, values, 0.6, -1.0) == pytest.approx(1.5)
+
+
+def test_cubic_reading_skips_rises_before_the_edge_and_gives_none_without_one():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    values = [0.0, 1.0, 0.0, 0.0, 1.0, 1.0, 1.0]
+    assert offset.cubic_rise(time, values, 0.5, 2.5) == pytest.approx(3.5, abs=0.2)
+    assert offset.cubic_rise(time, values, 0.5, 4.5) is None
+
+
 # decks
 
 def test_session_deck_runs_each_level_once_and_stops_on_both_lines():
@@ -206,7 +231,7 @@ def test_session_deck_runs_each_level_once_and_stops_on_both_lines():
     assert text.count("tran ") == 2
     assert "alterparam dv=10m" in text and "alterparam dv=-10m" in text
     assert "bboth both 0 v=min(v(xdut.linep),v(xdut.linen))" in text
-    assert "stop when v(both) > 0.6" in text
+    assert "stop when v(both) > 1.08" in text
     # ten times the predicted 1.3 ns after the clk start
     assert "tran 40p 13.1n" in text
     assert "vset0 set0 0 1.2" in text and "vset1 set1 0 0" in text

@@ -29,7 +29,8 @@ def test_one_sample_by_hand(case):
         return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
 
     late_ps = (rise(case["record"]["linen"]) - rise(case["record"]["linep"])) * 1e12
-    assert late_ps == pytest.approx(case["bench"]["line_difference_ps"], abs=0.01)
+    # the bench reads each rise from a cubic through four points, the hand from a straight line
+    assert late_ps == pytest.approx(case["bench"]["line_difference_ps"], abs=2.0)
     # linen late: the p line is favoured, so the zero lies at a negative input difference
     by_hand = -late_ps / HAND_GAIN_PS_PER_MV
     assert by_hand == pytest.approx(case["bench"]["offset_mv"], rel=0.05)

@@ -19,9 +19,13 @@ SIDES = function.SIDES
 VCOM = function.VCOM
 RANGE_MV = 250.0
 DESIGN = "design/comparator.json"
-# 40 ps kept the lines' time difference of a mode-7 sample within 0.6 ps of a 5 ps reference
-# (tests/cases/offset), 0.03 mV at the mode-7 gain
+# Read with a cubic through four points, 40 ps kept the mode-7 offset of the first sample
+# within 0.015 mV of a 5 ps reference at tt (tests/cases/offset), and within 0.07 mV at
+# ss_cold, ff_hot and under the quarter-width fault, where the straight line erred by up to
+# 0.16 mV. Each run goes on until both lines pass STOP of vdd, so that two points follow
+# every crossing of vdd/2.
 TSTEP = "40p"
+STOP = 0.9
 CLK_START_NS = noise.CLK_START_NS
 EDGE_NS = clock.EDGE_NS
 # a run whose lines have not both risen by this many times the mode's predicted delay at the
@@ -148,7 +152,7 @@ def session_deck(header, netlist, vdd, corner, form, sizes):
     lines = [
         f"* tdc_comparator offset bench, mode {corner.mode} at {corner.name}: one mismatch sample",
         "* Each run starts from the operating point with clk low, clk rises once, and the run stops",
-        f"* once both lines have risen, or at {bound_ns:.4g} ns, ten times the mode's predicted delay.",
+        f"* once both lines have passed {STOP:g} vdd, or at {bound_ns:.4g} ns, ten times the mode's predicted delay.",
         "* The sample's mismatch holds across reset.",
         f".include {header}",
         f".include {netlist}",
@@ -168,7 +172,7 @@ def session_deck(header, netlist, vdd, corner, form, sizes):
                   "reset",
                   "delete all",
                   f"save {probes} v(both)",
-                  f"stop when v(both) > {vdd / 2:.6g}",
+                  f"stop when v(both) > {STOP * vdd:.6g}",
                   f"tran {TSTEP} {bound_ns:.4g}n",
                   "rusage totiter",
                   f"wrdata {record_name(index)} {probes}",
@@ -219,6 +223,43 @@ class Arrival:
     taps: dict    # side -> rise of the mode's last tap after clk's, in s; None if it never rose
 
 
+def cubic_rise(time, values, level, after):
+    """The first rise through level after `after`, where the cubic through the two points on
+    either side meets it; the straight line between the middle two where a record's end leaves
+    fewer points. None if the values never rise."""
+    for index in range(1, len(time)):
+        if time[index] <= after or not values[index - 1] <= level < values[index]:
+            continue
+        low, high = index - 1, index
+        straight = time[low] + (level - values[low]) / (values[high] - values[low]) * (time[high] - time[low])
+        if low < 1 or high + 1 >= len(time):
+            return straight
+        points = list(zip(time[low - 1:high + 2], values[low - 1:high + 2]))
+
+        def curve(moment):
+            total = 0.0
+            for number, (here, value) in enumerate(points):
+                term = value
+                for other, (there, _) in enumerate(points):
+                    if other != number:
+                        term *= (moment - there) / (here - there)
+                total += term
+            return total
+
+        # the cubic may leave the interval's ends on either side of level; then the line stands
+        below, above = time[low], time[high]
+        if not curve(below) <= level <= curve(above):
+            return straight
+        for _ in range(60):
+            middle = (below + above) / 2
+            if curve(middle) < level:
+                below = middle
+            else:
+                above = middle
+        return (below + above) / 2
+    return None
+
+
 def arrival(record, level, difference_mv, mode):
     edges = function.crossings(record.time, record.vectors["clk"], level, True)
     if len(edges) != 1:
@@ -229,8 +270,8 @@ def arrival(record, level, difference_mv, mode):
         values = record.vectors[name]
         if values[0] > level:
             raise OffsetError(f"{record.source}: {name} stands above vdd/2 at the start")
-        rises = [moment - start for moment in function.crossings(record.time, values, level, True) if moment > start]
-        return rises[0] if rises else None
+        found = cubic_rise(record.time, values, level, start)
+        return None if found is None else found - start
 
     return Arrival(difference_mv, {side: risen(f"line{side}") for side in SIDES},
                    {side: risen(f"tap{side}{mode}") for side in SIDES})

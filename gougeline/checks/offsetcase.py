@@ -59,10 +59,14 @@ def bench_figures(path):
 # decks
 
 def run_deck(corner, sizes, vdd, difference_mv, tstep, stop_on, names):
+    """One run from the operating point, stopped once an output has risen through vdd/2, or
+    once both lines have passed the bench's stop level."""
     probes = " ".join(offset.probe(name) for name in names)
     bound_ns = offset.CLK_START_NS + offset.BOUND * corner.delay_s * 1e9
-    watch = (f"bwatch watch 0 v=max({offset.probe('outp')},{offset.probe('outn')})" if stop_on == "outputs"
-             else f"bwatch watch 0 v=min({offset.probe('linep')},{offset.probe('linen')})")
+    if stop_on == "outputs":
+        watch, level = f"bwatch watch 0 v=max({offset.probe('outp')},{offset.probe('outn')})", vdd / 2
+    else:
+        watch, level = f"bwatch watch 0 v=min({offset.probe('linep')},{offset.probe('linen')})", offset.STOP * vdd
     return "\n".join([
         f"* tdc_comparator offset case, mode {corner.mode} at {corner.name}: {difference_mv:+.6g} mV at {tstep}, "
         f"stopped on the {stop_on}",
@@ -78,7 +82,7 @@ def run_deck(corner, sizes, vdd, difference_mv, tstep, stop_on, names):
         "set wr_vecnames",
         "set wr_singlescale",
         f"save {probes} v(watch)",
-        f"stop when v(watch) > {vdd / 2:.6g}",
+        f"stop when v(watch) > {level:.6g}",
         f"tran {tstep} {bound_ns:.4g}n",
         "rusage totiter",
         f"wrdata record.txt {probes}",
