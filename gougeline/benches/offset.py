@@ -54,9 +54,10 @@ class Form:
 
 
 # Mode 7 takes the shortcut, since two runs per sample at three corners would cost about
-# 150,000 Newton iterations against the 110,000 of the offset line. Mode 1 costs a sixth as
+# 150,000 Newton iterations against the 110,000 of the offset line. Mode 1 costs a quarter as
 # much per run and its predicted gain reads 13 % under the drawn comparator's, so it takes
-# the two-point form; its lines' time difference stayed linear within 1 % from -30 mV to +30 mV.
+# the two-point form; the slope of its lines' time difference stayed within 3 % of 2.95 ps/mV
+# from -30 mV to +30 mV in the first sample at tt.
 FORMS = {7: Form((0.0,)), 1: Form((10.0, -10.0))}
 
 
