@@ -148,10 +148,12 @@ Findings of the plan
        bound. signoff takes identical samples as an error, and the fault is
        not caught.
      - medium
-     - The search is bounded by the input range (±250 mV) and starts from
-       the Δt estimate, so it prints finite values that vary.
-     - The quarter-width fault, tried with ``signoff sim`` first, not built
-       yet (unbuilt:faults:quarter-width).
+     - The offset is read from the lines' time difference, without a
+       search, and held to the input range (±250 mV), so it prints finite
+       values that vary.
+     - The quarter-width fault ([[fault]] quarter_width). Its six samples
+       in ``signoff sim`` gave 71 mV to 90 mV, and offset_m7 failed on its
+       figure (doc/comparator.md, Offset of tdc_comparator).
    * - 10
      - The VGA's pending row would block every release
      - signoff judges a binding row only after extraction, so a VGA without
@@ -626,3 +628,42 @@ simulated. They are numbered on from the third round's table.
      - None yet. The coupling stays in the layout until the kickback bench
        measures it; the noise bench's figures include it.
      - The kickback bench (signoff/pending, unbuilt:benches:kickback).
+   * - 10
+     - The offset law counts only the starving devices' threshold
+     - The law gives a mode-7 offset sigma of 1.88 mV at every corner from
+       A_VT of mst alone, and the detector's time offset. The 40 fixed-seed
+       samples of offset_m7 on the extracted comparator of commit fec1982
+       gave 3.15, 2.85 and 4.03 mV at tt, ss_cold and ff_hot, of which the
+       stages alone (the time difference at tap 7) gave 2.95, 2.65 and
+       3.85 mV. The kit's mismatch also moves the mobility, the width and
+       the length of every device, and the second inverter's switching
+       point, whose spread is referred to the input through the stage's
+       gain and so grows where A_t is lowest (ff_hot). offset_m7 reads
+       13.81 mV at ff_hot against 15 mV, an 8 % margin where the sizing
+       asked for 10 %.
+     - medium
+     - None yet. The row is met at every corner with fixed seeds, so the
+       figure does not move between runs. A law with every device's
+       mismatch coefficients, and a re-size on it, would restore the
+       margin; it needs the calibration to simulate the stage's delay
+       sensitivity to each device.
+     - offset_m7 and offset_m7_extremes at three corners; the Pelgrom
+       prediction beside the simulated sigma in doc/comparator.md (Offset
+       of tdc_comparator).
+   * - 11
+     - The multiplexers' mismatch dominates the mode-1 offset
+     - In the same samples the lines' time difference holds a skew of the
+       two multiplexer paths that the taps do not: sample 1 at tt has
+       23 ps in mode 7 and 39 ps in mode 1, where the nominal comparator
+       has 1 ps or less. Over 40 samples at tt it adds 1.1 mV to the
+       mode-7 offset sigma (2.95 mV at tap 7, 3.15 mV at the lines) and
+       7.5 mV to mode 1's (7.19 mV at tap 1, 10.41 mV at the lines), since
+       mode 1 refers it through one stage's gain. The law leaves the
+       multiplexers out.
+     - low
+     - None yet. No binding row is in mode 1, and the sigma ratio that
+       the goal holds (3.31) only grows with it. Wider multiplexer devices
+       would cut it at the cost of tap loading and energy.
+     - offset_sigma_m1 and offset_sigma_ratio at tt; the offset benches
+       print the offset at the mode's last tap (offset_stages_mv) beside
+       the lines'.

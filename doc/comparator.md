@@ -580,3 +580,30 @@ The law of the noise window holds every mode within −4.6 % to +6.4 % of the lo
 The stages add as independent in the long form. The mean correlation of adjacent stage increments is +0.022, −0.012 and +0.004 at tt, ss_cold and ff_hot, each with a standard error of 0.029, and the spread at each tap alone agrees with the estimator within −6.6 % to +8.0 %, against combined standard errors of 7.4 % to 7.8 %.
 
 The noise source sits in the input port, so besides the starving gates it reaches every net that the input wiring couples to. In the extracted comparator vinp is joined to tapp1 through 15.6 fF (and vinn to tapn1 alike), so the port's noise also moves tap 1 directly, a path that the devices' own noise does not have (doc/design_review.rst, found while sizing, finding 9). The bench's figures include that path.
+
+### Offset of tdc_comparator
+
+The offset benches offset_m7 and offset_m1 are command benches (gougeline/benches/offset.py, `python3 -m gougeline.benches.offset --mode 7` and `--mode 1`). signoff runs them once per mismatch sample with a fixed seed: offset_m7 at 40 samples at each of tt, ss_cold and ff_hot, for the locked row offset_m7 at tt and the project's row offset_m7_extremes at the two extremes, and offset_m1 at 40 samples at tt. The seeds are the same at every corner and in both benches, so offset_sigma_ratio is a paired estimate. Each command finds the operating point with clk low in the mode, by source stepping (about 116 Newton iterations on average), and turns it into a .nodeset for one ngspice session, in which the sample's mismatch holds across `reset`. Each run raises clk once at 0.1 ns and stops, by `stop when` on a behavioural source that follows the lower of linep and linen, once both lines have passed 0.9 vdd, or at ten times the mode's predicted decision delay at the corner. Each output carries an inverter of the logic drive size. The rise of each line through vdd/2 is read from the cubic through the two record points on either side of it, at a tstep of 40 ps.
+
+The offset is the input difference at which the time difference linen − linep at the lines, which the detector decides on, vanishes. A positive time difference means that the p line wins, so a sample whose n line is late has a negative offset. Mode 1 takes the two-point form, one run at ΔV_in = +10 mV and one at −10 mV, and the zero of the straight line through them. Mode 7 takes the shortcut, one run at ΔV_in = 0 and its time difference over the mode-7 gain that design/comparator.json predicts for the corner (16.95, 34.68 and 9.29 ps/mV at tt, ss_cold and ff_hot), since the two-point form would cost about 150,000 Newton iterations at the three corners against the 110,000 of the offset line. The mode-1 gain that the laws predict reads 13 % under the drawn comparator's (2.42 ps/mV against 2.77 ps/mV at the lines of the nominal comparator at tt), so mode 1 does not take the shortcut. The benches print offset_mv held to the input range of ±250 mV, so a large offset prints a finite value that still differs from sample to sample, offset_stages_mv, the same zero read at the mode's last tap, which leaves out the multiplexers and the detector, and line_difference_ps. A sample whose lines did not both rise before the bound prints nan, which fails the row. The command exits non-zero when a record is missing or garbled, or lacks linep or linen.
+
+The figures below are from `signoff sim signoff/comparator.toml offset_m7 --samples 40` and `signoff sim signoff/comparator.toml offset_m1 --samples 40` at commit 79d4d0b, on the extracted comparator of the sizing of commit fec1982. The prediction is the Pelgrom law of the sizing, σ = √((2/N) · σ_stage² + (σ_t/(N · A_t))²), with σ_stage = 3.517 mV from A_VT of mst alone.
+
+| Mode | Corner | Mean (mV) | σ (mV) | \|mean\| + 3σ (mV) | Limit | σ at the last tap (mV) | Predicted σ (mV) | Newton iterations |
+|---|---|---|---|---|---|---|---|---|
+| 7 | tt | −1.305 | 3.162 | 10.79 | 15 mV | 2.945 | 1.880 | 25,424 |
+| 7 | ss_cold | −1.087 | 2.858 | 9.66 | 15 mV | 2.650 | 1.880 | 35,842 |
+| 7 | ff_hot | −1.748 | 4.060 | 13.93 | 15 mV | 3.845 | 1.881 | 20,416 |
+| 1 | tt | −3.574 | 10.455 | 34.94 | none | 7.184 | 4.986 | 16,234 |
+
+offset_m7 is met at tt with 28 % to spare, and offset_m7_extremes at ss_cold and ff_hot, where ff_hot leaves 7 % against the 10 % that the sizing asked. offset_sigma_ratio is 10.455/3.162 = 3.31 against the goal of at least 1.8. The four lines took 97,916 Newton iterations against the 110,000 of the offset line, and 478, 658, 437 and 353 s of ngspice CPU with other runs beside them. With 40 samples the standard error of a sigma is about 11 %, and the figures repeat exactly from run to run, since the seeds are fixed.
+
+The simulated sigma is 1.5 to 2.2 times the prediction. At the last tap, where the multiplexers do not count, it is already 1.4 to 2.0 times, so the stages spread more than the threshold of mst alone gives. The kit's mismatch also moves the mobility, width and length of every device, and the second inverter's switching point, which refers to the input through the stage's gain and so counts most at ff_hot, where the gain is lowest. The multiplexers add √(σ_lines² − σ_tap²), 1.1 mV to 1.3 mV in mode 7 and 7.6 mV in mode 1, where one stage's gain refers them to the input. The first sample at tt has a skew of 23 ps between the two multiplexer paths in mode 7 and 39 ps in mode 1, against 1 ps or less in the nominal comparator. The law leaves both out (doc/design_review.rst, found while sizing, findings 10 and 11). The nominal comparator has a mode-7 offset of −0.06 mV and a mode-1 offset of −0.16 mV at tt (the lines' time difference at ΔV_in = 0, scratch runs at commit 555aa0c that are not committed), so the means of −1.1 mV to −1.7 mV belong to these 40 draws, which are the same at every corner.
+
+`make offset-case` (gougeline/checks/offsetcase.py) reads the first offset_m7 sample at tt again and writes tests/cases/offset/sample.json, which tests/test_offsetcase.py holds. A search on the decision at the outputs, each trial a run at 20 ps that goes on until an output rises, halves a bracket around the bench's figure until it is 0.02 mV wide. The bench's figure must lie within 0.1 mV of the bracket, and the shortcut at 40 ps within 0.05 mV of the same run at 5 ps. The case also records the two-point form at ±10 mV and ±2 mV. The test computes the sample's offset by hand from the two record points around each line's rise, over the tap-7 gain of 16.54 ps/mV that the noise bench measured at tt in the .ci/run at commit 555aa0c, and holds it within 5 % of the bench. The gain of 20.5 ps/mV of the planning probe belongs to an earlier sizing.
+
+The case, written at commit 79d4d0b on the first sample of the run above, holds both gates. The bench printed −1.870 mV, and the search's bracket is −1.917 mV to −1.901 mV, 0.031 mV away after eight trials. The same run at 5 ps reads −1.885 mV, 0.015 mV from the bench's 40 ps. The hand reading, 31.41 ps over 16.54 ps/mV, gives −1.899 mV, 1.5 % from the bench. The two-point form reads −1.810 mV at ±2 mV and −1.654 mV at ±10 mV, so the shortcut lies 0.060 mV and 0.216 mV beyond it and nearer the search. The part of the lines' time difference that the multiplexers and the detector add is not linear over ±10 mV: in scratch runs of the first sample (40 ps, straight-line reading, not committed) it was 25.2 ps at +10 mV, 24.6 ps at 0 mV and 17.6 ps at −10 mV, while the taps' difference stayed linear, so the chord through ±10 mV misses the zero by about 0.2 mV in mode 7. In mode 1 the same scratch runs found the slope of the lines' difference within 3 % of 2.95 ps/mV from −30 mV to +30 mV, and the chord through ±10 mV within 0.02 mV of the zero read from them. No search at the outputs was run in mode 1.
+
+The quarter-width fault (tests/faults/quarter_width.patch, [[fault]] quarter_width) draws mst of stage 1 of the p line at a quarter of its width (0.615 um) in the layout of tdc_comparator only, so the schematic, the other fifteen starving devices and the stand-alone delay_stage keep their sizes. `signoff run signoff/comparator.toml --only faults` at commit f395dab with the fault entry added (the bench of commit a67f1ef, read with a straight line) caught it. Its 40 samples at tt printed 40 different finite offsets from 68.3 mV to 93.5 mV (mean 83.1 mV, σ 6.19 mV), from time differences of about −1.2 ns to −1.5 ns at the lines, and offset_m7 failed on its figure of 101.6 mV. The faulted samples took 30,574 Newton iterations and 572 s of ngspice CPU, against the 25,000 of the fault's line, because the late p line lengthens every run by about 1.3 ns. The same build also fails lvs:tdc_comparator and the mirror-image test of tests/test_views.py, which the fault entry does not name.
+
+The fault's runs exceed their line, and with the ctl swap's 24,282 iterations the faults line of 50,000 by about 10 %. Each step of a faulted run is held by tmax, so the cost falls with the step. Three changes were measured on the first faulted sample and on the first sample at tt (scratch runs at commit 79d4d0b, not committed). A 50 ps step cut the faulted session from 685 to 561 iterations, which still leaves the 40 samples near 26,000 with their operating points, and moved the tt sample's reading 0.050 mV from 5 ps. A 60 ps step cut it to 482 (about 23,000 for 40 samples), and moved the tt sample 0.059 mV, past the 0.05 mV that the case holds. Finding the operating point by source stepping instead of gmin stepping saves about 50 iterations per sample and is in the bench. The step stays at 40 ps, and the line stays missed.
