@@ -157,6 +157,20 @@ def sources(vdd, noise=None):
             "xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator"]
 
 
+def operating_control(record=OPERATING):
+    """The control lines of a deck that writes its operating point to record, to the deck's end."""
+    return [".control",
+            "set num_threads=1",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            "op",
+            "rusage totiter",
+            f"wrdata {record} all",
+            "quit",
+            ".endc",
+            ".end", ""]
+
+
 def operating_deck(header, netlist, vdd):
     return "\n".join([
         "* tdc_comparator noise bench: operating point with clk low, for the noisy runs' nodeset",
@@ -165,16 +179,7 @@ def operating_deck(header, netlist, vdd):
         ".option noopiter noinit",
         f".param dv={SMALL_MV:g}m",
         *sources(vdd),
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "op",
-        "rusage totiter",
-        f"wrdata {OPERATING} all",
-        "quit",
-        ".endc",
-        ".end", ""])
+        *operating_control()])
 
 
 def nodeset(text, source=OPERATING):

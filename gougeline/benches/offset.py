@@ -131,16 +131,7 @@ def operating_deck(header, netlist, vdd, mode, sizes, options=OPERATING_OPTIONS[
         f".option {options}",
         ".param dv=0",
         *sources(vdd, mode, sizes),
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "op",
-        "rusage totiter",
-        f"wrdata {OPERATING} all",
-        "quit",
-        ".endc",
-        ".end", ""])
+        *noise.operating_control(OPERATING)])
 
 
 def record_name(index):
