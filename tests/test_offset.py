@@ -253,3 +253,52 @@ def test_corner_data_without_a_gain_fails(comparator_sizing):
     del comparator_sizing["predictions"]["corners"]["tt"]["modes"]["7"]["gain_ps_per_mv"]
     with pytest.raises(offset.OffsetError):
         offset.corner_data(comparator_sizing, "tt", 7)
+
+
+# operating point
+
+def fake_ngspice(outcomes, calls):
+    """An ngspice stand-in that fails or writes an operating point, in the order of outcomes."""
+    def run(folder, deck, log):
+        calls.append(deck)
+        if deck == "session.sp":
+            return "", 100, 1.0
+        if outcomes[len(calls) - 1] == "fail":
+            failure = offset.noise.NoiseError(f"{deck}: ngspice exited 1")
+            failure.spent = (300, 2.0)
+            raise failure
+        (folder / offset.OPERATING).write_text("v(xdut.a) v(xdut.b)\n0.5 1.2\n")
+        return "", 90, 1.5
+    return run
+
+
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "ihp-sg13g2/libs.tech/ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    run = tmp_path / "run"
+    run.mkdir()
+    return run
+
+
+def test_a_failed_operating_point_is_tried_again_by_gmin_stepping_and_counted(environment, monkeypatch):
+    calls = []
+    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["fail", "ok"], calls))
+    sizes = {"n": (1.0, 0.13, 1), "p": (2.0, 0.13, 1)}
+    iterations, cpu = offset.simulate(environment, "h", "c", VDD, TT7, offset.FORMS[7], sizes)
+    assert calls == ["operating1.sp", "operating2.sp", "session.sp"]
+    assert (iterations, cpu) == (300 + 90 + 100, 2.0 + 1.5 + 1.0)
+    assert "gminsteps=0" in (environment / "operating1.sp").read_text()
+    assert "gminsteps" not in (environment / "operating2.sp").read_text()
+    assert ".nodeset v(xdut.a)=0.5" in (environment / offset.NODESET).read_text()
+
+
+def test_an_operating_point_that_fails_both_ways_fails_the_sample(environment, monkeypatch):
+    calls = []
+    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["fail", "fail"], calls))
+    sizes = {"n": (1.0, 0.13, 1), "p": (2.0, 0.13, 1)}
+    with pytest.raises(offset.OffsetError, match="no operating point"):
+        offset.simulate(environment, "h", "c", VDD, TT7, offset.FORMS[7], sizes)
+    assert "session.sp" not in calls
