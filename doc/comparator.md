@@ -602,7 +602,7 @@ The simulated sigma is 1.5 to 2.2 times the prediction. At the last tap, where t
 
 `make offset-case` (gougeline/checks/offsetcase.py) reads the first offset_m7 sample at tt again and writes tests/cases/offset/sample.json, which tests/test_offsetcase.py holds. A search on the decision at the outputs, each trial a run at 20 ps that goes on until an output rises, halves a bracket around the bench's figure until it is 0.02 mV wide. The bench's figure must lie within 0.1 mV of the bracket, and the shortcut at 40 ps within 0.05 mV of the same run at 5 ps. The case also records the two-point form at ±10 mV and ±2 mV. The test computes the sample's offset by hand from the two record points around each line's rise, over the tap-7 gain of 16.54 ps/mV that the noise bench measured at tt in the .ci/run at commit 555aa0c, and holds it within 5 % of the bench. The gain of 20.5 ps/mV of the planning probe belongs to an earlier sizing.
 
-The case, written at commit 79d4d0b on the first sample of the run above, holds both gates. The bench printed −1.870 mV, and the search's bracket is −1.917 mV to −1.901 mV, 0.031 mV away after eight trials. The same run at 5 ps reads −1.885 mV, 0.015 mV from the bench's 40 ps. The hand reading, 31.41 ps over 16.54 ps/mV, gives −1.899 mV, 1.5 % from the bench. The two-point form reads −1.810 mV at ±2 mV and −1.654 mV at ±10 mV, so the shortcut lies 0.060 mV and 0.216 mV beyond it and nearer the search. The part of the lines' time difference that the multiplexers and the detector add is not linear over ±10 mV: in scratch runs of the first sample (40 ps, straight-line reading, not committed) it was 25.2 ps at +10 mV, 24.6 ps at 0 mV and 17.6 ps at −10 mV, while the taps' difference stayed linear, so the chord through ±10 mV misses the zero by about 0.2 mV in mode 7. In mode 1 the same scratch runs found the slope of the lines' difference within 3 % of 2.95 ps/mV from −30 mV to +30 mV, and the chord through ±10 mV within 0.02 mV of the zero read from them. No search at the outputs was run in mode 1.
+The case, written at commit 79d4d0b (with the documents and the fault entry not yet committed, which the case records as uncommitted changes) on the first sample of the run above, holds both gates. The bench printed −1.870 mV, and the search's bracket is −1.917 mV to −1.901 mV, 0.031 mV away after eight trials. The same run at 5 ps reads −1.885 mV, 0.015 mV from the bench's 40 ps. The hand reading, 31.41 ps over 16.54 ps/mV, gives −1.899 mV, 1.5 % from the bench. The two-point form reads −1.810 mV at ±2 mV and −1.654 mV at ±10 mV, so the shortcut lies 0.060 mV and 0.216 mV beyond it and nearer the search. The part of the lines' time difference that the multiplexers and the detector add is not linear over ±10 mV: in scratch runs of the first sample (40 ps, straight-line reading, not committed) it was 25.2 ps at +10 mV, 24.6 ps at 0 mV and 17.6 ps at −10 mV, while the taps' difference stayed linear, so the chord through ±10 mV misses the zero by about 0.2 mV in mode 7. In mode 1 the same scratch runs found the slope of the lines' difference within 3 % of 2.95 ps/mV from −30 mV to +30 mV, and the chord through ±10 mV within 0.02 mV of the zero read from them. No search at the outputs was run in mode 1.
 
 The quarter-width fault (tests/faults/quarter_width.patch, [[fault]] quarter_width) draws mst of stage 1 of the p line at a quarter of its width (0.615 um) in the layout of tdc_comparator only, so the schematic, the other fifteen starving devices and the stand-alone delay_stage keep their sizes. `signoff run signoff/comparator.toml --only faults` at commit f395dab with the fault entry added (the bench of commit a67f1ef, read with a straight line) caught it. Its 40 samples at tt printed 40 different finite offsets from 68.3 mV to 93.5 mV (mean 83.1 mV, σ 6.19 mV), from time differences of about −1.2 ns to −1.5 ns at the lines, and offset_m7 failed on its figure of 101.6 mV. The faulted samples took 30,574 Newton iterations and 572 s of ngspice CPU, against the 25,000 of the fault's line, because the late p line lengthens every run by about 1.3 ns. The same build also fails lvs:tdc_comparator and the mirror-image test of tests/test_views.py, which the fault entry does not name.
 
