@@ -20,9 +20,7 @@ export PDK
 
 .PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case clean
 
-REDUCED := build/reduced/tdc_comparator.spice
-
-all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES) $(REDUCED)
+all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -67,12 +65,6 @@ $(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 
 $(BENCHES) &: $(SOURCES) gougeline/benches/templates/comparator_bench.sp.j2 $(ENVIRONMENT)
 	$(PYTHON) -m gougeline benches --out build/benches
-
-# the netlist that signoff simulates: Magic's RC extraction of tdc_comparator with the wire
-# resistors under 30 ohm shorted
-$(REDUCED): $(LAYOUTS) $(NETLISTS) gougeline/parasitics.py signoff/extraction.toml $(ENVIRONMENT)
-	signoff extract signoff/extraction.toml tdc_comparator
-	$(PYTHON) -m gougeline.parasitics build/extracted/tdc_comparator.spice $@
 
 # refresh the committed schematics and symbols, with those of the gates below the cells,
 # and the bench decks after a change of sizing or wiring
