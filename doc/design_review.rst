@@ -667,3 +667,28 @@ simulated. They are numbered on from the third round's table.
      - offset_sigma_m1 and offset_sigma_ratio at tt; the offset benches
        print the offset at the mode's last tap (offset_stages_mv) beside
        the lines'.
+   * - 12
+     - The comparator's simulation overruns the plan's time on two cores
+     - With the offset benches and the quarter-width fault, .ci/run under
+       ``taskset -c 0,1`` at commit 0f053a0 took 3,502 s (58.4 min; the
+       spec check 2,412 s, the faults check 566 s) against the plan's 52
+       minutes, on Magic's full RC extraction. Two simulations side by side
+       there cost about 16 ms per Newton iteration, where the plan took
+       11 ms, and the reset, kickback and drift benches are still to come.
+     - high
+     - None yet. The plan's next lever is a reduced RC netlist. Shorting
+       every wire resistor under a threshold was tried (commit fbc4350,
+       reverted in ec1641e). At 30 ohm it kept 478 of 1,280 nodes and all
+       1,678 fF, and an iteration cost a third, but it broke the lines'
+       mirror symmetry: resistors of mirrored pieces fall on either side
+       of the threshold. The nominal mode-7 offset at tt, −0.06 mV on the
+       full netlist, read −0.08, −0.89, +0.25, +0.37 and +0.01 mV at 10,
+       20, 30, 50 and 100 ohm, and every one of 40 mismatch samples moved
+       by +0.26 mV to +0.39 mV at 30 ohm (scratch runs of the offset
+       bench's decks on the reduced netlists, not committed). Only 100 ohm, which shorts all
+       but 8 resistors and so is no longer an RC netlist, kept the
+       symmetry, with the lines 1.7 % early. A reduction that keeps both
+       the resistance of every path and the symmetry (series resistors
+       merged through nodes of small capacitance) is needed.
+     - The two-core .ci/run, whose wall time the closing of each issue
+       records (gougeline/checks/budget.toml, ci_two_cores).
