@@ -126,7 +126,7 @@ def test_a_rerun_must_repeat_the_logged_count():
 
 def arguments(run, out, step_cases=CASES / "steps"):
     return ["--run", str(run), "--config", "comparator.toml", "--budget", "budget.toml", "--no-rerun",
-            "--steps", str(step_cases), "--out", str(out)]
+            "--steps", str(step_cases), "--offset-case", str(CASES / "offset" / "sample.json"), "--out", str(out)]
 
 
 def test_the_report_names_the_commit_and_the_unmeasured_figures(project, run, tmp_path):
@@ -147,10 +147,19 @@ def test_the_report_gives_each_chosen_step_with_its_error(project, run, tmp_path
     assert "## Steps" in text
     rows = {line.split(" | ")[0].removeprefix("| "): line for line in text.splitlines() if line.startswith("| ")}
     assert rows["decision"].startswith("| decision | 20p | lines ")
-    assert rows["time differences (noise and offset)"].startswith("| time differences (noise and offset) | 20p | tap 7 ")
+    assert rows["time differences (noise)"].startswith("| time differences (noise) | 20p | tap 7 ")
+    assert rows["offset (mode 7, tests/cases/offset)"].startswith("| offset (mode 7, tests/cases/offset) | 40p | offset +0.015 mV")
     assert "| function | 100p | winner outp in the finding-5 cycle" in text
     # on the sizing of the committed case 200 ps keeps outp but moves the lines by 14.5 ps
     assert "| refused | 200p | winner outp in the finding-5 cycle, its lines 14.512 ps off" in text
+
+
+def test_a_missing_offset_case_fails(project, run, tmp_path):
+    out = tmp_path / "cost.md"
+    words = arguments(run, out)
+    words[words.index("--offset-case") + 1] = str(tmp_path / "none.json")
+    assert cost.main(words) == 2
+    assert not out.exists()
 
 
 def test_the_steps_quoted_are_those_of_the_case():

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gougeline import revision
-from gougeline.checks import steps
+from gougeline.checks import offsetcase, steps
 
 BUDGET = Path(__file__).with_name("budget.toml")
 STEP_CASES = ("reference", "finding5")
@@ -534,8 +534,8 @@ def derivation(budget, limit):
             f"{fit:,.0f} iterations at {ms:.2f} ms each ({basis}), {verdict}.")
 
 
-def load_step_cases(folder):
-    """The committed step cases that the report quotes."""
+def load_step_cases(folder, offset_case=None):
+    """The committed step cases that the report quotes, with the offset case where one is named."""
     found = {}
     for name in STEP_CASES:
         path = Path(folder) / f"{name}.json"
@@ -545,6 +545,11 @@ def load_step_cases(folder):
             raise CostError(f"{path}: no step case; run `make step-case`") from None
         except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
             raise CostError(f"{path}: unreadable ({err})") from None
+    if offset_case is not None:
+        try:
+            found["offset"] = offsetcase.load(offset_case)
+        except offsetcase.OffsetCaseError as err:
+            raise CostError(str(err)) from None
     return found
 
 
@@ -586,10 +591,17 @@ def steps_section(cases):
          f"lines {worst_step_error(reference, chosen['decision'], 'line_ps'):.3f} ps "
          f"(at most {steps.LINE_ERROR_PS:g}), decision {worst_step_error(reference, chosen['decision'], 'decision_ps'):.2f} ps "
          f"(at most {steps.DECISION_ERROR_PS:g})", iterations_at(reference, chosen["decision"])),
-        ("time differences (noise and offset)", chosen["time_difference"],
+        ("time differences (noise)", chosen["time_difference"],
          f"tap 7 {worst_step_error(reference, chosen['time_difference'], 'tap_ps'):.3f} ps "
          f"(at most {steps.TAP_ERROR_PS:g})", iterations_at(reference, chosen["time_difference"])),
     ]
+    if "offset" in cases:
+        case = cases["offset"]
+        step = case["bench"]["step"]
+        error = case["shortcut_mv"][step] - case["shortcut_mv"]["5p"]
+        rows.append(("offset (mode 7, tests/cases/offset)", step,
+                     f"offset {error:+.3f} mV (at most {offsetcase.STEP_ERROR_MV:g}), read with a cubic, "
+                     f"of sample {case['seed']} at {case['corner']}", "not in the case"))
     for bench in ("function", "modes"):
         step = chosen[bench]
         rows.append((bench, step,
@@ -733,6 +745,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=jobs_count, default=2, help="re-runs at a time")
     parser.add_argument("--no-rerun", action="store_true", help="count the iterations only")
     parser.add_argument("--steps", default="tests/cases/steps", help="folder of the committed step cases")
+    parser.add_argument("--offset-case", default=str(offsetcase.CASE), help="the committed offset case")
     parser.add_argument("--out", default="doc/cost.md")
     args = parser.parse_args(argv)
     jobs = None if args.no_rerun else args.jobs
@@ -740,7 +753,7 @@ def main(argv=None):
     try:
         budget = load_budget(args.budget)
         project = load_project(args.config)
-        cases = load_step_cases(args.steps)
+        cases = load_step_cases(args.steps, args.offset_case)
         result = count(budget, project, args.run, None if args.no_rerun else args.copies, args.jobs)
         text = report(result, budget, project, args.run, revision.commit(), jobs, cases)
     except (CostError, revision.RevisionError) as err:

@@ -29,7 +29,8 @@ STEPS = {
     "function": "100p",
     # delay and energy of each mode against a row of 30 %
     "modes": "100p",
-    # time differences at the taps and lines, for the noise and offset benches
+    # time differences at the taps and lines, for the noise bench; the offset benches hold their
+    # own step against 5 ps in tests/cases/offset
     "time_difference": "20p",
 }
 
