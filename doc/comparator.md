@@ -596,6 +596,8 @@ The figures below are from `signoff sim signoff/comparator.toml offset_m7 --samp
 | 7 | ff_hot | −1.748 | 4.060 | 13.93 | 15 mV | 3.845 | 1.881 | 20,416 |
 | 1 | tt | −3.574 | 10.455 | 34.94 | none | 7.184 | 4.986 | 16,234 |
 
+The signoff run of `taskset -c 0,1 .ci/run` at commit 0f053a0 gave the same figures within 0.04 mV: offset_m7 10.80 mV at tt, offset_m7_extremes 9.66 mV at ss_cold and 13.97 mV at ff_hot, offset_sigma_m7 3.162 mV and offset_sigma_m1 10.456 mV. All rows are simulated on Magic's full RC extraction.
+
 offset_m7 is met at tt with 28 % to spare, and offset_m7_extremes at ss_cold and ff_hot, where ff_hot leaves 7 % against the 10 % that the sizing asked. offset_sigma_ratio is 10.455/3.162 = 3.31 against the goal of at least 1.8. The four lines took 97,916 Newton iterations against the 110,000 of the offset line, and 478, 658, 437 and 353 s of ngspice CPU with other runs beside them. With 40 samples the standard error of a sigma is about 11 %, and the figures repeat exactly from run to run, since the seeds are fixed.
 
 The simulated sigma is 1.5 to 2.2 times the prediction. At the last tap, where the multiplexers do not count, it is already 1.4 to 2.0 times, so the stages spread more than the threshold of mst alone gives. The kit's mismatch also moves the mobility, width and length of every device, and the second inverter's switching point, which refers to the input through the stage's gain and so counts most at ff_hot, where the gain is lowest. The multiplexers add √(σ_lines² − σ_tap²), 1.1 mV to 1.3 mV in mode 7 and 7.6 mV in mode 1, where one stage's gain refers them to the input. The first sample at tt has a skew of 23 ps between the two multiplexer paths in mode 7 and 39 ps in mode 1, against 1 ps or less in the nominal comparator. The law leaves both out (doc/design_review.rst, found while sizing, findings 10 and 11). The nominal comparator has a mode-7 offset of −0.06 mV and a mode-1 offset of −0.16 mV at tt (the lines' time difference at ΔV_in = 0, scratch runs at commit 555aa0c that are not committed), so the means of −1.1 mV to −1.7 mV belong to these 40 draws, which are the same at every corner.
