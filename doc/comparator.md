@@ -608,4 +608,4 @@ The case, written at commit 79d4d0b (with the documents and the fault entry not 
 
 The quarter-width fault (tests/faults/quarter_width.patch, [[fault]] quarter_width) draws mst of stage 1 of the p line at a quarter of its width (0.615 um) in the layout of tdc_comparator only, so the schematic, the other fifteen starving devices and the stand-alone delay_stage keep their sizes. `signoff run signoff/comparator.toml --only faults` at commit f395dab with the fault entry added (the bench of commit a67f1ef, read with a straight line) caught it. Its 40 samples at tt printed 40 different finite offsets from 68.3 mV to 93.5 mV (mean 83.1 mV, σ 6.19 mV), from time differences of about −1.2 ns to −1.5 ns at the lines, and offset_m7 failed on its figure of 101.6 mV. The faulted samples took 30,574 Newton iterations and 572 s of ngspice CPU, against the 25,000 of the fault's line, because the late p line lengthens every run by about 1.3 ns. The same build also fails lvs:tdc_comparator and the mirror-image test of tests/test_views.py, which the fault entry does not name.
 
-The fault's runs exceed their line, and with the ctl swap's 24,282 iterations the faults line of 50,000 by about 10 %. Each step of a faulted run is held by tmax, so the cost falls with the step. Three changes were measured on the first faulted sample and on the first sample at tt (scratch runs at commit 79d4d0b, not committed). A 50 ps step cut the faulted session from 685 to 561 iterations, which still leaves the 40 samples near 26,000 with their operating points, and moved the tt sample's reading 0.050 mV from 5 ps. A 60 ps step cut it to 482 (about 23,000 for 40 samples), and moved the tt sample 0.059 mV, past the 0.05 mV that the case holds. Finding the operating point by source stepping instead of gmin stepping saves about 50 iterations per sample and is in the bench. The step stays at 40 ps, and the line stays missed.
+The fault's runs exceed their line. In the two-core .ci/run at commit 0f053a0 they took 30,846 iterations and the ctl swap's 24,186, 55,032 against the faults line of 50,000 (doc/cost.md). Each step of a faulted run is held by tmax, so the cost falls with the step. Three changes were measured on the first faulted sample and on the first sample at tt (scratch runs at commit 79d4d0b, not committed). A 50 ps step cut the faulted session from 685 to 561 iterations, which still leaves the 40 samples near 26,000 with their operating points, and moved the tt sample's reading 0.050 mV from 5 ps. A 60 ps step cut it to 482 (about 23,000 for 40 samples), and moved the tt sample 0.059 mV, past the 0.05 mV that the case holds. Finding the operating point by source stepping instead of gmin stepping saves about 50 iterations per sample and is in the bench. The step stays at 40 ps, and the line stays missed.
