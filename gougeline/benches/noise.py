@@ -143,15 +143,15 @@ def probe(name):
     return function.PROBES.get(name, f"v(xdut.{name})")
 
 
-def sources(vdd, noise=None):
-    """Supplies, clk rising once from low, mode 7, and the inputs at V_com ± dv/2, with the
-    noise written into the input sources themselves."""
+def sources(vdd, noise=None, mode=TAPS):
+    """Supplies, clk rising once from low, the mode's set bits, and the inputs at V_com ± dv/2,
+    with any noise written into the input sources themselves."""
     tail = f" trnoise({noise.amplitude_v:.6g} {noise.interval_s:.6g} 0 0)" if noise else ""
     rise = CLK_START_NS + EDGE_NS
     return [f"vdd vdd 0 {vdd:g}",
             "vss vss 0 0",
             f"vclk clk 0 pwl(0 0 {CLK_START_NS:g}n 0 {rise:g}n {vdd:g})",
-            *(f"vset{bit} set{bit} 0 {vdd:g}" for bit in range(3)),
+            *(f"vset{bit} set{bit} 0 {vdd if (mode >> bit) & 1 else 0:g}" for bit in range(3)),
             f"vinp vinp 0 dc {{{VCOM:g}+dv/2}}{tail}",
             f"vinn vinn 0 dc {{{VCOM:g}-dv/2}}{tail}",
             "xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator"]

@@ -16,7 +16,6 @@ from gougeline.benches import clock, function, noise
 
 TAPS = function.TAPS
 SIDES = function.SIDES
-VCOM = function.VCOM
 RANGE_MV = 250.0
 DESIGN = "design/comparator.json"
 # Read with a cubic through four points, 40 ps kept the mode-7 offset of the first sample
@@ -27,7 +26,6 @@ DESIGN = "design/comparator.json"
 TSTEP = "40p"
 STOP = 0.9
 CLK_START_NS = noise.CLK_START_NS
-EDGE_NS = clock.EDGE_NS
 # a run whose lines have not both risen by this many times the mode's predicted delay at the
 # corner is stopped; its sample prints nan
 BOUND = 10.0
@@ -99,16 +97,9 @@ def probe(name):
 
 
 def sources(vdd, mode, sizes):
-    """Supplies, clk rising once from low, the mode's set bits, the inputs at V_com ± dv/2 and
-    an inverter of the logic drive size on each output."""
-    rise = CLK_START_NS + EDGE_NS
-    found = [f"vdd vdd 0 {vdd:g}",
-             "vss vss 0 0",
-             f"vclk clk 0 pwl(0 0 {CLK_START_NS:g}n 0 {rise:g}n {vdd:g})",
-             *(f"vset{bit} set{bit} 0 {vdd if (mode >> bit) & 1 else 0:g}" for bit in range(3)),
-             f"vinp vinp 0 dc {{{VCOM:g}+dv/2}}",
-             f"vinn vinn 0 dc {{{VCOM:g}-dv/2}}",
-             "xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator"]
+    """The noise bench's sources without noise, in the mode, and an inverter of the logic drive
+    size on each output."""
+    found = noise.sources(vdd, mode=mode)
     for side in SIDES:
         for kind, rail in (("p", "vdd"), ("n", "vss")):
             width, length, fingers = sizes[kind]
@@ -293,6 +284,16 @@ def difference(times):
     return times["n"] - times["p"]
 
 
+def slope(points):
+    """The time difference's slope through two points, in s per mV."""
+    if len(points) != 2:
+        raise OffsetError(f"{len(points)} runs, where the estimator takes one or two")
+    (first_mv, first), (second_mv, second) = sorted(points)
+    if first_mv == second_mv:
+        raise OffsetError(f"both runs are at {first_mv:g} mV")
+    return (second - first) / (second_mv - first_mv)
+
+
 def zero_mv(points, gain_s_per_v):
     """The input difference, in mV, at which the time difference vanishes: the time difference
     at 0 mV over the gain for one point, the zero of the line through two points. nan where a
@@ -302,15 +303,11 @@ def zero_mv(points, gain_s_per_v):
     if len(points) == 1:
         (difference_mv, delta), = points
         return difference_mv - delta / gain_s_per_v * 1e3
-    if len(points) != 2:
-        raise OffsetError(f"{len(points)} runs, where the estimator takes one or two")
-    (first_mv, first), (second_mv, second) = sorted(points)
-    if first_mv == second_mv:
-        raise OffsetError(f"both runs are at {first_mv:g} mV")
-    slope = (second - first) / (second_mv - first_mv)
-    if not slope > 0:
+    rate = slope(points)
+    if not rate > 0:
         return math.nan
-    return first_mv - first / slope
+    first_mv, first = min(points)
+    return first_mv - first / rate
 
 
 @dataclass(frozen=True)
@@ -329,8 +326,7 @@ def estimate(arrivals, corner):
     unbounded = zero_mv(line_points, corner.gain_s_per_v)
     stages = zero_mv(tap_points, corner.gain_s_per_v)
     if len(line_points) == 2 and all(delta is not None for _, delta in line_points):
-        (first_mv, first), (second_mv, second) = sorted(line_points)
-        gain = (second - first) / (second_mv - first_mv) * 1e12
+        gain = slope(line_points) * 1e12
     else:
         gain = corner.gain_s_per_v * 1e9
     missing = tuple(f"line{side} at {item.difference_mv:+g} mV" for item in arrivals for side in SIDES
