@@ -18,9 +18,11 @@ BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/mod
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case clean
 
-all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
+REDUCED := build/reduced/tdc_comparator.spice
+
+all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES) $(REDUCED)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -65,6 +67,15 @@ $(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 
 $(BENCHES) &: $(SOURCES) gougeline/benches/templates/comparator_bench.sp.j2 $(ENVIRONMENT)
 	$(PYTHON) -m gougeline benches --out build/benches
+
+# the netlist that signoff simulates: Magic's RC extraction of tdc_comparator, reduced
+$(REDUCED): $(LAYOUTS) $(NETLISTS) gougeline/parasitics.py signoff/extraction.toml $(ENVIRONMENT)
+	signoff extract signoff/extraction.toml tdc_comparator
+	$(PYTHON) -m gougeline.parasitics build/extracted/tdc_comparator.spice $@
+
+# the reduced netlist against Magic's full extraction at tt, into tests/cases/reduction
+reduction-case: all
+	$(PYTHON) -m gougeline.checks.reductioncase
 
 # refresh the committed schematics and symbols, with those of the gates below the cells,
 # and the bench decks after a change of sizing or wiring
