@@ -40,11 +40,12 @@ Findings of the plan
        round, finding 1).
      - ``python -m gougeline characterise --corners tt --jobs 1`` times one
        extracted transition of delay_stage: 0.34 s to 0.44 s of CPU at a
-       tstep of 20 ps and 1.13 s to 1.23 s at 5 ps (doc/comparator.md,
-       Measured figures). make cost counts the Newton iterations of every
-       bench run of a signoff run against the lines of the time budget
-       (fourth round, finding 1). The wall time of CI on two cores is not
-       measured yet.
+       tstep of 20 ps and 1.13 s to 1.23 s at 5 ps on the hand-sized stage
+       of commit 36fc93a (tdc_comparator, Measured figures). make cost
+       counts the Newton iterations of every bench run of a signoff run
+       against the lines of the time budget (fourth round, finding 1). CI
+       on two cores took 58.4 minutes at commit 0f053a0 (Simulation cost),
+       over the plan's 52 (Found while sizing, finding 12).
    * - 2
      - Probit noise is too coarse and does not repeat
      - 200 decisions give a standard error of 12 %. With a perfect model,
@@ -54,8 +55,12 @@ Findings of the plan
      - The time difference at the taps is taken over 100 cycles or more
        (7 % standard error), and mode-7 noise is sized for 100 uV or less.
        Probit stays as a second method at one point.
-     - A test of jitter against probit at mode 1 and tt, not built yet
-       (unbuilt:tests:jitter-against-probit).
+     - make noise-case writes tests/cases/noise/probit.json, which
+       tests/test_noisecase.py holds: a probit fit over 1,200 mode-1
+       decisions at tt against the noise bench's estimator, at schematic
+       level. On the design file of commit fec1982 the probit gave
+       264.6 uV ± 10.9 uV against the estimator's 293.8 uV ± 6.9 uV, 2.26
+       combined standard errors apart (tdc_comparator, Own checks).
    * - 3
      - The modes bench clocked at F_max makes no decision
      - At ss_cold mode 7 takes about 32 ns, so a clock at F_max with 50 %
@@ -68,9 +73,10 @@ Findings of the plan
        the low phase as in fourth round, finding 4.
      - The modes bench (benches/modes.sp, post script
        gougeline/benches/modes.py) runs modes 1 to 7 at ±10 mV at three
-       corners, with the clock of fourth round, finding 4. Its figures in
-       tdc_comparator, Modes of tdc_comparator, were taken at commit
-       7e3a842 with the earlier clock, 20 ns high and 20 ns low.
+       corners, with the clock of fourth round, finding 4. It first ran at
+       commit 7e3a842 with the earlier clock, 20 ns high and 20 ns low. The
+       figures in tdc_comparator, Modes of tdc_comparator, were taken at
+       commit fec1982 with the present clock.
    * - 4
      - The ctl[3] and ctl[5] swap is reported as an error, not a catch
      - The swap stops modes 3 and 4 at stage 3. A post script that exits
@@ -91,7 +97,10 @@ Findings of the plan
        signoff run of .ci/run at commit db94b4c the faults check caught it
        by spec:delay_prediction at tt, ss_cold and ff_hot: modes 3 and 4
        printed nan at each corner, and the other modes' delay errors stayed
-       within 0.15 percentage points of the clean run's.
+       within 0.15 percentage points of the clean run's, in 8,125, 8,238
+       and 7,919 Newton iterations. That run was on the sizing before
+       commit fec1982, and the run at commit 843cbc7 caught it again on the
+       present sizing (tdc_comparator, Modes of tdc_comparator).
    * - 5
      - trnoise cannot be placed at each starving gate
      - signoff simulates the flat extracted netlist, in which all starving
@@ -99,8 +108,12 @@ Findings of the plan
      - high
      - One trnoise source is placed in series with each input port, with
        the density of one device. Each stage samples it in its own window.
-     - A schematic-level test of per-gate against per-port sources within
-       10 %, not built yet (unbuilt:tests:trnoise-placement).
+     - make noise-case writes tests/cases/noise/placement.json, which
+       tests/test_noisecase.py holds within 10 %: the noise bench's plan at
+       tt with the source in each input port and with fourteen sources, one
+       at each starving gate. On the design file of commit fec1982 the two
+       gave 109.29 uV ± 1.49 % and 109.02 uV ± 1.48 %, 0.25 % apart
+       (tdc_comparator, Own checks).
    * - 6
      - The trnoise sizing test fails by construction
      - ngspice interpolates trnoise linearly, so its density is
@@ -110,8 +123,12 @@ Findings of the plan
      - The Welch estimate is held to the sinc⁴ shape up to 0.1/NT, and NA
        to the thermal plateau of .noise. Flicker noise is left out, and the
        datasheet is to state it.
-     - The noise sizing test, not built yet
-       (unbuilt:tests:trnoise-density, unbuilt:checks:noise-sizing).
+     - ``python -m gougeline.checks.noisesource`` holds each corner's
+       source to S_v and T_w/10, and at tt a simulated source's Welch
+       density to the sinc⁴ shape within 10 % per bin and its plateau to
+       S_v within 5 % (tests/test_noisesource.py). In the run of .ci/run at
+       commit 843cbc7 the worst bin lay +1.8 % off the shape and the
+       plateau +0.7 % off S_v (tdc_comparator, Own checks).
    * - 7
      - Mode-7 energy at ff_hot is crowbar current
      - A slowly falling node drives a plain inverter. A probe gave 455 fJ
@@ -119,8 +136,9 @@ Findings of the plan
        and a C·V² law misses by 600 %.
      - high
      - delay_stage limits the second inverter's current with mn2, a narrow
-       long-channel NMOS (L 1 um, W 0.3 um before the sizing and 1.19 um
-       after it) whose gate is node a alone.
+       long-channel NMOS (L 1 um, W 0.3 um before the sizing, 1.19 um on
+       the sizing of commit 7e3a842 and 0.75 um since commit fec1982) whose
+       gate is node a alone.
        The option of starving it with the line's input is removed (second
        review, case 3). E_stage is taken from a simulated supply charge per corner,
        E(7) at ff_hot is a sizing constraint, and the starving W/L is sized
@@ -131,7 +149,11 @@ Findings of the plan
        ff_hot included, for the rows energy_m7 and energy_prediction. At
        commit 7e3a842, with the earlier clock, energy_m7 was 3.15 pJ at
        ff_hot against the 5 pJ limit, and energy_prediction held within
-       ±30 % at every corner (tdc_comparator, Modes of tdc_comparator).
+       ±30 % at every corner. At commit fec1982 energy_m7 is 2.761 pJ at
+       ff_hot (tdc_comparator, Modes of tdc_comparator). At commit 36fc93a,
+       with the hand sizes, a schematic-level probe with mn2 replaced by a
+       2 um/0.13 um device took 173 fJ per cycle at ff_hot against 89 fJ
+       for the 0.3 um/1 um mn2.
    * - 8
      - The VGA gain law leaves out r_o and g_mb
      - With g_m·r_o of 12 to 27, an 18 dB pair reads 2.3 dB to 4.7 dB below
@@ -153,7 +175,10 @@ Findings of the plan
        values that vary.
      - The quarter-width fault ([[fault]] quarter_width). Its six samples
        in ``signoff sim`` gave 71 mV to 90 mV, and offset_m7 failed on its
-       figure (doc/comparator.md, Offset of tdc_comparator).
+       figure. In ``signoff run signoff/comparator.toml --only faults`` at
+       commit f395dab its 40 samples printed 68.3 mV to 93.5 mV, and
+       offset_m7 failed on 101.6 mV (tdc_comparator, Offset of
+       tdc_comparator).
    * - 10
      - The VGA's pending row would block every release
      - signoff judges a binding row only after extraction, so a VGA without
@@ -193,9 +218,10 @@ Second round
        the offset, and the detector's offset over N·A_t.
        tests/test_laws.py holds each law to a hand value and fails a value
        of twice or half of it. The benches set vinp and vinn to
-       V_com ± ΔV_in/2 (gougeline/benches/function.py). The noise_prediction
-       and offset rows are not built yet (comparator:spec:noise_prediction,
-       comparator:spec:offset_m7).
+       V_com ± ΔV_in/2 (gougeline/benches/function.py). The noise and
+       offset benches set the inputs the same way, and they judge
+       noise_prediction and the offset rows (tdc_comparator, Noise of
+       tdc_comparator and Offset of tdc_comparator).
    * - 2
      - The arbiter can decide again during reset
      - With vinp above vinn, outp is high. The clock falls and linep resets
@@ -236,12 +262,14 @@ Second round
      - delay_stage gates mn2 by node a alone, and the option of gating it
        with the input is removed. At ss_cold the extracted stage resets in
        0.49 ns to 0.52 ns for vin of 0.35 V, 0.6 V and 0.85 V, while its
-       starved delay runs from 41 ns to 0.51 ns
-       (tests/test_extracted_stage.py). The function bench steps the
-       input from +250 mV to −250 mV between two mode-7 cycles, and the
-       second decision followed the new sign on the extracted
-       tdc_comparator at tt, ss_cold and ff_hot (row function_errors, 0,
-       at commit 0a9fbbe).
+       starved delay runs from 41 ns to 0.51 ns, on an earlier sizing
+       (tests/test_extracted_stage.py). On the sizing of commit fec1982 it
+       resets in 0.310 ns to 0.312 ns, while its starved delay runs from
+       20.169 ns to 0.263 ns (tdc_comparator, Measured figures). The
+       function bench steps the input from +250 mV to −250 mV between two
+       mode-7 cycles, and the second decision followed the new sign on the
+       extracted tdc_comparator at tt, ss_cold and ff_hot (row
+       function_errors, 0, at commit 0a9fbbe).
    * - 4
      - The output common mode of the VGA drifts
      - A fixed bias through resistive loads puts the output near 0.48 V at
@@ -302,7 +330,8 @@ through the narrow NMOS of the second inverter, and found no fault in them.
        held to that F_max.
      - F_max per mode and corner from the law in gougeline/engine/laws.py,
        written by gougeline size into design/comparator.json with t_w = 1 ns
-       (50 MHz in mode 7 at ss_cold, doc/comparator.md, Laws and calibration;
+       (55.09 MHz in mode 7 at ss_cold on the sizing of commit fec1982,
+       tdc_comparator, Laws and calibration;
        tests/test_sizing.py checks it against t_d, t_w and t_reset by hand).
        The run at F_max and the datasheet are not built yet
        (unbuilt:make:retarget for the run at F_max,
@@ -349,7 +378,10 @@ Fourth round
 The drawn comparator proved far dearer to simulate than the plan assumed.
 One clock period of the function bench took 26 times the plan's 3 s per
 mode-7 cycle (make cost at commit 4435ecb), so the benches, their clocks and
-the time budget of the plan were rewritten. A fourth review read the changed
+the time budget of the plan were rewritten. On the comparator of commit
+d0a2369 a deck of one mode-7 cycle of 50 ns at +10 mV and tt, run by hand and
+not committed, had taken 102 s of ngspice CPU at a tstep of 20 ps with KLU,
+26 s at 100 ps and 17.6 s at 200 ps. A fourth review read the changed
 parts again, by hand, against the requirements, the plan, the documents of
 the built design and a planning probe of the extracted comparator's cost.
 Finding 6 came up while the plan was rewritten, before the review.
@@ -418,9 +450,17 @@ Finding 6 came up while the plan was rewritten, before the review.
        until stage 1 has enough samples. For every mode and corner three
        standard errors and the law's error must stay inside the 30 % of
        the row, which make noise-long checks.
-     - The noise bench in its short and long forms, not built yet
-       (unbuilt:benches:noise, comparator:spec:noise_prediction,
-       unbuilt:make:noise-long).
+     - The noise bench's short form at three corners in CI, with the gain
+       at ±10 mV, 14 mode-7 cycles and 25 runs stopped at tap 1, and make
+       noise-long. On the sizing of commit fec1982 the long form holds the
+       law's error and three short-form standard errors within 30 % in 20
+       of the 21 modes and corners (mode 2 at tt reaches 31.2 %), and it
+       bounds the chance that a CI run fails noise_prediction at 0.65 %
+       (tdc_comparator, Noise of tdc_comparator). An earlier allocation of
+       12 mode-7 cycles and 36 stage-1 runs gave noise_m7 of 79.7, 68.7 and
+       116.3 uV and noise_prediction from −12.5 % to +11.9 % in the run of
+       .ci/run at commit 843cbc7 under ``taskset -c 0,1``, and commit
+       b9000a2 moved the short form to 14 cycles and 25 runs.
    * - 4
      - A low phase sized to the reset alone lets set and the inputs change
        during reset
@@ -442,17 +482,30 @@ Finding 6 came up while the plan was rewritten, before the review.
        then waits 4.05 ns where set changed, the time the decoder's slowest
        output piece takes to settle within 10 % of vdd at ss_cold on the
        extracted comparator (tests/cases/steps/decoder.json, from make
-       step-case), and 0.2 ns where only the inputs changed
-       (tests/cases/steps/inputs.json). The modes bench closes a cycle's
-       energy window at the next change. tests/test_clock.py fails a change
+       step-case, 4.045 ns on the sizing before commit fec1982 and
+       4.032 ns on that of commit fec1982), and 0.2 ns where only the
+       inputs changed (tests/cases/steps/inputs.json). The modes bench
+       closes a cycle's energy window at the next change.
+       tests/test_clock.py fails a change
        of set and the inputs before the hold ends and a rise of clk before
        the decoder settles, each with the cycle named, and holds the
        committed decks to the predictions. tests/test_steps.py holds the
        waits to the committed cases, and tests/test_modes.py the energy
        window. The function and modes benches ran with this clock at three
-       corners (signoff sim at commit d46b3b0, in tdc_comparator, Function
-       of tdc_comparator and Modes of tdc_comparator): no function error
-       and no output in reset, and every modes row met.
+       corners (signoff sim at commit d46b3b0): no function error and no
+       output in reset, and every modes row met. They did again at commit
+       fec1982 (tdc_comparator, Function of tdc_comparator and Modes of
+       tdc_comparator). Under the earlier fixed clocks (commit be6465e) the
+       function deck, an 80 ns period high for 40 ns with set and the
+       inputs changed 20 ns after clk fell, simulated 1,720 ns, the modes
+       deck, 20 ns low and 20 ns high with set and the inputs changed
+       halfway through the low phase, 580 ns, and the decision deck, 10 ns
+       low and 10 ns high at a tstep of 10 ps, 50 ns. With this clock they
+       simulate 331.1 ns, 203.54 ns and 18.82 ns. Under the earlier clock
+       of commit 7e3a842 the modes bench's energy window closed 10 ns into
+       the low phase (30 ns in all), so it counted more leakage. At ff_hot
+       that run's energies were 1 % to 4 % above those of the clock of
+       commit d46b3b0, and energy_prediction reached +11.2 % in mode 1.
    * - 5
      - F_max rests on the mode-1 prediction, which is 22 % low
      - In mode 1 at ss_cold F_max = 1/(2·(2.214 ns + 1.0 ns)) is
@@ -464,7 +517,9 @@ Finding 6 came up while the plan was rewritten, before the review.
      - F_max is taken from the larger of the predicted and the measured
        t_d, and the run at F_max fails an output pulse shorter than t_w.
      - gougeline size still writes F_max from the predicted t_d alone
-       (155.6 MHz in mode 1 at ss_cold in design/comparator.json). The
+       (163.2 MHz in mode 1 at ss_cold in design/comparator.json at commit
+       fec1982, where the modes bench measured 2.553 ns against 2.064 ns
+       predicted). The
        measured t_d, the run at F_max of make retarget and the datasheet
        are not built yet (unbuilt:make:retarget,
        unbuilt:datasheet:comparator).
@@ -482,8 +537,9 @@ Finding 6 came up while the plan was rewritten, before the review.
        limit (6.5 ns) and the clock's rule for mode 1, and prints a
        decision past the limit as measured. tests/test_decision.py holds the
        rule, and tests/test_clock.py the committed deck. The decision bench
-       ran with it at three corners (signoff sim at commit d46b3b0, in
-       tdc_comparator, Decision of tdc_comparator).
+       ran with it at three corners (signoff sim at commit d46b3b0), and
+       again at commit fec1982, where the slowest decision took 2.868 ns at
+       ss_cold (tdc_comparator, Decision of tdc_comparator).
    * - 7
      - The trnoise interpolation loses more variance than the plan said
      - With NT = T_w/7 a window with sharp edges loses 6.7 % of its
@@ -492,9 +548,12 @@ Finding 6 came up while the plan was rewritten, before the review.
      - low
      - NT is a tenth of T_w at each corner, and the bench states the
        remaining bias of 4.7 % of the variance with its figures.
-     - The trnoise density test and the noise bench, not built yet
-       (unbuilt:tests:trnoise-density, unbuilt:checks:noise-sizing,
-       unbuilt:benches:noise).
+     - The sizing writes NT = T_w/10 for each corner, which
+       ``python -m gougeline.checks.noisesource`` holds (Findings of the
+       plan, finding 6). The noise bench prints the interpolation's bias,
+       about 0.47·NT/T_w of a window's variance (−2.4 % on the rms), beside
+       its figures, which it does not correct (tdc_comparator, Noise of
+       tdc_comparator).
    * - 8
      - The short form cannot see a small correlation between stages
      - At K = 33 the correlation of adjacent increments has a standard
@@ -503,7 +562,14 @@ Finding 6 came up while the plan was rewritten, before the review.
      - low
      - The long form checks that the stages are independent, with both
        estimators and the pooled correlation of all adjacent pairs.
-     - make noise-long, not built yet (unbuilt:make:noise-long).
+     - make noise-long checks that the mean adjacent correlation lies
+       within three of its standard errors of zero and that the spread at
+       each tap agrees with the estimator. On the sizing of commit fec1982
+       the mean correlations were +0.022, −0.012 and +0.004 at tt, ss_cold
+       and ff_hot, each with a standard error of 0.029, and the spread
+       agreed within −6.6 % to +8.0 % (tdc_comparator, Noise of
+       tdc_comparator). The short form exits non-zero when its mean
+       correlation lies beyond ±0.3.
 
 The review also found the following sound by its own reading and hand work:
 
@@ -517,19 +583,26 @@ The review also found the following sound by its own reading and hand work:
 - the detector's offsets of 0.04 mV in mode 7 and 0.3 mV in mode 1
 - the gaps between the stages' windows against 2·NT
 
-Of these the project's own figures bear out the two high phases. The decision
-bench's is 6.5 ns against 2.98 ns at ss_cold (tdc_comparator, Decision of
-tdc_comparator), and mode 1's is 3.22 ns at ss_cold against the 2.70 ns that
-the modes bench measured at commit 7e3a842. The other items rest on the
-review alone, since the quarter-width fault and the noise bench are not built.
-The ctl swap ran with the new clocks in the signoff run of .ci/run at commit
-db94b4c, where modes 3 and 4 printed nan at each corner, as the review said.
+When the review was made, the project's own figures bore out the two high
+phases. The decision bench's was 6.5 ns against 2.98 ns at ss_cold, and mode
+1's 3.22 ns at ss_cold against the 2.70 ns that the modes bench measured at
+commit 7e3a842. On the sizing of commit fec1982 they are 6.5 ns against
+2.868 ns and 3.07 ns against 2.553 ns (tdc_comparator, Decision of
+tdc_comparator and Modes of tdc_comparator). The ctl swap ran with the new
+clocks in the signoff run of .ci/run at commit db94b4c, where modes 3 and 4
+printed nan at each corner, as the review said. The quarter-width fault and
+the noise bench have since been built. The fault's 40 samples printed finite
+offsets of 68.3 mV to 93.5 mV that differ between samples, and the long form
+of the noise bench puts noise_m7 at ff_hot with three short-form standard
+errors at 132.4 uV (tdc_comparator, Offset of tdc_comparator and Noise of
+tdc_comparator). The detector's offsets and the gaps between the windows
+rest on the review alone.
 
 Found while sizing
 ------------------
 
-These came up while the sizing engine was built and its comparator was
-simulated. They are numbered on from the third round's table.
+These came up while the comparator was drawn and sized and its benches were
+run. They are numbered on from the third round's table.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +620,9 @@ simulated. They are numbered on from the third round's table.
        +10 mV, ff_hot) brings linep 21.6 ps ahead of linen at a tstep of
        5 ps. At 150 ps and 200 ps the extracted comparator lets outn win
        that cycle, while 5 ps, 20 ps and 100 ps give outp. A coarse step
-       can as well pass a decision that a fine one fails.
+       can as well pass a decision that a fine one fails. On the sizing of
+       commit 4a2fca4 the function bench at 200 ps counted one function
+       error, in that cycle.
      - high
      - The decision bench runs at 20 ps, and the function and modes
        benches at 100 ps (gougeline/checks/steps.py,
@@ -557,12 +632,17 @@ simulated. They are numbered on from the third round's table.
        50 ps run in every cycle at every corner, with the decision within
        57 ps.
      - tests/cases/steps/finding5.json, written by make step-case on the
-       extracted comparator of commit 580e4aa, runs that cycle from clk low
-       at 5, 20, 100, 150 and 200 ps. tests/test_steps.py holds that
-       100 ps gives outp with the lines within a quarter of their 5 ps
-       difference, and that 150 ps and 200 ps still show the fault, a wrong
-       winner or lines further off than at 100 ps. In the case both let
-       outn win. The function bench at three corners on the extracted
+       extracted comparator of commit 580e4aa and again on the sizing of
+       commit fec1982 (commit 493eaf9), runs that cycle from clk low at 5,
+       20, 100, 150 and 200 ps. tests/test_steps.py holds that 100 ps gives
+       outp with the lines within a quarter of their 5 ps difference, and
+       that 150 ps and 200 ps still show the fault, a wrong winner or lines
+       further off than at 100 ps. In the first case, on the sizing that
+       commit 49c45eb still held, both let outn win. On
+       the sizing of commit fec1982 the lines are 17.4 ps apart, 100 ps
+       keeps them within 2.5 ps, and 150 ps and 200 ps let outp win with
+       the lines 13.3 ps and 14.5 ps off (tdc_comparator, Own checks). The
+       function bench at three corners on the extracted
        comparator covers the whole sequence (tdc_comparator, Function of
        tdc_comparator).
    * - 6
@@ -580,15 +660,30 @@ simulated. They are numbered on from the third round's table.
    * - 7
      - The vdd port on the top rail favours the p line
      - The port was labelled on the top rail at the input end, so the n line's
-       first stage was fed through 69 ohm against the p line's 51 ohm. The p
+       first stage was fed through 69 ohm against the p line's 51 ohm (the
+       extracted Metal2 and Metal3 from the port to each mp2). The p
        line led by about 2.6 ps at tap 1 (0.85 mV at the input in mode 1 at
-       tt, 1.5 mV at ff_hot), and the decision bench let outp win at ff_hot
-       at −1 mV.
+       tt, and 1.5 mV at ff_hot, where A_t was then 1.7 ps/mV), and the
+       decision bench let outp win at ff_hot at −1 mV. On the sizing of
+       commit 4a2fca4 the function bench (at 50 ps) put tapp1 35.8 ps ahead
+       at +10 mV and tapn1 29.6 ps ahead at −10 mV at tt, 66.5 ps and
+       58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of
+       3 ps to 4 ps in favour of the p line, 0.6 mV to 1.8 mV at the input
+       in mode 1.
      - high
      - The vdd port is labelled halfway down the Metal3 join of the two
-       rails at the input end.
-     - The decision bench at three corners on the extracted comparator
-       (doc/comparator.md, Decision of tdc_comparator).
+       rails at the input end (commit cafb04d). Until commit 241e184 the
+       port was on the top rail.
+     - The decision bench on the sizing of commit 4a2fca4, with the clock
+       of 10 ns low and 10 ns high and a tstep of 10 ps
+       (``signoff sim signoff/comparator.toml decision -j 3``, after
+       make). With the top-rail feed (commit 34a98f4) it read 1.803 ns and
+       2.043 ns at +1 mV and −1 mV at tt, 2.865 ns and 3.244 ns at ss_cold,
+       and 1.348 ns and nan at ff_hot, where outp rose and outn did not.
+       With the feed halfway down the join (commit cafb04d) it read
+       1.850 ns and 1.840 ns, 2.979 ns and 2.962 ns, and 1.383 ns and
+       1.371 ns. On the comparator of commit fec1982 the residue of the
+       lines at tap 1 is 0.7 ps to 1.1 ps (tdc_comparator, Floorplan).
 
    * - 8
      - The noise law's window is too short
@@ -609,13 +704,23 @@ simulated. They are numbered on from the third round's table.
        A_t through ∫h. v_stage = √(S_v/(2·T_n)). T_n was 1.46, 1.27 and 1.61
        times T_w at tt, ss_cold and ff_hot. The stage was sized again with
        a noise_m7 margin of 25 %, three short-form standard errors and 7 %
-       for the law (commit fec1982).
+       for the law (commit fec1982), after commit f4c524d took T_n into the
+       calibration. The sizing before it (design/comparator.json at commit
+       7e3a842) averaged mst's noise over T_w with a margin of 15 % and
+       bound on noise_m7 at 127.0 uV, with mst 2.625 um, mcl 1.74 um and
+       mn2 1.19 um. With T_n 1.34 to 1.86 times T_w at the new sizes the
+       same load gives less noise by the law, so the new sizing took load
+       off node a in spite of the larger margin. mcl and mn2 became
+       narrower, V_M at ff_hot rose from 0.695 V to 0.743 V, and energy_m7
+       fell from 3.155 pJ to 2.83 pJ. Its passes with make wiring started
+       from the wiring of the sizing before (node a 13.2 fF, taps 35.0 fF
+       on average).
      - noise_prediction at three corners in CI, and make noise-long, which
        holds the law's error and three short-form standard errors within
        30 % for every mode and corner. Its run on the sizing of commit
        fec1982 found the law within −4.6 % to +6.4 % of 100 cycles per
        corner, and held 20 of the 21 modes and corners. Mode 2 at tt
-       reaches 31.2 % (doc/comparator.md, Noise of tdc_comparator).
+       reaches 31.2 % (tdc_comparator, Noise of tdc_comparator).
    * - 9
      - The input wiring couples to tap 1
      - The extracted tdc_comparator of commit fec1982 joins vinp to tapp1
@@ -648,8 +753,10 @@ simulated. They are numbered on from the third round's table.
        margin; it needs the calibration to simulate the stage's delay
        sensitivity to each device.
      - offset_m7 and offset_m7_extremes at three corners; the Pelgrom
-       prediction beside the simulated sigma in doc/comparator.md (Offset
-       of tdc_comparator).
+       prediction beside the simulated sigma (tdc_comparator, Offset of
+       tdc_comparator). With the cubic reading of commit 79d4d0b the
+       samples give 3.162, 2.858 and 4.060 mV, and offset_m7 13.93 mV at
+       ff_hot, a 7 % margin.
    * - 11
      - The multiplexers' mismatch dominates the mode-1 offset
      - In the same samples the lines' time difference holds a skew of the
@@ -676,10 +783,16 @@ simulated. They are numbered on from the third round's table.
        there cost about 16 ms per Newton iteration, where the plan took
        11 ms, and the reset, kickback and drift benches are still to come.
      - high
-     - None yet. The plan's next lever is a reduced RC netlist. Shorting
-       every wire resistor under a threshold was tried (commit fbc4350,
-       reverted in ec1641e). At 30 ohm it kept 478 of 1,280 nodes and all
-       1,678 fF, and an iteration cost a third, but it broke the lines'
+     - Since commit f310378 the benches simulate a reduced RC netlist that
+       keeps the resistance of every path and treats both lines alike: the
+       nets that hold still while clk is high merged, the supplies' bulk
+       terminals at the ports and wire nodes under 0.1 ps eliminated
+       (tdc_comparator, Netlist of the benches). An iteration costs about
+       0.55 of the full netlist's. budget.toml still records the two-core
+       run at commit 0f053a0. Shorting every wire resistor under a
+       threshold was tried first (commit fbc4350, reverted in ec1641e). At
+       30 ohm it kept 478 of 1,280 nodes and all 1,678 fF, and an
+       iteration cost a third, but it broke the lines'
        mirror symmetry: resistors of mirrored pieces fall on either side
        of the threshold. The nominal mode-7 offset at tt, −0.06 mV on the
        full netlist, read −0.08, −0.89, +0.25, +0.37 and +0.01 mV at 10,
@@ -687,8 +800,99 @@ simulated. They are numbered on from the third round's table.
        by +0.26 mV to +0.39 mV at 30 ohm (scratch runs of the offset
        bench's decks on the reduced netlists, not committed). Only 100 ohm, which shorts all
        but 8 resistors and so is no longer an RC netlist, kept the
-       symmetry, with the lines 1.7 % early. A reduction that keeps both
-       the resistance of every path and the symmetry (series resistors
-       merged through nodes of small capacitance) is needed.
+       symmetry, with the lines 1.7 % early.
      - The two-core .ci/run, whose wall time the closing of each issue
-       records (gougeline/checks/budget.toml, ci_two_cores).
+       records (gougeline/checks/budget.toml, ci_two_cores), and make
+       reduction-case (tests/cases/reduction), which holds the reduced
+       netlist against the full one at tt. There sample 3 of offset_m1
+       moved by 0.060 mV against the case's gate of 0.05 mV, a listed miss
+       (unbuilt:reduction:offset-m1-sample-3).
+   * - 13
+     - The first detector sizing decides 1 ps too late at ss_cold
+     - A first sizing of phase_detector, with 1 um arbiter devices, a
+       0.5 um nmos in the clk gate and a 1 um filter pmos, was extracted
+       and run through the detector test's deck while the cell was drawn,
+       and was not committed. It took 400 ps for t_pd at tt and 683 ps at
+       ss_cold, and at ss_cold a separation of 1 ps was not decided within
+       the 1.4 ns left in the clk-high phase.
+     - medium
+     - The arbiter devices are 3 um (pmos) and 4 um (nmos), the clk gate's
+       nmos 1 um and the filter pmos 2 um, against the 17 fF of wiring on
+       qp and qn.
+     - tests/test_extracted_detector.py. At commit fec1982 t_pd is 233 ps
+       at tt and 385 ps at ss_cold, and 1 ps is decided at every corner
+       (tdc_comparator, Measured figures, Phase detector).
+   * - 14
+     - Taps run the whole length of the line in both channels
+     - When every tap ran the whole length of the line in both routing
+       channels (commit d0a2369), tapp1 carried 77 fF of wiring.
+     - medium
+     - Each tap runs to the multiplexer on a track of the nmos channel
+       only, with a short track of the pmos channel and a link at each end
+       (commit c333e7b).
+     - make wiring. In design/wiring.json tapp1 carries 46 fF and tapp7
+       22 fF (tdc_comparator, Floorplan).
+   * - 15
+     - vdd rails joined at one end starve the n line
+     - With the rails joined right of the detector only (commit d0a2369),
+       the n line's supply ran the length of the comparator twice, and its
+       first stage was about 25 ps slower than the p line's. At tt tap 1 of
+       the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. At
+       commit c333e7b the function bench counted two wrong decisions at
+       ff_hot, both in mode 1 at −10 mV.
+     - high
+     - The rails are joined at both ends, and each line's NWell ring is
+       tied to its rail at both of its ends (commit 0a9fbbe). The leads
+       became 86 ps and 75 ps, a residue of about 5 ps in favour of the p
+       line, and in mode 7 linep and linen led by 503 ps and 485 ps
+       (function bench records). The residue that remained is finding 7.
+     - The function bench at three corners, with no function error at
+       commit fec1982 (tdc_comparator, Function of tdc_comparator).
+   * - 16
+     - The cells' delays leave out the wiring of the drawn lines
+     - Before the drawn wiring was counted (commit 0a9fbbe), mode 7 at
+       10 mV decided in 11.8 ns at tt on the extracted comparator, where
+       seven delay_stage cells, t_mux and t_pd added up to 6.98 ns.
+     - high
+     - make wiring writes the wiring of the lines, the multiplexers and
+       the detector to design/wiring.json, and the calibration and the
+       fixed path put it on node a, every output and each internal net.
+     - delay_prediction in the modes bench. At commit fec1982 mode 7 took
+       5.448 ns at tt against 5.431 ns predicted (tdc_comparator, Modes of
+       tdc_comparator).
+   * - 17
+     - The modes bench overruns its share of the time budget
+     - The modes deck took 26,042 Newton iterations in the signoff run of
+       .ci/run at commit 3255581 (8,668, 8,957 and 8,417 at tt, ss_cold
+       and ff_hot), 26,056 in the two-core run at commit 0f33595 and
+       26,042 in the two-core run at commit 0f053a0, against its share of
+       26,000.
+     - low
+     - None yet. A decoder wait of 4.04 ns, which the decoder case of the
+       sizing of commit fec1982 allows, gave 26,236, and
+       ``.option noopiter`` gave 26,135. The counts of one deck moved by
+       about 100 iterations between runs and with small changes of the
+       clock.
+     - make cost (Simulation cost), and signoff/pending
+       (unbuilt:cost:modes-within-line).
+   * - 18
+     - The quarter-width fault overruns its line of the time budget
+     - The late p line lengthens every faulted run by about 1.3 ns, and
+       each step of a faulted run is held by tmax. At commit f395dab the
+       40 faulted samples took 30,574 Newton iterations and 572 s of
+       ngspice CPU, and in the two-core .ci/run at commit 0f053a0 30,846,
+       against 25,000. With the ctl swap's 24,186 the faults line took
+       55,032 against 50,000.
+     - low
+     - None yet. The bench finds its operating point by source stepping,
+       which saves about 50 iterations per sample against gmin stepping.
+       Coarser steps were measured on the first faulted sample and on the
+       first sample at tt (scratch runs at commit 79d4d0b, not committed).
+       A 50 ps step cut the faulted session from 685 to 561 iterations,
+       which still leaves the 40 samples near 26,000 with their operating
+       points, and moved the tt sample's reading 0.050 mV from 5 ps. A
+       60 ps step cut it to 482 (about 23,000 for 40 samples), and moved
+       the tt sample 0.059 mV, past the 0.05 mV that the offset case holds.
+       The step stays at 40 ps.
+     - make cost (Simulation cost), and signoff/pending
+       (unbuilt:cost:quarter-width-within-line).

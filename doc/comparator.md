@@ -69,7 +69,7 @@ where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men a
 
 `gougeline size` (gougeline/engine/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, T_n with T_w, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
 
-The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, and 25 % for noise_m7. The noise margin covers three standard errors of the noise bench's short form, about 6 % each in mode 7, and 7 % for the error of the noise law (the noise bench is described under its own heading).
+The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, and 25 % for noise_m7. The noise margin covers three standard errors of the noise bench's short form, about 6 % each in mode 7, and 7 % for the error of the noise law (Noise of tdc_comparator).
 
 The sizing is that of commit fec1982, whose `python -m gougeline size` took eight rounds from the start (predictions.rounds in design/comparator.json). Its log was not kept, so the table gives the rows as the design file records them (predictions.rows).
 
@@ -81,9 +81,9 @@ The sizing is that of commit fec1982, whose `python -m gougeline size` took eigh
 | offset_m7, 3σ | 15 mV | 5.643 mV | ff_hot | 62.4 % | 10 % |
 | area (drawn) | 30,000 um² | 9,584 um² | | 68.1 % | 10 % |
 
-noise_m7 at ff_hot binds. The sizing ends at mst 2.46 um/0.5 um, mcl 1.13 um, mn2 0.75 um and mp2 1 um. The previous sizing (design/comparator.json at commit 7e3a842) averaged mst's noise over T_w with a margin of 15 % and bound on noise_m7 at 127.0 uV with mst 2.625 um, mcl 1.74 um and mn2 1.19 um. T_n is 1.34 to 1.86 times T_w at the present sizes, so the same load gives less noise by the law. The sizing therefore took load off node a in spite of the larger margin. mcl and mn2 are narrower, V_M at ff_hot rose from 0.695 V to 0.743 V, and energy_m7 fell from 3.155 pJ to 2.83 pJ. mst keeps 58 mV over V_DSsat at ss_cold by the laws.
+noise_m7 at ff_hot binds. The sizing ends at mst 2.46 um/0.5 um, mcl 1.13 um, mn2 0.75 um and mp2 1 um, where V_M at ff_hot is 0.743 V. mst keeps 58 mV over V_DSsat at ss_cold by the laws.
 
-The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two were iterated by hand: `make`, `make wiring`, `make` again. Starting from the wiring of the previous sizing (node a 13.2 fF, taps 35.0 fF on average), three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF. The loop was stopped at mst 2.46 um, mn2 0.75 um and mcl 1.13 um. design/wiring.json therefore holds the wiring of the layout drawn before the last sizing, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average).
+The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two are iterated by hand: `make`, `make wiring`, `make` again. For the sizing of commit fec1982 three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF, and the loop was stopped at the sizes above. design/wiring.json therefore holds the wiring of the layout drawn in the pass before, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average).
 
 The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade` at commit fec1982, all runs from the calibration cache), changes one width at a time and gives each row at its worst corner. mcl × 0.5 stops at 0.3 um per finger, the narrowest finger the sizing allows.
 
@@ -178,7 +178,7 @@ While both inputs are low, qp and qn are high. The input that rises first pulls 
 | xgate (mna, mnb) | sg13_lv_nmos | 1.0 | 0.13 | x, g, n1 and n1, clk, vss | clk gate, g next to the output |
 | xout (mp, mn) | sg13_lv_pmos, sg13_lv_nmos | 2.0, 1.0 | 0.13 | out, x | output inverter |
 
-Sizes are the phase_detector section of design/comparator.json. The wiring of qp and qn, which run the length of both routing channels and cross between the halves, is 17 fF of the 48 fF on each node, so the arbiter devices are wide to raise g_m against that load. A first sizing, with 1 um arbiter devices, a 0.5 um nmos in the clk gate and a 1 um filter pmos, was extracted and run through the same deck while this cell was drawn, and was not committed. It took 400 ps for t_pd at tt and 683 ps at ss_cold, and at ss_cold a separation of 1 ps was not decided within the 1.4 ns left in the clk-high phase. The sizes above give 233 ps and 385 ps and decide 1 ps at every corner (Measured figures). The wider arbiter loads the multiplexer's buffer with 7 um of gate per line input.
+Sizes are the phase_detector section of design/comparator.json. The wiring of qp and qn, which run the length of both routing channels and cross between the halves, is 17 fF of the 48 fF on each node, so the arbiter devices are wide to raise g_m against that load. With these sizes the extracted detector takes 233 ps for t_pd at tt and 385 ps at ss_cold, and it decides a separation of 1 ps at every corner (Measured figures, Phase detector). The wider arbiter loads the multiplexer's buffer with 7 um of gate per line input.
 
 ## Layout
 
@@ -192,7 +192,7 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 | phase_detector | 23.37 | 16.04 | 374.9 |
 | tdc_comparator | 196.88 | 48.68 | 9,584 |
 
-The figures are the bounding boxes of build/gds at commit fec1982, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. signoff's figure tdc_comparator.area_um2 was 9,647 um² on the previous sizing (commit 4a2fca4, with delay_stage 9.56 um tall), the same as that layout's bounding box. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The figures are the bounding boxes of build/gds at commit fec1982, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. On the sizing of commit 4a2fca4 signoff's figure tdc_comparator.area_um2 was that layout's bounding box, 9,647 um². The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -213,15 +213,23 @@ The figure is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.p
 
 Each line is one pair of rows drawn by the row generator from the flat devices of tdc_line, stage by stage from the input end, then the dummy stage and the multiplexer, with a dummy gate beside each end of both rows. The n line is the p line mirrored about the axis, so stage i of one line faces stage i of the other and the nmos rows, with the starving devices, lie next to the axis. Every net that the two lines share leaves each line towards the axis in one Metal3 column at the same x, runs straight through the channel on the axis from one line to the other and drops a via onto its own track there. The decoder's outputs come down into the same channel, so each enable runs from the decoder along its track to the column of its stage, and from there by equal lengths to both lines. The dummy stage of each line takes sel0 as its enable. sel0 is high only in mode 0, when tap7 stays low, so the dummy loads stage 7 like the others and never switches.
 
-The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. The vdd port is labelled on Metal3 halfway down the join at the input end, so that the supply reaches both rails through the same length of Metal3. With the port on the top rail (until commit 241e184) the n line's first stage was fed through 18 ohm more than the p line's, and the p line led by about 2.6 ps at tap 1. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. With the rails joined right of the detector only (commit d0a2369), the n line's supply ran the length of the comparator twice, and its first stage was about 25 ps slower than the p line's: at tt tap1 of the faster line led by 112 ps at +10 mV and by 61 ps at −10 mV. With the rails joined at both ends (commit 0a9fbbe) the leads are 86 ps and 75 ps, a residue of about 5 ps in favour of the p line, and in mode 7 linep and linen lead by 503 ps and 485 ps (function bench records). With the sizing of commit 4a2fca4 (function bench at 50 ps) tapp1 leads by 35.8 ps at +10 mV and tapn1 by 29.6 ps at −10 mV at tt, 66.5 ps and 58.8 ps at ss_cold and 22.6 ps and 16.4 ps at ff_hot, a residue of 3 ps to 4 ps in favour of the p line, 0.6 mV to 1.8 mV at the input in mode 1. With vdd fed halfway down the join, on the comparator of commit fec1982 (the function bench's run named in Function of tdc_comparator, at 100 ps), the residue at tap 1 is 1.0 ps at tt, 1.1 ps at ss_cold and 0.7 ps at ff_hot, 0.2 mV to 0.6 mV at the input in mode 1, and at tap 7 0.9 ps, 1.7 ps and 1.5 ps. Each residue is half the difference between the p line's lead at +10 mV and the n line's at −10 mV, averaged over the bench's ±10 mV cycles in which both lines reach that tap. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
+The decoder and the detector are the cells described above, with Metal3 columns kept free in them for the wires from outside (the decoder's outputs downwards, the detector's inputs and clk). Each block keeps its own NWell and substrate tie rings. The substrate rings of the two lines are joined across the axis by a Metal3 column at each end, and those of the decoder and the detector by Metal1 straps across the gaps. A vdd rail of Metal2, 0.6 um wide, runs above and below the comparator, and the two are joined at both ends. The vdd port is labelled on Metal3 halfway down the join at the input end, so that the supply reaches both rails through the same length of Metal3. Each line's NWell ring is tied to its rail at both of its ends, and those of the decoder and the detector at one. The ports, linep, linen, tapp1 to tapp7 and tapn1 to tapn7 are labelled on their Metal2 tracks in the top cell. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, NWell and Via1 of the lines against their mirror image about the axis, and checks that each of these names is labelled once.
 
-Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). When every tap ran the whole length in both channels (commit d0a2369), tapp1 carried 77 fF of wiring. With the sized stage (design/wiring.json, extracted from the layout with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, drawn before the last sizing, Sizing) the wiring of tapp1 is 46 fF and that of tapp7 22 fF (34.9 fF on average), against 0.9 fF on out of the delay_stage cell, and node a of a stage carries 12.3 fF to 13.9 fF (13.0 fF on average) against 3.5 fF. `make wiring` writes these figures, with those of every internal net of the multiplexers and the detector, to design/wiring.json, and the sizing counts them (Laws and calibration). Before the sizing counted them (commit 0a9fbbe) mode 7 at 10 mV decided in 11.8 ns at tt on the extracted comparator, where seven delay_stage cells, t_mux and t_pd added up to 6.98 ns.
+The imbalance of the lines is read as a residue at each tap, half the difference between the p line's lead at +10 mV and the n line's at −10 mV, averaged over the function bench's ±10 mV cycles in which both lines reach that tap. On the comparator of commit fec1982 (the function bench's run named in Function of tdc_comparator, at 100 ps) it is 1.0 ps at tt, 1.1 ps at ss_cold and 0.7 ps at ff_hot at tap 1, 0.2 mV to 0.6 mV at the input in mode 1, and 0.9 ps, 1.7 ps and 1.5 ps at tap 7.
+
+Each tap runs from its stage to the multiplexer at the far end on a track of the nmos channel only, with a short track of the pmos channel and a link at its stage and at the multiplexer (the row generator's split nets). In design/wiring.json (extracted from the layout with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, drawn before the last sizing, Sizing) the wiring of tapp1 is 46 fF and that of tapp7 22 fF (34.9 fF on average), against 0.9 fF on out of the delay_stage cell, and node a of a stage carries 12.3 fF to 13.9 fF (13.0 fF on average) against 3.5 fF. `make wiring` writes these figures, with those of every internal net of the multiplexers and the detector, to design/wiring.json, and the sizing counts them (Laws and calibration).
 
 ## Laws and calibration
 
-The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N), the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. Each takes ΔV_in = vinp − vinn. T_w = C_L · (vdd − V_M) / I_D is the window in which node a falls to the second inverter's switching point.
+The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N), the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. T_w = C_L · (vdd − V_M) / I_D is the window in which node a falls to the second inverter's switching point.
 
-The noise of one stage at its own gate is v_stage = √(S_v / (2 · T_n)), with S_v the single-sided density of mst's noise referred to its gate. T_n = (∫h)² / ∫h² is the stage's noise window, where h(t) is the sensitivity of the stage delay to its gate voltage at time t. A white gate noise moves the delay with the variance (S_v / 2) · ∫h², which is that of the noise averaged over T_n and referred through A_t = ∫h. A sensitivity that is flat over node a's fall would give T_n = T_w, the window of the law before commit f4c524d. The measured sensitivity is longer and rounder, and T_n is 1.34 to 1.86 times T_w at the present sizes. The noise bench, which measures the comparator's noise under trnoise, is described under its own heading.
+ΔV_in = vinp − vinn in every law, bench and row. Each starving gate sits at V_com ± ΔV_in/2, so a law written for the deviation of one gate uses ΔV_in/2. With A_t the delay change of one stage per volt at its gate, the time difference between the lines is N · A_t · ΔV_in. The N stages of each line add independent jitter and mismatch, so the two lines together give √(2N) · A_t · v_stage. Referred to the input, the noise and the offset sigma of a line pair are
+
+v_n(N) = v_stage · √(2/N), σ_os(N) = σ_stage · √(2/N).
+
+The detector's time offset is referred to the input through the line's total delay slope N · A_t, with N counted once. Equations (3) and (4) of the paper (Sections IV.B and IV.C) take ΔV_in at each gate, which gives half these values. A noise or offset row judged with that law would pass at twice its limit.
+
+The noise of one stage at its own gate is v_stage = √(S_v / (2 · T_n)), with S_v the single-sided density of mst's noise referred to its gate. T_n = (∫h)² / ∫h² is the stage's noise window, where h(t) is the sensitivity of the stage delay to its gate voltage at time t. A white gate noise moves the delay with the variance (S_v / 2) · ∫h², which is that of the noise averaged over T_n and referred through A_t = ∫h. A sensitivity that is flat over node a's fall would give T_n = T_w. The measured sensitivity is longer and rounder, and T_n is 1.34 to 1.86 times T_w at the present sizes. The noise bench measures the comparator's noise under trnoise (Noise of tdc_comparator).
 
 gougeline/engine/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.0 fF) and on every output (34.9 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
 
@@ -276,54 +284,57 @@ The predictions per mode and corner, in design/comparator.json from the same siz
 
 F_max is lowest in mode 7 at ss_cold, 55.09 MHz, where the high phase must hold t_d + t_w = 9.08 ns. Mode 1 at ff_hot predicts 295.7 uV of noise, 1.4 % under the 300 uV of the stretch row noise_m1.
 
-## Own checks
+## Benches
 
-`make lvs-deck` runs the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) on every drawn cell against the netlist that xschem writes for LVS, where the kit's MOS symbols become M instances. A cell passes only if the deck exits cleanly, its summary reads PASS with matching netlists and no error, and it leaves its database. A changed device width counts as a mismatch, since the deck compares W and L. At commit 0a9fbbe all five cells matched (build/lvs/report.md), and the deck reported 4.7 s to 5.8 s for each cell, 5.8 s for tdc_comparator. At commit 8c9af18 `make lvs-deck` took 48 s on an idle machine.
+signoff runs the benches of tdc_comparator at tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_hot (1.32 V, 125 °C), on the netlist described below. The decks of the function, decision and modes benches are written into benches/ by `python -m gougeline benches` from gougeline/benches/, and each has a post script that prints its figures. The noise and offset benches are command benches, which write their decks for SIGNOFF_CORNER from design/comparator.json into the run folder and run them. The rows are those of signoff/comparator.limits.toml and signoff/comparator.toml.
 
-`make rules` measures two rules of the kit with KLayout regions (gougeline/checks/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
+| Bench | Source | Runs at each corner | Step | Measures | Rows |
+|---|---|---|---|---|---|
+| function | benches/function.sp, gougeline/benches/function.py | one sequence of 21 cycles | 100 ps | wrong, missing or early decisions, modes that did not take effect, and outputs high while clk is low | function_errors, outputs_in_reset |
+| decision | benches/decision.sp, gougeline/benches/decision.py | two mode-1 cycles at ±1 mV | 20 ps | decision time from clk to the correct output | decision_m1 |
+| modes | benches/modes.sp, gougeline/benches/modes.py | 14 cycles, modes 1 to 7 at ±10 mV | 100 ps | delay and energy of each mode against the predictions | energy_m7, delay_prediction, energy_prediction |
+| noise | `python3 -m gougeline.benches.noise` | one session of noisy runs from the operating point | 20 ps | input noise of modes 1 to 7 from the jitter of the taps under trnoise | noise_m7, noise_prediction, noise_m1 (stretch) |
+| offset_m7 | `python3 -m gougeline.benches.offset --mode 7` | 40 mismatch samples, one run at 0 mV each | 40 ps | mode-7 offset of each sample | offset_m7 (tt), offset_m7_extremes (ss_cold, ff_hot), offset_sigma_m7 (stretch) |
+| offset_m1 | `python3 -m gougeline.benches.offset --mode 1` | 40 mismatch samples at tt, runs at +10 mV and −10 mV each | 40 ps | mode-1 offset of each sample | offset_sigma_m1 (stretch) |
 
-`python -m gougeline.checks.noisesource` holds the noise bench's trnoise sources against the calibration. At every corner it compares 2 · NA² · NT of the design file with S_v and NT with T_w/10, each within the rounding of four significant digits (0.25 % and 0.10 %). At one corner, tt by default, it then simulates the sized source alone into a resistor over 150,000 intervals NT and estimates the record's density by Welch's method (Hann window, segments of 1,024 samples of the record resampled at NT/16). Every bin up to 0.1/NT must lie within 10 % of 2 · NA² · NT · sinc⁴(f · NT), and the plateau, the mean of the bins over sinc⁴, within 5 % of S_v. Their standard errors are 1.5 % per bin and 0.8 % on the plateau, so a correct source fails with a probability under 1e-8. tests/test_noisesource.py runs it at tt in every test run (about 5 s of ngspice), and in the run of .ci/run at commit 843cbc7 the worst bin lay +1.8 % off the shape and the plateau +0.7 % off S_v.
+The goal offset_sigma_ratio is offset_sigma_m1 over offset_sigma_m7, at least 1.8. The faults check runs the modes bench with the ctl swap and offset_m7 at tt with the quarter-width fault (Modes of tdc_comparator, Offset of tdc_comparator). The area row takes tdc_comparator.area_um2 from the layout.
 
-`make noise-case` (gougeline/checks/noisecase.py) writes the schematic-level noise cases at tt into tests/cases/noise, which tests/test_noisecase.py holds. placement.json runs the noise bench's plan with 160 mode-7 cycles, 8 gain runs and 400 stage-1 runs twice, once with the bench's source in each input port and once with fourteen sources of the same size, one at each starving gate of a copy of tdc_line whose stages have gates of their own (the dummy stage stays on the noiseless port). The mode-7 figures must agree within 10 % with a combined standard error under 3 %. probit.json makes 1,200 mode-1 decisions at the outputs, 200 at each of ΔV_in = ±1, ±1.5 and ±2 times the predicted mode-1 noise, fits the probability of outp by a probit with its offset and sigma by maximum likelihood, and holds the sigma against the port placement's mode-1 figure within three combined standard errors. Both cases were written by `python -m gougeline.checks.noisecase` on the design file of commit fec1982 (recorded as 615ca55 with uncommitted changes, the tree before the noise bench's commits). The two placements gave 109.29 uV ± 1.49 % and 109.02 uV ± 1.48 %, 0.25 % apart. The probit gave 264.6 ± 10.9 uV (offset −21 ± 13 uV) against the estimator's 293.8 ± 6.9 uV, 2.26 combined standard errors apart. At schematic level the taps carry no wiring, so both figures lie above the predictions, which count the drawn wiring. The probit reads the noise of mode 1 itself, where tap 1 drives the selected multiplexer input, while the estimator reads tap 1 in mode-7 runs, where it does not. In the decision runs tap 1 rose 42 ps later and its gain was 1.63 ps/mV against 1.42 ps/mV, and tap 1 of those runs referred through its own gain gave 270 uV ± 3.1 %, close to the probit. The estimator's mode-1 figure therefore reads about 10 % high at schematic level, which the test's three standard errors still pass.
+### Netlist of the benches
 
-`make cost` (gougeline/checks/cost.py) counts the cost of a whole signoff run, build/signoff/comparator after `make signoff` unless RUN names another. For every bench run, those of the faults check included, it adds up per bench and corner the Newton iterations that ngspice's `rusage totiter` prints after each transient in run.log. It then runs each deck again in build/cost, one thread and two runs at a time, and takes the CPU time of each ngspice process alone, start-up included. A re-run whose count differs from the logged one is refused as a different run, unless its deck draws trnoise. A command bench such as the noise bench, which writes and runs its own decks, is counted from its command.log, and its CPU time is the one it measured of its own ngspice runs within the signoff run, so it carries the load of that run. The command writes both to doc/cost.md beside the lines of the time budget in gougeline/checks/budget.toml, with the budget derived again from CI's minutes and the cost of an iteration, and with each bench's step and its error from the committed step cases. It exits 1 when a line or the total is exceeded, and 2 when a run that the budget expects is missing or a run cannot be counted. The budget is kept in iterations because their count does not depend on the load of the machine, while the CPU time does. budget.toml records the cost of one iteration of the extracted comparator, measured on the decision deck at tt at commit d46b3b0: 10.8 ms of CPU for one run alone and 16.7 ms with two runs side by side under one `taskset -c 0,1` mask. The counts and CPU times of a signoff run are those that `make cost` writes to doc/cost.md, and they are not repeated here.
+Since commit f310378 the benches simulate a reduced RC netlist of Magic's extraction. make extracts tdc_comparator with `signoff extract signoff/extraction.toml tdc_comparator` into build/extracted/tdc_comparator.spice and reduces it with gougeline/parasitics.py (`python -m gougeline.parasitics`) into build/reduced/tdc_comparator.spice, which `extracted` names in signoff/comparator.toml. The reduction treats both lines alike, so that they stay mirror images. It makes three changes:
 
-`make step-case` (gougeline/checks/steps.py) runs the cases that chose the benches' steps and the clock's waits on build/extracted/tdc_comparator.spice, from `signoff extract signoff/comparator.toml tdc_comparator`, and writes them to tests/cases/steps. reference.json holds one cycle from the operating point with clk low, mode 7 at tt at +1 mV and −1 mV, at steps from 5 ps to 200 ps. finding5.json holds the function bench's first cycle (mode 1 at +10 mV, ff_hot) at 5, 20, 100, 150 and 200 ps, where a coarse step let the wrong line win (doc/design_review.rst, Found while sizing, finding 5). decoder.json holds the settling of every extracted piece of ctl, sel and selb after seven changes of set with clk low, at ss_cold and tt. inputs.json holds that of vinp and vinn after the function bench's step from +250 mV to −250 mV at ss_cold. Each crossing is read at vdd/2 both by a straight line and by a cubic through four points, and an error is the larger of the two against the 5 ps run read with the cubic. tests/test_steps.py holds the committed cases to the steps of STEPS in gougeline/checks/steps.py and to the clock's waits, with the limits below. The case figures are those of `make step-case` on the extracted comparator of the sizing of commit fec1982 (recorded as 615ca55 with uncommitted changes). On the previous sizing (commit 49c45eb) the finding-5 cycle's lines were 21.6 ps apart and 150 ps and 200 ps let outn win it. On the present one they are 17.4 ps apart, and 150 ps and 200 ps let outp win with the lines 13.3 ps and 14.5 ps off, against 2.5 ps at 100 ps.
+- The nets that hold still while clk is high (set0 to set2, ctl1 to ctl7, sel0 to sel7, selb1 to selb7 and the decoder's inner nets) become one node each.
+- Every bulk terminal on vdd or vss moves to the port.
+- Wire nodes that hold no device terminal and no net name, with a time constant under 0.1 ps, are eliminated. The conductances of such a node become a mesh between its neighbours, and its capacitors are shared among them in proportion to the conductances, which keeps the DC resistance and the Elmore delays to first order.
 
-| Test | Limit | Case |
-|---|---|---|
-| time-difference step (20 ps), tap 7 in mode 7 at tt | 0.2 ps | 0.022 ps |
-| decision bench's step (20 ps), lines in mode 7 at tt | 0.2 ps | 0.119 ps |
-| decision bench's step (20 ps), decision in mode 7 at tt | 5 ps | 2.40 ps |
-| function and modes benches' step (100 ps), finding-5 cycle | outp, lines within a quarter of their 17.4 ps | outp, 2.48 ps |
-| 150 ps and 200 ps, finding-5 cycle | outn wins, or the lines are further off than at 100 ps | outp, lines 13.3 ps and 14.5 ps off |
-| modes bench's step (100 ps), decision and energy in mode 7 at tt | 3 % | 1.39 %, 1.59 % |
-| decoder, slowest piece at ss_cold | the clock's 4.05 ns | 4.032 ns (a piece of sel1, mode 7 to 0) |
-| inputs, slowest piece at ss_cold | the clock's 0.2 ns | 0.103 ns (a piece of vinn) |
+| Netlist | Nodes | Resistors | Capacitance (fF) |
+|---|---|---|---|
+| Magic's extraction | 1,279 | 2,044 | 1,678.3 |
+| reduced | 765 | 1,474 | 1,678.3 |
 
-At 100 ps the mode-7 cycle at tt took 502 Newton iterations at both signs, against 1,439 and 1,434 at 20 ps and 4,897 and 4,899 at 5 ps.
+Merging the supplies too would halve the cost again, but it made the lines 1.5 % faster in the modes bench at tt, so the supply wires to the sources stay as Magic drew them.
 
-## Rules for parts not built yet
+`make reduction-case` (gougeline/checks/reductioncase.py) runs the modes bench and four samples of each offset bench at tt on both netlists and writes tests/cases/reduction/comparison.json, which tests/test_reductioncase.py holds. Its gates are 1 % on the delay and the energy of every mode and 0.05 mV on the offset of every sample. The case was written at commit 9ce08a1 with the reduction's files in the tree. On the reduced netlist the modes bench's delays moved by −0.75 % to +0.68 % and its energies by −0.37 % to +0.26 %. Four samples of offset_m7 moved by 0.014 mV at most, and four of offset_m1 by 0.060 mV at most. That largest move, sample 3 of offset_m1, is a listed miss against the case's 0.05 mV gate (unbuilt:reduction:offset-m1-sample-3), and two extractions of the same layout by Magic gave that sample 0.031 mV apart. A modes run at tt took 47 s of CPU on the reduced netlist against 83 s on the full one, in 8,910 and 8,765 Newton iterations.
 
-### Input difference
+The figures of tdc_comparator in Measured figures were made on Magic's full extraction, at commits before f310378. `make step-case` and `make noise-long` still read the full extraction, build/extracted/tdc_comparator.spice.
 
-ΔV_in = vinp − vinn in every law, bench and row. Each starving gate sits at V_com ± ΔV_in/2, so a law written for the deviation of one gate uses ΔV_in/2. With A_t the delay change of one stage per volt at its gate, the time difference between the lines is N · A_t · ΔV_in.
+### Clock and steps
 
-The N stages of each line add independent jitter and mismatch, so the two lines together give √(2N) · A_t · v_stage. Referred to the input, the noise and the offset sigma of a line pair are
+The clock of the function, decision and modes benches is written by gougeline/benches/clock.py from the predictions in design/comparator.json, and the header of each deck names the predictions that set its phases. A high phase holds 1.3 times the slowest predicted decision of its mode over the corners, and at least that decision with the receiver's 1 ns pulse after it. After clk falls, set and the inputs wait 1.3 times the slowest predicted reset of the mode just evaluated. clk then waits 4.05 ns where set changed, for the decoder, and 0.2 ns where only the inputs changed. The first clk edge starts 0.2 ns into the record, and the record ends one hold after the last fall. Mode 0 is clocked as mode 7, so that a stage or tap that wrongly fires in power-down has the whole line's time to show and to reset. Every phase is rounded up to 10 ps. tests/test_clock.py fails a phase shorter than the rule, with the cycle named, and holds the committed decks to the predictions.
 
-v_n(N) = v_stage · √(2/N), σ_os(N) = σ_stage · √(2/N).
+| Mode | Slowest predicted decision (ns) | High phase (ns) | Slowest predicted reset (ns) | Hold after clk falls (ns) |
+|---|---|---|---|---|
+| 1 | 2.064 | 3.07 | 2.083 | 2.71 |
+| 2 | 3.066 | 4.07 | 2.933 | 3.82 |
+| 3 | 4.068 | 5.29 | 3.783 | 4.92 |
+| 4 | 5.07 | 6.6 | 4.633 | 6.03 |
+| 5 | 6.072 | 7.9 | 5.483 | 7.13 |
+| 6 | 7.074 | 9.2 | 6.332 | 8.24 |
+| 7 and 0 | 8.076 | 10.5 | 7.182 | 9.34 |
 
-The detector's time offset is referred to the input through the line's total delay slope N · A_t, with N counted once. Equations (3) and (4) of the paper (Sections IV.B and IV.C) take ΔV_in at each gate, which gives half these values. A noise or offset row judged with that law would pass at twice its limit.
+The table is that of the headers of benches/function.sp and benches/modes.sp at commit fec1982, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phases of modes 1 and 2, and the factor of 1.3 those of modes 3 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.032 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json, from the comparator of the sizing of commit fec1982). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
 
-### Outputs in reset
-
-phase_detector gates outp and outn with clk through matched gates, so both are low whenever clk is low (Phase detector). During reset the two lines fall at different speeds, and the arbiter can decide again. The gating keeps that second decision off the outputs. The function bench counts every cycle in which either output stands above vdd/2 while clk is low (outputs_in_reset). Behind the gates a stale arbiter state shows one gate delay after clk rises, before either line has risen, so the function bench also counts such an output as an error (third review, finding 4). The decision and modes benches judge both cases with the same functions (gougeline/benches/decision.py). A cycle in which an output rises before either line, or stands above vdd/2 from 0.5 ns after clk falls until clk rises again or the record ends, prints nan for its decision, or for its mode's delay and energy, so decision_m1, delay_prediction and energy_prediction fail.
-
-The function bench also steps the input across its full range between two mode-7 cycles, from +250 mV to −250 mV, and the second decision must follow the new sign.
-
-### VGA output common mode
-
-A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V over supply, process and resistor corners (rppd bcs and wcs). The vga_gain bench states a common-mode window, inside the 0.4 V to 0.8 V that the comparator's drift study spans, and fails when the output leaves it.
+Each bench's step was chosen against a 5 ps reference on the extracted comparator (Own checks): 100 ps for the function and modes benches, the step that STEPS in gougeline/checks/steps.py gives them, 20 ps for the decision bench and the noise bench's time differences, and 40 ps for the offset benches (tests/cases/offset). signoff runs the decks with ngspice's KLU solver ([spice] options in signoff/comparator.toml). One mode-7 cycle at tt took 102 s of ngspice CPU at 20 ps with KLU against 8.5 minutes with ngspice's default solver, in a deck of one cycle at +10 mV run by hand on the comparator of commit d0a2369 and not committed.
 
 ## Measured figures
 
@@ -337,9 +348,9 @@ tests/test_extracted_stage.py runs the same calculation as `python -m gougeline 
 | ss_cold | 48.2 | 24.3 | 2.2 | 0.300 | 0.359 | 1.19 | 0.521 | 0.311 | 38.9 | 31.0 | 1.26 |
 | ff_hot | 92.5 | 26.5 | 2.8 | 0.165 | 0.171 | 1.03 | 0.278 | 0.232 | 75.5 | 51.0 | 1.48 |
 
-V_M is 0.591 V at tt, 0.484 V at ss_cold and 0.743 V at ff_hot. The test passes a window ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. With the sized stage the rise of out (mp2 of 1 um) is 31 % to 38 % of the delay, so the test holds the window against the hand calculation and checks that the delay is longer. Until the sizing (commit 36fc93a, hand sizes) it held the delay against C_a · vdd / (2 · I_D), with ratios of 1.10, 1.39 and 0.79. The hand sizing aimed the cell's delay at 0.5 ns to 1 ns at tt. The sized cell takes 0.360 ns, so tests/test_extracted_stage.py keeps that aim as an expected failure, a listed miss.
+V_M is 0.591 V at tt, 0.484 V at ss_cold and 0.743 V at ff_hot. The test passes a window ratio between 1/√2 and √2 at every corner, so an error of a factor of 2 in either the hand calculation or the measurement leaves the band. With the sized stage the rise of out (mp2 of 1 um) is 31 % to 38 % of the delay, so the test holds the window against the hand calculation and checks that the delay is longer. The hand sizing aimed the cell's delay at 0.5 ns to 1 ns at tt. The sized cell takes 0.360 ns, so tests/test_extracted_stage.py keeps that aim as an expected failure, a listed miss.
 
-The supply energy at ff_hot is 1.48 times C·vdd², and the test passes 0.9 to 2.0. At commit 36fc93a, with the hand sizes, a schematic-level probe with mn2 replaced by a 2 um/0.13 um device took 173 fJ per cycle at ff_hot against 89 fJ for the 0.3 um/1 um mn2. The sizing keeps mn2 at 1 um length (0.75 um wide), and the energy law counts its crowbar current (Sizing).
+The supply energy at ff_hot is 1.48 times C·vdd², and the test passes 0.9 to 2.0. The sizing keeps mn2 at 1 um length (0.75 um wide) to limit the crowbar current of the second inverter, and the energy law counts that current (Sizing).
 
 Reset at the line's input extremes (second review, case 3): the same deck at ss_cold, with a high phase of 120 ns so that the slowest starved edge completes, gave the table below (the test test_reset_does_not_depend_on_the_input_at_ss_cold, in the same run). The reset delay changes by a factor of 1.01 while the starved delay changes 77-fold, so the reset of out does not follow the input. The test passes a spread of at most 1.1.
 
@@ -432,23 +443,9 @@ The levels are the greatest over all 20 periods, and the test fails any above 10
 
 ### Function of tdc_comparator
 
-The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles around V_com = 0.6 V: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change only while clk is low, so every change of mode takes effect in the next cycle. Each output drives one inverter of the logic drive size. The counter (gougeline/benches/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0.
+The function bench (benches/function.sp, written by `python -m gougeline benches`) drives the extracted tdc_comparator through 21 cycles around V_com = 0.6 V: every mode from 1 to 7 at ΔV_in = +10 mV and then −10 mV, mode 0, mode 7 and mode 1 again in the other order, and mode 7 at +250 mV and then at −250 mV. set[2:0] and the inputs change only while clk is low, so every change of mode takes effect in the next cycle. Each output drives one inverter of the logic drive size. The counter (gougeline/benches/function.py) reads the deck's waveforms and counts the cycles with a missing or wrong decision, an output that rises before linep or linen, a tap N of either line that does not rise in mode N, a tap N + 1 that does, anything rising in mode 0, or a line or tap still high when clk rises again (function_errors), and the cycles in which either output stands above vdd/2 from 0.5 ns after clk falls until it rises again (outputs_in_reset). In the ±250 mV cycles only the winning line must reach tap 7 before clk falls, because the losing line's input is 0.475 V. The rows function_errors and outputs_in_reset of signoff/comparator.toml hold both at 0. An output that rises before linep or linen is counted because behind the clk gates a stale arbiter state shows one gate delay after clk rises, before either line has risen (third review, finding 4). The step from +250 mV to −250 mV between two mode-7 cycles tests that the second decision follows the new sign (second review, case 3).
 
-The clock of the function, decision and modes benches is written by gougeline/benches/clock.py from the predictions in design/comparator.json, and the header of each deck names the predictions that set its phases. A high phase holds 1.3 times the slowest predicted decision of its mode over the corners, and at least that decision with the receiver's 1 ns pulse after it. After clk falls, set and the inputs wait 1.3 times the slowest predicted reset of the mode just evaluated. clk then waits 4.05 ns where set changed, for the decoder, and 0.2 ns where only the inputs changed. The first clk edge starts 0.2 ns into the record, and the record ends one hold after the last fall. Mode 0 is clocked as mode 7, so that a stage or tap that wrongly fires in power-down has the whole line's time to show and to reset. Every phase is rounded up to 10 ps. tests/test_clock.py fails a phase shorter than the rule, with the cycle named, and holds the committed decks to the predictions.
-
-| Mode | Slowest predicted decision (ns) | High phase (ns) | Slowest predicted reset (ns) | Hold after clk falls (ns) |
-|---|---|---|---|---|
-| 1 | 2.064 | 3.07 | 2.083 | 2.71 |
-| 2 | 3.066 | 4.07 | 2.933 | 3.82 |
-| 3 | 4.068 | 5.29 | 3.783 | 4.92 |
-| 4 | 5.07 | 6.6 | 4.633 | 6.03 |
-| 5 | 6.072 | 7.9 | 5.483 | 7.13 |
-| 6 | 7.074 | 9.2 | 6.332 | 8.24 |
-| 7 and 0 | 8.076 | 10.5 | 7.182 | 9.34 |
-
-The table is that of the headers of benches/function.sp and benches/modes.sp at commit fec1982, and every slowest prediction is that of ss_cold. The receiver's pulse sets the high phases of modes 1 and 2, and the factor of 1.3 those of modes 3 to 7. The decoder's wait holds the time its slowest output piece on the extracted comparator takes to settle within 10 % of vdd at ss_cold, 4.032 ns after set starts to change (a piece of sel1, from mode 7 to mode 0, in tests/cases/steps/decoder.json, from the comparator of the sizing of commit fec1982, and 4.045 ns on the previous sizing). It carries no factor of 1.3, because the 10 % band is itself the margin and the selects are needed only when the taps arrive, a stage delay or more after clk rises. The inputs reach the starving gates through wiring alone and settle within 1 mV 0.104 ns after the start of the function bench's 500 mV step at ss_cold (tests/cases/steps/inputs.json).
-
-The bench runs with ngspice's KLU solver and a tstep of 100 ps, the step that STEPS in gougeline/checks/steps.py gives the function and modes benches. Against a 5 ps reference it gives the right winner in the cycle where 150 ps and 200 ps let outn win (Own checks). The deck simulates 331.1 ns. With the earlier fixed clock (commit be6465e), an 80 ns period high for 40 ns with set and the inputs changed 20 ns after clk fell, it simulated 1,720 ns.
+The deck simulates 331.1 ns at a tstep of 100 ps. Against a 5 ps reference that step keeps the winner of the finding-5 cycle, with its lines within a quarter of their difference (Own checks).
 
 `signoff sim signoff/comparator.toml function` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.function/spec/function/ for each corner).
 
@@ -460,15 +457,11 @@ The bench runs with ngspice's KLU solver and a tstep of 100 ps, the step that ST
 
 The slowest reset is the time from clk falling until the last line or tap has fallen below vdd/2, which in mode 7 is the seventh tap. Read from the same records with the counter's functions, the decisions at ±250 mV took 4.34 ns and 4.35 ns at tt, 6.36 ns and 6.35 ns at ss_cold and 3.47 ns and 3.45 ns at ff_hot, since the winning line runs at 0.725 V. The phases are tightest in mode 1 at ss_cold. There the correct output rose up to 2.57 ns after clk, 0.50 ns before clk fell, which is half the receiver's pulse (fourth review, finding 5), and the lines and taps had reset 1.91 ns after clk fell, 0.75 ns before set and the inputs changed. In mode 7 at ss_cold the decision left 2.33 ns of the high phase and the reset 2.35 ns of the hold.
 
-At commit c333e7b, with the vdd rails joined at one end, the bench counted two wrong decisions at ff_hot, both in mode 1 at −10 mV, which led to joining them at both ends. On the sizing of commit 4a2fca4 with a tstep of 200 ps it counted one at ff_hot, mode 1 at +10 mV in the first cycle, the cycle of tests/cases/steps/finding5.json (doc/design_review.rst, Found while sizing).
-
 Against the sizing's predictions (design/comparator.json at commit fec1982), the decision of mode 7 at 10 mV, measured from clk's crossing, took 5.455 ns against 5.431 ns predicted at tt, 8.174 ns against 8.076 ns at ss_cold and 4.185 ns against 4.233 ns at ff_hot. Mode 1 takes 21 % to 24 % more than predicted (Modes of tdc_comparator). In mode 1 at tt, in the first cycle, tapp1 rose 0.75 ns after clk's crossing, linep 0.55 ns later and outp 0.35 ns after that, against t_stage 0.684 ns, t_mux 0.422 ns and t_pd 0.223 ns. Most of the excess is in the multiplexer and the detector. The fixed path's characterisation drives tapp1 with the calibrated stage's edge (0.35 ns from 10 % to 90 % at tt), while in mode 1 the drawn tapp1, which drives node m through the selected gate, rose in 0.76 ns at tt, 1.04 ns at ss_cold and 0.62 ns at ff_hot. These rise times are read from the records at the 100 ps step, with seven to twelve points on each edge. The modes bench holds the predictions to 30 %.
-
-On the comparator of commit d0a2369 a mode-7 cycle of 50 ns at tt took 102 s of ngspice CPU with a tstep of 20 ps and KLU, 26 s at 100 ps and 17.6 s at 200 ps, against the 3 s per mode-7 cycle that the time budget then allowed. ngspice's default solver took 8.5 minutes for the same cycle at 20 ps. These single-cycle figures come from a deck of one mode-7 cycle at +10 mV, run by hand while the comparator was drawn and not committed. The budget is now kept in Newton iterations (Own checks).
 
 ### Decision of tdc_comparator
 
-The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 20 ps, since the lines are only 1.3 ps to 5.0 ps apart there by the predictions. At 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.2 ps of a 5 ps run and the decision within 5 ps (Own checks). The clock follows the rule of the function bench, except that the high phase is the larger of 1.3 times the 5 ns limit of decision_m1 (6.5 ns) and the rule's 3.07 ns for mode 1, so that a decision which misses the row is measured rather than cut off. clk rises at 0.2 ns and at 9.61 ns, for 6.5 ns each time. The inputs change 2.71 ns after the first fall, 1.3 times the slowest predicted mode-1 reset (2.083 ns at ss_cold), and clk rises 0.2 ns later. The deck simulates 18.82 ns. The earlier clock (commit be6465e) was 10 ns low and 10 ns high at a tstep of 10 ps, and its deck simulated 50 ns. The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise or the end of the record. decision_m1 judges every value printed.
+The decision bench (benches/decision.sp, written by `python -m gougeline benches` from gougeline/benches/decision.py) runs the extracted tdc_comparator in mode 1 for two cycles, at ΔV_in = +1 mV and then −1 mV, with a tstep of 20 ps, since the lines are only 1.3 ps to 5.0 ps apart there by the predictions. At 20 ps a mode-7 cycle at 1 mV kept the lines' time difference within 0.2 ps of a 5 ps run and the decision within 5 ps (Own checks). The clock follows the rule of the function bench, except that the high phase is the larger of 1.3 times the 5 ns limit of decision_m1 (6.5 ns) and the rule's 3.07 ns for mode 1, so that a decision which misses the row is measured rather than cut off. clk rises at 0.2 ns and at 9.61 ns, for 6.5 ns each time. The inputs change 2.71 ns after the first fall, 1.3 times the slowest predicted mode-1 reset (2.083 ns at ss_cold), and clk rises 0.2 ns later. The deck simulates 18.82 ns. The post script prints tdec_ns for each cycle, from clk at vdd/2 to the correct output at vdd/2. It prints nan for a cycle in which the correct output did not rise, the other one did, an output rose before either line, or an output stood above vdd/2 from 0.5 ns after clk fell until the next rise or the end of the record. decision_m1 judges every value printed.
 
 `signoff sim signoff/comparator.toml decision` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log and the Total iterations line of run.log in build/signoff/comparator.sim.decision/spec/decision/ for each corner).
 
@@ -478,23 +471,13 @@ The decision bench (benches/decision.sp, written by `python -m gougeline benches
 | ss_cold | 2.868 | 2.833 | 2,752 |
 | ff_hot | 1.273 | 1.255 | 2,527 |
 
-decision_m1 holds at every corner, 2.868 ns at ss_cold against the 5 ns limit (43 % margin) and 2.064 ns predicted. The −1 mV cycle decides faster than the +1 mV cycle at every corner, by 13 ps at tt, 35 ps at ss_cold and 18 ps at ff_hot.
-
-The earlier runs below used the clock of 10 ns low and 10 ns high and a tstep of 10 ps (`signoff sim signoff/comparator.toml decision -j 3`, after `make`), on the sizing of commit 4a2fca4. The first (commit 34a98f4) fed vdd on the top rail at the input end. The second (commit cafb04d) fed it halfway down the Metal3 join of the two rails there (Floorplan), as the present comparator does.
-
-| Corner | +1 mV, top-rail feed, commit 34a98f4 (ns) | −1 mV, top-rail feed, commit 34a98f4 (ns) | +1 mV, symmetric feed, commit cafb04d (ns) | −1 mV, symmetric feed, commit cafb04d (ns) |
-|---|---|---|---|---|
-| tt | 1.803 | 2.043 | 1.850 | 1.840 |
-| ss_cold | 2.865 | 3.244 | 2.979 | 2.962 |
-| ff_hot | 1.348 | nan (outp rose, outn did not) | 1.383 | 1.371 |
-
-With the top-rail feed the p line won both cycles at ff_hot. Its first stage was fed through 51 ohm against the n line's 69 ohm (the extracted Metal2 and Metal3 from the port to each mp2), so it led by about 2.6 ps at tap 1. That was 1.5 mV at the input in mode 1 at ff_hot, where A_t was then 1.7 ps/mV.
+decision_m1 holds at every corner, 2.868 ns at ss_cold against the 5 ns limit (43 % margin) and 2.064 ns predicted, with margins of 65 % at tt and 75 % at ff_hot. The −1 mV cycle decides faster than the +1 mV cycle at every corner, by 13 ps at tt, 35 ps at ss_cold and 18 ps at ff_hot.
 
 ### Modes of tdc_comparator
 
-The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 203.54 ns. With the earlier clock (commit be6465e), 20 ns low and 20 ns high with set and the inputs changed halfway through the low phase, the deck simulated 580 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. It spans 5.8 ns in mode 1 and 19.9 ns in mode 7. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
+The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the extracted tdc_comparator through modes 1 to 7, each at ΔV_in = +10 mV and then −10 mV, with a tstep of 100 ps and the clock of the function bench (Function of tdc_comparator). Its 14 cycles take 203.54 ns. The output loads have a supply of their own, so that the current of vdd is the comparator's. The post script reads each cycle's delay from clk at vdd/2 to the correct output at vdd/2, and its energy as vdd times the charge from 0.1 ns before clk crosses vdd/2 to the next change of set and the inputs, or to the end of the record after the last cycle. The window thus holds one evaluation and one reset and leaves out the decoder's switching. It spans 5.8 ns in mode 1 and 19.9 ns in mode 7. Each mode's delay and energy are the means of its two cycles, and a cycle that fails as in the decision bench makes its mode nan. It prints delay_ns, energy_pj, delay_error_pct and energy_error_pct once per mode in mode order, and energy_m7_pj, with the predictions of design/comparator.json for SIGNOFF_CORNER.
 
-`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot, 25,937 in all. The same deck took 8,668, 8,957 and 8,417, 26,042 in all, in the signoff run of .ci/run at commit 3255581, 42 over the modes share of 26,000 in gougeline/checks/budget.toml, and 26,056 in the run at commit 0f33595 under `taskset -c 0,1` that doc/cost.md counts, so `make cost` fails on the share. Two attempts to cut it did not: a decoder wait of 4.04 ns, which the decoder case of the present sizing allows, gave 26,236, and `.option noopiter` gave 26,135. The counts of one deck moved by about 100 iterations between runs and with small changes of the clock.
+`signoff sim signoff/comparator.toml modes` on the tree of commit fec1982, with the extracted netlist, gave the table below (post.log in build/signoff/comparator.sim.modes/spec/modes/ for each corner). The predictions are those of design/comparator.json at commit fec1982, and the errors are those that the post script printed. The runs took 8,674 Newton iterations at tt, 8,867 at ss_cold and 8,396 at ff_hot, 25,937 in all. In the two-core .ci/run at commit 0f053a0 the deck took 26,042, 42 over the modes share of 26,000 in gougeline/checks/budget.toml (Simulation cost), so `make cost` fails on the share, a listed miss (unbuilt:cost:modes-within-line). What was tried against it is in Review of the plan, Found while sizing, finding 17.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -519,11 +502,7 @@ The modes bench (benches/modes.sp, from gougeline/benches/modes.py) runs the ext
 
 energy_m7 is 2.039 pJ at tt, 1.611 pJ at ss_cold and 2.761 pJ at ff_hot, against the 5 pJ limit (45 % margin at ff_hot). delay_error_pct runs from +0.31 % to +22.99 % at tt, from +1.20 % to +23.68 % at ss_cold and from −1.25 % to +21.28 % at ff_hot. energy_error_pct runs from −2.67 % to +5.85 %, from −0.76 % to +5.51 % and from −2.43 % to +8.16 %. delay_prediction and energy_prediction therefore hold within ±30 % at every corner. The largest errors are in mode 1, where the fixed path's share is largest. The fixed path is simulated at schematic level with lumped wiring, and the drawn taps rise more slowly than the calibrated stage's output (Function of tdc_comparator).
 
-The energy window closed 10 ns into the low phase under the earlier clock (commit 7e3a842, 30 ns in all), so it counted more leakage. At ff_hot that run's energies were 1 % to 4 % above those of the clock of commit d46b3b0, and energy_prediction reached +11.2 % in mode 1.
-
-decision_m1 (Decision of tdc_comparator) takes 2.868 ns at ss_cold in the run of commit fec1982, against 2.064 ns predicted, a margin of 43 % against the 5 ns limit. At tt it is 1.737 ns (65 %) and at ff_hot 1.273 ns (75 %).
-
-The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the whole signoff run of .ci/run at commit db94b4c (under `taskset -c 0,1`), on the sizing before commit fec1982, the faults check caught it that way at tt, ss_cold and ff_hot, with delay_error_pct of the other modes within 0.15 percentage points of the clean run's, in 8,125, 8,238 and 7,919 Newton iterations. In the run of .ci/run at commit 843cbc7 under `taskset -c 0,1`, on the present sizing, modes 3 and 4 printed nan at all three corners again, and the other modes' delay_error_pct ran from −1.2 % to +23.6 %, in 8,215, 8,211 and 7,965 Newton iterations at tt, ss_cold and ff_hot.
+The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where the connectivity joins the lines to the decoder. Since the comparator's drawer lands each line port on the track of the net that the connectivity names, the layout carries the swap too. Modes 3 and 4 then stop at stage 3 and print nan, which fails delay_prediction. In the run of .ci/run at commit 843cbc7 under `taskset -c 0,1` the faults check caught it that way at tt, ss_cold and ff_hot, and the other modes' delay_error_pct ran from −1.2 % to +23.6 %. In the two-core .ci/run at commit 0f053a0 the faulted modes bench took 8,054, 8,214 and 7,918 Newton iterations, 24,186 against its line of 25,000 (Simulation cost).
 
 ### Noise of tdc_comparator
 
@@ -531,7 +510,7 @@ The noise bench is a command bench (gougeline/benches/noise.py, `command = "pyth
 
 The short form in CI holds one run at each of ΔV_in = +10 mV and −10 mV stopped at tap 7, for the gain of every tap, 14 mode-7 cycles at +1 mV and −1 mV in turn, stopped at tap 7, and 25 runs at ±1 mV stopped at tap 1, which add samples of stage 1 for mode 1. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise, all through vdd/2. Each stage's variance is pooled within the two signs, stage 1 over the mode-7 and the stage-1 runs and later stages over the mode-7 runs. The variance of the time difference at tap k is estimated as the sum of the stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k, the difference of the mean time differences at ±10 mV over 20 mV. The standard error combines that of the summed variance, √(Σ 2·V²/ν) over the parts, with that of the gain. Beside each mode's figure the bench prints the spread of the time difference at tap k alone, the correlation of each pair of adjacent stage increments of each line and their mean with its standard error, and the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance, which the figures do not correct (−2.4 % on the rms). It prints noise_m7_uv, noise_m1_uv and noise_error_pct for modes 1 to 7 against the predictions, each mode's under the same name. It exits non-zero when a run lacks a tap, a record is missing or garbled, a stage has fewer than three samples in either sign, or the mean adjacent correlation lies beyond ±0.3, where the stages can no longer be summed as independent.
 
-The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000, and 134,329 in the run of .ci/run at commit 0f33595 under `taskset -c 0,1` that doc/cost.md counts, and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
+The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000, and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -545,7 +524,7 @@ The short form in the run of .ci/run at commit 3255581 (on all cores, with other
 | ff_hot | SE (%) | 8.5 | 10.3 | 8.9 | 7.8 | 6.9 | 6.3 | 5.8 |
 | ff_hot | error (%) | −9.9 | +13.2 | +4.2 | +2.6 | +3.0 | +6.2 | +6.1 |
 
-noise_m7 is 79.8, 64.2 and 118.6 uV against 150 uV, noise_prediction runs from −9.9 % to +13.2 %, and the stretch row noise_m1 is 216.9, 180.0 and 266.5 uV against 300 uV. In the run of .ci/run at commit 843cbc7 under `taskset -c 0,1`, with 12 mode-7 cycles and 36 stage-1 runs, noise_m7 was 79.7, 68.7 and 116.3 uV and noise_prediction ran from −12.5 % to +11.9 %.
+noise_m7 is 79.8, 64.2 and 118.6 uV against 150 uV, noise_prediction runs from −9.9 % to +13.2 %, and the stretch row noise_m1 is 216.9, 180.0 and 266.5 uV against 300 uV. In the two-core .ci/run at commit 0f053a0 the short form took 134,369 iterations (Simulation cost), and noise_m1 read 311.9 uV at ff_hot, over the 300 uV of the stretch row, a listed miss (unbuilt:stretch:noise_m1-at-ff_hot). The long form below gives 287.7 uV ± 3.3 % there.
 
 `make noise-long` (gougeline/benches/noiselong.py) runs the same bench with 100 mode-7 cycles, four runs at each of ±10 mV and 150 stage-1 runs per corner, the three corners at once on build/extracted/tdc_comparator.spice with headers of its own, and then judges the records. It projects each mode's standard error for the short form from the long form's stage variances and gains, and it checks that noise_m7 plus three such standard errors stays within 150 uV at every corner, that the law's error plus three short-form standard errors stays within 30 % for every mode and corner, that the mean adjacent correlation lies within three of its standard errors of zero, and that the spread at each tap agrees with the estimator within three combined standard errors. It writes the tables below to build/noise-long/summary.md and exits 1 when a check is not held.
 
@@ -579,7 +558,7 @@ The law of the noise window holds every mode within −4.6 % to +6.4 % of the lo
 
 The stages add as independent in the long form. The mean correlation of adjacent stage increments is +0.022, −0.012 and +0.004 at tt, ss_cold and ff_hot, each with a standard error of 0.029, and the spread at each tap alone agrees with the estimator within −6.6 % to +8.0 %, against combined standard errors of 7.4 % to 7.8 %.
 
-The noise source sits in the input port, so besides the starving gates it reaches every net that the input wiring couples to. In the extracted comparator vinp is joined to tapp1 through 15.6 fF (and vinn to tapn1 alike), so the port's noise also moves tap 1 directly, a path that the devices' own noise does not have (doc/design_review.rst, found while sizing, finding 9). The bench's figures include that path.
+The noise source sits in the input port, so besides the starving gates it reaches every net that the input wiring couples to. In the extracted comparator vinp is joined to tapp1 through 15.6 fF (and vinn to tapn1 alike), so the port's noise also moves tap 1 directly, a path that the devices' own noise does not have (Review of the plan, Found while sizing, finding 9). The bench's figures include that path.
 
 ### Offset of tdc_comparator
 
@@ -596,16 +575,59 @@ The figures below are from `signoff sim signoff/comparator.toml offset_m7 --samp
 | 7 | ff_hot | −1.748 | 4.060 | 13.93 | 15 mV | 3.845 | 1.881 | 20,416 |
 | 1 | tt | −3.574 | 10.455 | 34.94 | none | 7.184 | 4.986 | 16,234 |
 
-The signoff run of `taskset -c 0,1 .ci/run` at commit 0f053a0 gave the same figures within 0.04 mV: offset_m7 10.80 mV at tt, offset_m7_extremes 9.66 mV at ss_cold and 13.97 mV at ff_hot, offset_sigma_m7 3.162 mV and offset_sigma_m1 10.456 mV. All rows are simulated on Magic's full RC extraction.
+The signoff run of `taskset -c 0,1 .ci/run` at commit 0f053a0 gave the same figures within 0.04 mV: offset_m7 10.80 mV at tt, offset_m7_extremes 9.66 mV at ss_cold and 13.97 mV at ff_hot, offset_sigma_m7 3.162 mV and offset_sigma_m1 10.456 mV. Both runs were made on Magic's full RC extraction (Netlist of the benches).
 
-offset_m7 is met at tt with 28 % to spare, and offset_m7_extremes at ss_cold and ff_hot, where ff_hot leaves 7 % against the 10 % that the sizing asked. offset_sigma_ratio is 10.455/3.162 = 3.31 against the goal of at least 1.8. The four lines took 97,916 Newton iterations against the 110,000 of the offset line, and 478, 658, 437 and 353 s of ngspice CPU with other runs beside them. With 40 samples the standard error of a sigma is about 11 %, and the figures repeat exactly from run to run, since the seeds are fixed.
+offset_m7 is met at tt with 28 % to spare, and offset_m7_extremes at ss_cold and ff_hot, where ff_hot leaves 7 % against the 10 % that the sizing asked. offset_sigma_ratio is 10.455/3.162 = 3.31 against the goal of at least 1.8. The four lines took 97,916 Newton iterations against the 110,000 of the offset line, and 478, 658, 437 and 353 s of ngspice CPU with other runs beside them. In the two-core .ci/run at commit 0f053a0 they took 97,644 (Simulation cost). With 40 samples the standard error of a sigma is about 11 %, and the figures repeat exactly from run to run, since the seeds are fixed.
 
-The simulated sigma is 1.5 to 2.2 times the prediction. At the last tap, where the multiplexers do not count, it is already 1.4 to 2.0 times, so the stages spread more than the threshold of mst alone gives. The kit's mismatch also moves the mobility, width and length of every device, and the second inverter's switching point, which refers to the input through the stage's gain and so counts most at ff_hot, where the gain is lowest. The multiplexers add √(σ_lines² − σ_tap²), 1.1 mV to 1.3 mV in mode 7 and 7.6 mV in mode 1, where one stage's gain refers them to the input. The first sample at tt has a skew of 23 ps between the two multiplexer paths in mode 7 and 39 ps in mode 1, against 1 ps or less in the nominal comparator. The law leaves both out (doc/design_review.rst, found while sizing, findings 10 and 11). The nominal comparator has a mode-7 offset of −0.06 mV and a mode-1 offset of −0.16 mV at tt (the lines' time difference at ΔV_in = 0, scratch runs at commit 555aa0c that are not committed), so the means of −1.1 mV to −1.7 mV belong to these 40 draws, which are the same at every corner.
+The simulated sigma is 1.5 to 2.2 times the prediction. At the last tap, where the multiplexers do not count, it is already 1.4 to 2.0 times, so the stages spread more than the threshold of mst alone gives. The kit's mismatch also moves the mobility, width and length of every device, and the second inverter's switching point, which refers to the input through the stage's gain and so counts most at ff_hot, where the gain is lowest. The multiplexers add √(σ_lines² − σ_tap²), 1.1 mV to 1.3 mV in mode 7 and 7.6 mV in mode 1, where one stage's gain refers them to the input. The first sample at tt has a skew of 23 ps between the two multiplexer paths in mode 7 and 39 ps in mode 1, against 1 ps or less in the nominal comparator. The law leaves both out (Review of the plan, Found while sizing, findings 10 and 11). The nominal comparator has a mode-7 offset of −0.06 mV and a mode-1 offset of −0.16 mV at tt (the lines' time difference at ΔV_in = 0, scratch runs at commit 555aa0c that are not committed), so the means of −1.1 mV to −1.7 mV belong to these 40 draws, which are the same at every corner.
 
-`make offset-case` (gougeline/checks/offsetcase.py) reads the first offset_m7 sample at tt again and writes tests/cases/offset/sample.json, which tests/test_offsetcase.py holds. A search on the decision at the outputs, each trial a run at 20 ps that goes on until an output rises, halves a bracket around the bench's figure until it is 0.02 mV wide. The bench's figure must lie within 0.1 mV of the bracket, and the shortcut at 40 ps within 0.05 mV of the same run at 5 ps. The case also records the two-point form at ±10 mV and ±2 mV. The test computes the sample's offset by hand from the two record points around each line's rise, over the tap-7 gain of 16.54 ps/mV that the noise bench measured at tt in the .ci/run at commit 555aa0c, and holds it within 5 % of the bench. The gain of 20.5 ps/mV of the planning probe belongs to an earlier sizing.
+`make offset-case` (gougeline/checks/offsetcase.py) reads the first offset_m7 sample at tt again and writes tests/cases/offset/sample.json, which tests/test_offsetcase.py holds. A search on the decision at the outputs, each trial a run at 20 ps that goes on until an output rises, halves a bracket around the bench's figure until it is 0.02 mV wide. The bench's figure must lie within 0.1 mV of the bracket, and the shortcut at 40 ps within 0.05 mV of the same run at 5 ps. The case also records the two-point form at ±10 mV and ±2 mV. The test computes the sample's offset by hand from the two record points around each line's rise, over the tap-7 gain of 16.54 ps/mV that the noise bench measured at tt in the .ci/run at commit 555aa0c, and holds it within 5 % of the bench.
 
 The case, written at commit 79d4d0b (with the documents and the fault entry not yet committed, which the case records as uncommitted changes) on the first sample of the run above, holds both gates. The bench printed −1.870 mV, and the search's bracket is −1.917 mV to −1.901 mV, 0.031 mV away after eight trials. The same run at 5 ps reads −1.885 mV, 0.015 mV from the bench's 40 ps. The hand reading, 31.41 ps over 16.54 ps/mV, gives −1.899 mV, 1.5 % from the bench. The two-point form reads −1.810 mV at ±2 mV and −1.654 mV at ±10 mV, so the shortcut lies 0.060 mV and 0.216 mV beyond it and nearer the search. The part of the lines' time difference that the multiplexers and the detector add is not linear over ±10 mV: in scratch runs of the first sample (40 ps, straight-line reading, not committed) it was 25.2 ps at +10 mV, 24.6 ps at 0 mV and 17.6 ps at −10 mV, while the taps' difference stayed linear, so the chord through ±10 mV misses the zero by about 0.2 mV in mode 7. In mode 1 the same scratch runs found the slope of the lines' difference within 3 % of 2.95 ps/mV from −30 mV to +30 mV, and the chord through ±10 mV within 0.02 mV of the zero read from them. No search at the outputs was run in mode 1.
 
-The quarter-width fault (tests/faults/quarter_width.patch, [[fault]] quarter_width) draws mst of stage 1 of the p line at a quarter of its width (0.615 um) in the layout of tdc_comparator only, so the schematic, the other fifteen starving devices and the stand-alone delay_stage keep their sizes. `signoff run signoff/comparator.toml --only faults` at commit f395dab with the fault entry added (the bench of commit a67f1ef, read with a straight line) caught it. Its 40 samples at tt printed 40 different finite offsets from 68.3 mV to 93.5 mV (mean 83.1 mV, σ 6.19 mV), from time differences of about −1.2 ns to −1.5 ns at the lines, and offset_m7 failed on its figure of 101.6 mV. The faulted samples took 30,574 Newton iterations and 572 s of ngspice CPU, against the 25,000 of the fault's line, because the late p line lengthens every run by about 1.3 ns. The same build also fails lvs:tdc_comparator and the mirror-image test of tests/test_views.py, which the fault entry does not name.
+The quarter-width fault (tests/faults/quarter_width.patch, [[fault]] quarter_width) draws mst of stage 1 of the p line at a quarter of its width (0.615 um) in the layout of tdc_comparator only, so the schematic, the other fifteen starving devices and the stand-alone delay_stage keep their sizes. `signoff run signoff/comparator.toml --only faults` at commit f395dab with the fault entry added (the bench of commit a67f1ef, read with a straight line) caught it. Its 40 samples at tt printed 40 different finite offsets from 68.3 mV to 93.5 mV (mean 83.1 mV, σ 6.19 mV), from time differences of about −1.2 ns to −1.5 ns at the lines, and offset_m7 failed on its figure of 101.6 mV. The same build also fails lvs:tdc_comparator and the mirror-image test of tests/test_views.py, which the fault entry does not name.
 
-The fault's runs exceed their line. In the two-core .ci/run at commit 0f053a0 they took 30,846 iterations and the ctl swap's 24,186, 55,032 against the faults line of 50,000 (doc/cost.md). Each step of a faulted run is held by tmax, so the cost falls with the step. Three changes were measured on the first faulted sample and on the first sample at tt (scratch runs at commit 79d4d0b, not committed). A 50 ps step cut the faulted session from 685 to 561 iterations, which still leaves the 40 samples near 26,000 with their operating points, and moved the tt sample's reading 0.050 mV from 5 ps. A 60 ps step cut it to 482 (about 23,000 for 40 samples), and moved the tt sample 0.059 mV, past the 0.05 mV that the case holds. Finding the operating point by source stepping instead of gmin stepping saves about 50 iterations per sample and is in the bench. The step stays at 40 ps, and the line stays missed.
+The fault's runs exceed their line, because the late p line lengthens every run by about 1.3 ns and each step of a faulted run is held by tmax. In the two-core .ci/run at commit 0f053a0 they took 30,846 iterations against the 25,000 of the fault's line, and with the ctl swap's 24,186 the faults line took 55,032 against 50,000 (Simulation cost). Both are listed misses (unbuilt:cost:quarter-width-within-line). The offset benches keep their step of 40 ps, since a coarser step moves the offset case's sample past its 0.05 mV (Review of the plan, Found while sizing, finding 18).
+
+### Reset current, kickback and offset drift
+
+The reset bench measures the supply current in the reset phase, for the stretch row reset_current (reset.ireset_ua).
+
+The kickback bench measures the kickback onto vinp and vinn through source resistors of 10 kΩ, for the stretch row kickback (kickback.kickback_mv).
+
+The offset_drift bench measures the drift of the mode-7 offset over 10 mismatch samples at V_com of 0.4 V, 0.6 V and 0.8 V, for the stretch row offset_drift (offset_drift.drift_mv).
+
+## Crossings
+
+The table of `make crossings` follows.
+
+## Own checks
+
+`make lvs-deck` runs the kit's KLayout LVS deck (libs.tech/klayout/tech/lvs/run_lvs.py) on every drawn cell against the netlist that xschem writes for LVS, where the kit's MOS symbols become M instances. A cell passes only if the deck exits cleanly, its summary reads PASS with matching netlists and no error, and it leaves its database. A changed device width counts as a mismatch, since the deck compares W and L. At commit 0a9fbbe all five cells matched (build/lvs/report.md), and the deck reported 4.7 s to 5.8 s for each cell, 5.8 s for tdc_comparator. At commit 8c9af18 `make lvs-deck` took 48 s on an idle machine.
+
+`make rules` measures two rules of the kit with KLayout regions (gougeline/checks/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
+
+`python -m gougeline.checks.noisesource` holds the noise bench's trnoise sources against the calibration. At every corner it compares 2 · NA² · NT of the design file with S_v and NT with T_w/10, each within the rounding of four significant digits (0.25 % and 0.10 %). At one corner, tt by default, it then simulates the sized source alone into a resistor over 150,000 intervals NT and estimates the record's density by Welch's method (Hann window, segments of 1,024 samples of the record resampled at NT/16). Every bin up to 0.1/NT must lie within 10 % of 2 · NA² · NT · sinc⁴(f · NT), and the plateau, the mean of the bins over sinc⁴, within 5 % of S_v. Their standard errors are 1.5 % per bin and 0.8 % on the plateau, so a correct source fails with a probability under 1e-8. tests/test_noisesource.py runs it at tt in every test run (about 5 s of ngspice), and in the run of .ci/run at commit 843cbc7 the worst bin lay +1.8 % off the shape and the plateau +0.7 % off S_v.
+
+`make noise-case` (gougeline/checks/noisecase.py) writes the schematic-level noise cases at tt into tests/cases/noise, which tests/test_noisecase.py holds. placement.json runs the noise bench's plan with 160 mode-7 cycles, 8 gain runs and 400 stage-1 runs twice, once with the bench's source in each input port and once with fourteen sources of the same size, one at each starving gate of a copy of tdc_line whose stages have gates of their own (the dummy stage stays on the noiseless port). The mode-7 figures must agree within 10 % with a combined standard error under 3 %. probit.json makes 1,200 mode-1 decisions at the outputs, 200 at each of ΔV_in = ±1, ±1.5 and ±2 times the predicted mode-1 noise, fits the probability of outp by a probit with its offset and sigma by maximum likelihood, and holds the sigma against the port placement's mode-1 figure within three combined standard errors. Both cases were written by `python -m gougeline.checks.noisecase` on the design file of commit fec1982 (recorded as 615ca55 with uncommitted changes, the tree before the noise bench's commits). The two placements gave 109.29 uV ± 1.49 % and 109.02 uV ± 1.48 %, 0.25 % apart. The probit gave 264.6 ± 10.9 uV (offset −21 ± 13 uV) against the estimator's 293.8 ± 6.9 uV, 2.26 combined standard errors apart. At schematic level the taps carry no wiring, so both figures lie above the predictions, which count the drawn wiring. The probit reads the noise of mode 1 itself, where tap 1 drives the selected multiplexer input, while the estimator reads tap 1 in mode-7 runs, where it does not. In the decision runs tap 1 rose 42 ps later and its gain was 1.63 ps/mV against 1.42 ps/mV, and tap 1 of those runs referred through its own gain gave 270 uV ± 3.1 %, close to the probit. The estimator's mode-1 figure therefore reads about 10 % high at schematic level, which the test's three standard errors still pass.
+
+`make cost` (gougeline/checks/cost.py) counts the cost of a whole signoff run, build/signoff/comparator after `make signoff` unless RUN names another. For every bench run, those of the faults check included, it adds up per bench and corner the Newton iterations that ngspice's `rusage totiter` prints after each transient in run.log. It then runs each deck again in build/cost, one thread and two runs at a time, and takes the CPU time of each ngspice process alone, start-up included. A re-run whose count differs from the logged one is refused as a different run, unless its deck draws trnoise. A command bench such as the noise bench, which writes and runs its own decks, is counted from its command.log, and its CPU time is the one it measured of its own ngspice runs within the signoff run, so it carries the load of that run. The command writes both to the page Simulation cost (doc/cost.md) beside the lines of the time budget in gougeline/checks/budget.toml, with the budget derived again from CI's minutes and the cost of an iteration, and with each bench's step and its error from the committed step cases. It exits 1 when a line or the total is exceeded, and 2 when a run that the budget expects is missing or a run cannot be counted. The budget is kept in iterations because their count does not depend on the load of the machine, while the CPU time does. budget.toml records the cost of one iteration of the extracted comparator, measured on the decision deck at tt at commit d46b3b0: 10.8 ms of CPU for one run alone and 16.7 ms with two runs side by side under one `taskset -c 0,1` mask. The counts and CPU times of the latest counted signoff run are in Simulation cost.
+
+`make step-case` (gougeline/checks/steps.py) runs the cases that chose the benches' steps and the clock's waits on Magic's full extraction of tdc_comparator (build/extracted/tdc_comparator.spice), and writes them to tests/cases/steps. reference.json holds one cycle from the operating point with clk low, mode 7 at tt at +1 mV and −1 mV, at steps from 5 ps to 200 ps. finding5.json holds the function bench's first cycle (mode 1 at +10 mV, ff_hot) at 5, 20, 100, 150 and 200 ps, where a coarse step let the wrong line win (Review of the plan, Found while sizing, finding 5). decoder.json holds the settling of every extracted piece of ctl, sel and selb after seven changes of set with clk low, at ss_cold and tt. inputs.json holds that of vinp and vinn after the function bench's step from +250 mV to −250 mV at ss_cold. Each crossing is read at vdd/2 both by a straight line and by a cubic through four points, and an error is the larger of the two against the 5 ps run read with the cubic. tests/test_steps.py holds the committed cases to the steps of STEPS in gougeline/checks/steps.py and to the clock's waits, with the limits below. The case figures are those of `make step-case` on the extracted comparator of the sizing of commit fec1982 (recorded as 615ca55 with uncommitted changes). In the finding-5 cycle the lines are 17.4 ps apart, and 150 ps and 200 ps let outp win with the lines 13.3 ps and 14.5 ps off, against 2.5 ps at 100 ps.
+
+| Test | Limit | Case |
+|---|---|---|
+| time-difference step (20 ps), tap 7 in mode 7 at tt | 0.2 ps | 0.022 ps |
+| decision bench's step (20 ps), lines in mode 7 at tt | 0.2 ps | 0.119 ps |
+| decision bench's step (20 ps), decision in mode 7 at tt | 5 ps | 2.40 ps |
+| function and modes benches' step (100 ps), finding-5 cycle | outp, lines within a quarter of their 17.4 ps | outp, 2.48 ps |
+| 150 ps and 200 ps, finding-5 cycle | outn wins, or the lines are further off than at 100 ps | outp, lines 13.3 ps and 14.5 ps off |
+| modes bench's step (100 ps), decision and energy in mode 7 at tt | 3 % | 1.39 %, 1.59 % |
+| decoder, slowest piece at ss_cold | the clock's 4.05 ns | 4.032 ns (a piece of sel1, mode 7 to 0) |
+| inputs, slowest piece at ss_cold | the clock's 0.2 ns | 0.103 ns (a piece of vinn) |
+
+At 100 ps the mode-7 cycle at tt took 502 Newton iterations at both signs, against 1,439 and 1,434 at 20 ps and 4,897 and 4,899 at 5 ps.
+
+## VGA output common mode
+
+A replica bias or a common-mode loop holds the VGA's output common mode at 0.6 V over supply, process and resistor corners (rppd bcs and wcs). The vga_gain bench states a common-mode window, inside the 0.4 V to 0.8 V that the comparator's drift study spans, and fails when the output leaves it.
