@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/mod
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case crossings datasheet clean
 
 REDUCED := build/reduced/tdc_comparator.spice
 
@@ -94,7 +94,7 @@ rules: $(LAYOUTS)
 # the drawn lines' wiring from signoff's extraction of the comparator, which the sizing
 # reads; run after a layout change, then make again
 wiring: all
-	signoff extract signoff/comparator.toml tdc_comparator
+	signoff extract signoff/extraction.toml tdc_comparator
 	$(PYTHON) -m gougeline.engine.wiring
 
 # device and stage characterisation per corner, cached in build/calibration
@@ -108,10 +108,18 @@ cost: RUN := build/signoff/comparator
 cost: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.checks.cost --run $(RUN) --copies build/cost --jobs 2 --out doc/cost.md
 
-# the noise bench's long form on the extracted comparator, its three corners at once, with the
-# checks of the stages' independence and of the sizing's noise margins, into build/noise-long
-noise-long: $(ENVIRONMENT)
-	$(PYTHON) -m gougeline.benches.noiselong --netlist build/extracted/tdc_comparator.spice --out build/noise-long
+# the datasheet of tdc_comparator from the signoff run in RUN, with the long form's noise of
+# doc/noise-long.md, into doc/datasheet.md and its figures in doc/datasheet
+datasheet: RUN := build/signoff/comparator
+datasheet: $(ENVIRONMENT)
+	$(PYTHON) -m gougeline.checks.datasheet --run $(RUN) --out doc/datasheet.md
+
+# the noise bench's long form on the netlist that signoff simulates, its three corners at once,
+# with the checks of the stages' independence and of the sizing's noise margins, into
+# build/noise-long and doc/noise-long.md
+noise-long: $(ENVIRONMENT) all
+	$(PYTHON) -m gougeline.benches.noiselong --netlist $(REDUCED) --out build/noise-long \
+	  --doc doc/noise-long.md
 
 # the schematic-level noise cases at tt: one trnoise source at each starving gate against one at
 # each input port, and the bench's mode-1 figure against a probit fit over decisions, into
@@ -124,6 +132,11 @@ noise-case: $(ENVIRONMENT) build/netlist/tdc_comparator.spice
 offset-case: $(ENVIRONMENT) all
 	signoff sim signoff/comparator.toml offset_m7 --corner tt --samples 1
 	$(PYTHON) -m gougeline.checks.offsetcase
+
+# the function and decision benches at the five crossings of process, supply and temperature
+# outside the locked corners, two runs at a time on cores 2 to 7, into build/crossings/table.md
+crossings: $(ENVIRONMENT) all
+	$(PYTHON) -m gougeline.checks.crossings
 
 # each bench's time step against a 5 ps reference and the decoder's settling, into tests/cases/steps
 step-case: $(ENVIRONMENT)
