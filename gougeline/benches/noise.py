@@ -143,17 +143,25 @@ def probe(name):
     return function.PROBES.get(name, f"v(xdut.{name})")
 
 
-def sources(vdd, noise=None, mode=TAPS):
+def sources(vdd, noise=None, mode=TAPS, fall_ns=None, resistance=None):
     """Supplies, clk rising once from low, the mode's set bits, and the inputs at V_com ± dv/2,
-    with any noise written into the input sources themselves."""
+    with any noise written into the input sources themselves. Where given, clk falls again at
+    fall_ns, and each input source drives its input through a resistance in ohms from a node
+    of its own (sourcep, sourcen)."""
     tail = f" trnoise({noise.amplitude_v:.6g} {noise.interval_s:.6g} 0 0)" if noise else ""
     rise = CLK_START_NS + EDGE_NS
+    fall = "" if fall_ns is None else f" {fall_ns:g}n {vdd:g} {fall_ns + EDGE_NS:g}n 0"
+    inputs = []
+    for side, sign in zip(SIDES, "+-"):
+        node = f"vin{side}" if resistance is None else f"source{side}"
+        inputs.append(f"vin{side} {node} 0 dc {{{VCOM:g}{sign}dv/2}}{tail}")
+        if resistance is not None:
+            inputs.append(f"rsource{side} {node} vin{side} {resistance:g}")
     return [f"vdd vdd 0 {vdd:g}",
             "vss vss 0 0",
-            f"vclk clk 0 pwl(0 0 {CLK_START_NS:g}n 0 {rise:g}n {vdd:g})",
+            f"vclk clk 0 pwl(0 0 {CLK_START_NS:g}n 0 {rise:g}n {vdd:g}{fall})",
             *(f"vset{bit} set{bit} 0 {vdd if (mode >> bit) & 1 else 0:g}" for bit in range(3)),
-            f"vinp vinp 0 dc {{{VCOM:g}+dv/2}}{tail}",
-            f"vinn vinn 0 dc {{{VCOM:g}-dv/2}}{tail}",
+            *inputs,
             "xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator"]
 
 
@@ -182,7 +190,7 @@ def operating_deck(header, netlist, vdd):
         *operating_control()])
 
 
-def nodeset(text, source=OPERATING):
+def nodeset(text, source=OPERATING, driven=DRIVEN):
     """.nodeset lines from an operating point's wrdata, without the nets that sources drive,
     which KLU cannot hold."""
     lines = text.splitlines()
@@ -198,7 +206,7 @@ def nodeset(text, source=OPERATING):
             continue
         if net.startswith("v(") and net.endswith(")"):
             net = net[2:-1]
-        if net in DRIVEN:
+        if net in driven:
             continue
         try:
             level = float(value)
