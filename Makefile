@@ -20,9 +20,10 @@ export PDK
 
 .PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case crossings datasheet clean
 
+EXTRACTED := build/extracted/tdc_comparator.spice
 REDUCED := build/reduced/tdc_comparator.spice
 
-all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES) $(REDUCED)
+all: $(SCHEMATICS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -68,13 +69,16 @@ $(LAYOUTS) &: $(SOURCES) $(ENVIRONMENT)
 $(BENCHES) &: $(SOURCES) gougeline/benches/templates/comparator_bench.sp.j2 $(ENVIRONMENT)
 	$(PYTHON) -m gougeline benches --out build/benches
 
-# the netlist that signoff simulates: Magic's RC extraction of tdc_comparator, reduced
-$(REDUCED): $(LAYOUTS) $(NETLISTS) gougeline/parasitics.py signoff/extraction.toml $(ENVIRONMENT)
+# Magic's RC extraction of tdc_comparator, and the reduction that the command benches make of
+# it in each run
+$(EXTRACTED): $(LAYOUTS) $(NETLISTS) signoff/extraction.toml $(ENVIRONMENT)
 	signoff extract signoff/extraction.toml tdc_comparator
-	$(PYTHON) -m gougeline.parasitics build/extracted/tdc_comparator.spice $@
+
+$(REDUCED): $(EXTRACTED) gougeline/parasitics.py
+	$(PYTHON) -m gougeline.parasitics $(EXTRACTED) $@
 
 # the reduced netlist against Magic's full extraction at tt, into tests/cases/reduction
-reduction-case: all
+reduction-case: all $(REDUCED)
 	$(PYTHON) -m gougeline.checks.reductioncase
 
 # refresh the committed schematics and symbols, with those of the gates below the cells,
@@ -114,11 +118,11 @@ datasheet: RUN := build/signoff/comparator
 datasheet: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.checks.datasheet --run $(RUN) --out doc/datasheet.md
 
-# the noise bench's long form on the netlist that signoff simulates, its three corners at once,
-# with the checks of the stages' independence and of the sizing's noise margins, into
-# build/noise-long and doc/noise-long.md
-noise-long: $(ENVIRONMENT) all
-	$(PYTHON) -m gougeline.benches.noiselong --netlist $(REDUCED) --out build/noise-long \
+# the noise bench's long form on the extracted comparator, its three corners at once, with the
+# checks of the stages' independence and of the sizing's noise margins, into build/noise-long
+# and doc/noise-long.md
+noise-long: $(ENVIRONMENT) $(EXTRACTED)
+	$(PYTHON) -m gougeline.benches.noiselong --netlist $(EXTRACTED) --out build/noise-long \
 	  --doc doc/noise-long.md
 
 # the schematic-level noise cases at tt: one trnoise source at each starving gate against one at

@@ -15,6 +15,7 @@ faster in the modes bench at tt.
 
 import argparse
 import heapq
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -235,6 +236,33 @@ def reduce(text, cell, tau_s=TAU_S, max_fill=MAX_FILL, merged=MERGED, bulk=BULK,
     text = "\n".join(header + [lines[start], *out, lines[end], ""])
     return Reduced(text, (len(nodes_before), len(nodes_after)), (resistors_before, resistors_after + len(others)),
                    (capacitance_before, capacitance_after))
+
+
+# GOUGELINE_NETLIST=full keeps Magic's extraction, for make reduction-case
+WHOLE = "full"
+REDUCED = "reduced.spice"
+
+
+def prepare(netlist, folder, cell="tdc_comparator"):
+    """The netlist that a command bench simulates: signoff's extraction in netlist, reduced into
+    folder, or the extraction itself under GOUGELINE_NETLIST=full."""
+    if os.environ.get("GOUGELINE_NETLIST", "") == WHOLE:
+        return str(netlist)
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise ParasiticsError(f"{netlist}: unreadable ({err})") from None
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]), None)
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].split()[:1] == [".ends"]),
+               None) if start is not None else None
+    result = reduce(text, cell, source=str(netlist))
+    # lines around the cell stay as they are
+    around_before = lines[:start] if start is not None else []
+    around_after = lines[end + 1:] if end is not None else []
+    out = Path(folder) / REDUCED
+    out.write_text("\n".join([*around_before, result.text.rstrip("\n"), *around_after, ""]))
+    return str(out.resolve())
 
 
 def main(argv=None):

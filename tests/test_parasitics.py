@@ -117,3 +117,28 @@ def test_main_fails_on_a_missing_netlist_and_writes_a_reduced_one(tmp_path):
     source.write_text(NETLIST)
     assert parasitics.main([str(source), str(tmp_path / "out.spice"), "--cell", "top"]) == 0
     assert (tmp_path / "out.spice").read_text().startswith("* top, reduced by")
+
+
+def test_a_bench_simulates_the_reduction_in_its_folder_unless_told_to_keep_the_extraction(tmp_path, monkeypatch):
+    source = tmp_path / "top.spice"
+    source.write_text("* top, extracted by the project\n" + NETLIST.split("\n", 1)[1])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.delenv("GOUGELINE_NETLIST", raising=False)
+    found = parasitics.prepare(source, folder, cell="top")
+    text = (folder / "reduced.spice").read_text()
+    assert found == str((folder / "reduced.spice").resolve())
+    assert text.startswith("* top, extracted by the project\n* top, reduced by")
+    assert text.rstrip().endswith(".ends top")
+    monkeypatch.setenv("GOUGELINE_NETLIST", "full")
+    assert parasitics.prepare(source, folder, cell="top") == str(source)
+
+
+def test_a_bench_given_a_missing_or_foreign_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("GOUGELINE_NETLIST", raising=False)
+    with pytest.raises(parasitics.ParasiticsError, match="unreadable"):
+        parasitics.prepare(tmp_path / "none.spice", tmp_path)
+    source = tmp_path / "other.spice"
+    source.write_text(NETLIST)
+    with pytest.raises(parasitics.ParasiticsError, match="no .subckt"):
+        parasitics.prepare(source, tmp_path)

@@ -63,11 +63,20 @@ def test_a_garbled_case_fails(case):
     assert reductioncase.faults(changed) == ["the case is garbled (KeyError('gates'))"]
 
 
-def test_the_full_configuration_drops_exactly_one_extracted_line():
-    text = 'name = "x"\nextracted = "build/reduced/tdc_comparator.spice"\nparasitics = "rc"\n'
-    assert reductioncase.full_config(text) == 'name = "x"\nparasitics = "rc"\n'
+def test_the_reduced_configuration_names_the_reduced_netlist_once():
+    text = ('[[cell]]\nname = "tap_mux"\nparasitics = "rc"\n\n'
+            '[[cell]]\nname = "tdc_comparator"\nparasitics = "rc"\n\n[spice]\n')
+    found = reductioncase.reduced_config(text)
+    assert found.count("extracted =") == 1
+    assert 'name = "tdc_comparator"\nparasitics = "rc"\nextracted = "build/reduced/tdc_comparator.spice"\n' in found
     with pytest.raises(reductioncase.ReductionCaseError):
-        reductioncase.full_config('name = "x"\n')
+        reductioncase.reduced_config('[[cell]]\nname = "tap_mux"\n')
+
+
+def test_the_project_configuration_gives_the_reduced_configuration():
+    text = (Path(__file__).parents[1] / "signoff" / "comparator.toml").read_text()
+    assert "\nextracted =" not in text
+    assert reductioncase.reduced_config(text).count("extracted =") == 1
 
 
 def test_a_garbled_figure_in_a_log_fails():

@@ -14,6 +14,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from gougeline import parasitics
 from gougeline.benches import clock, function
 
 TAPS = function.TAPS
@@ -278,6 +279,14 @@ def environment(name):
     if not value:
         raise NoiseError(f"{name} is not set")
     return value
+
+
+def simulated_netlist(folder):
+    """signoff's extraction of the comparator, reduced into the run's folder."""
+    try:
+        return parasitics.prepare(environment("SIGNOFF_NETLIST"), folder)
+    except parasitics.ParasiticsError as err:
+        raise NoiseError(str(err)) from None
 
 
 def spiceinit():
@@ -593,7 +602,7 @@ def main(argv=None):
             folder = Path(options.records)
         else:
             folder = Path(environment("SIGNOFF_DIR"))
-            header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+            header, netlist = environment("SIGNOFF_HEADER"), simulated_netlist(folder)
             iterations, cpu = simulate(folder, header, netlist, vdd, corner, runs)
             print(f"Total iterations = {iterations}")
             print(f"ngspice_cpu_s = {cpu:.1f}")

@@ -380,7 +380,7 @@ def main(argv=None):
             folder = Path(options.records)
         else:
             folder = Path(noise.environment("SIGNOFF_DIR"))
-            header, netlist = noise.environment("SIGNOFF_HEADER"), noise.environment("SIGNOFF_NETLIST")
+            header, netlist = noise.environment("SIGNOFF_HEADER"), noise.simulated_netlist(folder)
             iterations, cpu = simulate(folder, header, netlist, vdd, corner, form, load_sizes(data, design))
             print(f"Total iterations = {iterations}")
             print(f"ngspice_cpu_s = {cpu:.1f}")

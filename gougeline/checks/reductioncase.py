@@ -13,7 +13,9 @@ from pathlib import Path
 
 GENERATOR = "python -m gougeline.checks.reductioncase"
 CONFIG = Path("signoff/comparator.toml")
-FULL = Path("build/reduction-case/full.toml")
+REDUCED_CONFIG = Path("build/reduction-case/reduced.toml")
+REDUCED_NETLIST = "build/reduced/tdc_comparator.spice"
+OUT = Path("build/reduction-case")
 CASE = Path("tests/cases/reduction/comparison.json")
 CORNER = "tt"
 SAMPLES = 4
@@ -25,18 +27,19 @@ ENERGY_PCT = 1.0
 OFFSET_MV = 0.05
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-EXTRACTED = re.compile(r"^extracted\s*=.*$\n", re.MULTILINE)
+CELL = re.compile(r'^(\[\[cell\]\]\nname = "tdc_comparator"\n(?:[a-z]+ = .*\n)*)', re.MULTILINE)
 
 
 class ReductionCaseError(Exception):
     pass
 
 
-def full_config(text):
-    """The project's configuration with Magic's extraction in place of the reduced netlist."""
-    found, count = EXTRACTED.subn("", text)
+def reduced_config(text):
+    """The project's configuration with the reduced netlist in place of signoff's extraction,
+    for the plain decks."""
+    found, count = CELL.subn(lambda match: match.group(1) + f'extracted = "{REDUCED_NETLIST}"\n', text)
     if count != 1:
-        raise ReductionCaseError(f"{CONFIG}: {count} extracted lines, where one is expected")
+        raise ReductionCaseError(f"{CONFIG}: {count} cells named tdc_comparator, where one is expected")
     return found
 
 
@@ -85,34 +88,37 @@ def read_offsets(folder, bench, samples=SAMPLES):
     return found
 
 
-def sim(config, bench, samples=None):
+def sim(label, config, bench, samples=None, full=False):
+    """One signoff sim into build/reduction-case/LABEL/BENCH; the command benches keep Magic's
+    extraction where full is set."""
+    out = OUT / label / bench
     command = ["taskset", "-c", os.environ.get("REDUCTION_CORES", "2-7"), "signoff", "sim", str(config), bench,
-               "--corner", CORNER]
+               "--corner", CORNER, "--out", str(out)]
     if samples:
         command += ["--samples", str(samples)]
-    done = subprocess.run(command, capture_output=True, text=True)
+    env = dict(os.environ)
+    env.pop("GOUGELINE_NETLIST", None)
+    if full:
+        env["GOUGELINE_NETLIST"] = "full"
+    done = subprocess.run(command, capture_output=True, text=True, env=env)
     if done.returncode != 0:
         raise ReductionCaseError(f"{' '.join(command[3:])} exited {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
-    return " ".join(command[3:])
-
-
-def run_folder(config, bench):
-    name = Path(config).stem
-    return Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / bench
+    return ("GOUGELINE_NETLIST=full " if full else "") + " ".join(command[3:])
 
 
 def make():
-    FULL.parent.mkdir(parents=True, exist_ok=True)
-    FULL.write_text(full_config(CONFIG.read_text()))
-    jobs = [(config, bench, samples) for config in (FULL, CONFIG)
-            for bench, samples in (("modes", None), *((name, SAMPLES) for name in OFFSET_BENCHES))]
+    REDUCED_CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    REDUCED_CONFIG.write_text(reduced_config(CONFIG.read_text()))
+    jobs = [("full", CONFIG, "modes", None, False), ("reduced", REDUCED_CONFIG, "modes", None, False)]
+    jobs += [(label, CONFIG, bench, SAMPLES, label == "full") for label in ("full", "reduced")
+             for bench in OFFSET_BENCHES]
     with ThreadPoolExecutor(max_workers=3) as pool:
         commands = list(pool.map(lambda job: sim(*job), jobs))
     case = {"generator": GENERATOR, "commit": revision(), "commands": commands, "corner": CORNER,
             "gates": {"delay_pct": DELAY_PCT, "energy_pct": ENERGY_PCT, "offset_mv": OFFSET_MV}}
-    for label, config in (("full", FULL), ("reduced", CONFIG)):
-        case[label] = {"modes": read_modes(run_folder(config, "modes") / CORNER),
-                       **{bench: read_offsets(run_folder(config, bench), bench) for bench in OFFSET_BENCHES}}
+    for label in ("full", "reduced"):
+        case[label] = {"modes": read_modes(OUT / label / "modes" / "spec" / "modes" / CORNER),
+                       **{bench: read_offsets(OUT / label / bench / "spec" / bench, bench) for bench in OFFSET_BENCHES}}
     return case
 
 
