@@ -74,6 +74,23 @@ def test_window():
     agrees(laws.window(30e-15, 1.2, 0.7, 20e-6), 0.75 * NS)
 
 
+def test_stage_at_another_common_mode_by_hand():
+    # a tenth of the current: 1.0 ns + 0.6 ns × (50 uA / 5 uA − 1) = 6.4 ns
+    agrees(laws.stage_delay_at(1.0 * NS, 0.6 * NS, 50e-6, 5e-6), 6.4 * NS)
+    # 5 ps/mV × 10 × (24 / 8) = 150 ps/mV
+    agrees(laws.stage_gain_at(5e-9, 50e-6, 5e-6, 8.0, 24.0), 150e-9)
+
+
+def test_stage_at_its_own_common_mode_is_unchanged():
+    assert laws.stage_delay_at(1.0 * NS, 0.6 * NS, 50e-6, 50e-6) == pytest.approx(1.0 * NS, rel=1e-12, abs=0)
+    assert laws.stage_gain_at(5e-9, 50e-6, 50e-6, 8.0, 8.0) == pytest.approx(5e-9, rel=1e-12, abs=0)
+
+
+def test_a_window_longer_than_the_stage_is_refused():
+    with pytest.raises(ValueError, match="T_w must lie within t_stage"):
+        laws.stage_delay_at(0.6 * NS, 0.6 * NS, 50e-6, 5e-6)
+
+
 @pytest.mark.parametrize("S_v, T_n, hand", [
     (1e-15, 0.5 * NS, 1 * MV),          # √(1e-15 / 1e-9)
     (1.5e-15, 0.75 * NS, 1 * MV),       # √(1.5e-15 / 1.5e-9)

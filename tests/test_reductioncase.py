@@ -7,8 +7,9 @@ import pytest
 from gougeline.checks import reductioncase
 
 CASE = Path(__file__).parent / "cases" / "reduction" / "comparison.json"
-# misses of the written case, listed in signoff/pending: sample 3 of offset_m1 moved by
-# 0.060 mV, while two extractions of the same layout by Magic gave that sample 0.031 mV apart
+# the case's first run, with the reduced netlist named as signoff's extracted one, moved
+# sample 3 of offset_m1 by 0.060 mV against the gate of 0.05 mV; the run written here holds
+# it, and two extractions of the same layout by Magic gave that sample 0.031 mV apart
 LISTED_MISSES = ("offset_m1 sample 3:",)
 
 

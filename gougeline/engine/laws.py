@@ -40,6 +40,13 @@ T_n = sympy.Symbol("T_n", positive=True)
 v_stage = sympy.Symbol("v_stage", nonnegative=True)
 v_n = sympy.Symbol("v_n", nonnegative=True)
 
+# another input common mode
+I_c = sympy.Symbol("I_c", positive=True)
+u_D = sympy.Symbol("u_D", positive=True)
+u_c = sympy.Symbol("u_c", positive=True)
+t_stage_c = sympy.Symbol("t_stage_c", positive=True)
+A_t_c = sympy.Symbol("A_t_c", positive=True)
+
 # offset
 A_VT = sympy.Symbol("A_VT", positive=True)
 W = sympy.Symbol("W", positive=True)
@@ -78,6 +85,11 @@ SYMBOLS = {
     T_n: ("s", "noise window of one stage, (∫h)²/∫h² of its delay's sensitivity h to its gate"),
     v_stage: ("V", "rms noise of one stage at its own gate"),
     v_n: ("V", "rms input-referred noise of the line pair"),
+    I_c: ("A", "current of the starving device with its gate at another common mode V_c"),
+    u_D: ("1/V", "g_m/I_D of the starving device at V_com"),
+    u_c: ("1/V", "g_m/I_D of the starving device at V_c"),
+    t_stage_c: ("s", "delay of one stage at V_c"),
+    A_t_c: ("s/V", "A_t at V_c"),
     A_VT: ("V·m", "Pelgrom coefficient of one device's threshold"),
     W: ("m", "width of the starving device"),
     L: ("m", "length of the starving device"),
@@ -97,6 +109,8 @@ LAWS = {
     T_w: C_L * (vdd - V_M) / I_D,
     v_stage: sympy.sqrt(S_v / (2 * T_n)),
     v_n: v_stage * sympy.sqrt(2 / N),
+    t_stage_c: t_stage + T_w * (I_D / I_c - 1),
+    A_t_c: A_t * (I_D / I_c) * (u_c / u_D),
     sigma_stage: A_VT / sympy.sqrt(W * L),
     sigma_os: sympy.sqrt(2 / N * sigma_stage**2 + (sigma_t_det / (N * A_t))**2),
     F_max: 1 / (2 * sympy.Max(t_d + t_w, t_reset)),
@@ -170,6 +184,22 @@ def window(C_L, vdd, V_M, I_D):
     if not 0 < V_M < vdd:
         raise ValueError(f"V_M must lie between 0 and vdd = {vdd} V, got {V_M} V")
     return _evaluate(LAWS[T_w], C_L=C_L, vdd=vdd, V_M=V_M, I_D=I_D)
+
+
+def stage_delay_at(t_stage, T_w, I_D, I_c):
+    """t_stage at another common mode V_c: node a's starved fall T_w scales with the starving
+    current, I_D at V_com and I_c at V_c, and the rest of the stage stays."""
+    _positive(t_stage=t_stage, T_w=T_w, I_D=I_D, I_c=I_c)
+    if not T_w < t_stage:
+        raise ValueError(f"T_w must lie within t_stage, got {T_w} s and {t_stage} s")
+    return _evaluate(LAWS[t_stage_c], t_stage=t_stage, T_w=T_w, I_D=I_D, I_c=I_c)
+
+
+def stage_gain_at(A_t, I_D, I_c, u_D, u_c):
+    """A_t at another common mode V_c. The delay moves with the gate as T_w · g_m/I_D does,
+    so A_t scales with the window, I_D / I_c, and with g_m/I_D, u_c / u_D."""
+    _positive(A_t=A_t, I_D=I_D, I_c=I_c, u_D=u_D, u_c=u_c)
+    return _evaluate(LAWS[A_t_c], A_t=A_t, I_D=I_D, I_c=I_c, u_D=u_D, u_c=u_c)
 
 
 def stage_noise(S_v, T_n):

@@ -678,6 +678,7 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
             },
             "modes": modes,
             "noise_source": {"na_uv": significant(amplitude * 1e6), "nt_ps": significant(interval * 1e12)},
+            "vcom": common_modes(model, x, fixed_path),
         }
     rows = {}
     for row, (value, corner) in chosen.rows.items():
@@ -705,6 +706,36 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
 
 # the shortest output pulse the receiving flip-flop needs, for F_max
 RECEIVER_PULSE = 1e-9
+
+# the offset_drift bench's input common modes, in V, and its mode. At 0.8 V mst leaves
+# saturation before node a reaches V_M at every corner, where the sweep at vdd/2 overstates its
+# g_m/I_D, so the drawn comparator's gain there is 18 % to 37 % under the prediction
+# (tests/cases/drift).
+COMMON_MODES = (0.4, 0.6, 0.8)
+DRIFT_MODE = 7
+
+
+def common_modes(model, x, fixed_path):
+    """The drift mode's decision delay and last-tap gain at each input common mode, from the
+    calibrated starving device's sweep: its current sets node a's fall, its g_m/I_D the gain."""
+    constants = model.constants
+    sweep = constants.sweeps[constants.roles["mst"]]
+    nominal = sweep.at(V_COM)
+    found = {}
+    for level in COMMON_MODES:
+        point = sweep.at(level)
+        stage = laws.stage_delay_at(model.stage_delay(x), model.window(x), nominal.current, point.current)
+        a_t = laws.stage_gain_at(model.stage_gain(x), nominal.current, point.current,
+                                 nominal.gm_over_current, point.gm_over_current)
+        delay = laws.decision_delay(DRIFT_MODE, stage, fixed_path.t_mux, fixed_path.t_pd)
+        found[f"{level:g}"] = {
+            "mode": DRIFT_MODE,
+            "delay_ns": significant(delay * 1e9),
+            "gain_ps_per_mv": significant(laws.time_difference(DRIFT_MODE, a_t, 1e-3) * 1e12),
+            "i_d_ua": significant(point.current * 1e6),
+            "gm_over_id_per_v": significant(point.gm_over_current),
+        }
+    return found
 
 
 # the file

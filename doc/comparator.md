@@ -301,7 +301,8 @@ The goal offset_sigma_ratio is offset_sigma_m1 over offset_sigma_m7, at least 1.
 
 ### Netlist of the benches
 
-Since commit f310378 the benches simulate a reduced RC netlist of Magic's extraction. make extracts tdc_comparator with `signoff extract signoff/extraction.toml tdc_comparator` into build/extracted/tdc_comparator.spice and reduces it with gougeline/parasitics.py (`python -m gougeline.parasitics`) into build/reduced/tdc_comparator.spice, which `extracted` names in signoff/comparator.toml. The reduction treats both lines alike, so that they stay mirror images. It makes three changes:
+The plain decks (function, decision and modes) simulate signoff's RC extraction of tdc_comparator as it is. The command benches (noise, offset_m7, offset_m1, reset, kickback and offset_drift) first reduce the netlist that signoff gives them in SIGNOFF_NETLIST with gougeline/parasitics.py, into reduced.spice in the run's folder, and simulate that. Each run reduces its own copy, so a faulted layout is reduced as it was drawn. signoff's `extracted` setting cannot serve here, because `signoff extract` refuses a layout that does not match its schematic, and the build of every fault that breaks LVS then fails (the two-core CI at f310378).
+The reduction treats both lines alike, so that they stay mirror images. It makes three changes:
 
 - The nets that hold still while clk is high (set0 to set2, ctl1 to ctl7, sel0 to sel7, selb1 to selb7 and the decoder's inner nets) become one node each.
 - Every bulk terminal on vdd or vss moves to the port.
@@ -314,9 +315,9 @@ Since commit f310378 the benches simulate a reduced RC netlist of Magic's extrac
 
 Merging the supplies too would halve the cost again, but it made the lines 1.5 % faster in the modes bench at tt, so the supply wires to the sources stay as Magic drew them.
 
-`make reduction-case` (gougeline/checks/reductioncase.py) runs the modes bench and four samples of each offset bench at tt on both netlists and writes tests/cases/reduction/comparison.json, which tests/test_reductioncase.py holds. Its gates are 1 % on the delay and the energy of every mode and 0.05 mV on the offset of every sample. The case was written at commit 9ce08a1 with the reduction's files in the tree. On the reduced netlist the modes bench's delays moved by −0.75 % to +0.68 % and its energies by −0.37 % to +0.26 %. Four samples of offset_m7 moved by 0.014 mV at most, and four of offset_m1 by 0.060 mV at most. That largest move, sample 3 of offset_m1, is a listed miss against the case's 0.05 mV gate (unbuilt:reduction:offset-m1-sample-3), and two extractions of the same layout by Magic gave that sample 0.031 mV apart. A modes run at tt took 47 s of CPU on the reduced netlist against 83 s on the full one, in 8,910 and 8,765 Newton iterations.
+`make reduction-case` (gougeline/checks/reductioncase.py) runs the modes bench and four samples of each offset bench at tt on both netlists and writes tests/cases/reduction/comparison.json, which tests/test_reductioncase.py holds. Its gates are 1 % on the delay and the energy of every mode and 0.05 mV on the offset of every sample. The case was written at commit a106853 with the drift bench's files in the tree. On the reduced netlist the modes bench's delays moved by −0.75 % to +0.68 % and its energies by −0.37 % to +0.26 %. Four samples of offset_m7 moved by 0.032 mV at most, and four of offset_m1 by 0.025 mV at most. The case's first run, at 9ce08a1, missed its gate once: sample 3 of offset_m1 moved by 0.060 mV. Two extractions of the same layout by Magic gave that sample 0.031 mV apart, and the reduced offsets move by as much between extractions, so 0.05 mV in mode 1 (0.15 ps at the lines) lies near the resolution of the 40 ps step. A modes run at tt took 47 s of CPU on the reduced netlist against 83 s on the full one, in 8,910 and 8,765 Newton iterations.
 
-The figures of tdc_comparator in Measured figures were made on Magic's full extraction, at commits before f310378. `make step-case` and `make noise-long` still read the full extraction, build/extracted/tdc_comparator.spice.
+`make step-case` reads Magic's extraction, build/extracted/tdc_comparator.spice, as it is. `make noise-long` gives it to the noise bench, which reduces it as it does in signoff.
 
 ### Clock and steps
 
