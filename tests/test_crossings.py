@@ -11,7 +11,7 @@ LIMITS = {"function_errors": 0.0, "outputs_in_reset": 0.0, "tdec_ns": 5.0}
 CORNER = crossings.spice.Corner("ss_hot_low", "ss", 1.08, 125.0)
 FUNCTION_HELD = ("function_errors = 0\noutputs_in_reset = 0\n"
                  "slowest_decision_ns = 8.1\nslowest_reset_ns = 6.9\n")
-ITERATIONS = "No. of Data Rows : 978\nTotal iterations = 2914\nngspice-45 done\n"
+ITERATIONS = "Total iterations = 2914\nngspice_cpu_s = 20.5\n"
 
 
 def decision_log(plus, minus):
@@ -23,10 +23,9 @@ def finished(tmp_path, bench, post, log=ITERATIONS, returncode=0, corner=CORNER.
     run = crossings.Run(corner, bench, tmp_path / corner / bench, returncode=returncode)
     folder = crossings.spec_folder(run)
     folder.mkdir(parents=True)
-    if post is not None:
-        (folder / "post.log").write_text(post)
-    if log is not None:
-        (folder / "run.log").write_text(log)
+    # a command bench prints its iterations, then its post script's figures
+    if post is not None or log is not None:
+        (folder / "command.log").write_text((log or "") + (post or ""))
     crossings.read_run(run)
     return run
 
@@ -78,7 +77,7 @@ def test_a_cycle_without_a_decision_misses(tmp_path):
 
 
 @pytest.mark.parametrize("post, says", [
-    (None, "post.log is missing"),
+    (None, "0 'function_errors' lines, not 1"),
     ("outputs_in_reset = 0\nslowest_decision_ns = 8.1\nslowest_reset_ns = 6.9\n", "0 'function_errors' lines, not 1"),
     ("", "0 'function_errors' lines, not 1"),
 ])
@@ -108,11 +107,11 @@ def test_a_fraction_of_a_cycle_is_garbled(tmp_path):
 
 
 @pytest.mark.parametrize("log, says", [
-    (None, "run.log is missing"),
-    ("ngspice-45 done\n", "no 'Total iterations' line"),
+    (None, "no 'Total iterations' line"),
+    ("ngspice_cpu_s = 20.5\n", "no 'Total iterations' line"),
     ("Total iterations = many\n", "garbled line"),
 ])
-def test_a_run_log_without_its_iterations_misses(tmp_path, log, says):
+def test_a_command_log_without_its_iterations_misses(tmp_path, log, says):
     found = row(tmp_path, function={"log": log})
     assert not found.held
     assert any(says in reason for reason in found.reasons), found.reasons
@@ -158,15 +157,15 @@ FAKE_SIGNOFF = """#!/bin/sh
 # signoff sim CONFIG BENCH --corner NAME -j 1 --out FOLDER
 bench=$3; corner=$5; out=$9
 mkdir -p "$out/spec/$bench/$corner"
-echo "Total iterations = 100" > "$out/spec/$bench/$corner/run.log"
+echo "Total iterations = 100" > "$out/spec/$bench/$corner/command.log"
 if [ "$bench" = function ]; then
   printf 'function_errors = 0\\noutputs_in_reset = 0\\nslowest_decision_ns = 5\\nslowest_reset_ns = 5\\n' \\
-    > "$out/spec/$bench/$corner/post.log"
+    >> "$out/spec/$bench/$corner/command.log"
 elif [ "$corner" = "$SLOW_CORNER" ]; then
-  printf 'tdec_ns = 5.001\\ntdec_ns = 1\\n' > "$out/spec/$bench/$corner/post.log"
+  printf 'tdec_ns = 5.001\\ntdec_ns = 1\\n' >> "$out/spec/$bench/$corner/command.log"
   exit 1
 else
-  printf 'tdec_ns = 1\\ntdec_ns = 1\\n' > "$out/spec/$bench/$corner/post.log"
+  printf 'tdec_ns = 1\\ntdec_ns = 1\\n' >> "$out/spec/$bench/$corner/command.log"
 fi
 """
 
@@ -222,3 +221,9 @@ def test_a_hung_signoff_is_stopped_and_misses(tmp_path, monkeypatch):
     assert run.problems == ["signoff sim was stopped after 0.0166667 minutes"]
     found = crossings.judge(CORNER, LIMITS, finished(tmp_path, "function", FUNCTION_HELD), run)
     assert not found.held
+
+
+def test_a_run_without_its_command_log_misses(tmp_path):
+    found = row(tmp_path, function_post=None, function={"log": None})
+    assert not found.held
+    assert any("command.log is missing" in reason for reason in found.reasons), found.reasons

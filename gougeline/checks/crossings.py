@@ -145,15 +145,18 @@ def read_run(run):
     """The figures, faults and iterations of a finished run; a problem is added for each that
     can't be read, and for an exit of signoff that the figures do not explain."""
     folder = spec_folder(run)
-    post = folder / "post.log"
+    # the benches run as commands, which print the post script's figures and the iterations
+    post = folder / "command.log"
     try:
-        run.figures, run.faults = read_figures(post.read_text(errors="replace"), post, run.bench)
+        text = post.read_text(errors="replace")
+        printed = "\n".join(line for line in text.splitlines() if not line.startswith("Total iterations"))
+        run.figures, run.faults = read_figures(printed, post, run.bench)
     except FileNotFoundError:
         run.problems.append(f"no figure: {post} is missing")
     except CrossingsError as err:
         run.problems.append(str(err))
 
-    log = folder / "run.log"
+    log = folder / "command.log"
     try:
         run.iterations = cost.count_iterations(log.read_text(errors="replace"), log)
     except FileNotFoundError:
