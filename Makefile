@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/mod
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case crossings datasheet clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case drift-case crossings datasheet clean
 
 EXTRACTED := build/extracted/tdc_comparator.spice
 REDUCED := build/reduced/tdc_comparator.spice
@@ -136,6 +136,12 @@ noise-case: $(ENVIRONMENT) build/netlist/tdc_comparator.spice
 offset-case: $(ENVIRONMENT) all
 	signoff sim signoff/comparator.toml offset_m7 --corner tt --samples 1
 	$(PYTHON) -m gougeline.checks.offsetcase
+
+# the first offset_drift sample at the three corners, read again by the two-point form at every
+# V_com and at a 5 ps step (gougeline/checks/driftcase.py), into tests/cases/drift
+drift-case: $(ENVIRONMENT) all
+	signoff sim signoff/comparator.toml offset_drift --corner tt,ss_cold,ff_hot --samples 2 -j 2
+	$(PYTHON) -m gougeline.checks.driftcase
 
 # the function and decision benches at the five crossings of process, supply and temperature
 # outside the locked corners, two runs at a time on cores 2 to 7, into build/crossings/table.md

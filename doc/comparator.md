@@ -600,7 +600,30 @@ The offset_drift bench measures the drift of the mode-7 offset over 10 mismatch 
 
 ## Crossings
 
-The table of `make crossings` follows.
+`make crossings` runs the function and decision benches on the extracted comparator at the crossings of process, supply and temperature that the three signed-off corners leave out (signoff/crossings.toml, gougeline/checks/crossings.py). A crossing is held when function_errors and outputs_in_reset are 0 and the mode-1 decision at ±1 mV takes at most 5 ns. The table below is that of `make crossings` at commit adff0f2, with the resistor and capacitor models typical.
+
+| Corner | Process | vdd (V) | Temp (C) | function_errors | outputs_in_reset | tdec_ns +1 mV | tdec_ns -1 mV | Status |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | ss | 1.08 | 125 | 1 | 0 | 2.726 | 2.617 | missed |
+| ff_hot_low | ff | 1.08 | 125 | 0 | 0 | 1.638 | 1.589 | held |
+| ff_cold_high | ff | 1.32 | -40 | 0 | 0 | 1.153 | 1.152 | held |
+| sf | sf | 1.2 | 27 | 0 | 0 | 1.739 | 1.729 | held |
+| fs | fs | 1.2 | 27 | 0 | 0 | 1.754 | 1.735 | held |
+
+At ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.88 ns at ss_cold, and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). A mode-7 reset of 9.36 ns caps F_max at that crossing at 1/(2 · 9.36 ns) = 53.4 MHz, against the 54.5 MHz set by the decision at ss_cold.
+
+| Corner | Bench | Iterations | Wall (s) | CPU (s) | Slowest decision (ns) | Slowest reset (ns) |
+|---|---|---|---|---|---|---|
+| ss_hot_low | function | 13,562 | 95 | 95 | 7.952 | 9.358 |
+| ss_hot_low | decision | 3,010 | 27 | 27 |  |  |
+| ff_hot_low | function | 13,299 | 93 | 93 | 4.852 | 6.379 |
+| ff_hot_low | decision | 2,578 | 31 | 30 |  |  |
+| ff_cold_high | function | 13,903 | 104 | 104 | 3.803 | 3.339 |
+| ff_cold_high | decision | 2,637 | 36 | 35 |  |  |
+| sf | function | 13,626 | 93 | 93 | 5.72 | 5.245 |
+| sf | decision | 2,682 | 25 | 25 |  |  |
+| fs | function | 13,632 | 84 | 84 | 5.258 | 5.433 |
+| fs | decision | 2,664 | 25 | 25 |  |  |
 
 ## Own checks
 
