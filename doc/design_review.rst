@@ -896,3 +896,76 @@ run. They are numbered on from the third round's table.
        The step stays at 40 ps.
      - make cost (Simulation cost), and signoff/pending
        (unbuilt:cost:quarter-width-within-line).
+   * - 19
+     - signoff's own extracted netlist cannot serve a layout fault
+     - With ``extracted`` naming the reduced netlist, make had to run
+       ``signoff extract`` before the sign-off, and that command refuses a
+       layout that does not match its schematic. In the two-core .ci/run
+       at commit f310378 the builds of detector_short, detector_short_top
+       and quarter_width failed there ("the ports outp and outn are
+       shorted", "W=0.615 in the layout"), which the faults check counts as
+       no catch.
+     - high
+     - Every bench reduces the netlist that signoff hands it, in its own
+       run folder (gougeline/parasitics.py, commit a106853), and the
+       function, decision and modes decks run as commands for that
+       (gougeline/benches/deckrun.py, commit adff0f2). signoff extracts the
+       faulted layout itself, so each fault is reduced as it was drawn.
+     - the faults check of .ci/run; tests/test_parasitics.py and
+       tests/test_deckrun.py.
+   * - 20
+     - The kickback comes from the tap 1 wire, not from the starving gates
+     - With 10 kohm in each input, a mode-7 decision at tt moves vinp by
+       96.7 mV and vinn by 97.1 mV, and vinp − vinn by 5.8 mV (+10 mV) and
+       6.8 mV (−10 mV) (kickback bench, tests/cases/kickback). The
+       starving gates' overlap and Miller charge account for about 11 mV of
+       the common kick; the rest is the 15.64 fF between the tap 1 wire and
+       the input wire (finding 9), which a run with those capacitors zeroed
+       confirmed (11.7 mV).
+     - medium
+     - None yet. A grounded shield or a wider space between the tap 1 wire
+       and the input wire would remove most of it; the row is a stretch
+       row without a limit.
+     - kickback bench at three corners; the hand calculation in
+       tests/test_kickback.py (100.3 mV against 96.7 mV at tt).
+   * - 21
+     - The lines reset too slowly for the benches' clock at ss, 1.08 V and 125 °C
+     - The mode-7 lines reset in 9.36 ns at that crossing against the
+       9.34 ns that the function deck holds after clk falls, 1.3 times the
+       7.18 ns predicted at ss_cold. The last cycle of the function bench
+       counts as an error (make crossings at commit adff0f2), and in five
+       other cycles set and the inputs change up to 0.10 ns before a line
+       has reset. Every decision was correct.
+     - medium
+     - None yet. The clock rule and the sizing's predictions cover the
+       three signed-off corners only. Predicting the reset at that crossing
+       too, or a crossing deck with its own clock, would mend the bench;
+       F_max there is 53.4 MHz, set by the reset, against 54.5 MHz at
+       ss_cold.
+     - make crossings, and signoff/pending
+       (unbuilt:crossings:ss_hot_low-reset).
+   * - 22
+     - The predicted gain at V_com = 0.8 V reads high
+     - At 0.8 V the starving device leaves saturation before node a
+       reaches V_M, while its sweep is taken at V_DS = vdd/2, so the slope
+       of the lines' time difference at sample 1 lies 29 %, 37 % and 18 %
+       under the predicted gain at tt, ss_cold and ff_hot. The offset
+       benches' shortcut read −9.44 mV against −13.31 mV by the two-point
+       form at tt (tests/cases/drift).
+     - medium
+     - The drift bench takes the two-point form at 0.8 V and the shortcut
+       at 0.4 V and 0.6 V, where it lies within 0.11 mV and 0.3 mV of the
+       two-point form. The law itself is unchanged.
+     - tests/cases/drift and tests/test_drift.py.
+   * - 23
+     - The drift bench overruns its line of the time budget
+     - Two samples at each corner took 3,489 Newton iterations per sample
+       and corner on average (signoff sim at commit adff0f2 with the
+       bench's files), about 104,700 for ten samples at three corners
+       against 60,000. A decision at 0.4 V and ss_cold takes 64 ns, and
+       the two-point form at 0.8 V needs a second run.
+     - low
+     - None yet. ngspice chooses the step at 0.4 V with reltol = 1e-4,
+       half the iterations of 1e-5, and one operating point at 0.6 V
+       serves as the nodeset of every run.
+     - make cost (Simulation cost).

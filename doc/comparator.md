@@ -286,7 +286,7 @@ F_max is lowest in mode 7 at ss_cold, 55.09 MHz, where the high phase must hold 
 
 ## Benches
 
-signoff runs the benches of tdc_comparator at tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_hot (1.32 V, 125 °C), on the netlist described below. The decks of the function, decision and modes benches are written into benches/ by `python -m gougeline benches` from gougeline/benches/, and each has a post script that prints its figures. The noise and offset benches are command benches, which write their decks for SIGNOFF_CORNER from design/comparator.json into the run folder and run them. The rows are those of signoff/comparator.limits.toml and signoff/comparator.toml.
+signoff runs the benches of tdc_comparator at tt (1.2 V, 27 °C), ss_cold (1.08 V, −40 °C) and ff_hot (1.32 V, 125 °C), on the netlist described below. Every bench is a command. The decks of the function, decision and modes benches are written into benches/ by `python -m gougeline benches` from gougeline/benches/, and gougeline/benches/deckrun.py runs each on the reduced netlist and then its post script, which prints its figures. The noise, offset, reset, kickback and offset_drift benches write their decks for SIGNOFF_CORNER from design/comparator.json into the run folder and run them. The rows are those of signoff/comparator.limits.toml and signoff/comparator.toml.
 
 | Bench | Source | Runs at each corner | Step | Measures | Rows |
 |---|---|---|---|---|---|
@@ -296,6 +296,9 @@ signoff runs the benches of tdc_comparator at tt (1.2 V, 27 °C), ss_cold (1.08 
 | noise | `python3 -m gougeline.benches.noise` | one session of noisy runs from the operating point | 20 ps | input noise of modes 1 to 7 from the jitter of the taps under trnoise | noise_m7, noise_prediction, noise_m1 (stretch) |
 | offset_m7 | `python3 -m gougeline.benches.offset --mode 7` | 40 mismatch samples, one run at 0 mV each | 40 ps | mode-7 offset of each sample | offset_m7 (tt), offset_m7_extremes (ss_cold, ff_hot), offset_sigma_m7 (stretch) |
 | offset_m1 | `python3 -m gougeline.benches.offset --mode 1` | 40 mismatch samples at tt, runs at +10 mV and −10 mV each | 40 ps | mode-1 offset of each sample | offset_sigma_m1 (stretch) |
+| reset | `python3 -m gougeline.benches.reset` | modes 7 and 0, one decision each, then clk low for 1.3 times the predicted reset and 10 ns | 100 ps, gear | current from vdd over the last 5 ns of the low phase, against the operating point with clk low | reset_current (stretch) |
+| kickback | `python3 -m gougeline.benches.kickback` | one mode-7 decision and its reset at +10 mV and −10 mV, each input through 10 kΩ | 40 ps | largest excursion of vinp − vinn from the sources' difference | kickback (stretch) |
+| offset_drift | `python3 -m gougeline.benches.driftbench` | 10 mismatch samples, mode 7 at V_com of 0.4, 0.6 and 0.8 V | chosen up to 1 ns at 0.4 V, 30 ps at 0.6 V, 20 ps at 0.8 V | largest change of each sample's offset across the three V_com | offset_drift (tt), offset_drift_extremes (ss_cold, ff_hot), both stretch |
 
 The goal offset_sigma_ratio is offset_sigma_m1 over offset_sigma_m7, at least 1.8. The faults check runs the modes bench with the ctl swap and offset_m7 at tt with the quarter-width fault (Modes of tdc_comparator, Offset of tdc_comparator). The area row takes tdc_comparator.area_um2 from the layout.
 
