@@ -1,3 +1,4 @@
+import copy
 import math
 
 import pytest
@@ -250,6 +251,8 @@ def test_corner_data_reads_the_mode_prediction(comparator_sizing):
 
 
 def test_corner_data_without_a_gain_fails(comparator_sizing):
+    # the design is shared by the session's tests, so a copy loses the gain
+    comparator_sizing = copy.deepcopy(comparator_sizing)
     del comparator_sizing["predictions"]["corners"]["tt"]["modes"]["7"]["gain_ps_per_mv"]
     with pytest.raises(offset.OffsetError):
         offset.corner_data(comparator_sizing, "tt", 7)

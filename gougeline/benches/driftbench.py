@@ -180,29 +180,9 @@ def operating_point(folder, header, netlist, vdd, sizes):
     """The operating point with clk low at the nominal V_com, written as the runs' nodeset: the
     offset benches' source stepping first, then the default's gmin stepping. Returns the
     iterations and CPU s of every attempt."""
-    record = folder / offset.OPERATING
-    spent_iterations = spent_cpu = 0
-    failure = None
-    for attempt, options in enumerate(offset.OPERATING_OPTIONS, start=1):
-        record.unlink(missing_ok=True)
-        deck, log = f"operating{attempt}.sp", f"operating{attempt}.log"
-        (folder / deck).write_text(operating_deck(header, netlist, vdd, sizes, options))
-        try:
-            _, iterations, cpu = noise.ngspice(folder, deck, log)
-        except noise.NoiseError as err:
-            failure = str(err)
-            iterations, cpu = getattr(err, "spent", (0, 0.0))
-        else:
-            failure = None
-        spent_iterations += iterations
-        spent_cpu += cpu
-        if failure is None and record.is_file():
-            break
-    else:
-        raise DriftError(f"{folder}: no operating point with {' or '.join(offset.OPERATING_OPTIONS)}"
-                         + (f" ({failure})" if failure else ""))
-    (folder / offset.NODESET).write_text(noise.nodeset(record.read_text(), record))
-    return spent_iterations, spent_cpu
+    return offset.operating_point(folder, Path(offset.OPERATING).stem,
+                                  lambda options, record: operating_deck(header, netlist, vdd, sizes, options),
+                                  offset.NODESET, error=DriftError)
 
 
 # One operating point at the nominal V_com is the nodeset of every run. From it, each run's

@@ -164,6 +164,36 @@ def session_deck(header, netlist, vdd, corner, form, sizes):
     return "\n".join(lines)
 
 
+def operating_point(folder, stem, deck, nodeset=None, driven=noise.DRIVEN, error=None):
+    """The operating point that deck(options, record) writes into stem.txt: source stepping,
+    then the default's gmin stepping where that fails. Writes its nodeset into nodeset (stem.inc
+    unless named) and returns the Newton iterations and CPU seconds of every attempt."""
+    folder = Path(folder)
+    record = folder / f"{stem}.txt"
+    iterations = cpu = 0
+    failure = None
+    for attempt, options in enumerate(OPERATING_OPTIONS, start=1):
+        record.unlink(missing_ok=True)
+        name = f"{stem}{attempt}"
+        (folder / f"{name}.sp").write_text(deck(options, record.name))
+        try:
+            _, spent, seconds = noise.ngspice(folder, f"{name}.sp", f"{name}.log")
+        except noise.NoiseError as err:
+            failure = str(err)
+            spent, seconds = getattr(err, "spent", (0, 0.0))
+        else:
+            failure = None
+        iterations += spent
+        cpu += seconds
+        if failure is None and record.is_file():
+            break
+    else:
+        raise (error or OffsetError)(f"{folder}: no operating point with {' or '.join(OPERATING_OPTIONS)}"
+                                     + (f" ({failure})" if failure else ""))
+    (folder / (nodeset or f"{stem}.inc")).write_text(noise.nodeset(record.read_text(), record, driven))
+    return iterations, cpu
+
+
 def simulate(folder, header, netlist, vdd, corner, form, sizes):
     """The operating point, then the sample's runs in one session. Returns the Newton
     iterations and CPU seconds of both ngspice runs."""
@@ -171,27 +201,9 @@ def simulate(folder, header, netlist, vdd, corner, form, sizes):
     shutil.copy(noise.spiceinit(), folder / ".spiceinit")
     for index in range(1, len(form.differences_mv) + 1):
         (folder / record_name(index)).unlink(missing_ok=True)
-    first_iterations = first_cpu = 0
-    for attempt, options in enumerate(OPERATING_OPTIONS, start=1):
-        (folder / OPERATING).unlink(missing_ok=True)
-        deck, log = f"operating{attempt}.sp", f"operating{attempt}.log"
-        (folder / deck).write_text(operating_deck(header, netlist, vdd, corner.mode, sizes, options))
-        try:
-            _, iterations, cpu = noise.ngspice(folder, deck, log)
-        except noise.NoiseError as err:
-            failure = str(err)
-            iterations, cpu = getattr(err, "spent", (0, 0.0))
-        else:
-            failure = None
-        first_iterations += iterations
-        first_cpu += cpu
-        if failure is None and (folder / OPERATING).is_file():
-            break
-    else:
-        raise OffsetError(f"{folder}: no operating point with {' or '.join(OPERATING_OPTIONS)}"
-                          + (f" ({failure})" if failure else ""))
-    text = (folder / OPERATING).read_text()
-    (folder / NODESET).write_text(noise.nodeset(text, folder / OPERATING))
+    first_iterations, first_cpu = operating_point(
+        folder, Path(OPERATING).stem,
+        lambda options, record: operating_deck(header, netlist, vdd, corner.mode, sizes, options), NODESET)
     (folder / "session.sp").write_text(session_deck(header, netlist, vdd, corner, form, sizes))
     _, iterations, cpu = noise.ngspice(folder, "session.sp", SESSION_LOG)
     return first_iterations + iterations, first_cpu + cpu

@@ -79,32 +79,8 @@ def window_s(timing):
 # operating point
 
 def operating_point(folder, stem, deck, driven=noise.DRIVEN):
-    """The operating point that deck(options, record) writes into stem.txt: source stepping,
-    then gmin stepping where that fails, as in the offset bench. Writes its nodeset into
-    stem.inc and returns the Newton iterations and CPU seconds of every attempt."""
-    folder = Path(folder)
-    record = folder / f"{stem}.txt"
-    iterations = cpu = 0
-    for attempt, options in enumerate(offset.OPERATING_OPTIONS, start=1):
-        record.unlink(missing_ok=True)
-        name = f"{stem}{attempt}"
-        (folder / f"{name}.sp").write_text(deck(options, record.name))
-        try:
-            _, spent, seconds = noise.ngspice(folder, f"{name}.sp", f"{name}.log")
-        except noise.NoiseError as err:
-            failure = str(err)
-            spent, seconds = getattr(err, "spent", (0, 0.0))
-        else:
-            failure = None
-        iterations += spent
-        cpu += seconds
-        if failure is None and record.is_file():
-            break
-    else:
-        raise ResetError(f"{folder}: no operating point with {' or '.join(offset.OPERATING_OPTIONS)}"
-                         + (f" ({failure})" if failure else ""))
-    (folder / f"{stem}.inc").write_text(noise.nodeset(record.read_text(), record, driven))
-    return iterations, cpu
+    """The offset bench's operating point with clk low, into stem.txt and its nodeset stem.inc."""
+    return offset.operating_point(folder, stem, deck, driven=driven, error=ResetError)
 
 
 def operating_current(text, source):
