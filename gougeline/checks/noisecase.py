@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from gougeline import design, revision, spice
+from gougeline import design, parasitics, revision, spice
 from gougeline.benches import function, noise, noiselong
 from gougeline.checks import steps
 
@@ -65,14 +65,7 @@ def header(corner, root):
 
 # the netlist with a source at each starving gate
 
-def logical_lines(text):
-    found = []
-    for line in text.splitlines():
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:].strip()
-        else:
-            found.append(line)
-    return found
+logical_lines = parasitics.logical_lines
 
 
 def subckt_blocks(lines):
