@@ -302,16 +302,16 @@ def environment(tmp_path, monkeypatch):
 
 def test_one_operating_point_serves_the_three_runs(environment, monkeypatch):
     calls = []
-    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["fail", "ok"], calls))
+    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["ok"], calls))
     spent = driftbench.simulate(environment, "h", "c", VDD, CORNERS, SIZES)
-    assert calls == ["operating1.sp", "operating2.sp", "session_04.sp", "session_06.sp", "session_08.sp"]
-    assert spent.operating == 390 and spent.runs == {"0.4": 100, "0.6": 100, "0.8": 100}
-    assert spent.iterations == 690 and spent.cpu_s == pytest.approx(6.5)
+    assert calls == ["operating1.sp", "session_04.sp", "session_06.sp", "session_08.sp"]
+    assert spent.operating == 90 and spent.runs == {"0.4": 100, "0.6": 100, "0.8": 100}
+    assert spent.iterations == 390 and spent.cpu_s == pytest.approx(4.5)
     assert "{0.6+dv/2}" in (environment / "operating1.sp").read_text()
     assert ".nodeset v(xdut.a)=0.5" in (environment / offset.NODESET).read_text()
     write_records(environment)
     text = "\n".join(driftbench.lines(driftbench.read_estimates(environment, CORNERS, VDD / 2), CORNERS, spent))
-    assert "operating point with clk low at V_com 0.6 V: 390 Newton iterations" in text
+    assert "operating point with clk low at V_com 0.6 V: 90 Newton iterations" in text
     assert "at tt; 100 Newton iterations" in text
 
 

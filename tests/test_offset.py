@@ -286,19 +286,19 @@ def environment(tmp_path, monkeypatch):
     return run
 
 
-def test_a_failed_operating_point_is_tried_again_by_gmin_stepping_and_counted(environment, monkeypatch):
+def test_the_operating_point_takes_ngspice_s_own_order_and_is_counted(environment, monkeypatch):
     calls = []
-    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["fail", "ok"], calls))
+    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["ok"], calls))
     sizes = {"n": (1.0, 0.13, 1), "p": (2.0, 0.13, 1)}
     iterations, cpu = offset.simulate(environment, "h", "c", VDD, TT7, offset.FORMS[7], sizes)
-    assert calls == ["operating1.sp", "operating2.sp", "session.sp"]
-    assert (iterations, cpu) == (300 + 90 + 100, 2.0 + 1.5 + 1.0)
-    assert "gminsteps=0" in (environment / "operating1.sp").read_text()
-    assert "gminsteps" not in (environment / "operating2.sp").read_text()
+    assert calls == ["operating1.sp", "session.sp"]
+    assert (iterations, cpu) == (90 + 100, 1.5 + 1.0)
+    deck = (environment / "operating1.sp").read_text()
+    assert ".option noopiter noinit" in deck and "gminsteps" not in deck
     assert ".nodeset v(xdut.a)=0.5" in (environment / offset.NODESET).read_text()
 
 
-def test_an_operating_point_that_fails_both_ways_fails_the_sample(environment, monkeypatch):
+def test_an_operating_point_that_fails_fails_the_sample(environment, monkeypatch):
     calls = []
     monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["fail", "fail"], calls))
     sizes = {"n": (1.0, 0.13, 1), "p": (2.0, 0.13, 1)}

@@ -288,19 +288,19 @@ def fake_ngspice(outcomes, calls):
     return run
 
 
-def test_a_failed_operating_point_is_tried_again_and_counted(tmp_path, monkeypatch):
+def test_the_operating_point_is_counted_and_its_nodeset_leaves_the_sources_out(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(noise, "ngspice", fake_ngspice(["fail", "ok"], calls))
+    monkeypatch.setattr(noise, "ngspice", fake_ngspice(["ok"], calls))
     spent = reset.operating_point(tmp_path, "operating_m7", lambda options, record: f"* {options} {record}",
                                   driven=(*noise.DRIVEN, "sourcep"))
-    assert calls == ["operating_m71.sp", "operating_m72.sp"]
-    assert spent == (390, 3.5)
-    assert "gminsteps=0" in (tmp_path / "operating_m71.sp").read_text()
+    assert calls == ["operating_m71.sp"]
+    assert spent == (90, 1.5)
+    assert "gminsteps" not in (tmp_path / "operating_m71.sp").read_text()
     nodeset = (tmp_path / "operating_m7.inc").read_text()
     assert ".nodeset v(xdut.a)=0.5" in nodeset and "sourcep" not in nodeset
 
 
-def test_an_operating_point_that_fails_both_ways_fails(tmp_path, monkeypatch):
+def test_an_operating_point_that_fails_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "ngspice", fake_ngspice(["fail", "fail"], []))
     with pytest.raises(reset.ResetError, match="no operating point"):
         reset.operating_point(tmp_path, "operating_m7", lambda options, record: "*")

@@ -108,10 +108,11 @@ def sources(vdd, mode, sizes):
     return found
 
 
-# Source stepping alone found the operating point of 36 samples at the three corners in 116
-# iterations on average (212 at most), against 167 (321) by gmin stepping, the default. Where
-# it fails, the default's gmin stepping, then source stepping, follows.
-OPERATING_OPTIONS = ("noopiter noinit gminsteps=0", "noopiter noinit")
+# ngspice's own order: gmin stepping, then source stepping. Source stepping alone was cheaper
+# (116 iterations on average against 167 over 36 samples), but where it failed ngspice went on
+# to its transient operating point, which ran 27 minutes without an end on one ss_cold sample
+# of the reduced netlist; gmin stepping found that point in 160 iterations.
+OPERATING_OPTIONS = ("noopiter noinit",)
 
 
 def operating_deck(header, netlist, vdd, mode, sizes, options=OPERATING_OPTIONS[0]):
@@ -165,9 +166,9 @@ def session_deck(header, netlist, vdd, corner, form, sizes):
 
 
 def operating_point(folder, stem, deck, nodeset=None, driven=noise.DRIVEN, error=None):
-    """The operating point that deck(options, record) writes into stem.txt: source stepping,
-    then the default's gmin stepping where that fails. Writes its nodeset into nodeset (stem.inc
-    unless named) and returns the Newton iterations and CPU seconds of every attempt."""
+    """The operating point that deck(options, record) writes into stem.txt, by each of
+    OPERATING_OPTIONS in turn. Writes its nodeset into nodeset (stem.inc unless named) and
+    returns the Newton iterations and CPU seconds of every attempt."""
     folder = Path(folder)
     record = folder / f"{stem}.txt"
     iterations = cpu = 0
