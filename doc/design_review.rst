@@ -969,3 +969,16 @@ run. They are numbered on from the third round's table.
        half the iterations of 1e-5, and one operating point at 0.6 V
        serves as the nodeset of every run.
      - make cost (Simulation cost).
+   * - 24
+     - Source stepping alone can leave the operating point to ngspice's transient search, which need not end
+     - On the reduced netlist of one extraction, sample 8 of offset_m7 at ss_cold failed source
+       stepping with singular matrices, and ngspice went on to its transient operating point,
+       which ran 27 minutes of CPU without an end in the two-core .ci/run at commit adff0f2. The
+       retry with gmin stepping never started, since ngspice did not exit. The same deck with
+       gmin stepping found the point in 160 iterations; a transient operating point bounded to
+       50 ps did not end either.
+     - high
+     - The operating points of the offset, reset, kickback and drift benches take ngspice's
+       own order, gmin stepping then source stepping (commit 6c6006f), at about 50 more
+       iterations per sample than source stepping alone.
+     - the offset and drift benches at three corners in .ci/run; tests/test_offset.py.
