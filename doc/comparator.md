@@ -304,7 +304,7 @@ The goal offset_sigma_ratio is offset_sigma_m1 over offset_sigma_m7, at least 1.
 
 ### Netlist of the benches
 
-The plain decks (function, decision and modes) simulate signoff's RC extraction of tdc_comparator as it is. The command benches (noise, offset_m7, offset_m1, reset, kickback and offset_drift) first reduce the netlist that signoff gives them in SIGNOFF_NETLIST with gougeline/parasitics.py, into reduced.spice in the run's folder, and simulate that. Each run reduces its own copy, so a faulted layout is reduced as it was drawn. signoff's `extracted` setting cannot serve here, because `signoff extract` refuses a layout that does not match its schematic, and the build of every fault that breaks LVS then fails (the two-core CI at f310378).
+Every bench first reduces the netlist that signoff gives it in SIGNOFF_NETLIST, signoff's RC extraction of tdc_comparator, with gougeline/parasitics.py into reduced.spice in the run's folder, and simulates that. The decks of the function, decision and modes benches run the same way through gougeline/benches/deckrun.py, which includes signoff's header and the reduced netlist after the deck's title line. Each run reduces its own copy, so a faulted layout is reduced as it was drawn. signoff's `extracted` setting cannot serve here, because `signoff extract` refuses a layout that does not match its schematic, and the build of every fault that breaks LVS then fails (the two-core CI at f310378).
 The reduction treats both lines alike, so that they stay mirror images. It makes three changes:
 
 - The nets that hold still while clk is high (set0 to set2, ctl1 to ctl7, sel0 to sel7, selb1 to selb7 and the decoder's inner nets) become one node each.
@@ -318,7 +318,7 @@ The reduction treats both lines alike, so that they stay mirror images. It makes
 
 Merging the supplies too would halve the cost again, but it made the lines 1.5 % faster in the modes bench at tt, so the supply wires to the sources stay as Magic drew them.
 
-`make reduction-case` (gougeline/checks/reductioncase.py) runs the modes bench and four samples of each offset bench at tt on both netlists and writes tests/cases/reduction/comparison.json, which tests/test_reductioncase.py holds. Its gates are 1 % on the delay and the energy of every mode and 0.05 mV on the offset of every sample. The case was written at commit a106853 with the drift bench's files in the tree. On the reduced netlist the modes bench's delays moved by −0.75 % to +0.68 % and its energies by −0.37 % to +0.26 %. Four samples of offset_m7 moved by 0.032 mV at most, and four of offset_m1 by 0.025 mV at most. The case's first run, at 9ce08a1, missed its gate once: sample 3 of offset_m1 moved by 0.060 mV. Two extractions of the same layout by Magic gave that sample 0.031 mV apart, and the reduced offsets move by as much between extractions, so 0.05 mV in mode 1 (0.15 ps at the lines) lies near the resolution of the 40 ps step. A modes run at tt took 47 s of CPU on the reduced netlist against 83 s on the full one, in 8,910 and 8,765 Newton iterations.
+`make reduction-case` (gougeline/checks/reductioncase.py) runs the modes bench and four samples of each offset bench at tt on both netlists and writes tests/cases/reduction/comparison.json, which tests/test_reductioncase.py holds. Its gates are 1 % on the delay and the energy of every mode and 0.05 mV on the offset of every sample. The case was written at commit a106853, when the modes deck still ran on signoff's extraction and its reduced run named build/reduced/tdc_comparator.spice as signoff's extracted netlist, with the drift bench's files in the tree. On the reduced netlist the modes bench's delays moved by −0.75 % to +0.68 % and its energies by −0.37 % to +0.26 %. Four samples of offset_m7 moved by 0.032 mV at most, and four of offset_m1 by 0.025 mV at most. The case's first run, at 9ce08a1, missed its gate once: sample 3 of offset_m1 moved by 0.060 mV. Two extractions of the same layout by Magic gave that sample 0.031 mV apart, and the reduced offsets move by as much between extractions, so 0.05 mV in mode 1 (0.15 ps at the lines) lies near the resolution of the 40 ps step. A modes run at tt took 47 s of CPU on the reduced netlist against 83 s on the full one, in 8,910 and 8,765 Newton iterations.
 
 `make step-case` reads Magic's extraction, build/extracted/tdc_comparator.spice, as it is. `make noise-long` gives it to the noise bench, which reduces it as it does in signoff.
 
