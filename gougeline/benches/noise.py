@@ -54,7 +54,11 @@ class Form:
     first_runs: int   # runs at ±SMALL_MV, stopped at tap 1, for stage 1
 
 
-FORMS = {"short": Form(cycles=14, gain_runs=1, first_runs=25),
+# Eight short forms at ff_hot, four on Magic's extraction and four on the reduced netlist, gave
+# mode 1 from 266.5 uV to 396.1 uV, a spread of 14 % against the 8.5 % standard error of 25
+# stage-1 runs, and one of them failed noise_prediction at +34 %. 75 stage-1 runs, at about 420
+# Newton iterations each, bring the standard error of mode 1 to about 5.5 %.
+FORMS = {"short": Form(cycles=14, gain_runs=1, first_runs=75),
          "long": Form(cycles=100, gain_runs=4, first_runs=150)}
 
 
