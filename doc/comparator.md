@@ -595,11 +595,37 @@ The fault's runs exceed their line, because the late p line lengthens every run 
 
 ### Reset current, kickback and offset drift
 
-The reset bench measures the supply current in the reset phase, for the stretch row reset_current (reset.ireset_ua).
+The figures below are those of the signoff run of `taskset -c 0,1 .ci/run` at commit 6c6006f. All three rows are stretch rows without a limit.
 
-The kickback bench measures the kickback onto vinp and vinn through source resistors of 10 kΩ, for the stretch row kickback (kickback.kickback_mv).
+The reset bench runs one mode-7 decision from the operating point with clk low, then holds clk low for 1.3 times the predicted reset and 10 ns more, and reads the current drawn from vdd over the last 5 ns. Mode 0 is clocked as mode 7. The operating point with clk low is the second method, printed beside it. The current is leakage, three decades apart between the extremes.
 
-The offset_drift bench measures the drift of the mode-7 offset over 10 mismatch samples at V_com of 0.4 V, 0.6 V and 0.8 V, for the stretch row offset_drift (offset_drift.drift_mv).
+| Corner | Mode 7 (uA) | Mode 0 (uA) | Operating point, mode 7 (uA) | Operating point, mode 0 (uA) |
+|---|---|---|---|---|
+| tt | 0.02611 | 0.02697 | 0.02221 | 0.02127 |
+| ss_cold | 0.001625 | 0.001602 | 0.001593 | 0.001562 |
+| ff_hot | 1.257 | 1.148 | 1.251 | 1.137 |
+
+At tt the window reads 18 % to 27 % above the operating point, because the stack nodes that clk leaves floating (n1 of stage 1 in mode 0, the node inside the detector's clk gate) relax by leakage over microseconds. The bench prints nan where the two differ by more than 50 %.
+
+The kickback bench drives each input through 10 kΩ from an ideal source at 0.6 V ± ΔV_in/2 and runs one mode-7 decision and its reset at +10 mV and −10 mV. kickback_mv is the largest excursion of vinp − vinn from the sources' difference.
+
+| Corner | kickback_mv, +10 mV | kickback_mv, −10 mV | vinp excursion (mV) | vinn excursion (mV) |
+|---|---|---|---|---|
+| tt | 5.761 | 6.844 | 96.78 | 97.18 |
+| ss_cold | 7.412 | 8.423 | 81.59 | 81.89 |
+| ff_hot | 3.776 | 4.853 | 112.1 | 112.6 |
+
+Each input moves by about 100 mV in common mode. The starving gates' overlap and Miller charge account for about 11 mV of it, and the 15.64 fF between the tap 1 wire and the input wire for the rest (design review, finding 20). The hand calculation in tests/test_kickback.py, from the input's 211 fF and the charge coupled by tap 1 and the gates, gives 100.3 mV against the simulated 96.7 mV at tt. The difference vinp − vinn comes from each stage of the two lines firing about 24 ps apart at ±10 mV (2.4 ps/mV per stage), and is larger at −10 mV at every corner; the cause of that asymmetry was not studied.
+
+The offset_drift bench reads each sample's mode-7 offset at V_com of 0.4, 0.6 and 0.8 V, by the offset benches' shortcut at 0.4 V and 0.6 V and by the two-point form at ±10 mV at 0.8 V, where the predicted gain reads 18 % to 37 % high (design review, finding 22). drift_mv is the largest change of a sample's offset across the three points.
+
+| Corner | Samples | Largest drift (mV) | Median drift (mV) | Newton iterations |
+|---|---|---|---|---|
+| tt | 10 | 14.55 | 3.26 | 33,018 |
+| ss_cold | 10 | 22.49 | 4.55 | 44,640 |
+| ff_hot | 10 | 11.65 | 4.80 | 26,251 |
+
+The drift comes almost all from 0.8 V, where the gain of the lines falls as the starving device leaves saturation, so that the skew of the multiplexers and the detector and the stages' mismatch read as a larger input offset. In a run of 40 samples at ss_cold (signoff sim at commit 6c6006f, not kept) the offsets at 0.8 V reached −41.3 mV and the drift 39.1 mV, against −5.8 mV at 0.6 V for the same sample. tests/cases/drift holds the first sample at the three corners against the two-point form and a 5 ps step.
 
 ## Crossings
 
