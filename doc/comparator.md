@@ -512,7 +512,7 @@ The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where t
 
 The noise bench is a command bench (gougeline/benches/noise.py, `command = "python3 -m gougeline.benches.noise"` in signoff/comparator.toml). signoff runs it once per corner on the extracted tdc_comparator, and it writes its decks for SIGNOFF_CORNER from design/comparator.json into the run folder. The first deck finds the operating point with clk low in mode 7, and its node voltages become a .nodeset for the second, so that each noisy run's operating point takes about five Newton iterations where it took about 220. The second deck is one ngspice session of noisy runs. The trnoise source of the corner (Laws and calibration) is written into both input sources, vinp at 0.6 V + ΔV_in/2 and vinn at 0.6 V − ΔV_in/2, because a separate source in series with an input made the operating point fail. Each run sets ΔV_in with `alterparam`, draws new noise after `reset`, starts from the operating point with clk low, raises clk once at 0.1 ns and stops, by `stop when` on a behavioural source that follows the lower of two taps, once both lines have passed the run's last tap, at a tstep of 20 ps (tests/cases/steps). A run that reaches three times the mode's slowest predicted decision without its last tap fails the bench with the run named. The outputs carry no load, since every run stops before the multiplexers and the detector switch.
 
-The short form in CI holds one run at each of ΔV_in = +10 mV and −10 mV stopped at tap 7, for the gain of every tap, 14 mode-7 cycles at +1 mV and −1 mV in turn, stopped at tap 7, and 25 runs at ±1 mV stopped at tap 1, which add samples of stage 1 for mode 1. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise, all through vdd/2. Each stage's variance is pooled within the two signs, stage 1 over the mode-7 and the stage-1 runs and later stages over the mode-7 runs. The variance of the time difference at tap k is estimated as the sum of the stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k, the difference of the mean time differences at ±10 mV over 20 mV. The standard error combines that of the summed variance, √(Σ 2·V²/ν) over the parts, with that of the gain. Beside each mode's figure the bench prints the spread of the time difference at tap k alone, the correlation of each pair of adjacent stage increments of each line and their mean with its standard error, and the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance, which the figures do not correct (−2.4 % on the rms). It prints noise_m7_uv, noise_m1_uv and noise_error_pct for modes 1 to 7 against the predictions, each mode's under the same name. It exits non-zero when a run lacks a tap, a record is missing or garbled, a stage has fewer than three samples in either sign, or the mean adjacent correlation lies beyond ±0.3, where the stages can no longer be summed as independent.
+The short form in CI holds one run at each of ΔV_in = +10 mV and −10 mV stopped at tap 7, for the gain of every tap, 14 mode-7 cycles at +1 mV and −1 mV in turn, stopped at tap 7, and 75 runs at ±1 mV stopped at tap 1, which add samples of stage 1 for mode 1. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise, all through vdd/2. Each stage's variance is pooled within the two signs, stage 1 over the mode-7 and the stage-1 runs and later stages over the mode-7 runs. The variance of the time difference at tap k is estimated as the sum of the stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k, the difference of the mean time differences at ±10 mV over 20 mV. The standard error combines that of the summed variance, √(Σ 2·V²/ν) over the parts, with that of the gain. Beside each mode's figure the bench prints the spread of the time difference at tap k alone, the correlation of each pair of adjacent stage increments of each line and their mean with its standard error, and the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance, which the figures do not correct (−2.4 % on the rms). It prints noise_m7_uv, noise_m1_uv and noise_error_pct for modes 1 to 7 against the predictions, each mode's under the same name. It exits non-zero when a run lacks a tap, a record is missing or garbled, a stage has fewer than three samples in either sign, or the mean adjacent correlation lies beyond ±0.3, where the stages can no longer be summed as independent.
 
 The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000, and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
 
@@ -529,6 +529,8 @@ The short form in the run of .ci/run at commit 3255581 (on all cores, with other
 | ff_hot | error (%) | −9.9 | +13.2 | +4.2 | +2.6 | +3.0 | +6.2 | +6.1 |
 
 noise_m7 is 79.8, 64.2 and 118.6 uV against 150 uV, noise_prediction runs from −9.9 % to +13.2 %, and the stretch row noise_m1 is 216.9, 180.0 and 266.5 uV against 300 uV. In the two-core .ci/run at commit 0f053a0 the short form took 134,369 iterations (Simulation cost), and noise_m1 read 311.9 uV at ff_hot, over the 300 uV of the stretch row, a listed miss (unbuilt:stretch:noise_m1-at-ff_hot). The long form below gives 287.7 uV ± 3.3 % there.
+
+The tables above hold 25 stage-1 runs per corner. Eight short forms of that size at ff_hot, four on Magic's extraction (266.5, 274.1, 311.9 and 330.1 uV) and four on the reduced netlist (279.2, 291.2, 352.6 and 396.1 uV), spread mode 1 by 14 % around 313 uV, against the 8.5 % standard error that each printed, and the run at 396.1 uV failed noise_prediction at +34 % in the two-core .ci/run at commit 6c6006f. The stage-1 times of that run hold no outlier (every one within 2.5 standard deviations of its group), so the short form was given 75 stage-1 runs at commit c48e1ec. `signoff sim signoff/comparator.toml noise` at that commit gave mode 1 at 193.7, 159.4 and 324.7 uV with standard errors of 5.6 %, 5.5 % and 5.8 %, noise_m7 at 86.5, 63.0 and 107.4 uV, and noise_prediction from −10.2 % to +9.8 %, in 62,818, 66,714 and 64,609 Newton iterations, 194,141 in all against the line of 140,000 (unbuilt:cost:noise-within-line).
 
 `make noise-long` (gougeline/benches/noiselong.py) runs the same bench with 100 mode-7 cycles, four runs at each of ±10 mV and 150 stage-1 runs per corner, the three corners at once on build/extracted/tdc_comparator.spice with headers of its own, and then judges the records. It projects each mode's standard error for the short form from the long form's stage variances and gains, and it checks that noise_m7 plus three such standard errors stays within 150 uV at every corner, that the law's error plus three short-form standard errors stays within 30 % for every mode and corner, that the mean adjacent correlation lies within three of its standard errors of zero, and that the spread at each tap agrees with the estimator within three combined standard errors. It writes the tables below to build/noise-long/summary.md and exits 1 when a check is not held.
 
