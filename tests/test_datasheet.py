@@ -324,3 +324,15 @@ def test_the_left_out_noise_adds_in_quadrature_to_the_long_form(sizing):
     by_hand = math.sqrt(datasheet.FLICKER_V2_UM2["tt"] / (mst["w"] * mst["l"]) * math.log(1 / (2 * t_n)))
     assert work["flicker_uv"] == pytest.approx(by_hand * 1e6)
     assert sources[1]["flicker of mst"] == pytest.approx(by_hand * 1e6 * math.sqrt(2))
+
+
+def test_the_reduction_is_counted_over_the_bench_runs(tmp_path):
+    for name, reduced in (("noise/tt", True), ("modes/tt", False)):
+        folder = tmp_path / "spec" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("Total iterations = 1\n")
+        if reduced:
+            (folder / "reduced.spice").write_text("* reduced\n")
+    assert "1 of the run's 2 bench runs hold one" in datasheet.reduction(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no bench run"):
+        datasheet.reduction(tmp_path / "none")

@@ -1118,6 +1118,16 @@ def area_section(sheet):
     return lines
 
 
+def reduction(folder):
+    """What the run's bench folders say of the reduced netlist that each bench simulates."""
+    runs = [path for path in Path(folder, "spec").glob("*/*") if (path / "command.log").is_file()]
+    held = [path for path in runs if (path / "reduced.spice").is_file()]
+    if not runs:
+        raise DatasheetError(f"{folder}: no bench run with a command.log")
+    return (f"Every bench reduces that netlist with gougeline/parasitics.py into reduced.spice in its own "
+            f"folder before it simulates, and {len(held)} of the run's {len(runs)} bench runs hold one.")
+
+
 def extraction_and_run(sheet, commit, how, place):
     run = sheet.run
     pex = {item["name"]: item["text"] for item in run.report["checks"].get("pex", {}).get("items", [])}
@@ -1128,7 +1138,7 @@ def extraction_and_run(sheet, commit, how, place):
     return ["", "## Extraction", "",
             f"The layouts were extracted by {run.extractor}, as the run's {logs} name it "
             f"({len(run.extractor_logs)} logs under cells in the run folder). For {CELL} the pex check reports "
-            f"{pex_text}, and the netlist that the benches simulated is titled \"{run.netlist_title}\".",
+            f"{pex_text}, titled \"{run.netlist_title}\". {reduction(run.folder)}",
             "", "## Run", "",
             f"The run is {place} of commit {commit} ({how}), made by `{command}` with signoff "
             f"{run.report['version']}. Its verdict is {run.report['verdict']}.{left}"]
