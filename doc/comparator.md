@@ -641,7 +641,7 @@ The drift comes almost all from 0.8 V, where the gain of the lines falls as the 
 | sf | sf | 1.2 | 27 | 0 | 0 | 1.739 | 1.729 | held |
 | fs | fs | 1.2 | 27 | 0 | 0 | 1.754 | 1.735 | held |
 
-At ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.88 ns at ss_cold, and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). A mode-7 reset of 9.36 ns caps F_max at that crossing at 1/(2 · 9.36 ns) = 53.4 MHz, against the 54.5 MHz set by the decision at ss_cold.
+At ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.94 ns at ss_cold (the function bench's slowest reset in the two-core .ci/run at c48e1ec), and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). A mode-7 reset of 9.36 ns caps F_max at that crossing at 1/(2 · 9.36 ns) = 53.4 MHz, against the 54.5 MHz set by the decision at ss_cold.
 
 | Corner | Bench | Iterations | Wall (s) | CPU (s) | Slowest decision (ns) | Slowest reset (ns) |
 |---|---|---|---|---|---|---|
