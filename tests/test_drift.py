@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import pytest
 
@@ -273,12 +274,16 @@ def test_the_reference_deck_differs_only_in_its_step():
 
 # running
 
-def fake_ngspice(outcomes, calls):
-    """An ngspice stand-in: operating points fail or succeed in the order of outcomes, and
-    every run spends 100 iterations and a second."""
+def fake_ngspice(outcomes, calls, silent=()):
+    """An ngspice stand-in: operating points fail or succeed in the order of outcomes, every
+    run spends 100 iterations and a second, and a session writes its records unless named in
+    silent."""
     def run(folder, deck, log):
         calls.append(deck)
         if deck.startswith("session"):
+            if deck not in silent:
+                for name in re.findall(r"^wrdata (\S+)", (folder / deck).read_text(), re.MULTILINE):
+                    (folder / name).write_text("")
             return "", 100, 1.0
         if outcomes[len(calls) - 1] == "fail":
             failure = offset.noise.NoiseError(f"{deck}: ngspice exited 1")
@@ -313,6 +318,26 @@ def test_one_operating_point_serves_the_three_runs(environment, monkeypatch):
     text = "\n".join(driftbench.lines(driftbench.read_estimates(environment, CORNERS, VDD / 2), CORNERS, spent))
     assert "operating point with clk low at V_com 0.6 V: 90 Newton iterations" in text
     assert "at tt; 100 Newton iterations" in text
+
+
+def test_a_run_at_04_without_its_record_runs_again_at_the_default_reltol(environment, monkeypatch):
+    calls = []
+    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["ok"], calls, silent=("session_04.sp",)))
+    spent = driftbench.simulate(environment, "h", "c", VDD, CORNERS, SIZES)
+    assert calls == ["operating1.sp", "session_04.sp", "session_04_relaxed.sp", "session_06.sp", "session_08.sp"]
+    assert spent.relaxed == ("0.4",) and spent.runs["0.4"] == 200
+    relaxed = (environment / "session_04_relaxed.sp").read_text()
+    assert ".option noinit trtol=1\n" in relaxed and "reltol" not in relaxed
+    write_records(environment)
+    text = "\n".join(driftbench.lines(driftbench.read_estimates(environment, CORNERS, VDD / 2), CORNERS, spent))
+    assert "V_com 0.4 V: the run at reltol=1e-4 trtol=1 wrote no record, so it ran again with trtol=1 alone" in text
+
+
+def test_a_run_at_06_without_its_record_is_not_run_again(environment, monkeypatch):
+    calls = []
+    monkeypatch.setattr(offset.noise, "ngspice", fake_ngspice(["ok"], calls, silent=("session_06.sp",)))
+    spent = driftbench.simulate(environment, "h", "c", VDD, CORNERS, SIZES)
+    assert "session_06_relaxed.sp" not in calls and spent.relaxed == ()
 
 
 def test_no_operating_point_fails_the_sample(environment, monkeypatch):

@@ -96,6 +96,11 @@ STEPPING = {
     "0.8": Stepping("20p"),
 }
 REFERENCE = Stepping("5p")
+# Under reltol = 1e-4 the operating point at 0.4 V of one ss_cold sample failed every way that
+# ngspice has, while the default reltol found it in 572 iterations. A run at 0.4 V that writes
+# no record is therefore run again at the default reltol, which read the first sample 0.10 mV
+# to 0.23 mV off the 5 ps step at the three corners, and the bench says so.
+RELAXED = {"0.4": Stepping("40p", "1n", "trtol=1")}
 
 
 def sources(vdd, level, sizes):
@@ -170,6 +175,7 @@ class Spent:
     operating: int   # Newton iterations of the operating point, every attempt
     runs: dict       # V_com -> Newton iterations of its session, its runs' operating points included
     cpu_s: float
+    relaxed: tuple = ()  # V_com run again at the default reltol
 
     @property
     def iterations(self):
@@ -198,13 +204,22 @@ def simulate(folder, header, netlist, vdd, corners, sizes):
         for index in range(1, len(FORMS[level].differences_mv) + 1):
             (folder / record_name(level, index)).unlink(missing_ok=True)
     operating, cpu_s = operating_point(folder, header, netlist, vdd, sizes)
-    runs = {}
+    runs, relaxed = {}, []
     for level, corner in corners.items():
         deck = f"session_{tag(level)}.sp"
         (folder / deck).write_text(session_deck(header, netlist, vdd, level, corner, sizes))
         _, runs[level], cpu = noise.ngspice(folder, deck, SESSION_LOG.format(tag=tag(level)))
         cpu_s += cpu
-    return Spent(operating, runs, cpu_s)
+        records = [folder / record_name(level, index) for index in range(1, len(FORMS[level].differences_mv) + 1)]
+        if level in RELAXED and not all(record.is_file() for record in records):
+            relaxed.append(level)
+            deck = f"session_{tag(level)}_relaxed.sp"
+            (folder / deck).write_text(session_deck(header, netlist, vdd, level, corner, sizes,
+                                                    stepping=RELAXED[level]))
+            _, spent, cpu = noise.ngspice(folder, deck, SESSION_LOG.format(tag=f"{tag(level)}_relaxed"))
+            runs[level] += spent
+            cpu_s += cpu
+    return Spent(operating, runs, cpu_s, tuple(relaxed))
 
 
 # estimator
@@ -257,6 +272,9 @@ def lines(estimates, corners, spent=None):
         out.append(text)
     if spent:
         out.append(f"the operating point with clk low at V_com {NOMINAL} V: {spent.operating} Newton iterations")
+        for level in spent.relaxed:
+            out.append(f"V_com {level} V: the run at {STEPPING[level].options} wrote no record, so it ran again "
+                       f"with {RELAXED[level].options} alone; its iterations include both")
     for level in corners:
         result = estimates[level]
         if abs(result.unbounded_mv) > offset.RANGE_MV:
