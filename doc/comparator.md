@@ -629,6 +629,8 @@ The offset_drift bench reads each sample's mode-7 offset at V_com of 0.4, 0.6 an
 
 The drift comes almost all from 0.8 V, where the gain of the lines falls as the starving device leaves saturation, so that the skew of the multiplexers and the detector and the stages' mismatch read as a larger input offset. In a run of 40 samples at ss_cold (signoff sim at commit 6c6006f, not kept) the offsets at 0.8 V reached −41.3 mV and the drift 39.1 mV, against −5.8 mV at 0.6 V for the same sample. tests/cases/drift holds the first sample at the three corners against the two-point form and a 5 ps step.
 
+In the two-core .ci/run at commit c48e1ec the run at 0.4 V of sample 7 at ss_cold wrote no record: under reltol = 1e-4 its operating point failed gmin stepping, source stepping and ngspice's transient operating point, so offset_drift_extremes had no figure in that run. The default reltol found that operating point in 572 iterations, so since commit 23b06b3 a run at 0.4 V without its record runs again at the default reltol, and the bench says so. At the default reltol make drift-case read the first sample at 0.4 V 0.229 mV, −0.146 mV and 0.096 mV off the 5 ps step at tt, ss_cold and ff_hot (a scratch run of the case, not kept), against 0.006 mV and less under 1e-4, so only the runs that need it take the default.
+
 ## Crossings
 
 `make crossings` runs the function and decision benches on the extracted comparator at the crossings of process, supply and temperature that the three signed-off corners leave out (signoff/crossings.toml, gougeline/checks/crossings.py). A crossing is held when function_errors and outputs_in_reset are 0 and the mode-1 decision at ±1 mV takes at most 5 ns. The table below is that of `make crossings` at commit adff0f2, with the resistor and capacitor models typical.
