@@ -134,7 +134,7 @@ noise-case: $(ENVIRONMENT) build/netlist/tdc_comparator.spice
 # the first offset_m7 sample at tt read again by a search on the decision at the outputs, by the
 # two-point form and at 5 ps and 20 ps, into tests/cases/offset
 offset-case: $(ENVIRONMENT) all
-	signoff sim signoff/comparator.toml offset_m7 --corner tt --samples 1
+	signoff sim signoff/comparator.toml offset_m7 --corner tt --samples 2
 	$(PYTHON) -m gougeline.checks.offsetcase
 
 # the first offset_drift sample at the three corners, read again by the two-point form at every
