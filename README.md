@@ -45,7 +45,7 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make step-case` | runs the time-step study of gougeline/checks/steps.py on Magic's full extraction, build/extracted/tdc_comparator.spice (from `signoff extract signoff/extraction.toml tdc_comparator`, which make runs): one cycle at every step against a 5 ps reference, and the settling of the decoder and the inputs, into tests/cases/steps |
 | `make noise-long` | the noise bench's long form (100 mode-7 cycles, 8 gain runs and 150 stage-1 runs per corner) on Magic's extraction, build/extracted/tdc_comparator.spice, which the bench reduces as it does in signoff, at tt, ss_cold and ff_hot at once, about an hour on three cores, with the checks of the stages' independence and of the sizing's noise margins against the short form; writes build/noise-long/summary.md and its copy doc/noise-long.md, and fails when a check is not held |
 | `make noise-case` | the schematic-level noise cases of gougeline/checks/noisecase.py at tt into tests/cases/noise: the noise bench with one trnoise source at each of the fourteen starving gates against one at each input port, and the bench's mode-1 figure against a probit fit over 1,200 decisions at the outputs |
-| `make offset-case` | runs two offset_m7 samples at tt with `signoff sim` (it takes no fewer), then reads the first then reads it again by a search on the decision at the outputs, by the two-point form at ±10 mV and ±2 mV, and at 5 ps and 20 ps (gougeline/checks/offsetcase.py), into tests/cases/offset |
+| `make offset-case` | runs two offset_m7 samples at tt with `signoff sim` (it takes no fewer), then reads the first again by a search on the decision at the outputs, by the two-point form at ±10 mV and ±2 mV, and at 5 ps and 20 ps (gougeline/checks/offsetcase.py), into tests/cases/offset |
 | `make reduction-case` | the modes bench and four samples of each offset bench at tt on the reduced netlist that the command benches simulate (gougeline/parasitics.py, written for the plain deck into build/reduced) and on Magic's full extraction (gougeline/checks/reductioncase.py), into tests/cases/reduction |
 | `make drift-case` | runs two offset_drift samples at the three corners with `signoff sim`, then reads the first again by the two-point form at every V_com and at a 5 ps step (gougeline/checks/driftcase.py), into tests/cases/drift |
 | `make crossings` | the function and decision benches at ss with 1.08 V and 125 °C, ff with 1.08 V and 125 °C, ff with 1.32 V and −40 °C, sf and fs at 1.2 V and 27 °C (signoff/crossings.toml, gougeline/checks/crossings.py), into build/crossings/table.md; fails when a crossing misses a row or gives no figure |
