@@ -336,3 +336,11 @@ def test_the_reduction_is_counted_over_the_bench_runs(tmp_path):
     assert "1 of the run's 2 bench runs hold one" in datasheet.reduction(tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="no bench run"):
         datasheet.reduction(tmp_path / "none")
+
+
+def test_a_sample_names_its_corner_in_either_form():
+    corners = ["tt", "ss_cold", "ff_hot"]
+    assert datasheet.split_where("ss_cold sample 7", corners) == ("ss_cold", "sample 7")
+    assert datasheet.split_where("tt, 3sigma of 40 samples", corners) == ("tt", "3sigma of 40 samples")
+    assert datasheet.split_where("ff_hot", corners) == ("ff_hot", "")
+    assert datasheet.split_where("nokit sample 1", corners) == (None, "nokit sample 1")

@@ -419,9 +419,14 @@ def read_noise_long(path, corners):
 # judging the rows
 
 def split_where(where, corners):
+    """The corner of a place in values.csv ("ff_hot", "tt, 3sigma of 40 samples", "ss_cold
+    sample 7") and the rest of it."""
     head, _, rest = where.partition(", ")
     if head in corners:
         return head, rest
+    first, _, tail = where.partition(" ")
+    if first in corners:
+        return first, tail
     return None, where
 
 
