@@ -788,8 +788,11 @@ run. They are numbered on from the third round's table.
        nets that hold still while clk is high merged, the supplies' bulk
        terminals at the ports and wire nodes under 0.1 ps eliminated
        (tdc_comparator, Netlist of the benches). An iteration costs about
-       0.55 of the full netlist's. budget.toml still records the two-core
-       run at commit 0f053a0. Shorting every wire resistor under a
+       0.55 of the full netlist's. Since commit a106853 each bench reduces
+       signoff's extraction in its own run folder (finding 19). The
+       two-core .ci/run at commit c48e1ec, with the reset, kickback and
+       drift benches, took 52.9 minutes, still over the plan's 52
+       (unbuilt:ci:two-cores-within-52-min). Shorting every wire resistor under a
        threshold was tried first (commit fbc4350, reverted in ec1641e). At
        30 ohm it kept 478 of 1,280 nodes and all 1,678 fF, and an
        iteration cost a third, but it broke the lines'
@@ -804,9 +807,9 @@ run. They are numbered on from the third round's table.
      - The two-core .ci/run, whose wall time the closing of each issue
        records (gougeline/checks/budget.toml, ci_two_cores), and make
        reduction-case (tests/cases/reduction), which holds the reduced
-       netlist against the full one at tt. There sample 3 of offset_m1
-       moved by 0.060 mV against the case's gate of 0.05 mV, a listed miss
-       (unbuilt:reduction:offset-m1-sample-3).
+       netlist against the full one at tt. Its first run, at commit
+       9ce08a1, moved sample 3 of offset_m1 by 0.060 mV against the case's
+       gate of 0.05 mV; the run kept, at commit a106853, holds every gate.
    * - 13
      - The first detector sizing decides 1 ps too late at ss_cold
      - A first sizing of phase_detector, with 1 um arbiter devices, a
