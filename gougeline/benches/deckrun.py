@@ -10,6 +10,7 @@ signoff runs it with the system python3, so this module uses the standard librar
 import argparse
 import importlib
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -60,7 +61,7 @@ def main(argv=None):
         header = noise.environment("SIGNOFF_HEADER")
         netlist = noise.simulated_netlist(folder)
         (folder / DECK).write_text(compose(text, header, netlist, options.deck))
-        noise.shutil.copy(noise.spiceinit(), folder / ".spiceinit")
+        shutil.copy(noise.spiceinit(), folder / ".spiceinit")
         output, iterations, cpu = noise.ngspice(folder, DECK, LOG)
         failed = FAILED.search(output)
         if failed:
