@@ -18,7 +18,7 @@ BENCHES := build/benches/function.sp build/benches/decision.sp build/benches/mod
 
 export PDK
 
-.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case offset-case reduction-case drift-case crossings datasheet clean
+.PHONY: all views test signoff lvs-deck rules cost calibration wiring step-case noise-long noise-case device-noise-case offset-case reduction-case drift-case crossings datasheet clean
 
 EXTRACTED := build/extracted/tdc_comparator.spice
 REDUCED := build/reduced/tdc_comparator.spice
@@ -112,18 +112,23 @@ cost: RUN := build/signoff/comparator
 cost: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.checks.cost --run $(RUN) --copies build/cost --jobs 2 --out doc/cost.md
 
-# the datasheet of tdc_comparator from the signoff run in RUN, with the long form's noise of
-# doc/noise-long.md, into doc/datasheet.md and its figures in doc/datasheet
+# the datasheet of tdc_comparator from the signoff run in RUN, into doc/datasheet.md and its
+# figures in doc/datasheet
 datasheet: RUN := build/signoff/comparator
 datasheet: $(ENVIRONMENT)
 	$(PYTHON) -m gougeline.checks.datasheet --run $(RUN) --out doc/datasheet.md
 
-# the noise bench's long form on the extracted comparator, its three corners at once, with the
-# checks of the stages' independence and of the sizing's noise margins, into build/noise-long
-# and doc/noise-long.md
+# the trnoise bench's long form on the extracted comparator (the starving devices' noise as a
+# source in each input port), its three corners at once, with the checks of the stages'
+# independence, into build/noise-long and doc/noise-long.md
 noise-long: $(ENVIRONMENT) $(EXTRACTED)
 	$(PYTHON) -m gougeline.benches.noiselong --netlist $(EXTRACTED) --out build/noise-long \
 	  --doc doc/noise-long.md
+
+# the noise bench at ff_hot with the starving devices' noise as a white source in each input
+# port, against the trnoise bench's long form of doc/noise-long.md, into tests/cases/devicenoise
+device-noise-case: $(ENVIRONMENT) $(EXTRACTED)
+	$(PYTHON) -m gougeline.checks.devicenoisecase --netlist $(EXTRACTED)
 
 # the schematic-level noise cases at tt: one trnoise source at each starving gate against one at
 # each input port, and the bench's mode-1 figure against a probit fit over decisions, into

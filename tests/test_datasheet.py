@@ -1,10 +1,7 @@
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
@@ -44,9 +41,8 @@ def out(tmp_path):
 
 @pytest.fixture
 def make(run, tree, out, capsys):
-    def build(noise_long=CASE / "noise-long.md"):
-        status = datasheet.main(["--run", str(run), "--tree", str(tree), "--commit", COMMIT,
-                                 "--noise-long", str(noise_long), "--out", str(out)])
+    def build():
+        status = datasheet.main(["--run", str(run), "--tree", str(tree), "--commit", COMMIT, "--out", str(out)])
         return status, capsys.readouterr().err
     return build
 
@@ -195,18 +191,82 @@ def test_a_garbled_bench_output_fails(make, run):
     assert status == 1 and "6 values of delay_ns, not 7" in err
 
 
+def edit_noise(run, corner, change):
+    path = run / "spec/noise" / corner / "command.log"
+    path.write_text(change(path.read_text()))
+
+
+def test_the_noise_is_the_runs_noise_bench(make, out, run):
+    assert make()[0] == 0
+    text = out.read_text()
+    printed = datasheet.printed(run / "spec/noise/tt")
+    [noise] = [cells for cells in table_rows(text, "tt") if cells[1] == "run (uV)"]
+    assert [read_number(cell) for cell in noise[2:]] == printed["noise_uv"]
+    [error] = [cells for cells in table_rows(text, "tt") if cells[1] == "error (%)"]
+    assert [read_number(cell) for cell in error[2:]] == printed["noise_error_pct"]
+    [split] = [cells for cells in table_rows(text, "tt") if len(cells) == 9 and cells[1][0].isdigit()]
+    names = ("thermal_m7_uv", "starving_m7_uv", "noise_m7_uv", "noise_m1_uv", "stage_thermal_fs",
+             "stage_flicker_fs", "mux_thermal_fs", "mux_flicker_fs")
+    assert [read_number(cell) for cell in split[1:]] == [printed[name][0] for name in names]
+    assert f"{datasheet.fmt(printed['flicker_band_mhz'][0])} MHz at tt" in text
+    assert "standard error (" not in text and "long form" not in text
+
+
+def test_the_withdrawn_noise_section_is_gone(make, out):
+    assert make()[0] == 0
+    text = out.read_text()
+    assert "leave out" not in text
+    assert "hand estimate" not in text
+    assert "129 uV" not in text
+
+
+def summary_noise(text):
+    [cells] = table_rows(text, "Input noise, mode 7")
+    return read_number(cells[1]), cells[2].rsplit(", ", 1)[1]
+
+
+@pytest.mark.parametrize("tt, ff_hot", [(171.5, 169.25), (169.25, 171.5)])
+def test_the_summarys_noise_is_the_worst_corners_mode_7(make, out, run, tt, ff_hot):
+    for corner, value in (("tt", tt), ("ff_hot", ff_hot)):
+        edit_noise(run, corner, lambda text: re.sub(r"(?m)^noise_m7_uv = \S+", f"noise_m7_uv = {value}",
+                                                    re.sub(r"(?m)^(noise_uv = \S+\n)(?!noise_uv)",
+                                                           f"noise_uv = {value}\n", text)))
+    status, err = make()
+    assert status == 0, err
+    assert summary_noise(out.read_text()) == (max(tt, ff_hot), "tt" if tt > ff_hot else "ff_hot")
+
+
+def test_the_summarys_noise_is_noise_m7_of_the_run(make, out, run):
+    assert make()[0] == 0
+    figures = {corner: datasheet.printed(run / "spec/noise" / corner)["noise_m7_uv"][0]
+               for corner in ("tt", "ss_cold", "ff_hot")}
+    worst = max(figures, key=figures.get)
+    assert summary_noise(out.read_text()) == (figures[worst], worst)
+
+
+@pytest.mark.parametrize("name, count", list(datasheet.NOISE_FIGURES.items()))
+def test_a_missing_noise_figure_fails(make, run, name, count):
+    edit_noise(run, "ss_cold", lambda text: re.sub(rf"(?m)^{name} = \S+\n", "", text, count=1))
+    status, err = make()
+    assert status == 1 and f"{count - 1} values of {name}, not {count}" in err
+
+
 @pytest.mark.parametrize("damage, says", [
-    (None, "no such file"),
-    (lambda text: re.sub(r"(?m)^Run: .*$", "", text), "no single run line"),
-    (lambda text: re.sub(r"(?m)^\| ff_hot \| 4 \|.*\n", "", text), "no noise of ff_hot mode 4"),
-    (lambda text: text.replace("| tt | 3 | 131.1 |", "| tt | 3 | 13l.1 |"), "garbled row"),
+    (lambda text: re.sub(r"(?m)^stage_flicker_fs = \S+", "stage_flicker_fs = 4l0.2", text), "is not a number"),
+    (lambda text: re.sub(r"(?m)^noise_uv = \S+", "noise_uv = nan", text, count=1), "not a finite number"),
+    (lambda text: re.sub(r"(?m)^thermal_m7_uv = \S+", "thermal_m7_uv = inf", text), "not a finite number"),
+    (lambda text: re.sub(r"(?m)^noise_m7_uv = \S+", "noise_m7_uv = 1.5", text), "garbled"),
 ])
-def test_a_missing_or_garbled_long_form_fails(make, tmp_path, damage, says):
-    path = tmp_path / "noise-long.md"
-    if damage:
-        path.write_text(damage((CASE / "noise-long.md").read_text()))
-    status, err = make(path)
-    assert status == 1 and says in err
+def test_a_garbled_or_non_finite_noise_figure_fails(make, run, damage, says):
+    edit_noise(run, "ff_hot", damage)
+    status, err = make()
+    assert status == 1 and says in err and "noise/ff_hot" in err
+
+
+def test_the_noise_bench_without_a_corner_fails(make, run):
+    shutil.rmtree(run / "spec/noise/ss_cold")
+    status, err = make()
+    assert status == 1 and "no modes or noise bench at ss_cold" in err
 
 
 def test_a_missing_floorplan_fails(make, out):
@@ -271,59 +331,9 @@ def test_the_long_forms_document_keeps_its_run_line(tmp_path):
     lines = (tmp_path / "noise-long.md").read_text().splitlines()
     assert lines[0].startswith("Generated by `make noise-long`")
     assert (tmp_path / "noise-long.md").read_text().endswith(body)
-    assert datasheet.read_noise_long(tmp_path / "noise-long.md", ["tt", "ss_cold", "ff_hot"]).commit == "615ca55"
     summary.write_text(body.split("\n", 1)[1])
     with pytest.raises(noiselong.LongError, match="run line"):
         noiselong.publish(summary, tmp_path / "again.md", "build/noise-long")
-
-
-def test_the_committed_long_form_reads(root, corners):
-    long_form = datasheet.read_noise_long(root / "doc/noise-long.md", list(corners))
-    assert long_form.command == "make noise-long" and len(long_form.rows) == 7 * len(corners)
-
-
-@pytest.mark.parametrize("corner, process, temp", [("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 125)])
-def test_the_flicker_constants_are_the_kits(tmp_path, corner, process, temp, sizing):
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
-    mst = sizing["delay_stage"]["devices"]["mst"]
-    (tmp_path / "flicker.sp").write_text(datasheet.flicker_deck(corner, process, temp, mst["w"], mst["l"]))
-    done = subprocess.run(["ngspice", "-b", "flicker.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    points = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)\s*$", done.stdout)
-    assert len(points) == 4, done.stdout
-    for frequency, density in points:
-        found = float(density) ** 2 * float(frequency) * mst["w"] * mst["l"]
-        assert found == pytest.approx(datasheet.FLICKER_V2_UM2[corner], rel=0.01)
-
-
-def test_the_oxide_thicknesses_are_the_kits():
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    cards = (Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib").read_text()
-    for kind in ("nmos", "pmos"):
-        card = cards[cards.index(f".model sg13g2_lv_{kind}_psp "):]
-        assert float(re.search(r"toxo\s*=\s*'([0-9.e+-]+)\*", card)[1]) == datasheet.OXIDE_M[kind]
-        assert float(re.search(r"epsroxo\s*=\s*(\S+)", card)[1]) == datasheet.OXIDE_PERMITTIVITY
-    assert datasheet.oxide_f_per_um2("nmos") == pytest.approx(15.41e-15, rel=1e-3)
-
-
-def test_the_left_out_noise_adds_in_quadrature_to_the_long_form(sizing):
-    long_form = datasheet.read_noise_long(CASE / "noise-long.md", ["tt", "ss_cold", "ff_hot"])
-    corner = datasheet.Corner("tt", "tt", 1.2, 27)
-    sources, work = datasheet.left_out(sizing, corner, long_form)
-    for mode in (1, 7):
-        parts = [value for name, value in sources[mode].items() if name != "total"]
-        assert sources[mode]["total"] ** 2 == pytest.approx(
-            long_form.rows[("tt", mode)][0] ** 2 + sum(value ** 2 for value in parts))
-    # the flicker of one stage by hand: K/(W·L) over ln(1/(2 T_n) / 1 Hz)
-    t_n = sizing["predictions"]["corners"]["tt"]["constants"]["t_n_ns"] * 1e-9
-    mst = sizing["delay_stage"]["devices"]["mst"]
-    by_hand = math.sqrt(datasheet.FLICKER_V2_UM2["tt"] / (mst["w"] * mst["l"]) * math.log(1 / (2 * t_n)))
-    assert work["flicker_uv"] == pytest.approx(by_hand * 1e6)
-    assert sources[1]["flicker of mst"] == pytest.approx(by_hand * 1e6 * math.sqrt(2))
 
 
 def test_the_reduction_is_counted_over_the_bench_runs(tmp_path):

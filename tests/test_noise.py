@@ -321,9 +321,12 @@ def test_garbled_operating_point_fails(text):
         noise.nodeset(text)
 
 
-def test_the_bench_is_in_the_configuration():
+def test_the_trnoise_bench_is_the_long_form_and_not_the_configuration():
+    # the noise bench in signoff counts every device (gougeline/benches/devicenoise.py); this
+    # one stays the starving devices' trnoise method of make noise-long and the device-noise case
     text = (ROOT / "signoff/comparator.toml").read_text()
-    assert 'command = "python3 -m gougeline.benches.noise"' in text
+    assert 'command = "python3 -m gougeline.benches.devicenoise"' in text
+    assert "gougeline.benches.noise " in (ROOT / "Makefile").read_text() or "gougeline.benches.noiselong" in (ROOT / "Makefile").read_text()
 
 
 def test_projected_errors_of_the_same_form_are_the_estimate_own():

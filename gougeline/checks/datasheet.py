@@ -23,7 +23,6 @@ from gougeline import revision
 GENERATOR = "python -m gougeline.checks.datasheet"
 CELL = "tdc_comparator"
 MODES = tuple(range(1, 8))
-NOISE_LONG = Path("doc/noise-long.md")
 FLOORPLAN = "floorplan.png"
 
 # the rows whose figures the datasheet quotes outside its table of rows; a run without one of
@@ -38,29 +37,11 @@ STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
 LIMIT_TEXT = re.compile(r"\((no limit|at least [^)]*|at most [^)]*)\)")
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 OFFSET_BENCH = re.compile(r"^offset_m(\d)$")
-RUN_LINE = re.compile(r"^Run: `(?P<command>[^`]+)`, simulated at commit (?P<commit>[0-9a-f]{7,40})\b.*?"
-                      r"(?P<plan>\d+ mode-7 cycles, \d+ gain runs and \d+ stage-1 runs per corner)")
-LONG_HEADER = ("| corner | mode | noise (uV) | SE (%) | predicted (uV) | law error (%) | spread at tap (uV) "
-               "| short-form SE (%) |")
 
-# kit facts for the noise that the benches leave out: the PSP cards of sg13g2_moslv_parm.lib
-# give toxo 2.2404 nm (sg13g2_lv_nmos) and 1.9704 nm (sg13g2_lv_pmos) with epsroxo 3.9, at the
-# tt factor of 1
-BOLTZMANN = 1.380649e-23
-EPSILON_0 = 8.8541878128e-12
-OXIDE_M = {"nmos": 2.2404e-9, "pmos": 1.9704e-9}
-OXIDE_PERMITTIVITY = 3.9
-# gate-referred flicker density of sg13_lv_nmos times f and W·L (V²·um²), from .noise of the kit's
-# card at mst's size (flicker_deck); tests/test_datasheet.py runs the deck again
-FLICKER_V2_UM2 = {"tt": 2.519e-10, "ss_cold": 1.900e-10, "ff_hot": 3.458e-10}
-FLICKER_LOW_HZ = 1.0
-GAMMA = 1.0
-# the multiplexer's and the detector's nodes at tt, capacitance with wiring and slew time at full
-# drive, from the hand estimates under Measured figures in the design document
-MUX_GATE_TT = (30.97e-15, 105.1e-12)
-MUX_BUFFER_TT = (14.00e-15, 50.8e-12)
-MUX_OUTPUT_CELL_TT = (13.30e-15, 23.4e-12)
-ARBITER_TT = (47.52e-15, 40.4e-12)
+# the noise bench's figures that the datasheet reads, with their counts per corner
+NOISE_FIGURES = {"noise_uv": len(MODES), "noise_error_pct": len(MODES), "noise_m7_uv": 1, "noise_m1_uv": 1,
+                 "thermal_m7_uv": 1, "starving_m7_uv": 1, "stage_thermal_fs": 1, "stage_flicker_fs": 1,
+                 "mux_thermal_fs": 1, "mux_flicker_fs": 1, "flicker_band_mhz": 1}
 
 
 class DatasheetError(Exception):
@@ -110,7 +91,7 @@ class Run:
     report: dict
     values: tuple
     modes: dict  # corner: {"delay_ns": [...], "energy_pj": [...]}
-    noise: dict  # corner: {"noise_uv": [...], "noise_se_pct": [...]}
+    noise: dict  # corner: {"noise_uv": [...], "noise_error_pct": [...], "noise_m7_uv": value, ...}
     offsets: dict  # (mode, corner): [offset_mv of each sample, in sample order]
     extractor: str
     extractor_logs: tuple
@@ -127,14 +108,6 @@ class Reading:
     margin: float
     share: float
     state: str
-
-
-@dataclass(frozen=True)
-class LongForm:
-    command: str
-    commit: str
-    plan: str
-    rows: dict  # (corner, mode): (noise_uv, se_pct, predicted_uv, error_pct, spread_uv, short_se_pct)
 
 
 def number(text, where):
@@ -164,8 +137,7 @@ def read_run(folder):
                report=read_report(folder / "report.json"),
                values=read_values(folder / "spec/values.csv"),
                modes=bench_by_corner(folder / "spec/modes", {"delay_ns": len(MODES), "energy_pj": len(MODES)}),
-               noise=bench_by_corner(folder / "spec/noise", {"noise_uv": len(MODES), "noise_se_pct": len(MODES)},
-                                     optional=("noise_cycles",)),
+               noise=read_noise(folder / "spec/noise"),
                offsets=read_offsets(folder / "spec"),
                **read_extraction(folder))
 
@@ -240,7 +212,7 @@ def printed(folder):
     return found
 
 
-def bench_by_corner(folder, wanted, optional=()):
+def bench_by_corner(folder, wanted):
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: no such bench folder in the run")
     found = {}
@@ -249,9 +221,25 @@ def bench_by_corner(folder, wanted, optional=()):
         for name, count in wanted.items():
             if len(figures.get(name, [])) != count:
                 raise DatasheetError(f"{corner}: {len(figures.get(name, []))} values of {name}, not {count}")
-        found[corner.name] = {name: figures[name] for name in (*wanted, *optional) if name in figures}
+        found[corner.name] = {name: figures[name] for name in wanted}
     if not found:
         raise DatasheetError(f"{folder}: no corner was run")
+    return found
+
+
+def read_noise(folder):
+    """The noise bench's figures per corner, a single figure as a number and a figure per mode
+    as a list."""
+    found = {}
+    for corner, figures in bench_by_corner(folder, NOISE_FIGURES).items():
+        for name, values in figures.items():
+            for value in values:
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{folder / corner}: {name} = {value}, not a finite number")
+        for name, mode in (("noise_m1_uv", 1), ("noise_m7_uv", 7)):
+            if figures[name][0] != figures["noise_uv"][mode - 1]:
+                raise DatasheetError(f"{folder / corner}: garbled, {name} is not the noise_uv of mode {mode}")
+        found[corner] = {name: values if NOISE_FIGURES[name] > 1 else values[0] for name, values in figures.items()}
     return found
 
 
@@ -363,57 +351,14 @@ def read_design(tree):
         float(predictions["receiver_pulse_ns"])
         for corner in predictions["corners"].values():
             for mode in MODES:
-                for key in ("delay_ns", "energy_pj", "noise_uv", "gain_ps_per_mv", "reset_ns", "f_max_mhz"):
+                for key in ("delay_ns", "energy_pj", "noise_uv", "reset_ns", "f_max_mhz"):
                     float(corner["modes"][str(mode)][key])
-            for key in ("v_th_v", "t_mux_ns", "t_pd_ns", "t_n_ns", "v_stage_uv"):
-                float(corner["constants"][key])
-        float(predictions["corners"]["tt"]["constants"]["t_mux_ns"])
-        for key in ("line_f", "tap_f"):
-            float(predictions["wiring_ff"][key])
-        for part, devices in (("delay_stage", ("mst", "mpu", "mnin", "mp2")), ("tap_mux", ("buffer_p2",)),
-                              ("phase_detector", ("arbiter_n", "arbiter_p"))):
-            for device in devices:
-                float(design[part]["devices"][device]["w"]) * float(design[part]["devices"][device]["l"])
+            float(corner["constants"]["v_stage_uv"])
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such design file") from None
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as err:
         raise DatasheetError(f"{path}: garbled design file ({err!r})") from None
     return design
-
-
-def read_noise_long(path, corners):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file; copy the long form's summary there (make noise-long)") from None
-    run_lines = [line for line in lines if line.startswith("Run: ")]
-    if len(run_lines) != 1 or not RUN_LINE.match(run_lines[0]):
-        raise DatasheetError(f"{path}: garbled, no single run line naming its command, commit and runs")
-    match = RUN_LINE.match(run_lines[0])
-    try:
-        start = lines.index(LONG_HEADER)
-    except ValueError:
-        raise DatasheetError(f"{path}: garbled, no table of the long form's noise") from None
-    rows = {}
-    for line in lines[start + 2:]:
-        if not line.strip():
-            break
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise DatasheetError(f"{path}: garbled row {line!r}")
-        try:
-            key = (cells[0], int(cells[1]))
-            figures = tuple(float(cell) for cell in cells[2:])
-        except ValueError:
-            raise DatasheetError(f"{path}: garbled row {line!r}") from None
-        if key in rows:
-            raise DatasheetError(f"{path}: garbled, two rows of {key[0]} mode {key[1]}")
-        rows[key] = figures
-    missing = [f"{corner} mode {mode}" for corner in corners for mode in MODES if (corner, mode) not in rows]
-    if missing:
-        raise DatasheetError(f"{path}: no noise of {', '.join(missing)}")
-    return LongForm(match["command"], match["commit"], match["plan"], rows)
 
 
 # judging the rows
@@ -587,106 +532,6 @@ def f_max_mhz(predicted_ns, measured_ns, pulse_ns, reset_ns):
     return 1e3 / (2 * max(delay + pulse_ns, reset_ns))
 
 
-def fit_law(noise_uv, se_pct):
-    """v_stage of v_n = v_stage √(2/N), weighted by the standard errors."""
-    weights = [1 / (value * se / 100) ** 2 for value, se in zip(noise_uv, se_pct)]
-    basis = [math.sqrt(2 / mode) for mode in MODES]
-    return (sum(w * x * v for w, x, v in zip(weights, basis, noise_uv))
-            / sum(w * x * x for w, x in zip(weights, basis)))
-
-
-# the noise that the benches leave out
-
-def oxide_f_per_um2(kind):
-    return OXIDE_PERMITTIVITY * EPSILON_0 / OXIDE_M[kind] * 1e-12
-
-
-def gate_f(kind, width_um, length_um):
-    return oxide_f_per_um2(kind) * width_um * length_um
-
-
-def jitter_s(slew_s, capacitance_f, excess, kt, vdd):
-    """Thermal jitter of an edge through one node: its slew time times √(F·kT/C) over vdd/2."""
-    return slew_s / (vdd / 2) * math.sqrt(excess * kt / capacitance_f)
-
-
-def flicker_deck(corner, process, temp, width_um, length_um):
-    """The .noise deck of one sg13_lv_nmos of mst's size at V_GS = 0.6 V and V_DS near 0.6 V,
-    whose input noise at 1 Hz to 1 kHz gives FLICKER_V2_UM2."""
-    return "\n".join([
-        f"* flicker of the starving device at {corner}",
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".temp {temp:g}",
-        "vg g 0 dc 0.6 ac 1",
-        "vd dd 0 dc 0.68",
-        "rl dd d 1k noisy=0",
-        f"xm d g 0 0 sg13_lv_nmos w={width_um:g}u l={length_um:g}u ng=1",
-        ".control",
-        "set num_threads=1",
-        "noise v(d) vg dec 1 1 1e3 1",
-        "setplot noise1",
-        "print inoise_spectrum",
-        ".endc",
-        ".end", ""])
-
-
-def left_out(design, corner, long_form):
-    """Hand estimates of the noise that the benches leave out at one corner, referred to the
-    input per mode (uV), with the figures of the calculation."""
-    prediction = design["predictions"]["corners"]
-    constants = prediction[corner.name]["constants"]
-    typical = prediction["tt"]["constants"]
-    stage = design["delay_stage"]["devices"]
-    mux = design["tap_mux"]["devices"]
-    detector = design["phase_detector"]["devices"]
-    wiring = design["predictions"]["wiring_ff"]
-    vdd = corner.vdd
-    kt = BOLTZMANN * (corner.temp + 273.15)
-    excess = 1 + 2 * GAMMA * vdd / (vdd - constants["v_th_v"])
-    mux_scale = constants["t_mux_ns"] / typical["t_mux_ns"]
-    detector_scale = constants["t_pd_ns"] / typical["t_pd_ns"]
-
-    # multiplexer: node m through the gate's resistance, mb, and linep with the arbiter's gates
-    line_f = wiring["line_f"] * 1e-15 + gate_f("nmos", detector["arbiter_n"]["w"], detector["arbiter_n"]["l"]) \
-        + gate_f("pmos", detector["arbiter_p"]["w"], detector["arbiter_p"]["l"])
-    cell_f, cell_s = MUX_OUTPUT_CELL_TT
-    line_s = cell_s * line_f / cell_f
-    mux_nodes = [jitter_s(MUX_GATE_TT[1] * mux_scale, MUX_GATE_TT[0], 1.0, kt, vdd),
-                 jitter_s(MUX_BUFFER_TT[1] * mux_scale, MUX_BUFFER_TT[0], excess, kt, vdd),
-                 jitter_s(line_s * mux_scale, line_f, excess, kt, vdd)]
-    mux_s = math.sqrt(2 * sum(node ** 2 for node in mux_nodes))
-
-    arbiter_s = math.sqrt(2) * jitter_s(ARBITER_TT[1] * detector_scale, ARBITER_TT[0], excess, kt, vdd)
-
-    # each stage's second inverter: its tap, driven by mp2 at the output pmos's current per width
-    tap_f = wiring["tap_f"] * 1e-15 + gate_f("pmos", stage["mpu"]["w"], stage["mpu"]["l"]) \
-        + gate_f("nmos", stage["mnin"]["w"], stage["mnin"]["l"])
-    tap_s = cell_s * (tap_f / cell_f) * (mux["buffer_p2"]["w"] / stage["mp2"]["w"]) * mux_scale
-    inverter_s = jitter_s(tap_s, tap_f, excess, kt, vdd)
-
-    area_um2 = stage["mst"]["w"] * stage["mst"]["l"]
-    band = math.log(1 / (2 * constants["t_n_ns"] * 1e-9) / FLICKER_LOW_HZ)
-    flicker_v = math.sqrt(FLICKER_V2_UM2[corner.name] / area_um2 * band)
-
-    sources = {}
-    for mode in MODES:
-        gain = prediction[corner.name]["modes"][str(mode)]["gain_ps_per_mv"] * 1e-9
-        sources[mode] = {
-            "multiplexers": mux_s / gain * 1e6,
-            "phase detector": arbiter_s / gain * 1e6,
-            "second inverters": math.sqrt(2 * mode) * inverter_s / gain * 1e6,
-            "flicker of mst": flicker_v * math.sqrt(2 / mode) * 1e6,
-        }
-        measured = long_form.rows[(corner.name, mode)][0]
-        sources[mode]["total"] = math.sqrt(measured ** 2 + sum(value ** 2 for value in sources[mode].values()))
-    workings = {"excess": excess, "line_ff": line_f * 1e15, "line_ps": line_s * 1e12,
-                "mux_nodes_ps": [node * 1e12 for node in mux_nodes], "mux_ps": mux_s * 1e12,
-                "arbiter_ps": arbiter_s * 1e12, "tap_ff": tap_f * 1e15, "tap_ps": tap_s * 1e12,
-                "inverter_ps": inverter_s * 1e12, "band": band, "flicker_uv": flicker_v * 1e6,
-                "area_um2": area_um2, "f_high_hz": 1 / (2 * constants["t_n_ns"] * 1e-9)}
-    return sources, workings
-
-
 # writing
 
 def fmt(value, digits=4):
@@ -730,7 +575,7 @@ def table(header, rows):
     return [line(header), "|" + "---|" * len(header)] + [line(row) for row in rows]
 
 
-def plots(folder, config, run, design, long_form, law):
+def plots(folder, config, run, design):
     """The PNG figures beside the datasheet, by name."""
     folder.mkdir(parents=True, exist_ok=True)
     colours = dict(zip([corner.name for corner in config.corners], itertools.cycle(
@@ -764,12 +609,10 @@ def plots(folder, config, run, design, long_form, law):
     smooth = [1 + step / 20 for step in range(121)]
     for corner in config.corners:
         colour = colours[corner.name]
-        noise = [long_form.rows[(corner.name, mode)][0] for mode in MODES]
-        errors = [long_form.rows[(corner.name, mode)][0] * long_form.rows[(corner.name, mode)][1] / 100
-                  for mode in MODES]
-        axes.errorbar(MODES, noise, yerr=errors, fmt="o", color=colour, capsize=2, label=f"{corner.name}, long form")
-        axes.plot(MODES, run.noise[corner.name]["noise_uv"], "x", color=colour, label=f"{corner.name}, this run")
-        axes.plot(smooth, [law[corner.name] * math.sqrt(2 / mode) for mode in smooth], "-", color=colour, lw=1)
+        v_stage = predictions[corner.name]["constants"]["v_stage_uv"]
+        axes.plot(MODES, run.noise[corner.name]["noise_uv"], "o", color=colour, label=f"{corner.name}, run")
+        axes.plot(smooth, [v_stage * math.sqrt(2 / mode) for mode in smooth], "-", color=colour, lw=1,
+                  label=f"{corner.name}, law")
     axes.set(xlabel="mode N", ylabel="input-referred noise, rms (uV)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -826,17 +669,15 @@ class Sheet:
     run: Run
     config: Config
     design: dict
-    long_form: LongForm
     found: dict
     states: dict
     corners: list
     f_max: dict
-    law: dict
     image: dict
     commit: str
 
     def noise(self, corner, mode):
-        return self.long_form.rows[(corner, mode)][0]
+        return self.run.noise[corner]["noise_uv"][mode - 1]
 
     def predicted(self, corner, mode, key):
         return self.design["predictions"]["corners"][corner]["modes"][str(mode)][key]
@@ -854,8 +695,8 @@ def opening(sheet, commit, place):
              "of stage N in both lines, so a higher mode averages the noise and offset of more stages at the "
              "cost of delay and energy. While clk is low every node is reset.", "",
              "The figures are those of the signoff run described under Run, simulated on the extracted "
-             "comparator at the corners below, except the noise per mode, which is the noise bench's long form "
-             "(Noise). ΔV_in is vinp − vinn throughout, around a common mode of 0.6 V.", ""]
+             "comparator at the corners below. ΔV_in is vinp − vinn throughout, around a common mode of 0.6 V.",
+             ""]
     lines += table(["Corner", "Process", "vdd (V)", "Temperature (°C)"],
                    [[corner.name, corner.process, fmt(corner.vdd), fmt(corner.temp)] for corner in config.corners])
     return lines
@@ -866,7 +707,7 @@ def summary(sheet):
     pulse = float(sheet.design["predictions"]["receiver_pulse_ns"])
     slowest = worst_of(corners, lambda corner: run.modes[corner]["delay_ns"][-1])
     slowest_clock = worst_of(corners, lambda corner: sheet.f_max[corner][-1], lowest=True)
-    noisiest = worst_of(corners, lambda corner: sheet.noise(corner, MODES[-1]))
+    noisiest = worst_of(corners, lambda corner: run.noise[corner]["noise_m7_uv"])
     offset = worst_of(found["offset_m7"] + found["offset_m7_extremes"], lambda reading: abs(reading.worst))
     energy = worst_of(found["energy_m7"], lambda reading: reading.worst)
     decision = worst_of(found["decision_m1"], lambda reading: reading.worst)
@@ -876,7 +717,8 @@ def summary(sheet):
         ["Decision time, mode 1", f"{fmt(decision.worst)} ns", f"ΔV_in = ±1 mV, {decision.corner}"],
         ["Decision delay, mode 7", f"{fmt(run.modes[slowest]['delay_ns'][-1])} ns", f"ΔV_in = ±10 mV, {slowest}"],
         ["Energy per decision, mode 7", f"{fmt(energy.worst)} pJ", energy.corner],
-        ["Input noise, mode 7", f"{fmt(sheet.noise(noisiest, MODES[-1]))} uV rms", f"long form, {noisiest}"],
+        ["Input noise, mode 7", f"{fmt(run.noise[noisiest]['noise_m7_uv'])} uV rms",
+         f"every device of the stages and multiplexers, {noisiest}"],
         ["Offset, mode 7", f"{fmt(abs(offset.worst))} mV",
          f"|mean| + 3σ of {len(run.offsets[(7, offset.corner)])} samples, {offset.corner}"],
         ["F_max, mode 7", f"{fmt(sheet.f_max[slowest_clock][-1])} MHz",
@@ -900,7 +742,7 @@ def ports_and_modes(sheet):
               "Mode 0 is power-down: no stage is enabled, no tap is selected and both outputs stay low. In mode "
               "N stages 1 to N of each line are enabled and tap N is selected. The table gives each mode's "
               "largest delay and energy over the corners (modes bench), its largest noise over the corners "
-              "(long form) and its least F_max over the corners (Maximum clock frequency).", ""]
+              "(noise bench) and its least F_max over the corners (Maximum clock frequency).", ""]
     rows = [["000", "0", "none", "not run", "not run", "not run", "not run"]]
     for mode in MODES:
         rows.append([f"{mode:03b}", str(mode), f"1 to {mode}" if mode > 1 else "1",
@@ -983,96 +825,33 @@ def delay_and_energy(sheet):
 
 
 def noise_section(sheet):
-    run, long_form, corners = sheet.run, sheet.long_form, sheet.corners
-    constants = {corner: sheet.design["predictions"]["corners"][corner]["constants"] for corner in corners}
-    counts = {run.noise[corner].get("noise_cycles", [None])[0] for corner in corners}
-    cycles = f" ({fmt(counts.pop())} mode-7 cycles)" if len(counts) == 1 and None not in counts else ""
-    errors = [value for corner in corners for value in run.noise[corner]["noise_se_pct"]]
-    apart = ""
-    if not sheet.commit.startswith(long_form.commit):
-        apart = (" The long form was simulated at another commit than this run, so its figures hold for the run "
-                 "only while the sizing and the layout are the same at both.")
+    run, corners = sheet.run, sheet.corners
     lines = ["", "## Noise", "",
-             "The noise per mode is that of the noise bench's long form (Noise bench, long form), run by "
-             f"`{long_form.command}` at commit {long_form.commit} with {long_form.plan}. The bench places a "
-             "trnoise source of each corner's starving-device noise in both input ports, so it counts the delay "
-             "stages' starving devices alone. Each figure's standard error is given in the row below it. The "
-             f"short form of this run{cycles} is given beside it, with standard errors of {fmt(min(errors), 2)} % "
-             f"to {fmt(max(errors), 2)} %." + apart, ""]
+             "The noise bench counts the thermal and flicker noise of every device of a delay stage and of a tap "
+             "multiplexer, each referred to the input by its impulse sensitivity on the extracted comparator. "
+             "One stage stands for all 2N stages of mode N and one multiplexer for both, so the noise of mode N "
+             "is √(2N · σ_stage² + 2 · σ_mux²) over the mode's tap gain. The bench is deterministic, "
+             "so its figures carry no standard error. The law is the sizing's v_n = v_stage · √(2/N) of the "
+             "design file, which counts the channel noise of the starving devices alone.", ""]
     rows = []
     for corner in corners:
-        rows.append([corner, "long form (uV)"] + [fmt(sheet.noise(corner, mode)) for mode in MODES])
-        rows.append([corner, "standard error (%)"] + [f"{long_form.rows[(corner, mode)][1]:.1f}" for mode in MODES])
+        rows.append([corner, "run (uV)"] + [fmt(value) for value in run.noise[corner]["noise_uv"]])
         rows.append([corner, "law (uV)"] + [fmt(sheet.predicted(corner, mode, "noise_uv")) for mode in MODES])
-        rows.append([corner, "this run, short form (uV)"] + [fmt(value) for value in run.noise[corner]["noise_uv"]])
+        rows.append([corner, "error (%)"] + [fmt(value) for value in run.noise[corner]["noise_error_pct"]])
     lines += table(mode_header(), rows)
-    fits = [f"{fmt(sheet.law[corner])} uV at {corner} (the sizing's {fmt(constants[corner]['v_stage_uv'])} uV)"
-            for corner in corners]
-    lines += ["", "The lines of the figure are the law v_n = v_stage · √(2/N), with v_stage fitted to each "
-                  "corner's seven long-form figures by least squares weighted by their standard errors: "
-              + words(fits) + ".", "",
-              f"![Noise against the mode, with the fitted 1/√(2N) law]({sheet.image['noise.png']})"]
-    return lines
-
-
-def left_out_section(sheet):
-    corners, long_form = sheet.corners, sheet.long_form
-    estimates = {corner.name: left_out(sheet.design, corner, long_form) for corner in sheet.config.corners}
-    first = corners[0]
-    work = estimates[first][1]
-    lines = ["", "### Noise that the benches leave out", "",
-             "The benches add noise only at the inputs, standing for the channel noise of each stage's starving "
-             "device, so they leave out the thermal noise of the multiplexers, of the phase detector and of "
-             "each stage's second inverter, and all flicker noise. The hand estimates below refer each to the "
-             "input of every mode and add it in quadrature to the long form's figure.", "",
-             "An edge that crosses a node of capacitance C in its slew time t at full drive is delayed by "
-             "thermal noise with σ_t = t/(vdd/2) · √(F · kT/C), where F = 1 + 2γ · vdd/(vdd − V_th) counts "
-             "the driver's channel noise (F = 1 for node m, which the transmission gate's resistance "
-             "charges). γ is taken as 1 for the 0.13 um devices and V_th as that of mst in the design file, "
-             f"which gives F = {fmt(work['excess'], 3)} at {first}. The oxide capacitance is 3.9 ε0/toxo of "
-             f"the kit's PSP cards, {fmt(oxide_f_per_um2('nmos') * 1e15, 3)} fF/um² for sg13_lv_nmos and "
-             f"{fmt(oxide_f_per_um2('pmos') * 1e15, 3)} fF/um² for sg13_lv_pmos. Each jitter is referred to "
-             "the input through the mode's gain N · A_t of the design file.", "",
-             f"Multiplexers. Node m ({fmt(MUX_GATE_TT[0] * 1e15)} fF, {fmt(MUX_GATE_TT[1] * 1e12)} ps) and "
-             f"node mb ({fmt(MUX_BUFFER_TT[0] * 1e15)} fF, {fmt(MUX_BUFFER_TT[1] * 1e12)} ps) are those of the "
-             "multiplexer's hand estimate at tt (tdc_comparator, Measured figures, Tap multiplexer and mode "
-             "decoder). linep carries the line wiring of the design file and the arbiter's gates, "
-             f"{fmt(work['line_ff'], 3)} fF, which the output inverter moves in {fmt(work['line_ps'], 3)} ps at "
-             f"the current that the same estimate gives it ({fmt(MUX_OUTPUT_CELL_TT[0] * 1e15)} fF in "
-             f"{fmt(MUX_OUTPUT_CELL_TT[1] * 1e12)} ps). The three nodes give "
-             f"{words(fmt(value, 2) + ' ps' for value in work['mux_nodes_ps'])} at {first}, and both lines "
-             f"{fmt(work['mux_ps'], 2)} ps rms between them.", "",
-             f"Phase detector. The arbiter's node qp ({fmt(ARBITER_TT[0] * 1e15)} fF, {fmt(ARBITER_TT[1] * 1e12)} "
-             "ps, tdc_comparator, Measured figures, Phase detector) gives, for both halves, "
-             f"{fmt(work['arbiter_ps'], 2)} ps rms at {first}.", "",
-             "Second inverters. Each stage's out carries the tap wiring of the design file and the next "
-             f"stage's gates, {fmt(work['tap_ff'], 3)} fF, which mp2 moves in {fmt(work['tap_ps'], 3)} ps at the "
-             f"output inverter's current per width, so each stage adds {fmt(work['inverter_ps'], 2)} ps rms at "
-             f"{first}, √(2N) times over both lines. The rise of out is slowed by the slow fall of node a, so "
-             "the slew time at full drive is the short end, and the figure grows in proportion to a longer one.",
-             "",
-             "Flicker noise. A .noise run of one sg13_lv_nmos of mst's size at V_GS = 0.6 V and V_DS = 0.6 V "
-             "with the kit's card (flicker_deck in the generator) gives a gate-referred density of K/(W·L·f) "
-             f"with K = {fmt(FLICKER_V2_UM2[first] * 1e12, 3)} uV²·um² at {first}, which is taken to scale as "
-             f"1/(W·L). A decision sees it from 1/(2 T_n) = {fmt(work['f_high_hz'] / 1e6, 3)} MHz down to "
-             f"{fmt(FLICKER_LOW_HZ)} Hz, taken as the lowest frequency that is not offset (about a second of "
-             f"operation), so mst's {fmt(work['area_um2'], 3)} um² give √(K/(W·L) · ln(f_high/f_low)) = "
-             f"{fmt(work['flicker_uv'], 3)} uV per stage, with ln(f_high/f_low) = {fmt(work['band'], 3)}, "
-             "averaged by √(2/N) like the channel noise. The flicker of the other devices is left out.", "",
-             "At the other corners the node times scale with the design file's t_mux and t_pd, and kT, vdd, "
-             "V_th and the flicker density with the corner.", ""]
-    rows = []
-    for source in ("multiplexers", "phase detector", "second inverters", "flicker of mst"):
-        rows.append([source] + [fmt(estimates[corner][0][mode][source], 3) for corner in corners for mode in (1, 7)])
-    rows.append(["long form, as simulated"] + [fmt(sheet.noise(corner, mode)) for corner in corners for mode in (1, 7)])
-    rows.append(["all in quadrature"] + [fmt(estimates[corner][0][mode]["total"])
-                                         for corner in corners for mode in (1, 7)])
-    lines += table(["Source (uV rms)"] + [f"{corner}, mode {mode}" for corner in corners for mode in (1, 7)], rows)
-    top = worst_of(corners, lambda corner: estimates[corner][0][7]["total"])
-    total = estimates[top][0][7]["total"]
-    lines += ["", f"With every estimate added, mode 7 reaches {fmt(total)} uV at {top}, "
-                  f"{fmt((total / sheet.noise(top, 7) - 1) * 100, 2)} % above the long form there, against the "
-                  "150 uV of noise_m7. These are hand estimates, and no bench measures them."]
+    lines += ["", "The thermal noise of every device and that of the starving devices alone are given below "
+                  "beside the whole, with the jitter of one stage and of one multiplexer.", ""]
+    lines += table(["Corner", "Thermal, mode 7 (uV)", "Starving devices, mode 7 (uV)", "All, mode 7 (uV)",
+                    "All, mode 1 (uV)", "Stage thermal (fs)", "Stage flicker (fs)", "Multiplexer thermal (fs)",
+                    "Multiplexer flicker (fs)"],
+                   [[corner] + [fmt(run.noise[corner][name]) for name in
+                                ("thermal_m7_uv", "starving_m7_uv", "noise_m7_uv", "noise_m1_uv", "stage_thermal_fs",
+                                 "stage_flicker_fs", "mux_thermal_fs", "mux_flicker_fs")] for corner in corners])
+    bands = [f"{fmt(run.noise[corner]['flicker_band_mhz'])} MHz at {corner}" for corner in corners]
+    lines += ["", "The flicker noise is counted as a quasi-static current from 1 Hz up to 1/(2 t_stage), which is "
+                  f"{words(bands)}. The phase detector's noise is not counted.", "",
+              "The lines of the figure are the law with each corner's v_stage.", "",
+              f"![Noise against the mode, with the law v_stage · √(2/N)]({sheet.image['noise.png']})"]
     return lines
 
 
@@ -1149,7 +928,7 @@ def extraction_and_run(sheet, commit, how, place):
             f"{run.report['version']}. Its verdict is {run.report['verdict']}.{left}"]
 
 
-def build(run, config, design, long_form, commit, how, place, out):
+def build(run, config, design, commit, how, place, out):
     out = Path(out)
     found = readings(config, run)
     states = check_rows(config, run, found)
@@ -1168,18 +947,16 @@ def build(run, config, design, long_form, commit, how, place, out):
 
     predictions = design["predictions"]
     pulse = float(predictions["receiver_pulse_ns"])
-    law = {corner: fit_law([long_form.rows[(corner, mode)][0] for mode in MODES],
-                           [long_form.rows[(corner, mode)][1] for mode in MODES]) for corner in corners}
     f_max = {corner: [f_max_mhz(predictions["corners"][corner]["modes"][str(mode)]["delay_ns"],
                                 run.modes[corner]["delay_ns"][mode - 1], pulse,
                                 predictions["corners"][corner]["modes"][str(mode)]["reset_ns"]) for mode in MODES]
              for corner in corners}
-    images = plots(out.parent / out.stem, config, run, design, long_form, law)
-    sheet = Sheet(run, config, design, long_form, found, states, corners, f_max, law,
-                  {name: f"{out.stem}/{name}" for name in images}, commit)
+    images = plots(out.parent / out.stem, config, run, design)
+    sheet = Sheet(run, config, design, found, states, corners, f_max, {name: f"{out.stem}/{name}" for name in images},
+                  commit)
     lines = opening(sheet, commit, place)
-    for section in (summary, ports_and_modes, specification, delay_and_energy, noise_section, left_out_section,
-                    offset_section, clock_section, area_section):
+    for section in (summary, ports_and_modes, specification, delay_and_energy, noise_section, offset_section,
+                    clock_section, area_section):
         lines += section(sheet)
     lines += extraction_and_run(sheet, commit, how, place)
     out.write_text("\n".join(lines) + "\n")
@@ -1193,19 +970,17 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="the datasheet; its figures go into a folder of its name")
     parser.add_argument("--commit", help="the run's commit, where its checkout can't name it")
     parser.add_argument("--tree", help="the run's checkout (default: three folders above the run)")
-    parser.add_argument("--noise-long", default=str(NOISE_LONG), help="the long form's summary")
     args = parser.parse_args(argv)
     try:
         tree = tree_of(args.run, args.tree)
         run = read_run(args.run)
         config = read_config(tree, run.report["name"])
         design = read_design(tree)
-        long_form = read_noise_long(args.noise_long, [corner.name for corner in config.corners])
         commit, how = run_commit(tree, args.commit)
         folder = Path(args.run).resolve()
         place = folder.relative_to(Path(tree).resolve()).as_posix() if folder.is_relative_to(
             Path(tree).resolve()) else folder.name
-        out, images = build(run, config, design, long_form, commit, how, place, args.out)
+        out, images = build(run, config, design, commit, how, place, args.out)
     except DatasheetError as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1

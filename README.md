@@ -43,13 +43,14 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make wiring` | extracts tdc_comparator with signoff and writes the wiring of its lines, multiplexers and detector to design/wiring.json, which the sizing reads |
 | `make cost` | after `make signoff` (or with RUN=build/signoff/comparator of another checkout), counts the Newton iterations of every bench run that the sign-off made, per bench and corner, runs each deck again in build/cost to take its CPU time, and writes both beside the time budget of gougeline/checks/budget.toml into doc/cost.md; fails when a bench exceeds its line |
 | `make step-case` | runs the time-step study of gougeline/checks/steps.py on Magic's full extraction, build/extracted/tdc_comparator.spice (from `signoff extract signoff/extraction.toml tdc_comparator`, which make runs): one cycle at every step against a 5 ps reference, and the settling of the decoder and the inputs, into tests/cases/steps |
-| `make noise-long` | the noise bench's long form (100 mode-7 cycles, 8 gain runs and 150 stage-1 runs per corner) on Magic's extraction, build/extracted/tdc_comparator.spice, which the bench reduces as it does in signoff, at tt, ss_cold and ff_hot at once, about an hour on three cores, with the checks of the stages' independence and of the sizing's noise margins against the short form; writes build/noise-long/summary.md and its copy doc/noise-long.md, and fails when a check is not held |
+| `make noise-long` | the trnoise bench's long form (gougeline/benches/noise.py, the starving devices' noise as a trnoise source in each input port; 100 mode-7 cycles, 8 gain runs and 150 stage-1 runs per corner) on Magic's extraction, build/extracted/tdc_comparator.spice, which the bench reduces as it does in signoff, at tt, ss_cold and ff_hot at once, about an hour on three cores, with the checks of the stages' independence; writes build/noise-long/summary.md and its copy doc/noise-long.md, and fails when a check is not held |
+| `make device-noise-case` | the noise bench at ff_hot on Magic's extraction, its figure for the starving devices' noise as a white source in each input port held against the trnoise long form of doc/noise-long.md, into tests/cases/devicenoise/port_source.json |
 | `make noise-case` | the schematic-level noise cases of gougeline/checks/noisecase.py at tt into tests/cases/noise: the noise bench with one trnoise source at each of the fourteen starving gates against one at each input port, and the bench's mode-1 figure against a probit fit over 1,200 decisions at the outputs |
 | `make offset-case` | runs two offset_m7 samples at tt with `signoff sim` (it takes no fewer), then reads the first again by a search on the decision at the outputs, by the two-point form at ±10 mV and ±2 mV, and at 5 ps and 20 ps (gougeline/checks/offsetcase.py), into tests/cases/offset |
 | `make reduction-case` | the modes bench and four samples of each offset bench at tt on the reduced netlist that the command benches simulate (gougeline/parasitics.py, written for the plain deck into build/reduced) and on Magic's full extraction (gougeline/checks/reductioncase.py), into tests/cases/reduction |
 | `make drift-case` | runs two offset_drift samples at the three corners with `signoff sim`, then reads the first again by the two-point form at every V_com and at a 5 ps step (gougeline/checks/driftcase.py), into tests/cases/drift |
 | `make crossings` | the function and decision benches at ss with 1.08 V and 125 °C, ff with 1.08 V and 125 °C, ff with 1.32 V and −40 °C, sf and fs at 1.2 V and 27 °C (signoff/crossings.toml, gougeline/checks/crossings.py), into build/crossings/table.md; fails when a crossing misses a row or gives no figure |
-| `make datasheet` | after `make signoff` (or with RUN=build/signoff/comparator of another checkout), writes the datasheet of tdc_comparator from the run's report, values and logs, with the long form's noise of doc/noise-long.md, into doc/datasheet.md and its figures into doc/datasheet; fails when the run lacks a row that the datasheet quotes, an input is missing or garbled, or no log names the extractor |
+| `make datasheet` | after `make signoff` (or with RUN=build/signoff/comparator of another checkout), writes the datasheet of tdc_comparator from the run's report, values and logs into doc/datasheet.md and its figures into doc/datasheet; fails when the run lacks a row that the datasheet quotes, an input is missing or garbled, or no log names the extractor |
 | `make clean` | removes build/ |
 
 The connectivity of each cell is described once, in gougeline/cells/ (one module per cell, with the logic gates in gates.py), and its layout generator has the same name in gougeline/layout/. A cell can hold instances of other cells, and the schematic, the symbol, the netlist and the layout of a parent are all written from that description. The schematics and symbols in xschem/, those of the gates included, are committed. `make` rebuilds them into build/xschem and signoff compares the two, so after a change of sizing or wiring `make views` must be run and the new files committed with the change. The netlists are written by xschem from the built schematics with the kit's xschemrc, the layouts by `python -m gougeline layout` and the bench decks in benches/ by `python -m gougeline benches`, which signoff also compares with the committed ones. doc/floorplan.png is drawn from build/gds/tdc_comparator.gds by `python doc/floorplan.py`.
