@@ -985,3 +985,9 @@ run. They are numbered on from the third round's table.
        own order, gmin stepping then source stepping (commit 6c6006f), at about 50 more
        iterations per sample than source stepping alone.
      - the offset and drift benches at three corners in .ci/run; tests/test_offset.py.
+   * - 25
+     - The noise law and bench counted only starving devices
+     - noise_m7 is 267.7 uV at ff_hot with every device counted.
+     - high
+     - Both count every device. Resized, out of reach (135.4 uV at best by the laws).
+     - noise bench; tests/cases/devicenoise.

@@ -392,18 +392,22 @@ def test_cache_reruns_exactly_the_runs_that_depend_on_a_change(results, runs, co
     # tap wiring reaches the stage and sensitivity decks only
     sensitivity = ["sensitivity_reference"] + [f"sensitivity_{index:02d}"
                                                 for index in range(calibration.SENSITIVITY_PULSES)]
+    # and to the every-device noise runs, whose chain carries it as well
     ran.clear()
     loaded = calibration.calibrate(comparator_sizing, tt, root, jobs=3, c_out=5e-15)["tt"]
-    assert sorted(ran) == sorted(["stage_vin_0.595", "stage_vin_0.605"] + sensitivity)
+    impulses = sorted(name for name in loaded.cpu_seconds if name.startswith("impulse_"))
+    assert "impulse_reference" in impulses and len(impulses) > 20
+    assert sorted(ran) == sorted(["stage_vin_0.595", "stage_vin_0.605"] + sensitivity + impulses)
     assert loaded.stage_delay > first.stage_delay
 
     # a resized mn2 reaches its own sweep and every deck that holds the second inverter
     ran.clear()
     resized = {**comparator_sizing, "delay_stage": {"devices": {
         **comparator_sizing["delay_stage"]["devices"], "mn2": {"w": 0.4, "l": 1.0, "ng": 1}}}}
-    calibration.calibrate(resized, tt, root, jobs=3, c_out=5e-15)
+    again = calibration.calibrate(resized, tt, root, jobs=3, c_out=5e-15)["tt"]
+    impulses = sorted(name for name in again.cpu_seconds if name.startswith("impulse_"))
     assert sorted(ran) == sorted(["bias", "nmos_w0.4_l1_ng1", "noise", "stage_vin_0.595", "stage_vin_0.605",
-                                  "switching_point"] + sensitivity)
+                                  "switching_point"] + sensitivity + impulses)
 
     ran.clear()
     calibration.calibrate(resized, tt, root, jobs=3, c_out=5e-15)

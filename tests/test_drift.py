@@ -512,7 +512,7 @@ def test_the_bench_log_is_read_once_per_figure(tmp_path):
 def test_the_committed_common_modes_are_those_of_the_calibrated_sizing(comparator_sizing, corners):
     sized = sizing.Candidate.of(comparator_sizing["delay_stage"]["devices"])
     means = sizing.wiring.load(ROOT / sizing.WIRING)
-    _, fixed, models = sizing.models_at(sized, comparator_sizing, comparator_sizing["sizing"]["start"],
+    _, fixed, models, _ = sizing.models_at(sized, comparator_sizing, comparator_sizing["sizing"]["start"],
                                         [corners[name] for name in ("tt", "ss_cold", "ff_hot")], means,
                                         ROOT / "build/calibration", 2,
                                         comparator_sizing["phase_detector"]["devices"]["arbiter_n"])

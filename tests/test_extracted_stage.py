@@ -53,9 +53,9 @@ def test_starved_delay_matches_hand_calculation(results, corner):
     assert item.transition.tstage_s > item.transition.twindow_s
 
 
-# the hand sizing aimed at 0.5 ns to 1 ns for the bare cell; the sizing engine's stage, wider
-# and with a lower V_M, takes 0.360 ns there (0.65 ns in the drawn line, commit fec1982), a listed miss
-@pytest.mark.xfail(reason="the engine's sizing leaves the hand sizing's 0.5 ns to 1 ns aim at tt", strict=True)
+# the hand sizing aimed at 0.5 ns to 1 ns for the bare cell; the present sizing's stage takes
+# 0.589 ns there (0.862 ns in the drawn line, tests/test_modes.py), where the stage of commit
+# fec1982 took 0.360 ns
 def test_stage_delay_at_tt_is_on_target(results):
     delay = results["tt"].transition.tstage_s
     assert 0.5e-9 <= delay <= 1.0e-9, f"tt stage delay {delay * 1e9:.3f} ns is off the 0.5 ns to 1 ns aim"

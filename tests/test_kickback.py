@@ -7,7 +7,7 @@ from conftest import CASES, ROOT
 from gougeline.benches import function, kickback, reset
 
 VDD = 1.2
-TIMING = reset.Cycle("tt", 5.431, 5.645, 7.17, 14.51)
+TIMING = reset.Cycle("tt", 6.853, 6.385, 9.01, 17.32)
 CASE = CASES / "kickback"
 
 
@@ -27,7 +27,7 @@ def bump(base, size, at_ns):
 
 
 def write_record(path, difference_mv=10.0, kicks=None, winner="p", loser_rises=False, line_end_v=0.0,
-                 end_ns=14.51, pulses=1):
+                 end_ns=17.32, pulses=1):
     """A run of the bench: the sources at 0.6 V plus or minus half the difference, each input
     with the excursions of kicks ({side: [(size in V, peak in ns)]}) on its source's level."""
     half = difference_mv / 2000
@@ -36,13 +36,13 @@ def write_record(path, difference_mv=10.0, kicks=None, winner="p", loser_rises=F
     clk = [(0.0, 0.0)]
     for number in range(pulses):
         offset = number * 5.0
-        clk += [(0.1 + offset, 0.0), (0.2 + offset, VDD), (7.17 + offset, VDD), (7.27 + offset, 0.0)]
-    rise = [(5.5, 0.0), (5.6, VDD), (7.3, VDD), (7.4, 0.0)]
+        clk += [(0.1 + offset, 0.0), (0.2 + offset, VDD), (9.01 + offset, VDD), (9.11 + offset, 0.0)]
+    rise = [(5.5, 0.0), (5.6, VDD), (9.14, VDD), (9.24, 0.0)]
     waves = {"clk": clk,
              f"out{winner}": rise,
              f"out{'n' if winner == 'p' else 'p'}": rise if loser_rises else [(0.0, 0.0)],
-             "linep": [(5.3, 0.0), (5.4, VDD), (9.0, VDD), (9.1, line_end_v)],
-             "linen": [(5.4, 0.0), (5.5, VDD), (9.0, VDD), (9.1, 0.0)],
+             "linep": [(5.3, 0.0), (5.4, VDD), (10.84, VDD), (10.94, line_end_v)],
+             "linen": [(5.4, 0.0), (5.5, VDD), (10.84, VDD), (10.94, 0.0)],
              "sourcep": [(0.0, source["p"])],
              "sourcen": [(0.0, source["n"])]}
     times = sorted({round(index * 0.02, 6) for index in range(int(end_ns / 0.02) + 1)} | {end_ns})
@@ -126,7 +126,7 @@ def test_a_line_still_above_half_vdd_at_the_end_prints_nan(tmp_path, end_v, meas
     assert math.isfinite(found.differential.value_v) == measured
 
 
-@pytest.mark.parametrize("end_ns, complete", [(14.51, True), (14.45, False)])
+@pytest.mark.parametrize("end_ns, complete", [(17.32, True), (17.26, False)])
 def test_a_record_that_ends_before_the_reset_has_settled_fails(tmp_path, end_ns, complete):
     path = write_record(tmp_path / "run.txt", end_ns=end_ns)
     if complete:
@@ -211,8 +211,8 @@ def test_the_inputs_are_driven_through_ten_kilohm_in_the_bench():
     assert "vinn sourcen 0 dc {0.6-dv/2}" in text and "rsourcen sourcen vinn 10000" in text
     assert "xdut clk vinp vinn set0 set1 set2 outp outn vdd vss tdc_comparator" in text
     assert "alterparam dv=10m" in text and "alterparam dv=-10m" in text
-    assert text.count("tran 40p 14.51n") == 2
-    assert "vclk clk 0 pwl(0 0 0.1n 0 0.2n 1.2 7.17n 1.2 7.27n 0)" in text
+    assert text.count("tran 40p 17.32n") == 2
+    assert "vclk clk 0 pwl(0 0 0.1n 0 0.2n 1.2 9.01n 1.2 9.11n 0)" in text
 
 
 def test_the_nodeset_leaves_out_the_sources():
@@ -229,11 +229,11 @@ OXIDE_RELATIVE = 3.9
 # an overlap of each junction of lov = 29.423 nm less 9 nm in a drawn device (pre_layout=0)
 OXIDE_M = 2.2404e-9
 OVERLAP_M = 29.423e-9 - 9e-9
-# The input wire in the reduced netlist that the case ran on, its capacitors summed: 46.58 fF
-# in all, of which 15.64 fF to tapp1, which runs beside it along the line to the multiplexer.
+# The input wire in the reduced netlist that the case ran on, its capacitors summed: 48.89 fF
+# in all, of which 16.07 fF to tapp1, which runs beside it along the line to the multiplexer.
 # vinn and tapn1 are alike.
-WIRE_F = 46.58e-15
-TAP1_F = 15.64e-15
+WIRE_F = 48.89e-15
+TAP1_F = 16.07e-15
 SOURCE_OHMS = 10e3
 
 
@@ -247,7 +247,7 @@ def hand_kickback(sizing):
     gives up a third of the channel's charge (the Miller part). The charge returns as n2 falls,
     so only one stage's charge counts at a time. Tap 1 rises by vdd beside the wire. The charge is taken as
     a step into the input capacitance, against the 10 kohm that drains it with a time constant
-    of about 2 ns, several times tap 1's edge."""
+    of about 3 ns, several times tap 1's edge."""
     mst = sizing["delay_stage"]["devices"]["mst"]
     width, length = mst["w"] * 1e-6, mst["l"] * 1e-6
     threshold = sizing["predictions"]["corners"]["tt"]["constants"]["v_th_v"]
@@ -272,12 +272,13 @@ def test_the_hand_calculation_meets_the_simulated_excursion_within_a_factor_of_o
     simulated = found.inputs["p"].value_v
     assert simulated * 1e3 == pytest.approx(printed["kickback_vinp_mv"][0], abs=0.005)
     assert 1 / 1.5 < hand["excursion_v"] / simulated < 1.5
-    # 211 fF on the input and 2.1 ns through 10 kohm; the starving gates' charge of 2.4 fC is
-    # a tenth of the whole, against 18.8 fC from tap 1
-    assert hand["input_f"] == pytest.approx(211e-15, rel=0.01)
-    assert hand["time_constant_s"] == pytest.approx(2.1e-9, rel=0.01)
-    assert hand["gate_c"] == pytest.approx(2.37e-15, rel=0.01)
-    assert hand["wire_c"] == pytest.approx(18.77e-15, rel=0.01)
+    # 302 fF on the input and 3.0 ns through 10 kohm; the starving gates' charge of 3.8 fC is
+    # a sixth of the whole, against 19.3 fC from tap 1. The figures are compared in fF and fC,
+    # since approx's absolute tolerance of 1e-12 would pass any value in farads or coulombs.
+    assert hand["input_f"] * 1e15 == pytest.approx(301.9, rel=0.01)
+    assert hand["time_constant_s"] * 1e9 == pytest.approx(3.02, rel=0.01)
+    assert hand["gate_c"] * 1e15 == pytest.approx(3.82, rel=0.01)
+    assert hand["wire_c"] * 1e15 == pytest.approx(19.28, rel=0.01)
     assert hand["gates_v"] < 0.15 * simulated
 
 

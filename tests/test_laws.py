@@ -197,3 +197,19 @@ def test_nonsense_is_refused_by_name(call, name):
 def test_stage_that_is_not_faster_at_the_higher_gate_is_refused(slow, fast):
     with pytest.raises(ValueError, match="A_t must be positive"):
         laws.stage_gain(slow, fast, 0.595, 0.605)
+
+
+def test_comparator_noise_counts_2n_stages_and_two_multiplexers():
+    stage, mux, a_t = 600e-15, 300e-15, 2.4e-9
+    assert laws.comparator_noise(7, stage, mux, a_t) == pytest.approx(
+        math.sqrt(14 * stage ** 2 + 2 * mux ** 2) / (7 * a_t), rel=1e-12)
+    # the stages weigh 2N times, the multiplexers twice, so swapping them moves mode 7 only
+    assert laws.comparator_noise(1, mux, stage, a_t) == pytest.approx(laws.comparator_noise(1, stage, mux, a_t))
+    assert laws.comparator_noise(7, mux, stage, a_t) < laws.comparator_noise(7, stage, mux, a_t)
+
+
+def test_comparator_noise_refuses_a_negative_jitter_or_a_gain_that_is_not_positive():
+    with pytest.raises(ValueError):
+        laws.comparator_noise(7, -1e-15, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        laws.comparator_noise(7, 1e-15, 0.0, 0.0)

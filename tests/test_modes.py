@@ -192,9 +192,9 @@ def test_energy_window_closes_at_the_next_change(tmp_path):
 
 
 def test_mode_7_delay_at_tt_against_the_measured_stage_multiplexer_and_detector():
-    # the function bench on the extracted comparator at tt, with the sizing of the noise window
-    # (design file of commit fec1982), mode 7 at +10 mV: tapp1 at 0.683 ns and tapp7 at 4.642 ns
-    # after clk, so 0.660 ns a stage, linep 0.503 ns after tapp7 and outp 0.297 ns after linep
-    hand = 7 * 0.6597 + 0.5029 + 0.2974
+    # the function bench on the extracted comparator at tt (signoff sim of the working tree after
+    # commit 0a83d90, function at tt), cycle 13, mode 7 at +10 mV: tapp1 at 0.881 ns and tapp7 at
+    # 6.051 ns after clk, so 0.862 ns a stage, linep 0.453 ns after tapp7 and outp 0.295 ns after linep
+    hand = 7 * 0.8615 + 0.4533 + 0.2954
     corners = json.loads((ROOT / "design/comparator.json").read_text())["predictions"]["corners"]
     assert corners["tt"]["modes"]["7"]["delay_ns"] == pytest.approx(hand, rel=0.10)

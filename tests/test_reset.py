@@ -7,8 +7,8 @@ from conftest import CASES, ROOT
 from gougeline.benches import function, noise, reset
 
 VDD = 1.2
-# fall at 7.17 ns, settled at 14.51 ns, the window from 19.51 ns to 24.51 ns
-TIMING = reset.Cycle("tt", 5.431, 5.645, 7.17, 14.51)
+# fall at 9.01 ns, settled at 17.32 ns, the window from 22.32 ns to 27.32 ns
+TIMING = reset.Cycle("tt", 6.853, 6.385, 9.01, 17.32)
 CASE = CASES / "reset"
 
 
@@ -22,19 +22,19 @@ def level_at(points, moment):
     return points[-1][1]
 
 
-def write_record(path, current_a=30e-9, decided=True, line_fall_ns=9.0, end_ns=24.51, pulses=1):
+def write_record(path, current_a=30e-9, decided=True, line_fall_ns=10.84, end_ns=27.32, pulses=1):
     """A run of the bench: clk pulses, the lines rise and fall, outp rises while clk is high
     where decided, and vdd supplies current_a from 12 ns on after 1 uA in the decision."""
     clk = [(0.0, 0.0)]
     for number in range(pulses):
-        offset = number * 8.0
-        clk += [(0.1 + offset, 0.0), (0.2 + offset, VDD), (7.17 + offset, VDD), (7.27 + offset, 0.0)]
+        offset = number * 10.0
+        clk += [(0.1 + offset, 0.0), (0.2 + offset, VDD), (9.01 + offset, VDD), (9.11 + offset, 0.0)]
     waves = {
         "clk": clk,
-        "outp": [(5.5, 0.0), (5.6, VDD), (7.3, VDD), (7.4, 0.0)] if decided else [(0.0, 0.0)],
+        "outp": [(5.5, 0.0), (5.6, VDD), (9.14, VDD), (9.24, 0.0)] if decided else [(0.0, 0.0)],
         "outn": [(0.0, 0.0)],
         "linep": [(5.3, 0.0), (5.4, VDD), (line_fall_ns, VDD), (line_fall_ns + 0.1, 0.0)],
-        "linen": [(5.4, 0.0), (5.5, VDD), (8.9, VDD), (9.0, 0.0)],
+        "linen": [(5.4, 0.0), (5.5, VDD), (10.74, VDD), (10.84, 0.0)],
         reset.SUPPLY: [(0.0, -1e-6), (11.9, -1e-6), (12.0, -current_a)]}
     times = sorted({round(index * 0.05, 6) for index in range(int(end_ns / 0.05) + 1)} | {end_ns})
     header = "time " + " ".join(function.PROBES.get(name, name) for name in reset.NAMES)
@@ -102,7 +102,7 @@ def test_a_corner_without_a_reset_prediction_fails():
 def test_the_window_current_is_its_charge_over_its_length(tmp_path):
     found = reset.reading(read(write_record(tmp_path / "run.txt", 30e-9)), 25e-9, 7, TIMING, VDD / 2)
     assert found.current_a == pytest.approx(30e-9)
-    assert found.window_s == pytest.approx((19.51e-9, 24.51e-9))
+    assert found.window_s == pytest.approx((22.32e-9, 27.32e-9))
     assert found.difference == pytest.approx(0.2)
     assert found.faults == ()
 
@@ -129,14 +129,14 @@ def test_mode_0_needs_no_decision(tmp_path):
     assert reset.reading(record, 30e-9, 0, TIMING, VDD / 2).current_a == pytest.approx(30e-9)
 
 
-@pytest.mark.parametrize("fall_ns, measured", [(19.3, True), (19.6, False)])
+@pytest.mark.parametrize("fall_ns, measured", [(22.1, True), (22.4, False)])
 def test_a_line_still_high_in_the_window_prints_nan(tmp_path, fall_ns, measured):
     record = read(write_record(tmp_path / "run.txt", line_fall_ns=fall_ns))
     found = reset.reading(record, 30e-9, 7, TIMING, VDD / 2)
     assert math.isfinite(found.current_a) == measured
 
 
-@pytest.mark.parametrize("end_ns, complete", [(24.51, True), (24.45, False)])
+@pytest.mark.parametrize("end_ns, complete", [(27.32, True), (27.26, False)])
 def test_a_record_that_ends_before_the_window_does_fails(tmp_path, end_ns, complete):
     record = read(write_record(tmp_path / "run.txt", end_ns=end_ns))
     if complete:
@@ -259,11 +259,11 @@ def test_the_simulated_window_agrees_with_the_operating_point_at_tt(tt, capsys):
 def test_the_run_deck_reads_the_supply_with_gear_and_states_the_window():
     text = reset.run_deck("h.spice", "c.spice", VDD, 0, TIMING)
     assert ".option noinit method=gear" in text
-    assert "vclk clk 0 pwl(0 0 0.1n 0 0.2n 1.2 7.17n 1.2 7.27n 0)" in text
+    assert "vclk clk 0 pwl(0 0 0.1n 0 0.2n 1.2 9.01n 1.2 9.11n 0)" in text
     assert "vset0 set0 0 0" in text and "vset2 set2 0 0" in text
-    assert "tran 100p 24.51n" in text
+    assert "tran 100p 27.32n" in text
     comment = " ".join(line[2:] for line in text.splitlines() if line.startswith("* "))
-    assert "averaged from 19.51 ns to 24.51 ns" in comment
+    assert "averaged from 22.32 ns to 27.32 ns" in comment
     assert "mode 0 is clocked as mode 7" in comment
     assert "wrdata reset_m0.txt v(clk) v(outp) v(outn) v(xdut.linep) v(xdut.linen) i(vdd)" in text
 

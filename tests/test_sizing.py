@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 import subprocess
@@ -164,13 +165,26 @@ def test_predictions_hold_every_mode_and_corner(committed):
                 assert figures[key] > 0 and math.isfinite(figures[key]), (name, mode, key)
 
 
-def test_every_row_meets_its_margin(committed):
+def test_every_row_meets_its_margin_or_is_marked_out_of_reach_as_the_design_file_allows(committed):
     rows = committed["predictions"]["rows"]
+    allowed = sizing.least_figure_rows(committed)
     assert set(rows) == set(sizing.ROWS)
     for name, row in rows.items():
         assert row["required"] >= 0.1
+        if row.get("out_of_reach"):
+            assert name in allowed
+            assert row["margin"] < row["required"], name
+            continue
         assert row["margin"] >= row["required"], name
         assert row["worst"] <= row["limit"] * (1 - row["required"]) * (1 + 1e-3), name
+
+
+@pytest.mark.parametrize("names", [["area"], ["noise"], "noise_m7", [7]])
+def test_least_figure_rows_other_than_the_sized_rows_are_refused(committed, names):
+    trial = copy.deepcopy(committed)
+    trial["sizing"]["least_figure"] = names
+    with pytest.raises(sizing.SizingError, match="least_figure"):
+        sizing.least_figure_rows(trial)
 
 
 def test_mode_7_figures_at_tt_from_the_constants_by_hand(committed):
@@ -181,9 +195,16 @@ def test_mode_7_figures_at_tt_from_the_constants_by_hand(committed):
     assert mode_7["delay_ns"] == pytest.approx(delay, rel=2e-3)
     energy = (7 * 2 * constants["e_stage_fj"] + constants["e_fixed_fj"]) / 1000
     assert mode_7["energy_pj"] == pytest.approx(energy, rel=2e-3)
-    v_stage = math.sqrt(constants["s_v_nv_per_rthz"] ** 2 * 1e-18 / (2 * constants["t_n_ns"] * 1e-9))
-    assert constants["v_stage_uv"] == pytest.approx(v_stage * 1e6, rel=2e-3)
-    assert mode_7["noise_uv"] == pytest.approx(v_stage * math.sqrt(2 / 7) * 1e6, rel=2e-3)
+    starving = math.sqrt(constants["s_v_nv_per_rthz"] ** 2 * 1e-18 / (2 * constants["t_n_ns"] * 1e-9))
+    assert constants["v_starving_uv"] == pytest.approx(starving * 1e6, rel=2e-3)
+    # every device: 14 stages and 2 multiplexers over the mode's gain 7 A_t
+    a_t = constants["a_t_ps_per_mv"] * 1e-9
+    stage, mux = constants["stage_noise_fs"] * 1e-15, constants["mux_noise_fs"] * 1e-15
+    assert constants["v_stage_uv"] == pytest.approx(stage / a_t * 1e6, rel=2e-3)
+    noise = math.sqrt(14 * stage ** 2 + 2 * mux ** 2) / (7 * a_t)
+    assert mode_7["noise_uv"] == pytest.approx(noise * 1e6, rel=2e-3)
+    mode_1 = tt["modes"]["1"]
+    assert mode_1["noise_uv"] == pytest.approx(math.sqrt(2 * stage ** 2 + 2 * mux ** 2) / a_t * 1e6, rel=2e-3)
     # twice as many stages per line as mode 1 halves nothing: the gain is N times A_t
     assert tt["modes"]["7"]["gain_ps_per_mv"] == pytest.approx(7 * constants["a_t_ps_per_mv"], rel=2e-3)
 
@@ -202,7 +223,7 @@ def models(committed):
     corners = {corner.name: corner for corner in spice.corners(LIMITS)}
     sized = sizing.Candidate.of(committed["delay_stage"]["devices"])
     means = sizing.wiring.load(ROOT / sizing.WIRING)
-    constants, _, found = sizing.models_at(sized, committed, committed["sizing"]["start"],
+    constants, _, found, _ = sizing.models_at(sized, committed, committed["sizing"]["start"],
                                            [corners[name] for name in CORNERS],
                                            means, ROOT / "build/calibration", 3,
                                            committed["phase_detector"]["devices"]["arbiter_n"])
@@ -231,11 +252,18 @@ def test_committed_predictions_are_those_of_the_calibrated_sizing(models, commit
             assert written["noise_uv"] == pytest.approx(figures["noise"] * 1e6, rel=1e-3)
 
 
+def test_model_at_its_own_point_gives_the_calibrated_device_noise(models):
+    sized, constants, found = models
+    for name, model in found.items():
+        assert model.stage_variance(sized) == pytest.approx(constants[name].device_noise.total(), rel=1e-9)
+
+
 def test_a_larger_load_lowers_the_noise_and_costs_energy(models):
     sized, _, found = models
     bigger = sizing.Candidate(sized.w_st, sized.l_st, sized.w_cl * 1.5, sized.w_n2, sized.w_p2)
     model = found["ff_hot"]
     assert model.stage_noise(bigger) < model.stage_noise(sized)
+    assert model.comparator_noise(bigger, 7) < model.comparator_noise(sized, 7)
     assert model.stage_energy(bigger) > model.stage_energy(sized)
     assert model.stage_delay(bigger) > model.stage_delay(sized)
 
@@ -259,3 +287,36 @@ def test_unknown_kit_is_refused_before_any_run(committed, tmp_path):
     data["kit"] = "nokit"
     with pytest.raises(kit.KitError, match="nokit"):
         sizing.size(data, sizing.limits(LIMITS), [], tmp_path)
+
+
+# a row out of reach
+
+LIMITS_SI = {"decision_m1": 5e-9, "energy_m7": 5e-12, "noise_m7": 150e-6, "offset_m7": 15e-3, "area": 30000.0}
+WANTED = {"decision_m1": 0.1, "energy_m7": 0.1, "noise_m7": 0.25, "offset_m7": 0.1, "area": 0.1}
+
+
+def synthetic_round(noise_uv, decision_ns=2.0):
+    rows = {"decision_m1": (decision_ns * 1e-9, "ss_cold"), "energy_m7": (3e-12, "ff_hot"),
+            "noise_m7": (noise_uv * 1e-6, "ff_hot"), "offset_m7": (5e-3, "ff_hot")}
+    return sizing.Round(None, {}, {}, {}, rows)
+
+
+def test_stalled_after_two_rounds_above_the_least_and_not_before():
+    falling = [synthetic_round(value) for value in (200, 190, 185, 195)]
+    assert not sizing.stalled(falling, "noise_m7", LIMITS_SI, WANTED, ("noise_m7",))
+    rising = [synthetic_round(value) for value in (200, 190, 195, 196)]
+    assert sizing.stalled(rising, "noise_m7", LIMITS_SI, WANTED, ("noise_m7",))
+
+
+def test_rounds_that_miss_another_row_do_not_count_towards_the_stall():
+    rounds = [synthetic_round(200), synthetic_round(190), synthetic_round(180, decision_ns=4.6),
+              synthetic_round(195)]
+    assert not sizing.stalled(rounds, "noise_m7", LIMITS_SI, WANTED, ("noise_m7",))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_a_row_out_of_reach_takes_its_least_round_that_meets_the_others(order):
+    rounds = [synthetic_round(200), synthetic_round(170, decision_ns=4.6), synthetic_round(185)]
+    ordered = [rounds[index] for index in order]
+    chosen = sizing.best_round(ordered, LIMITS_SI, WANTED, ("noise_m7",))
+    assert chosen.rows["noise_m7"][0] == pytest.approx(185e-6)

@@ -40,8 +40,8 @@ PULSE_S = 2e-12
 
 # impulse times, as shares of the stage delay (or of the multiplexer's), from the net's
 # first time to the observed crossing
-SPACING = 1 / 8
-MUX_SPACING = 1 / 6
+SPACING = 1 / 6
+MUX_SPACING = 1 / 5
 # Before a net's first impulse the comparator rests with clk high and the stage not yet
 # reached, so a sensitivity still above EDGE_SHARE of its peak there must grow from the first
 # impulse to the second: it is taken to decay further back as exp(t/tau) under the density of

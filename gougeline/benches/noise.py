@@ -112,14 +112,14 @@ class Corner:
     delay_s: dict          # slowest predicted decision of each mode over the corners
 
 
-def corner_data(data, corner, path=DESIGN):
+def corner_data(data, corner, path=DESIGN, prediction="noise_uv"):
     try:
         entry = data["predictions"]["corners"][corner]
         source = entry["noise_source"]
         amplitude = float(source["na_uv"]) * 1e-6
         interval = float(source["nt_ps"]) * 1e-12
         window = float(entry["constants"]["t_w_ns"]) * 1e-9
-        noise = {mode: float(entry["modes"][str(mode)]["noise_uv"]) * 1e-6 for mode in range(1, TAPS + 1)}
+        noise = {mode: float(entry["modes"][str(mode)][prediction]) * 1e-6 for mode in range(1, TAPS + 1)}
     except (KeyError, TypeError, ValueError):
         raise NoiseError(f"{path}: no noise source, window or noise predictions for corner {corner!r}") from None
     values = [amplitude, interval, window, *noise.values()]
@@ -600,7 +600,8 @@ def main(argv=None):
             data = clock.design_data(design)
         except clock.ClockError as err:
             raise NoiseError(str(err)) from None
-        corner = corner_data(data, corner_name, design)
+        # this bench puts the starving devices' noise alone into the input ports
+        corner = corner_data(data, corner_name, design, "starving_noise_uv")
         vdd = function.supply()
         if options.records:
             folder = Path(options.records)

@@ -157,7 +157,7 @@ def main(argv=None):
                 print(f"## {corner.name}\n{output}")
         results, by_name = {}, {}
         for corner in corners:
-            by_name[corner.name] = noise.corner_data(data, corner.name, args.design)
+            by_name[corner.name] = noise.corner_data(data, corner.name, args.design, "starving_noise_uv")
             results[corner.name] = noise.estimate(noise.read_arrivals(out / corner.name, noise.plan(form),
                                                                       corner.vdd / 2))
     except (LongError, noise.NoiseError, clock.ClockError, spice.SimulationError) as err:

@@ -765,6 +765,7 @@ class Calibration:
     diodes: dict
     cpu_seconds: dict
     simulated: tuple
+    device_noise: object = None   # stagenoise.StageNoise of every device of the stage
 
     @property
     def stage_delay(self):
@@ -850,6 +851,11 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0, c_a=
             second[corner.name] = runs
         for corner in corners:
             outcomes[corner.name].update({name: future.result() for name, future in second[corner.name].items()})
+        # stagenoise runs its decks through this module's cache
+        from gougeline.engine import stagenoise
+        device_noise = {corner.name: stagenoise.characterise(cell, corner, pool, root / corner.name / "stage_noise",
+                                                             c_out, c_a)
+                        for corner in corners}
 
     found = {}
     for corner in corners:
@@ -873,8 +879,9 @@ def calibrate(sizing, corners, root="build/calibration", jobs=3, c_out=0.0, c_a=
         found[corner.name] = Calibration(
             corner, sweeps, roles, starving, starving_sweep.v_th, switching_point, transitions, gain,
             energy, read_noise(cell, done["noise"], switching_point, pullup), window, candidates, diode_sweeps,
-            {name: outcome.cpu_seconds for name, outcome in done.items()},
-            tuple(name for name, outcome in done.items() if outcome.simulated))
+            {**{name: outcome.cpu_seconds for name, outcome in done.items()}, **device_noise[corner.name].cpu_seconds},
+            tuple(name for name, outcome in done.items() if outcome.simulated) + device_noise[corner.name].simulated,
+            device_noise[corner.name])
     return found
 
 

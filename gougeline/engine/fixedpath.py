@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from gougeline import design, spice
+from gougeline.benches import devicenoise
 from gougeline.cells import mode_decoder, phase_detector, tap_mux
 from gougeline.connectivity import Cell
 from gougeline.engine.calibration import (HIGH_NS, PERIOD_NS, RAW, START_NS, TSTEP, ExtractionError,
@@ -250,3 +251,96 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# noise of the p line's multiplexer
+
+# the taps are ideal sources here, so a charge on the selected tap moves nothing and the
+# transmission gate's noise is seen from node m alone
+MUX_NETS = (devicenoise.Net("m", "xmuxp_m", "xmuxp_m", "linep", "mux"),
+            devicenoise.Net("mb", "xmuxp_mb", "xmuxp_mb", "linep", "mux"),
+            devicenoise.Net("line", "linep", "linep", "linep", "mux"))
+
+
+@dataclass(frozen=True)
+class MuxNoise:
+    thermal_s2: float
+    flicker_s2: float
+    cpu_seconds: float
+
+    @property
+    def total_s2(self):
+        return self.thermal_s2 + self.flicker_s2
+
+
+def mux_devices(sizing):
+    keys = {net.net: net.key for net in MUX_NETS}
+    return [devicenoise.Device(f"x{device.name}", device.kind, device.name, "mux", keys.get(device.drain),
+                               keys.get(device.source))
+            for device in build(sizing).flat() if device.name.startswith("xmuxp_")]
+
+
+def mux_noise(sizing, corner, pool, root, band, c_line=0.0, c_tap=0.0, edge_ps=EDGE_PS, wiring=None):
+    """The delay variance of the p line's multiplexer from every device's noise, in s², by
+    impulse sensitivity, with its flicker counted over band."""
+    found = mux_devices(sizing)
+    level = corner.vdd / 2
+    densities = [devicenoise.opvar(device, name, "") for device in found
+                 for name in devicenoise.THERMAL + devicenoise.FLICKER + devicenoise.OPERATING]
+    root = Path(root)
+
+    def deck(saved, impulse="", stop_ns=None):
+        text = fixed_deck(sizing, corner, c_line, c_tap, edge_ps, wiring)
+        if not impulse and stop_ns is None:
+            return text.replace(" ".join(SAVED), " ".join(saved))
+        lines = text.replace(" ".join(SAVED), " ".join(saved)).splitlines()
+        at = lines.index(".control")
+        lines[at:at] = [impulse]
+        return "\n".join(line if not line.startswith("tran ") else f"tran {TSTEP} {stop_ns:.6g}n" for line in lines) + "\n"
+
+    reference = cached_run(deck(list(SAVED) + densities), root / "mux_noise_reference")
+    plot = single_plot(reference)
+    time = vector(plot, "time", reference.raw)
+    vectors = {name: [float(value) for value in vector(plot, name, reference.raw)] for name in densities}
+    record = devicenoise.function.Record(str(reference.raw), [float(value) for value in time], vectors)
+    t_tap = rise_time(time, vector(plot, "v(tapp1)", reference.raw), level, START_NS * 1e-9, f"{reference.raw}: tapp1")
+    t_line = rise_time(time, vector(plot, "v(linep)", reference.raw), level, t_tap, f"{reference.raw}: linep")
+    impulses = devicenoise.mux_impulses(MUX_NETS, (t_tap, t_line))
+    stop_ns = (t_line + 0.5 * (t_line - t_tap)) * 1e9
+    nodes = {net.key: net for net in MUX_NETS}
+    futures = {}
+    for item in impulses:
+        net = nodes[item.net] if item.net else MUX_NETS[0]
+        charge = devicenoise.CHARGE_C if item.net else 0.0
+        half = devicenoise.PULSE_S
+        impulse = (f"iq 0 {net.node} pwl(0 0 {item.time_s - half:.6e} 0 {item.time_s:.6e} {charge / half:.6e} "
+                   f"{item.time_s + half:.6e} 0)")
+        futures[item.index] = pool.submit(cached_run, deck(["v(linep)"], impulse, stop_ns),
+                                          root / f"mux_impulse_{item.index:03d}")
+    crossing, cpu = {}, reference.cpu_seconds
+    for item in impulses:
+        outcome = futures[item.index].result()
+        cpu += outcome.cpu_seconds
+        run = single_plot(outcome)
+        crossing[item.index] = rise_time(vector(run, "time", outcome.raw), vector(run, "v(linep)", outcome.raw),
+                                         level, START_NS * 1e-9, f"{outcome.raw}: linep")
+    baseline = {item.observed: crossing[item.index] for item in impulses if item.net is None}
+    sensitivity = {}
+    for item in impulses:
+        if item.net is not None:
+            shift = (crossing[item.index] - baseline[item.observed]) / devicenoise.CHARGE_C
+            sensitivity.setdefault(item.net, []).append((item.time_s, shift))
+    thermal = flicker = 0.0
+    try:
+        for net, points in sensitivity.items():
+            peak = max(abs(value) for _, value in points)
+            if not peak > 0:
+                raise ExtractionError(f"{corner.name}: no impulse on {net} moved linep")
+            devicenoise.tail(points, peak, f"{corner.name}: multiplexer net {net}")
+        for device in found:
+            item = devicenoise.contribution(device, record, sensitivity, band, prefix="")
+            thermal += item.thermal_s2
+            flicker += item.flicker_s2
+    except devicenoise.DeviceNoiseError as err:
+        raise ExtractionError(str(err)) from None
+    return MuxNoise(thermal, flicker, cpu)

@@ -39,6 +39,9 @@ T_w = sympy.Symbol("T_w", positive=True)
 T_n = sympy.Symbol("T_n", positive=True)
 v_stage = sympy.Symbol("v_stage", nonnegative=True)
 v_n = sympy.Symbol("v_n", nonnegative=True)
+sigma_t_stage = sympy.Symbol("sigma_t_stage", nonnegative=True)
+sigma_t_mux = sympy.Symbol("sigma_t_mux", nonnegative=True)
+v_all = sympy.Symbol("v_all", nonnegative=True)
 
 # another input common mode
 I_c = sympy.Symbol("I_c", positive=True)
@@ -84,7 +87,10 @@ SYMBOLS = {
     T_w: ("s", "window in which node a falls from vdd to V_M"),
     T_n: ("s", "noise window of one stage, (∫h)²/∫h² of its delay's sensitivity h to its gate"),
     v_stage: ("V", "rms noise of one stage at its own gate"),
-    v_n: ("V", "rms input-referred noise of the line pair"),
+    v_n: ("V", "rms input-referred noise of the line pair from the starving devices alone"),
+    sigma_t_stage: ("s", "rms delay noise of one stage from the noise of every device in it"),
+    sigma_t_mux: ("s", "rms delay noise of one tap multiplexer from the noise of every device in it"),
+    v_all: ("V", "rms input-referred noise of the comparator from every device of the stages and multiplexers"),
     I_c: ("A", "current of the starving device with its gate at another common mode V_c"),
     u_D: ("1/V", "g_m/I_D of the starving device at V_com"),
     u_c: ("1/V", "g_m/I_D of the starving device at V_c"),
@@ -109,6 +115,7 @@ LAWS = {
     T_w: C_L * (vdd - V_M) / I_D,
     v_stage: sympy.sqrt(S_v / (2 * T_n)),
     v_n: v_stage * sympy.sqrt(2 / N),
+    v_all: sympy.sqrt(2 * N * sigma_t_stage**2 + 2 * sigma_t_mux**2) / (N * A_t),
     t_stage_c: t_stage + T_w * (I_D / I_c - 1),
     A_t_c: A_t * (I_D / I_c) * (u_c / u_D),
     sigma_stage: A_VT / sympy.sqrt(W * L),
@@ -218,6 +225,16 @@ def input_noise(N, v_stage):
     _stages(N)
     _not_negative(v_stage=v_stage)
     return _evaluate(LAWS[v_n], N=N, v_stage=v_stage)
+
+
+def comparator_noise(N, sigma_t_stage, sigma_t_mux, A_t):
+    """v_all(N) = √(2N · σ_t,stage² + 2 · σ_t,mux²) / (N · A_t): the 2N stages and the two
+    multiplexers of a decision add their delay noise independently, and the time difference is
+    referred to the input through N · A_t."""
+    _stages(N)
+    _not_negative(sigma_t_stage=sigma_t_stage, sigma_t_mux=sigma_t_mux)
+    _positive(A_t=A_t)
+    return _evaluate(LAWS[v_all], N=N, sigma_t_stage=sigma_t_stage, sigma_t_mux=sigma_t_mux, A_t=A_t)
 
 
 def stage_offset(A_VT, W, L):

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
+from concurrent.futures import ThreadPoolExecutor
 
 from gougeline import design, kit
 from gougeline.characterise.stage import V_COM
@@ -31,6 +32,9 @@ BOUNDS = {"w_st": (0.5, 6.0), "w_cl": (0.4, 12.0), "w_n2": (0.15, 2.0), "w_p2": 
 STEP = 0.5
 SHRINK = 0.7
 SETTLE = 0.03
+# a row out of reach ends the sizing once this many calibrated rounds in a row have not
+# lowered its least figure
+PATIENCE = 2
 
 # the delay_stage drawer wires each device's strips for the finger count of the start, so
 # the sizing keeps it and widens the fingers, never below a contacted diffusion strip
@@ -116,6 +120,16 @@ def margins(sizing):
             raise SizingError(f"sizing margin of {name} must lie between 0.1 and 1, got {value!r}")
         found[name] = float(value)
     return found
+
+
+def least_figure_rows(sizing):
+    """The rows that the design file lets the sizing take at their least figure when the laws
+    show that no sizing meets them together with the others."""
+    names = sizing.get("sizing", {}).get("least_figure", [])
+    if not isinstance(names, list) or any(name not in ROWS or name == "area" for name in names):
+        raise SizingError(f"sizing.least_figure must list rows of {', '.join(row for row in ROWS if row != 'area')}, "
+                          f"got {names!r}")
+    return tuple(names)
 
 
 def start(sizing):
@@ -213,6 +227,7 @@ class StageModel:
     a_vt: float
     a_vt_arbiter: float
     arbiter_area: float
+    mux_s2: float = 0.0
     memo: dict = dataclasses.field(default_factory=dict, repr=False)
 
     @property
@@ -315,6 +330,41 @@ class StageModel:
         return laws.stage_noise(self.noise_density(x), self.noise_window(x))
 
     @remembered
+    def slope(self, x):
+        """C_L / I_D, the time node a takes to fall by one volt."""
+        return self.load(x) / self.current(x)
+
+    @remembered
+    def stage_variance(self, x):
+        """σ_t,stage² of every device of the stage: each device's calibrated variance, scaled to
+        x. mst, mnin and men follow mst's law and mst's flicker its gate area through A_t²;
+        the reset noise that mpu and mkp leave on node a goes as k T C_L / I_D²; the second
+        inverter's noise is a threshold noise seen through node a's slope C_L / I_D, its
+        density falling with each device's own width."""
+        noise = self.constants.device_noise
+        if noise is None:
+            raise SizingError(f"{self.constants.corner.name}: the calibration holds no device noise")
+        at = self.at
+        starving = (self.stage_noise(x) * self.stage_gain(x) / (self.stage_noise(at) * self.stage_gain(at))) ** 2
+        gate = (self.stage_gain(x) / self.stage_gain(at)) ** 2 * (at.w_st * at.l_st) / (x.w_st * x.l_st)
+        reset = self.load(x) / self.load(at) * (self.current(at) / self.current(x)) ** 2
+        slope = (self.slope(x) / self.slope(at)) ** 2
+        scales = {"mst": (starving, gate), "men": (starving, starving), "mnin": (starving, starving),
+                  "mpu": (reset, reset), "mkp": (reset, reset),
+                  "mp2": (slope * at.w_p2 / x.w_p2,) * 2, "mn2": (slope * at.w_n2 / x.w_n2,) * 2,
+                  "mcl": (0.0, 0.0)}
+        missing = sorted(set(noise.thermal) - set(scales))
+        if missing:
+            raise SizingError(f"no noise scaling for {', '.join(missing)}")
+        return sum(noise.thermal[role] * scales[role][0] + noise.flicker[role] * scales[role][1]
+                   for role in noise.thermal)
+
+    @remembered
+    def comparator_noise(self, x, mode):
+        return laws.comparator_noise(mode, math.sqrt(self.stage_variance(x)), math.sqrt(self.mux_s2),
+                                     self.stage_gain(x))
+
+    @remembered
     def headroom(self, x):
         """V_DS of mst over its V_DSsat when node a reaches V_M. The drop across mnin and men
         is taken from the noise bias; it hardly moves with the current (0.170 V at 19 uA and
@@ -331,7 +381,7 @@ class StageModel:
     def figures(self, x, mode):
         delay = laws.decision_delay(mode, self.stage_delay(x), self.fixed.t_mux, self.fixed.t_pd)
         energy = laws.energy(mode, 2 * self.stage_energy(x), self.fixed.e_fixed)
-        noise = laws.input_noise(mode, self.stage_noise(x))
+        noise = self.comparator_noise(x, mode)
         sigma = laws.offset_sigma(mode, laws.stage_offset(self.a_vt, x.w_st * 1e-6, x.l_st * 1e-6),
                                   self.detector_offset(), self.stage_gain(x))
         return {"delay": delay, "energy": energy, "noise": noise, "offset_sigma": sigma}
@@ -361,12 +411,15 @@ def worst(models, x):
     return found
 
 
-def optimise(models, limits, margins, reference, starting, step=STEP):
-    """The next candidate: the least mode-7 energy (with a little gate area) that meets every
-    row with its margin by the models, each width within a factor 1 + step of starting;
-    when no candidate so near does, the nearby one that misses the rows least; Unreachable
-    naming the rows when SLSQP from starting finds no candidate within the whole bounds."""
-    targets = {row: limits[row] * (1 - margins[row]) for row in ROWS if row != "area"}
+def optimise(models, limits, margins, reference, starting, step=STEP, beyond=(), allowed=()):
+    """The next candidate and the rows out of reach: the least mode-7 energy (with a little
+    gate area) that meets every row with its margin by the models, each width within a factor
+    1 + step of starting; when no candidate so near does, the nearby one that misses the rows
+    least. When SLSQP finds no candidate within the whole bounds, a row that the design file
+    allows (allowed) and without which the others can be met is out of reach: the candidate
+    is then the least figure of that row that meets the others, and the row is named in the
+    result. Otherwise Unreachable names the rows."""
+    targets = {row: limits[row] * (1 - margins[row]) for row in ROWS if row != "area" and row not in beyond}
     # the optimiser aims a little inside each target, so that snapping to the grid keeps it
     aims = {row: target * (1 - SNAP_ALLOWANCE) for row, target in targets.items()}
     search = Search(models, reference, targets, aims, limits["energy_m7"], gate_area(starting, reference))
@@ -374,12 +427,29 @@ def optimise(models, limits, margins, reference, starting, step=STEP):
     nearby = [(max(BOUNDS[name][0], getattr(starting, name) / factor),
                min(BOUNDS[name][1], getattr(starting, name) * factor)) for name in VARIABLES]
     lengths = search.neighbours(starting.l_st)
+    if beyond:
+        found = search.least_row(next(iter(beyond)), nearby, starting, lengths)
+        return (found if found is not None else search.least_miss(nearby, starting, lengths)), tuple(beyond)
     found = search.least_energy(nearby, starting, lengths)
     if found is not None:
-        return found
-    if search.least_energy([BOUNDS[name] for name in VARIABLES], starting, search.lengths) is None:
-        raise Unreachable(unreachable_rows(models, targets, limits, margins))
-    return search.least_miss(nearby, starting, lengths)
+        return found, ()
+    whole = [BOUNDS[name] for name in VARIABLES]
+    if search.least_energy(whole, starting, search.lengths) is None:
+        # the rows that the others leave room for, and of those the one that the sizing of
+        # least miss misses by most
+        held = []
+        for row in (name for name in targets if name in allowed):
+            others = {name: value for name, value in targets.items() if name != row}
+            trial = Search(models, reference, others, {name: aims[name] for name in others}, limits["energy_m7"],
+                           gate_area(starting, reference))
+            if trial.least_energy(whole, starting, search.lengths) is not None:
+                held.append(row)
+        if not held:
+            raise Unreachable(unreachable_rows(models, targets, limits, margins))
+        missing = worst(models, search.least_miss(whole, starting, search.lengths))
+        row = max(held, key=lambda name: missing[name][0] / targets[name])
+        return optimise(models, limits, margins, reference, starting, step, (row,), allowed)
+    return search.least_miss(nearby, starting, lengths), ()
 
 
 class Search:
@@ -436,6 +506,38 @@ class Search:
                 best = (score, x)
         return None if best is None else best[1]
 
+    def least_row(self, row, bounds, starting, lengths):
+        """The candidate of the least worst figure of row that meets the other rows with their
+        margins, or None where none near starting does."""
+        def figure(values, length):
+            x = self.candidate(values, length)
+            try:
+                return max(model.rows(x)[row] for model in self.models.values()) / self.energy_limit_of(row)
+            except (SizingError, ValueError):
+                return math.inf
+
+        begin = np.clip([getattr(starting, name) for name in VARIABLES], *np.transpose(bounds))
+        best = None
+        for length in lengths:
+            result = optimize.minimize(figure, begin, args=(length,), method="SLSQP", bounds=bounds,
+                                       constraints=[{"type": "ineq", "fun": self.slack,
+                                                     "args": (length, self.aims)}],
+                                       options={"maxiter": 200, "ftol": 1e-9})
+            x = on_grid(self.candidate(result.x, length), self.reference)
+            values = [getattr(x, name) for name in VARIABLES]
+            if min(self.slack(values, length, self.targets)) < 0:
+                continue
+            score = figure(values, length)
+            if length != starting.l_st:
+                score *= 1 + LENGTH_PREFERENCE
+            if best is None or score < best[0]:
+                best = (score, x)
+        return None if best is None else best[1]
+
+    def energy_limit_of(self, row):
+        # each row's figure in units of its own size, so that SLSQP sees numbers near 1
+        return {"noise_m7": 1e-4, "decision_m1": 1e-9, "energy_m7": 1e-12, "offset_m7": 1e-3}[row]
+
     def least_miss(self, bounds, starting, lengths):
         def miss(values, length):
             shortfall = np.clip(-self.slack(values, length, self.aims), 0, None)
@@ -448,6 +550,29 @@ class Search:
             if best is None or result.fun < best[0]:
                 best = (result.fun, self.candidate(result.x, length))
         return on_grid(best[1], self.reference)
+
+
+def least_figures(models, targets):
+    """Each row's least worst figure over the variables and lengths, by the laws."""
+    lengths = sorted(next(iter(models.values())).constants.candidates)
+    low = np.array([BOUNDS[name][0] for name in VARIABLES])
+    high = np.array([BOUNDS[name][1] for name in VARIABLES])
+    found = {}
+    for row in targets:
+        least = math.inf
+        for length in lengths:
+            def figure(u):
+                values = low + np.clip(u, 0, 1) * (high - low)
+                x = Candidate(values[0], length, values[1], values[2], values[3])
+                try:
+                    return max(model.rows(x)[row] for model in models.values())
+                except (SizingError, ValueError):
+                    return math.inf
+            for begin in (np.full(len(VARIABLES), 0.5), np.zeros(len(VARIABLES)), np.ones(len(VARIABLES))):
+                result = optimize.minimize(figure, begin, method="L-BFGS-B", bounds=[(0, 1)] * len(VARIABLES))
+                least = min(least, float(result.fun))
+        found[row] = least
+    return found
 
 
 def unreachable_rows(models, targets, limits, margins):
@@ -521,18 +646,34 @@ def round_folder(root, devices):
     return Path(root) / "rounds" / tag
 
 
-def models_at(x, sizing, reference, corners, wiring_means, root, jobs, arbiter):
+def multiplexer_noise(sizing, corners, root, jobs, wiring_means, constants):
+    """σ_t,mux² of every corner by name, at the tap edges and stage delays of constants. The
+    multiplexer is not sized, so the rounds take the first round's, and the predictions those
+    of the chosen sizes."""
+    edges = {name: round(item.output_rise / 0.8 * 1e12) for name, item in constants.items()}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return {corner.name: fixedpath.mux_noise(sizing, corner, pool, Path(root) / corner.name / "mux_noise",
+                                                 1 / (2 * constants[corner.name].stage_delay),
+                                                 wiring=wiring_means["fixed_path_f"],
+                                                 edge_ps=edges[corner.name]).total_s2
+                for corner in corners}
+
+
+def models_at(x, sizing, reference, corners, wiring_means, root, jobs, arbiter, mux=None):
     trial = copy.deepcopy(sizing)
     trial["delay_stage"]["devices"] = x.devices(reference)
-    root = round_folder(root, trial["delay_stage"]["devices"])
-    constants = calibration.calibrate(trial, corners, root, jobs, c_out=wiring_means["tap_f"],
+    folder = round_folder(root, trial["delay_stage"]["devices"])
+    constants = calibration.calibrate(trial, corners, folder, jobs, c_out=wiring_means["tap_f"],
                                       c_a=wiring_means["node_a_f"])
-    fixed = fixed_path(sizing, corners, root, jobs, wiring_means, constants)
+    fixed = fixed_path(sizing, corners, folder, jobs, wiring_means, constants)
+    if mux is None:
+        mux = multiplexer_noise(sizing, corners, folder, jobs, wiring_means, constants)
     a_vt = pelgrom("nmos") * 1e-6
     models = {corner.name: StageModel(x, constants[corner.name], fixed[corner.name],
-                                      wiring_means["tap_f"], a_vt, a_vt, arbiter["w"] * arbiter["l"] * 1e-12)
+                                      wiring_means["tap_f"], a_vt, a_vt, arbiter["w"] * arbiter["l"] * 1e-12,
+                                      mux[corner.name])
               for corner in corners}
-    return constants, fixed, models
+    return constants, fixed, models, mux
 
 
 def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring_path=WIRING,
@@ -540,18 +681,19 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
     """The sized design: the delay_stage table and the predictions, or Unreachable."""
     kit.load(sizing["kit"])
     wanted = margins(sizing)
+    allowed = least_figure_rows(sizing)
     beginning = start(sizing)
     wiring_means = wiring.load(wiring_path)
     arbiter = sizing["phase_detector"]["devices"][ARBITER]
 
     reference = dict(beginning)
     x = on_grid(Candidate.of(beginning), reference)
-    rounds, settled_at = [], False
+    rounds, settled_at, beyond, mux = [], False, (), None
     for number in range(1, ROUNDS + 1):
         log(f"round {number}: {describe(x)}")
         try:
-            constants, fixed, models = models_at(x, sizing, reference, corners, wiring_means, root, jobs,
-                                                 arbiter)
+            constants, fixed, models, mux = models_at(x, sizing, reference, corners, wiring_means, root, jobs,
+                                                      arbiter, mux)
         except calibration.SaturationError as err:
             # the model's headroom is an estimate, so a step that leaves mst in triode is
             # halved back towards the last calibrated round
@@ -564,10 +706,17 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
         rounds.append(Round(x, constants, fixed, models, rows))
         log("  calibrated: " + ", ".join(
             f"{row} {value / ROWS[row][1]:.4g} {ROWS[row][0]} ({corner})" for row, (value, corner) in rows.items()))
-        following = optimise(models, limits_table, wanted, reference, x, STEP * SHRINK ** (number - 1))
+        following, reached = optimise(models, limits_table, wanted, reference, x, STEP * SHRINK ** (number - 1),
+                                      beyond, allowed)
+        if reached and not beyond:
+            log(f"  out of reach by the laws: {', '.join(reached)}; the sizing takes its least figure")
+        beyond = reached
         if close(following, x) and all(value <= limits_table[row] * (1 - wanted[row])
-                                       for row, (value, _) in rows.items()):
+                                       for row, (value, _) in rows.items() if row not in beyond):
             settled_at = True
+            break
+        if beyond and stalled(rounds, beyond[0], limits_table, wanted, beyond):
+            log(f"  {beyond[0]} has not fallen for {PATIENCE} rounds")
             break
         x = following
 
@@ -577,14 +726,20 @@ def size(sizing, limits_table, corners, root="build/calibration", jobs=3, wiring
     log(f"ngspice CPU over {len(rounds)} rounds: {sum(runs):.1f} s in {len(runs)} runs, "
         f"cached runs counted at their first CPU time")
 
-    chosen = rounds[-1] if settled_at else best_round(rounds, limits_table, wanted)
+    # a row out of reach takes the least figure of any calibrated round
+    chosen = rounds[-1] if settled_at and not beyond else best_round(rounds, limits_table, wanted, beyond)
+    # the predictions take the multiplexer's noise at the chosen sizes' own edges
+    folder = round_folder(root, chosen.candidate.devices(reference))
+    mux = multiplexer_noise(sizing, corners, folder, jobs, wiring_means, chosen.constants)
+    models = {name: dataclasses.replace(model, mux_s2=mux[name], memo={}) for name, model in chosen.models.items()}
+    chosen = Round(chosen.candidate, chosen.constants, chosen.fixed, models, worst(models, chosen.candidate))
     result = copy.deepcopy(sizing)
     result["delay_stage"]["devices"] = chosen.candidate.devices(reference)
     area = drawn_area(result)
     if area > limits_table["area"] * (1 - wanted["area"]):
         raise Unreachable(f"area: the sized comparator draws {area:.0f} um2, over "
                           f"{limits_table['area'] * (1 - wanted['area']):.0f} um2 with its margin")
-    result["predictions"] = predictions(chosen, limits_table, wanted, area, wiring_means, len(rounds))
+    result["predictions"] = predictions(chosen, limits_table, wanted, area, wiring_means, len(rounds), beyond)
     return result
 
 
@@ -600,10 +755,23 @@ def close(first, second):
     return all(abs(getattr(first, name) / getattr(second, name) - 1) <= SETTLE for name in VARIABLES)
 
 
-def best_round(rounds, limits_table, wanted):
+def stalled(rounds, row, limits_table, wanted, beyond):
+    """Whether the last PATIENCE rounds that meet the other rows all lie above the least figure
+    of row of the rounds before them."""
+    targets = {name: limits_table[name] * (1 - wanted[name]) for name in ROWS
+               if name != "area" and name not in beyond}
+    figures = [item.rows[row][0] for item in rounds
+               if all(item.rows[name][0] <= target for name, target in targets.items())]
+    if len(figures) <= PATIENCE:
+        return False
+    return min(figures[-PATIENCE:]) >= min(figures[:-PATIENCE])
+
+
+def best_round(rounds, limits_table, wanted, beyond=()):
     """The calibrated round of least mode-7 energy that meets every row with its margin, for
-    a sizing that did not settle."""
-    targets = {row: limits_table[row] * (1 - wanted[row]) for row in ROWS if row != "area"}
+    a sizing that did not settle; with a row out of reach, the round of its least figure that
+    meets the others."""
+    targets = {row: limits_table[row] * (1 - wanted[row]) for row in ROWS if row != "area" and row not in beyond}
 
     def meets(item):
         return all(item.rows[row][0] <= target for row, target in targets.items())
@@ -615,7 +783,8 @@ def best_round(rounds, limits_table, wanted):
                   for row, target in targets.items() if last.rows[row][0] > target]
         raise Unreachable(f"the sizing did not settle in {ROUNDS} rounds and no calibrated round meets "
                           f"every row with its margin (last: {', '.join(missed)})")
-    return min(passing, key=lambda item: item.rows["energy_m7"][0])
+    key = next(iter(beyond)) if beyond else "energy_m7"
+    return min(passing, key=lambda item: item.rows[key][0])
 
 
 def describe(x):
@@ -629,7 +798,7 @@ def significant(value, digits=4):
     return float(f"{value:.{digits}g}")
 
 
-def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
+def predictions(chosen, limits_table, wanted, area, wiring_means, rounds, beyond=()):
     x = chosen.candidate
     corners = {}
     for name, model in chosen.models.items():
@@ -644,6 +813,7 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
                 "delay_ns": significant(figures["delay"] * 1e9),
                 "energy_pj": significant(figures["energy"] * 1e12),
                 "noise_uv": significant(figures["noise"] * 1e6),
+                "starving_noise_uv": significant(laws.input_noise(mode, model.stage_noise(x)) * 1e6),
                 "offset_sigma_mv": significant(figures["offset_sigma"] * 1e3),
                 "gain_ps_per_mv": significant(laws.time_difference(mode, a_t, 1e-3) * 1e12),
                 "reset_ns": significant(reset * 1e9),
@@ -665,7 +835,10 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
                 "a_t_ps_per_mv": significant(a_t * 1e12 * 1e-3),
                 "e_stage_fj": significant(constants.stage_energy * 1e15),
                 "s_v_nv_per_rthz": significant(math.sqrt(constants.noise_density) * 1e9),
-                "v_stage_uv": significant(model.stage_noise(x) * 1e6),
+                "v_stage_uv": significant(math.sqrt(model.stage_variance(x)) / a_t * 1e6),
+                "v_starving_uv": significant(model.stage_noise(x) * 1e6),
+                "stage_noise_fs": significant(math.sqrt(model.stage_variance(x)) * 1e15),
+                "mux_noise_fs": significant(math.sqrt(model.mux_s2) * 1e15),
                 "t_mux_ns": significant(fixed_path.t_mux * 1e9),
                 "t_pd_ns": significant(fixed_path.t_pd * 1e9),
                 "e_fixed_fj": significant(fixed_path.e_fixed * 1e15),
@@ -687,6 +860,8 @@ def predictions(chosen, limits_table, wanted, area, wiring_means, rounds):
                      "worst": significant(value / scale), "corner": corner,
                      "margin": significant(1 - value / limits_table[row], 3),
                      "required": wanted[row]}
+        if row in beyond:
+            rows[row]["out_of_reach"] = True
     rows["area"] = {"limit": significant(limits_table["area"]), "unit": "um2", "worst": significant(area),
                     "corner": "drawn", "margin": significant(1 - area / limits_table["area"], 3),
                     "required": wanted["area"]}
@@ -779,6 +954,6 @@ def trade(sizing, corners, root="build/calibration", jobs=3, wiring_path=WIRING)
     reference = start(sizing)
     wiring_means = wiring.load(wiring_path)
     x = Candidate.of(sizing["delay_stage"]["devices"])
-    _, _, models = models_at(x, sizing, reference, corners, wiring_means, root, jobs,
+    _, _, models, _ = models_at(x, sizing, reference, corners, wiring_means, root, jobs,
                              sizing["phase_detector"]["devices"][ARBITER])
     return trade_rows(models, x, reference)

@@ -26,10 +26,12 @@ c{{ name }} {{ name }} vss {{ '%g' % c_line }}
 {% for net, value in wiring -%}
 cw_{{ net }} {{ net }} vss {{ '%g' % value }}
 {% endfor %}
+{%- if impulse | default("") %}{{ impulse }}
+{% endif %}
 .control
 set num_threads=1
 save {{ saved | join(" ") }}
-tran {{ tstep }} {{ start_ns + period_ns }}n
+tran {{ tstep }} {{ stop_ns | default(start_ns + period_ns) }}n
 write {{ raw }}
 quit
 .endc

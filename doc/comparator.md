@@ -51,11 +51,11 @@ The sizes below are those of design/comparator.json, where mst, mcl, mp2 and mn2
 | mpu | sg13_lv_pmos | 1.0 | 0.13 | 1 | a, in, vdd, vdd | unstarved pull-up, resets node a |
 | mnin | sg13_lv_nmos | 2.0 | 0.13 | 1 | a, in, n1, vss | input switch of the pull-down |
 | men | sg13_lv_nmos | 2.0 | 0.13 | 1 | n1, ctl, n2, vss | enable switch |
-| mst | sg13_lv_nmos | 2.46 | 0.5 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
+| mst | sg13_lv_nmos | 2.595 | 0.75 | 1 | n2, vin, vss, vss | starving foot, sets the stage delay from vin |
 | mkp | sg13_lv_pmos | 0.3 | 0.13 | 1 | a, ctl, vdd, vdd | holds node a high in a disabled stage |
-| mp2 | sg13_lv_pmos | 1.0 | 0.13 | 1 | out, a, vdd, vdd | drives the rising edge of out |
-| mn2 | sg13_lv_nmos | 0.75 | 1.0 | 1 | out, a, vss, vss | resets out, and with mp2 sets the switching point V_M |
-| mcl | sg13_lv_nmos | 1.13 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
+| mp2 | sg13_lv_pmos | 2.91 | 0.13 | 1 | out, a, vdd, vdd | drives the rising edge of out |
+| mn2 | sg13_lv_nmos | 0.825 | 1.0 | 1 | out, a, vss, vss | resets out, and with mp2 sets the switching point V_M |
+| mcl | sg13_lv_nmos | 2.94 | 1.0 | 2 | vss, a, vss, vss | MOS load capacitor on node a |
 
 The stage of the paper (Section III.A) also starves the second inverter with a PMOS gated by the opposite input. That device is left out, because at ss_cold its source-gate voltage is only 1.08 V − 0.6 V = 0.48 V. The second inverter's NMOS is gated by node a alone and never by the line's input. An NMOS starved by a low input would reset out too slowly, and the previous decision could survive into the next cycle.
 
@@ -65,27 +65,41 @@ The delay is the time node a takes to fall from vdd to the switching point V_M o
 
 t_stage ≈ T_w + t_out, with T_w = C_L · (vdd − V_M) / I_D,
 
-where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. C_L is made of the gate of mcl, the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring, which in the drawn lines is 13 fF on node a and 35 fF on each tap (design/wiring.json). The noise of a stage is mst's channel noise, of density S_v ≈ 4kT · (2/3) / g_m at its gate, seen through the delay's sensitivity to that gate. This gives v_stage² = S_v / (2 · T_n), where the noise window T_n is measured by the calibration (Laws and calibration) and scales with T_w, so v_stage² ∝ 1 / ((g_m/I_D) · C_L · (vdd − V_M)). The width of mst sets the speed but not the noise. The load capacitance and a low V_M buy noise, at the cost of energy (C_L · vdd² and the crowbar current of the second inverter, which flows for as long as node a takes to fall).
+where I_D is the current of the pull-down stack with vin = 0.6 V. mnin and men are wide minimum-length switches, so most of the stack's voltage is across mst while node a is high. C_L is made of the gate of mcl, the gates of mp2 and mn2, the drains of mpu, mnin and mkp, and the wiring, which in the drawn lines is 13 fF on node a and 35 fF on each tap (design/wiring.json).
 
-`gougeline size` (gougeline/engine/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, T_n with T_w, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
+Every device of the stage adds noise to its delay, and the sizing counts each one (Laws and calibration). mst's channel noise, of density S_v ≈ 4kT · (2/3) / g_m at its gate, modulates the current that discharges node a, and the delay's sensitivity to that gate weighs it over the noise window T_n. At the gate this gives v_stage² = S_v / (2 · T_n), and since T_n scales with T_w, v_stage² ∝ 1 / ((g_m/I_D) · C_L · (vdd − V_M)). mnin and men carry the same current in series and add less. mpu leaves node a at vdd with the reset noise k·T/C_L, which the stack's current turns into time through node a's slope C_L/I_D. The thermal and flicker noise of mp2 and mn2 moves the switching point of the second inverter, which the same slope turns into time. That time and the stage's gain A_t both scale with C_L/I_D, so the second inverter's share of the input noise falls with the width of its own devices but not with the load. The multiplexer adds its own noise once in each line, so it counts most in mode 1. The load capacitance and a low V_M lower mst's share, at the cost of energy (C_L · vdd² and the crowbar current of the second inverter, which flows for as long as node a takes to fall).
 
-The margins are those of design/comparator.json (sizing.margins): 10 % for decision_m1, energy_m7, offset_m7 and the area, and 25 % for noise_m7. The noise margin covers three standard errors of the noise bench's short form, about 6 % each in mode 7, and 7 % for the error of the noise law (Noise of tdc_comparator).
+`gougeline size` (gougeline/engine/sizing.py) picks W and L of mst, W of mcl and the widths of mn2 and mp2, keeping each device's finger count and the switches' sizes. It starts from the hand sizing stored in design/comparator.json (sizing.start: mst 1 um/1 um, mcl 1.6 um, mp2 2 um, mn2 0.3 um) and works in rounds. Each round calibrates the laws at the present sizes at tt, ss_cold and ff_hot (Laws and calibration), scales them to nearby sizes (I_D with W and the current per width of the candidate lengths, g_m/I_D with L, V_M with the second inverter's ratio through its diode-connected currents, C_L with the gate areas on node a, T_n with T_w, each device's delay noise as given in Laws and calibration, the crowbar energy with the width of mn2 and T_w), and lets scipy's SLSQP find the least mode-7 energy, plus a tenth of the stage's gate area against that of the start, that meets every row with its margin at every corner. The step of a round is at most a factor of 1.5 in each width, shrinking by 0.7 per round, and L takes only the characterised lengths next to the present one. The sizing has settled when a round moves no width by more than 3 % and the calibrated figures meet every margin. It also keeps mst 30 mV into saturation until node a reaches V_M, since the noise law and its calibration need that. A row that no size within the bounds can meet together with the others, such as a decision time of 50 ps, is refused with the row named and the least figure the laws give, and the design file is not written.
 
-The sizing is that of commit fec1982, whose `python -m gougeline size` took eight rounds from the start (predictions.rounds in design/comparator.json). Its log was not kept, so the table gives the rows as the design file records them (predictions.rows).
+A row listed in sizing.least_figure is taken at its least figure instead, and design/comparator.json lists noise_m7 there. When the laws show that no sizing meets every row but some sizing meets the others, the sizing logs the row as out of reach. From then on each round seeks the least worst noise_m7 that meets the other rows with their margins, within the same steps. The sizing ends when a round moves no width by more than 3 %, or when two calibrated rounds in a row have not lowered noise_m7 below that of the rounds before them, and it takes the calibrated round of least noise_m7 that meets the other rows. predictions.rows marks the row with out_of_reach. The multiplexer is not sized, so its noise is calibrated in the first round and used by every round. For the predictions it is taken again at the chosen sizes, because it depends on the stage's edge and delay.
+
+The margins are those of design/comparator.json (sizing.margins): 55 % for decision_m1, 10 % for energy_m7, offset_m7 and the area, and 25 % for noise_m7. The margin of decision_m1 holds the mode-1 decision within 9 % of that of the sizing of commit fec1982 (2.242 ns against 2.064 ns at ss_cold). The clock of the benches follows the predicted decisions (Clock and steps), so this bounds how much longer every bench simulates, to keep CI within its 60 minutes on two cores. The function and modes decks simulate 369.56 ns and 226.32 ns, against 331.1 ns and 203.54 ns at commit fec1982, while the predicted mode-7 decision is 19 % (ss_cold) to 26 % (tt, ff_hot) longer. The noise margin covers three standard errors of the trnoise bench's short form, about 6 % each in mode 7, and 7 % for the error of the noise law, although the noise bench in signoff is deterministic (Noise of tdc_comparator). It puts the target of noise_m7 at 112.5 uV, which by the laws no sizing within the bounds reaches together with the other rows.
+
+The sizing of this change (`python -m gougeline size` from the start above) took eleven rounds (predictions.rounds in design/comparator.json). In round 1, where noise_m7 was 241.6 uV at ff_hot, the laws showed it out of reach. Round 11 reached 190.8 uV with the multiplexer's noise of round 1, and its next step moved no width by more than 3 %. The table gives the rows as the design file records them (predictions.rows), with the multiplexer's noise taken at the chosen sizes.
 
 | Row | Limit | Predicted, worst corner | Corner | Margin | Asked |
 |---|---|---|---|---|---|
-| decision_m1 | 5 ns | 2.064 ns | ss_cold | 58.7 % | 10 % |
-| energy_m7 | 5 pJ | 2.83 pJ | ff_hot | 43.4 % | 10 % |
-| noise_m7 | 150 uV | 111.8 uV | ff_hot | 25.5 % | 25 % |
-| offset_m7, 3σ | 15 mV | 5.643 mV | ff_hot | 62.4 % | 10 % |
-| area (drawn) | 30,000 um² | 9,584 um² | | 68.1 % | 10 % |
+| decision_m1 | 5 ns | 2.242 ns | ss_cold | 55.2 % | 55 % |
+| energy_m7 | 5 pJ | 3.625 pJ | ff_hot | 27.5 % | 10 % |
+| noise_m7 | 150 uV | 188.6 uV | ff_hot | −25.8 % | 25 %, out of reach |
+| offset_m7, 3σ | 15 mV | 4.485 mV | ff_hot | 70.1 % | 10 % |
+| area (drawn) | 30,000 um² | 9,928 um² | | 66.9 % | 10 % |
 
-noise_m7 at ff_hot binds. The sizing ends at mst 2.46 um/0.5 um, mcl 1.13 um, mn2 0.75 um and mp2 1 um, where V_M at ff_hot is 0.743 V. mst keeps 58 mV over V_DSsat at ss_cold by the laws.
+noise_m7 at ff_hot binds and misses its limit. The sizing ends at mst 2.595 um/0.75 um, mcl 2.94 um, mn2 0.825 um and mp2 2.91 um, where V_M at ff_hot is 0.835 V. Against the sizing of commit fec1982, mcl is 2.6 times and mp2 2.9 times as wide, and mst is 0.75 um long instead of 0.5 um.
 
-The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two are iterated by hand: `make`, `make wiring`, `make` again. For the sizing of commit fec1982 three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF, and the loop was stopped at the sizes above. design/wiring.json therefore holds the wiring of the layout drawn in the pass before, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average).
+Three more sizings by the laws started elsewhere, each `python -m gougeline size` on a copy of the design file with the start or a margin changed (their logs were not kept). The table gives the least noise_m7 that each reached, at ff_hot, with the sizes and rows of that round.
 
-The trade about the sizing, by the laws calibrated at it (`python -m gougeline size --trade` at commit fec1982, all runs from the calibration cache), changes one width at a time and gives each row at its worst corner. mcl × 0.5 stops at 0.3 um per finger, the narrowest finger the sizing allows.
+| Change | Least noise_m7 (uV) | Round | Sizes | energy_m7 (pJ) | decision_m1 (ns) |
+|---|---|---|---|---|---|
+| widths only, decision_m1 margin 10 % | 156.4 | 8 | mst 2.82 um/0.5 um, mcl 5.61 um, mn2 1.145 um, mp2 2.595 um | 4.492 | 2.519 |
+| mp2 0.5 um long | 135.4 | 5 | mst 2.47 um/1 um, mcl 4.72 um, mn2 0.89 um, mp2 2.25 um | 4.37 | 3.455 |
+| mp2 1 um long | 148.8 | 1 | mst 2.5 um/1 um, mcl 2.5 um, mn2 0.8 um, mp2 3 um (the start) | | |
+
+With mp2 0.5 um long the mode-7 decision takes 17.13 ns at ss_cold, against 8.076 ns for the sizing of commit fec1982, and F_max falls to 27.6 MHz. That would about double every bench's simulated time, past what CI can run in 60 minutes on two cores. With mp2 1 um long the sizing refused the step after round 1, since mst leaves saturation before node a reaches the lower V_M. None of the three meets 150 uV, so noise_m7 stays unmet (signoff/pending).
+
+The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two are iterated by hand: `make`, `make wiring`, `make` again. design/wiring.json holds the wiring of a layout drawn while the sizing of commit fec1982 was iterated, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average). It has not been extracted again for the present sizes. For the sizing of commit fec1982 three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF.
+
+The trade below is that of the sizing of commit fec1982, by the laws calibrated at it, whose noise law counted the starving devices alone (`python -m gougeline size --trade` at commit fec1982, all runs from the calibration cache). No trade about the present sizing has been made. It changes one width at a time and gives each row at its worst corner. mcl × 0.5 stops at 0.3 um per finger, the narrowest finger the sizing allows.
 
 | Change | mst W (um) | mcl W (um) | mn2 W (um) | mp2 W (um) | V_M at ff_hot (V) | decision_m1 (ns) | energy_m7 (pJ) | noise_m7 (uV) |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +113,7 @@ The trade about the sizing, by the laws calibrated at it (`python -m gougeline s
 | mst × 1.5 | 3.69 | 1.13 | 0.75 | 1 | 0.743 | 1.876 | 2.725 | 111.8 |
 | mp2 × 2 | 2.46 | 1.13 | 0.75 | 2 | 0.810 | 1.836 | 2.826 | 117.4 |
 
-A larger mcl or a wider mn2 buys noise against energy, and a smaller one the reverse, while decision_m1 moves by tenths of a nanosecond against its 5 ns. mst's width changes the delay and the crowbar energy but not the noise. A wider mp2 speeds the stage but raises V_M and so the noise. Each row that narrows mcl or mn2 or widens mp2 puts noise_m7 over its target of 112.5 uV (150 uV less 25 %).
+By that law a larger mcl or a wider mn2 buys noise against energy, and a smaller one the reverse, while decision_m1 moves by tenths of a nanosecond against its 5 ns. mst's width changes the delay and the crowbar energy but not the noise. A wider mp2 speeds the stage but raises V_M and so the noise. Each row that narrows mcl or mn2 or widens mp2 puts noise_m7 over the target of 112.5 uV. The law of every device also counts mp2's own noise, which falls as mp2 widens.
 
 ## Tap multiplexer
 
@@ -186,13 +200,13 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 
 | Cell | Width (um) | Height (um) | Area (um²) |
 |---|---|---|---|
-| delay_stage | 13.46 | 9.40 | 126.5 |
+| delay_stage | 13.96 | 11.44 | 159.6 |
 | tap_mux | 18.57 | 12.04 | 223.6 |
 | mode_decoder | 66.61 | 13.72 | 913.9 |
 | phase_detector | 23.37 | 16.04 | 374.9 |
-| tdc_comparator | 196.88 | 48.68 | 9,584 |
+| tdc_comparator | 198.88 | 49.92 | 9,928 |
 
-The figures are the bounding boxes of build/gds at commit fec1982, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. On the sizing of commit 4a2fca4 signoff's figure tdc_comparator.area_um2 was that layout's bounding box, 9,647 um². The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The figures are the bounding boxes of build/gds of the sizing of this change, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. On the sizing of commit 4a2fca4 signoff's figure tdc_comparator.area_um2 was that layout's bounding box, 9,647 um². The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -221,7 +235,7 @@ Each tap runs from its stage to the multiplexer at the far end on a track of the
 
 ## Laws and calibration
 
-The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise v_stage · √(2/N), the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. T_w = C_L · (vdd − V_M) / I_D is the window in which node a falls to the second inverter's switching point.
+The sizing laws are written in sympy in gougeline/engine/laws.py: the gain, the time difference N · A_t · ΔV_in between the lines, the decision delay N · t_stage + t_mux + t_pd, the energy N · E_pair + E_fixed with E_pair one stage of each line, the input noise of the starving devices v_n = v_stage · √(2/N), the input noise of every device v_all = √(2N · σ_t,stage² + 2 · σ_t,mux²) / (N · A_t), the offset sigma √((2/N) · σ_stage² + (σ_t / (N · A_t))²) with the detector's time offset σ_t, and F_max = 1 / (2 · max(t_d + t_w, t_reset)) for the 50 % clock. T_w = C_L · (vdd − V_M) / I_D is the window in which node a falls to the second inverter's switching point.
 
 ΔV_in = vinp − vinn in every law, bench and row. Each starving gate sits at V_com ± ΔV_in/2, so a law written for the deviation of one gate uses ΔV_in/2. With A_t the delay change of one stage per volt at its gate, the time difference between the lines is N · A_t · ΔV_in. The N stages of each line add independent jitter and mismatch, so the two lines together give √(2N) · A_t · v_stage. Referred to the input, the noise and the offset sigma of a line pair are
 
@@ -229,60 +243,81 @@ v_n(N) = v_stage · √(2/N), σ_os(N) = σ_stage · √(2/N).
 
 The detector's time offset is referred to the input through the line's total delay slope N · A_t, with N counted once. Equations (3) and (4) of the paper (Sections IV.B and IV.C) take ΔV_in at each gate, which gives half these values. A noise or offset row judged with that law would pass at twice its limit.
 
-The noise of one stage at its own gate is v_stage = √(S_v / (2 · T_n)), with S_v the single-sided density of mst's noise referred to its gate. T_n = (∫h)² / ∫h² is the stage's noise window, where h(t) is the sensitivity of the stage delay to its gate voltage at time t. A white gate noise moves the delay with the variance (S_v / 2) · ∫h², which is that of the noise averaged over T_n and referred through A_t = ∫h. A sensitivity that is flat over node a's fall would give T_n = T_w. The measured sensitivity is longer and rounder, and T_n is 1.34 to 1.86 times T_w at the present sizes. The noise bench measures the comparator's noise under trnoise (Noise of tdc_comparator).
+The noise of every device is counted as delay noise. σ_t,stage is the rms delay noise of one stage from all of its devices, and σ_t,mux that of one multiplexer from all of its own. A decision in mode N passes 2N stages and two multiplexers, whose noise adds independently, and the time difference is referred to the input through N · A_t, so
+
+v_all(N) = √(2N · σ_t,stage² + 2 · σ_t,mux²) / (N · A_t).
+
+With mst's noise alone, σ_t,stage = A_t · v_stage and σ_t,mux = 0, and v_all is v_n. The sizing judges noise_m7 and predicts the noise of every mode (noise_uv) by v_all (laws.comparator_noise). v_n stays in the design file as starving_noise_uv, the figure that the trnoise bench measures, since its source stands for mst's noise alone (Noise of tdc_comparator).
+
+The noise of one stage at its own gate is v_stage = √(S_v / (2 · T_n)), with S_v the single-sided density of mst's noise referred to its gate. T_n = (∫h)² / ∫h² is the stage's noise window, where h(t) is the sensitivity of the stage delay to its gate voltage at time t. A white gate noise moves the delay with the variance (S_v / 2) · ∫h², which is that of the noise averaged over T_n and referred through A_t = ∫h. A sensitivity that is flat over node a's fall would give T_n = T_w. The measured sensitivity is longer and rounder, and T_n is 1.34 to 1.56 times T_w at the present sizes.
 
 gougeline/engine/calibration.py characterises the devices and the stage per corner at schematic level, through spicelib. It runs DC sweeps of every device size of delay_stage and of the starving device at 1 um width and each length the sizing may choose (0.5, 0.75, 1, 1.5 and 2 um) for I_D, g_m, g_ds, C_gg with the overlaps and V_th (from the steepest slope of √I_D), and of mp2 and mn2 with gate on drain for the second inverter's ratio. The second inverter's transfer gives V_M. One stage between a driving and a loading stage at vin = 0.595 V and 0.605 V gives t_stage, the window T_w from the input's edge to node a's fall through V_M, the reset delay, A_t and the supply energy, with the drawn wiring of design/wiring.json on node a (13.0 fF) and on every output (34.9 fF). .noise on one stage held at its switching point gives S_v of the starving device. For the noise run the pull-up of the first inverter gets a gate of its own and four times its width, biased so that node a sits at V_M while in stays high, because with in on both gates mst would sit in triode there. S_v agrees with 4kT · (2/3) / g_m at the same operating point within 5 % (tests/test_calibration.py).
 
 T_n comes from the same stage at vin = 0.6 V with a tstep of 5 ps (sensitivity_deck, noise_window and stage_noise_window). A reference run gives the stage delay. Fourteen more runs each raise the stage's own gate by 10 mV for one of fourteen contiguous pulses, each an eighth of the delay wide, from half a delay before the input's edge to a quarter of a delay past the output's. Each pulse's change of the delay, over its height and width, is one sample of h. The calibration refuses a ∫h more than 5 % off the A_t of the two-input runs. The sizing takes T_n at the calibrated sizes and scales it with T_w about them. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change.
 
-gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.41 ns at ff_hot to 0.56 ns at ss_cold), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
+The delay noise of every device of the stage comes from gougeline/engine/stagenoise.py, which the calibration runs at every round and corner. It applies the noise bench's impulse method (Noise of tdc_comparator) at schematic level to a chain of four stages (driving stage, stage under test, loading stage and one more) at vin = 0.6 V, with the drawn wiring on node a of each stage (13.0 fF) and on every output (34.9 fF), at a tstep of 20 ps. A noiseless reference run saves each device's PSP densities. Charges of 1 fC on a, n1 and n2 of the stage under test, timed at its output, and on its output, timed at the next stage's, are placed a quarter of the stage delay apart and give each net's sensitivity. Each device's thermal and flicker variance of the delay is kept by role, and its runs are cached like the others. The sizing scales each variance to nearby sizes (sizing.StageModel.stage_variance): mst, mnin and men with mst's law (A_t · v_stage), and mst's flicker noise with A_t² over its gate area; mpu and mkp, which leave their reset noise on node a, as k·T·C_L/I_D²; mp2 and mn2 as a threshold noise seen through node a's slope, (C_L/I_D)², over the device's own width. mcl has both ends on vss and adds nothing.
 
-The constants of the sized stage are written beside the laws in design/comparator.json by the sizing of commit fec1982 and are given below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
+gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.40 ns at ss_cold to 0.44 ns at ff_hot at the present sizes), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
 
-| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | C_L from T_w (fF) | t_stage (ns) | T_w (ns) | T_n (ns) | Reset (ns) | A_t (ps/mV) | E_stage (fJ) | S_v (nV/√Hz) | v_stage (uV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.2662 | 79.54 | 5.976 | 0.5914 | 45.85 | 0.6838 | 0.3508 | 0.5569 | 0.6809 | 2.422 | 121.5 | 5.09 | 152.5 |
-| ss_cold | 0.3612 | 53.88 | 8.286 | 0.4844 | 51.11 | 1.002 | 0.565 | 0.7564 | 0.8499 | 4.954 | 93.59 | 4.615 | 118.6 |
-| ff_hot | 0.1348 | 95.36 | 4.299 | 0.7426 | 41.49 | 0.5393 | 0.2512 | 0.4671 | 0.6539 | 1.327 | 165.2 | 6.39 | 209.1 |
+The delay noise of the multiplexer comes from the same deck (fixedpath.mux_noise), with the impulse method applied to the p multiplexer in mode 1. The taps are ideal ramps here, so a charge on tapp1 moves nothing and the transmission gate's noise is seen from node m alone. Charges on m, mb and linep, timed at linep and a fifth of the multiplexer's delay apart, give the sensitivities, and the flicker noise is counted up to 1/(2 · t_stage) of the calibrated stage. The sizing runs it in the first round and again at the chosen sizes (Sizing).
+
+The constants of the sized stage are written beside the laws in design/comparator.json by the sizing of this change and are given below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
+
+| Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | C_L from T_w (fF) | t_stage (ns) | T_w (ns) | T_n (ns) | Reset (ns) | A_t (ps/mV) | E_stage (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.2472 | 66.03 | 5.659 | 0.6539 | 69.06 | 0.8879 | 0.5712 | 0.7996 | 0.7897 | 3.725 | 158.6 |
+| ss_cold | 0.3407 | 49.37 | 7.662 | 0.5175 | 73.11 | 1.228 | 0.8329 | 1.115 | 0.9848 | 7.501 | 118.7 |
+| ff_hot | 0.119 | 73.53 | 4.158 | 0.8345 | 63.58 | 0.6949 | 0.4198 | 0.6548 | 0.7537 | 2.044 | 221.9 |
 
 | Corner | t_mux (ns) | t_pd (ns) | E_fixed (fJ) | Reset of the fixed path (ns) | σ_stage (mV) | σ_t of the detector (ps) | k_A |
 |---|---|---|---|---|---|---|---|
-| tt | 0.422 | 0.2226 | 393.8 | 0.8782 | 3.517 | 0.859 | 2.331 |
-| ss_cold | 0.6935 | 0.369 | 312.8 | 1.233 | 3.517 | 1.271 | 2.285 |
-| ff_hot | 0.2972 | 0.1603 | 517.7 | 0.7323 | 3.517 | 0.6255 | 2.15 |
+| tt | 0.4151 | 0.2226 | 393.8 | 0.8571 | 2.796 | 0.8586 | 2.09 |
+| ss_cold | 0.6446 | 0.3696 | 312.9 | 1.102 | 2.796 | 1.278 | 2.416 |
+| ff_hot | 0.3038 | 0.16 | 518.9 | 0.7563 | 2.796 | 0.6411 | 1.722 |
 
-The sizing also writes each corner's input source for the noise bench, trnoise(NA NT), to predictions.corners.*.noise_source (gougeline/engine/noisesource.py). NT is a tenth of T_w, and NA is chosen so that 2 · NA² · NT equals S_v. ngspice interpolates the source linearly between its samples, so its density is 2 · NA² · NT · sinc⁴(f · NT). gougeline/checks/noisesource.py holds the written sources to their constants and a simulated source's density to that shape.
+The noise constants follow. S_v and v_stage are those of mst alone (s_v_nv_per_rthz and v_starving_uv). σ_t,stage is the delay noise of every device of the stage at the chosen sizes (stage_noise_fs), and σ_t,mux that of the multiplexer (mux_noise_fs). σ_t,stage / A_t is the stage's noise at its own gate with every device counted (v_stage_uv).
+
+| Corner | S_v (nV/√Hz) | v_stage of mst (uV) | σ_t,stage (fs) | σ_t,mux (fs) | σ_t,stage / A_t (uV) |
+|---|---|---|---|---|---|
+| tt | 5.621 | 140.6 | 793.4 | 324.8 | 213 |
+| ss_cold | 4.953 | 104.9 | 1044 | 604.1 | 139.2 |
+| ff_hot | 7.185 | 198.5 | 715.3 | 245.7 | 350 |
+
+The sizing also writes each corner's input source for the trnoise bench, trnoise(NA NT), to predictions.corners.*.noise_source (gougeline/engine/noisesource.py). NT is a tenth of T_w, and NA is chosen so that 2 · NA² · NT equals S_v. ngspice interpolates the source linearly between its samples, so its density is 2 · NA² · NT · sinc⁴(f · NT). gougeline/checks/noisesource.py holds the written sources to their constants and a simulated source's density to that shape.
 
 | Corner | NA (uV) | NT (ps) |
 |---|---|---|
-| tt | 607.7 | 35.08 |
-| ss_cold | 434.1 | 56.5 |
-| ff_hot | 901.5 | 25.12 |
+| tt | 525.9 | 57.12 |
+| ss_cold | 383.8 | 83.29 |
+| ff_hot | 784.1 | 41.98 |
 
-The predictions per mode and corner, in design/comparator.json from the same sizing, are below. t_reset is N times the stage's reset plus that of the fixed path, and F_max takes t_w = 1 ns, the output pulse that the receiving flip-flop is assumed to need.
+The predictions per mode and corner, in design/comparator.json from the same sizing, are below. v_all is noise_uv, the noise of every device, and v_n is starving_noise_uv. t_reset is N times the stage's reset plus that of the fixed path, and F_max takes t_w = 1 ns, the output pulse that the receiving flip-flop is assumed to need.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | t_d (ns) | 1.328 | 2.012 | 2.696 | 3.38 | 4.064 | 4.747 | 5.431 |
-| tt | E (pJ) | 0.6369 | 0.88 | 1.123 | 1.366 | 1.609 | 1.852 | 2.095 |
-| tt | v_n (uV) | 215.7 | 152.5 | 124.5 | 107.8 | 96.46 | 88.06 | 81.52 |
-| tt | σ_os (mV) | 4.986 | 3.521 | 2.874 | 2.488 | 2.225 | 2.031 | 1.88 |
-| tt | t_reset (ns) | 1.559 | 2.24 | 2.921 | 3.602 | 4.283 | 4.964 | 5.645 |
-| tt | F_max (MHz) | 214.7 | 166 | 135.3 | 114.2 | 98.74 | 86.99 | 77.75 |
-| ss_cold | t_d (ns) | 2.064 | 3.066 | 4.068 | 5.07 | 6.072 | 7.074 | 8.076 |
-| ss_cold | E (pJ) | 0.5 | 0.6871 | 0.8743 | 1.061 | 1.249 | 1.436 | 1.623 |
-| ss_cold | v_n (uV) | 167.8 | 118.6 | 96.87 | 83.89 | 75.04 | 68.5 | 63.42 |
-| ss_cold | σ_os (mV) | 4.98 | 3.519 | 2.872 | 2.487 | 2.225 | 2.031 | 1.88 |
-| ss_cold | t_reset (ns) | 2.083 | 2.933 | 3.783 | 4.633 | 5.483 | 6.332 | 7.182 |
-| ss_cold | F_max (MHz) | 163.2 | 123 | 98.65 | 82.37 | 70.7 | 61.92 | 55.09 |
-| ff_hot | t_d (ns) | 0.9969 | 1.536 | 2.076 | 2.615 | 3.154 | 3.693 | 4.233 |
-| ff_hot | E (pJ) | 0.848 | 1.178 | 1.509 | 1.839 | 2.169 | 2.5 | 2.83 |
-| ff_hot | v_n (uV) | 295.7 | 209.1 | 170.7 | 147.8 | 132.2 | 120.7 | 111.8 |
-| ff_hot | σ_os (mV) | 4.995 | 3.524 | 2.876 | 2.489 | 2.226 | 2.032 | 1.881 |
-| ff_hot | t_reset (ns) | 1.386 | 2.04 | 2.694 | 3.348 | 4.002 | 4.656 | 5.31 |
-| ff_hot | F_max (MHz) | 250.4 | 197.1 | 162.6 | 138.3 | 120.4 | 106.5 | 94.17 |
+| tt | t_d (ns) | 1.526 | 2.414 | 3.301 | 4.189 | 5.077 | 5.965 | 6.853 |
+| tt | E (pJ) | 0.711 | 1.028 | 1.346 | 1.663 | 1.98 | 2.297 | 2.615 |
+| tt | v_all (uV) | 325.4 | 221.7 | 178.7 | 153.7 | 136.9 | 124.7 | 115.2 |
+| tt | v_n (uV) | 198.8 | 140.6 | 114.8 | 99.39 | 88.9 | 81.15 | 75.13 |
+| tt | σ_os (mV) | 3.96 | 2.798 | 2.284 | 1.978 | 1.769 | 1.614 | 1.495 |
+| tt | t_reset (ns) | 1.647 | 2.437 | 3.226 | 4.016 | 4.806 | 5.596 | 6.385 |
+| tt | F_max (MHz) | 198 | 146.5 | 116.2 | 96.35 | 82.27 | 71.78 | 63.67 |
+| ss_cold | t_d (ns) | 2.242 | 3.47 | 4.698 | 5.926 | 7.153 | 8.381 | 9.609 |
+| ss_cold | E (pJ) | 0.5502 | 0.7875 | 1.025 | 1.262 | 1.499 | 1.737 | 1.974 |
+| ss_cold | v_all (uV) | 227.5 | 150.4 | 119.9 | 102.5 | 90.97 | 82.6 | 76.19 |
+| ss_cold | v_n (uV) | 148.3 | 104.9 | 85.62 | 74.15 | 66.32 | 60.55 | 56.05 |
+| ss_cold | σ_os (mV) | 3.957 | 2.797 | 2.283 | 1.977 | 1.768 | 1.614 | 1.494 |
+| ss_cold | t_reset (ns) | 2.087 | 3.072 | 4.057 | 5.042 | 6.026 | 7.011 | 7.996 |
+| ss_cold | F_max (MHz) | 154.2 | 111.9 | 87.75 | 72.2 | 61.32 | 53.3 | 47.13 |
+| ff_hot | t_d (ns) | 1.159 | 1.854 | 2.549 | 3.244 | 3.938 | 4.633 | 5.328 |
+| ff_hot | E (pJ) | 0.9626 | 1.406 | 1.85 | 2.294 | 2.737 | 3.181 | 3.625 |
+| ff_hot | v_all (uV) | 523.4 | 360.2 | 291.3 | 251.1 | 224 | 204 | 188.6 |
+| ff_hot | v_n (uV) | 280.8 | 198.5 | 162.1 | 140.4 | 125.6 | 114.6 | 106.1 |
+| ff_hot | σ_os (mV) | 3.966 | 2.8 | 2.285 | 1.978 | 1.769 | 1.615 | 1.495 |
+| ff_hot | t_reset (ns) | 1.51 | 2.264 | 3.018 | 3.771 | 4.525 | 5.279 | 6.032 |
+| ff_hot | F_max (MHz) | 231.6 | 175.2 | 140.9 | 117.8 | 101.2 | 88.76 | 79.01 |
 
-F_max is lowest in mode 7 at ss_cold, 55.09 MHz, where the high phase must hold t_d + t_w = 9.08 ns. Mode 1 at ff_hot predicts 295.7 uV of noise, 1.4 % under the 300 uV of the stretch row noise_m1.
+F_max is lowest in mode 7 at ss_cold, 47.13 MHz, where the high phase must hold t_d + t_w = 10.61 ns. Mode 1 at ff_hot predicts 523.4 uV of noise, against the 300 uV of the stretch row noise_m1.
 
 ## Benches
 
@@ -293,7 +328,7 @@ signoff runs the benches of tdc_comparator at tt (1.2 V, 27 °C), ss_cold (1.08 
 | function | benches/function.sp, gougeline/benches/function.py | one sequence of 21 cycles | 100 ps | wrong, missing or early decisions, modes that did not take effect, and outputs high while clk is low | function_errors, outputs_in_reset |
 | decision | benches/decision.sp, gougeline/benches/decision.py | two mode-1 cycles at ±1 mV | 20 ps | decision time from clk to the correct output | decision_m1 |
 | modes | benches/modes.sp, gougeline/benches/modes.py | 14 cycles, modes 1 to 7 at ±10 mV | 100 ps | delay and energy of each mode against the predictions | energy_m7, delay_prediction, energy_prediction |
-| noise | `python3 -m gougeline.benches.noise` | one session of noisy runs from the operating point | 20 ps | input noise of modes 1 to 7 from the jitter of the taps under trnoise | noise_m7, noise_prediction, noise_m1 (stretch) |
+| noise | `python3 -m gougeline.benches.devicenoise` | operating points with clk low in modes 7 and 1, a noiseless run in each, two mode-7 runs at ±10 mV, 52 charge impulses on the stage's nets and 49 on the multiplexer's | 20 ps | input noise of modes 1 to 7 from every device of one stage and one multiplexer, by impulse sensitivity | noise_m7, noise_prediction, noise_m1 (stretch) |
 | offset_m7 | `python3 -m gougeline.benches.offset --mode 7` | 40 mismatch samples, one run at 0 mV each | 40 ps | mode-7 offset of each sample | offset_m7 (tt), offset_m7_extremes (ss_cold, ff_hot), offset_sigma_m7 (stretch) |
 | offset_m1 | `python3 -m gougeline.benches.offset --mode 1` | 40 mismatch samples at tt, runs at +10 mV and −10 mV each | 40 ps | mode-1 offset of each sample | offset_sigma_m1 (stretch) |
 | reset | `python3 -m gougeline.benches.reset` | modes 7 and 0, one decision each, then clk low for 1.3 times the predicted reset and 10 ns | 100 ps, gear | current from vdd over the last 5 ns of the low phase, against the operating point with clk low | reset_current (stretch) |
@@ -320,7 +355,7 @@ Merging the supplies too would halve the cost again, but it made the lines 1.5 %
 
 `make reduction-case` (gougeline/checks/reductioncase.py) runs the modes bench and four samples of each offset bench at tt on both netlists and writes tests/cases/reduction/comparison.json, which tests/test_reductioncase.py holds. Its gates are 1 % on the delay and the energy of every mode and 0.05 mV on the offset of every sample. The case was written at commit a106853, when the modes deck still ran on signoff's extraction and its reduced run named build/reduced/tdc_comparator.spice as signoff's extracted netlist, with the drift bench's files in the tree. On the reduced netlist the modes bench's delays moved by −0.75 % to +0.68 % and its energies by −0.37 % to +0.26 %. Four samples of offset_m7 moved by 0.032 mV at most, and four of offset_m1 by 0.025 mV at most. The case's first run, at 9ce08a1, missed its gate once: sample 3 of offset_m1 moved by 0.060 mV. Two extractions of the same layout by Magic gave that sample 0.031 mV apart, and the reduced offsets move by as much between extractions, so 0.05 mV in mode 1 (0.15 ps at the lines) lies near the resolution of the 40 ps step. A modes run at tt took 47 s of CPU on the reduced netlist against 83 s on the full one, in 8,910 and 8,765 Newton iterations.
 
-`make step-case` reads Magic's extraction, build/extracted/tdc_comparator.spice, as it is. `make noise-long` gives it to the noise bench, which reduces it as it does in signoff.
+`make step-case` reads Magic's extraction, build/extracted/tdc_comparator.spice, as it is. `make noise-long` gives it to the trnoise bench, which reduces it as the benches do in signoff.
 
 ### Clock and steps
 
@@ -341,6 +376,8 @@ The table is that of the headers of benches/function.sp and benches/modes.sp at 
 Each bench's step was chosen against a 5 ps reference on the extracted comparator (Own checks): 100 ps for the function and modes benches, the step that STEPS in gougeline/checks/steps.py gives them, 20 ps for the decision bench and the noise bench's time differences, and 40 ps for the offset benches (tests/cases/offset). signoff runs the decks with ngspice's KLU solver ([spice] options in signoff/comparator.toml). One mode-7 cycle at tt took 102 s of ngspice CPU at 20 ps with KLU against 8.5 minutes with ngspice's default solver, in a deck of one cycle at +10 mV run by hand on the comparator of commit d0a2369 and not committed.
 
 ## Measured figures
+
+The figures of the benches below are of the sizing of commit fec1982, before the sizing of this change, except where a paragraph names a run of the present sizing. The datasheet holds the figures of the present sizing.
 
 The figures of this section, down to the phase detector's, were made at commit fec1982 with PDK_ROOT set, by `.venv/bin/python -m pytest -s tests/test_extracted_stage.py tests/test_extracted_cells.py tests/test_extracted_detector.py` on the views built from that commit (38 passed and 1 expected failure, in 88 s). Each test extracts its cells with `signoff extract signoff/comparator.toml` and prints its figures.
 
@@ -510,31 +547,66 @@ The ctl swap fault (tests/faults/ctl_swap.patch) swaps ctl[3] and ctl[5] where t
 
 ### Noise of tdc_comparator
 
-The noise bench is a command bench (gougeline/benches/noise.py, `command = "python3 -m gougeline.benches.noise"` in signoff/comparator.toml). signoff runs it once per corner on the extracted tdc_comparator, and it writes its decks for SIGNOFF_CORNER from design/comparator.json into the run folder. The first deck finds the operating point with clk low in mode 7, and its node voltages become a .nodeset for the second, so that each noisy run's operating point takes about five Newton iterations where it took about 220. The second deck is one ngspice session of noisy runs. The trnoise source of the corner (Laws and calibration) is written into both input sources, vinp at 0.6 V + ΔV_in/2 and vinn at 0.6 V − ΔV_in/2, because a separate source in series with an input made the operating point fail. Each run sets ΔV_in with `alterparam`, draws new noise after `reset`, starts from the operating point with clk low, raises clk once at 0.1 ns and stops, by `stop when` on a behavioural source that follows the lower of two taps, once both lines have passed the run's last tap, at a tstep of 20 ps (tests/cases/steps). A run that reaches three times the mode's slowest predicted decision without its last tap fails the bench with the run named. The outputs carry no load, since every run stops before the multiplexers and the detector switch.
+The noise bench is a command bench (gougeline/benches/devicenoise.py, `command = "python3 -m gougeline.benches.devicenoise"` in signoff/comparator.toml). signoff runs it once per corner, and it writes its decks for SIGNOFF_CORNER from design/comparator.json into the run folder and simulates the reduced netlist (Netlist of the benches). It simulates no noise source. It counts the thermal and flicker noise of every device of stage 2 of the p line and of the p line's multiplexer, each weighted along a noiseless decision by the sensitivity of a crossing to a charge on the device's nets. Stage 2 stands for all 2N stages of mode N, and the p multiplexer for both multiplexers. The detector's noise is not counted.
 
-The short form in CI holds one run at each of ΔV_in = +10 mV and −10 mV stopped at tap 7, for the gain of every tap, 14 mode-7 cycles at +1 mV and −1 mV in turn, stopped at tap 7, and 75 runs at ±1 mV stopped at tap 1, which add samples of stage 1 for mode 1. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise, all through vdd/2. Each stage's variance is pooled within the two signs, stage 1 over the mode-7 and the stage-1 runs and later stages over the mode-7 runs. The variance of the time difference at tap k is estimated as the sum of the stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k, the difference of the mean time differences at ±10 mV over 20 mV. The standard error combines that of the summed variance, √(Σ 2·V²/ν) over the parts, with that of the gain. Beside each mode's figure the bench prints the spread of the time difference at tap k alone, the correlation of each pair of adjacent stage increments of each line and their mean with its standard error, and the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance, which the figures do not correct (−2.4 % on the rms). It prints noise_m7_uv, noise_m1_uv and noise_error_pct for modes 1 to 7 against the predictions, each mode's under the same name. It exits non-zero when a run lacks a tap, a record is missing or garbled, a stage has fewer than three samples in either sign, or the mean adjacent correlation lies beyond ±0.3, where the stages can no longer be summed as independent.
+In each of modes 7 and 1 a first deck finds the operating point with clk low, and its node voltages become a .nodeset for the other decks. A noiseless reference run at ΔV_in = +1 mV raises clk once at 0.1 ns and stops when the observed net has risen through vdd/2, tap 3 of the p line in mode 7 and linep in mode 1. It saves each device's PSP densities along the decision (sid and sidedge for the thermal noise, sfl and sfledge for the flicker noise) and its g_m. Two more noiseless runs in mode 7, at ΔV_in = +10 mV and −10 mV and stopped once both lines have reached tap 7, give the gain of every tap. The impulse runs follow, in one ngspice session per mode. Each puts a charge of 1 fC (a triangle 4 ps wide) on one net at one time, and one run without a charge serves as the baseline of each observed net. The stage's nets a, n1 and n2 are timed at tap 2 and its output tapp2 at tap 3, with impulses a sixth of the stage delay apart from three quarters of a stage delay before tap 1 rises up to the observed crossing. The multiplexer's nets tapp1, m, mb and linep are timed at linep, with impulses a fifth of the multiplexer's delay apart from 1.25 of its delays before tapp1 rises. No impulse is placed before clk rises. The shift of the crossing over the charge is one sample of the net's sensitivity h(t). Every run takes a tstep of 20 ps.
 
-The short form in the run of .ci/run at commit 3255581 (on all cores, with other runs beside it) gave the figures below. It took 43,581, 47,274 and 43,574 Newton iterations at tt, ss_cold and ff_hot, 134,429 in all against the line of 140,000, and 641, 826 and 691 s of ngspice CPU. The mean adjacent correlations were +0.124, −0.020 and −0.000, each with a standard error of 0.083. Because trnoise draws anew in every run, the next run's figures differ within their standard errors.
+A noise current of density S(t) that flows from a device's drain to its source moves the crossing by ∫ i(t) · (h_s − h_d) dt. The device's thermal noise (sid and sidedge) thus gives the variance (S/2) · ∫(h_d − h_s)² dt. Its flicker noise, slow against one decision, acts as a quasi-static current of density sfl/f between 1 Hz and f_hi = 1/(2 · t_stage), which gives ln(f_hi / 1 Hz) · (∫√sfl · (h_d − h_s) dt)² for each of sfl and sfledge. A sensitivity that has not fallen below a tenth of its peak at the first impulse must grow towards the second. It is then continued before the first impulse as an exponential, at the density of that time, and one that does not grow there fails the bench. Mode N is √(2N · σ_t,stage² + 2 · σ_t,mux²) over the gain of tap N, as v_all (Laws and calibration). The bench is deterministic, so its figures carry no standard error and repeat from run to run.
+
+The bench prints noise_m7_uv and noise_m1_uv, and noise_uv and noise_error_pct for modes 1 to 7 against noise_uv of design/comparator.json. It then prints the tap gains, the thermal part alone in modes 7 and 1, mst's thermal part alone in mode 7 (starving_m7_uv), the port-source figure of mode 7 (port_source_m7_uv, mst's g_m² weighted by the density 2 · NA² · NT of the trnoise source), the thermal and flicker jitter of the stage and of the multiplexer, and each device's. It exits non-zero when a record is missing or garbled, a net or a device of the signal path is missing from the netlist, or the crossings of a reference run come out of order.
+
+The signoff run of the working tree after commit 0a83d90 (signoff run signoff/comparator.toml on all cores) gave the figures below, from the noise bench's command.log of each corner. The predictions and errors are those of design/comparator.json.
 
 | Corner | Figure | Mode 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | noise (uV) | 216.9 | 154.0 | 120.7 | 108.6 | 92.0 | 85.7 | 79.8 |
-| tt | SE (%) | 8.7 | 8.1 | 7.2 | 6.7 | 6.2 | 5.8 | 5.5 |
-| tt | error (%) | +0.6 | +1.0 | −3.0 | +0.8 | −4.7 | −2.7 | −2.2 |
-| ss_cold | noise (uV) | 180.0 | 128.6 | 101.2 | 84.0 | 73.3 | 68.0 | 64.2 |
-| ss_cold | SE (%) | 8.4 | 8.1 | 7.1 | 6.5 | 5.9 | 5.5 | 5.3 |
-| ss_cold | error (%) | +7.3 | +8.5 | +4.5 | +0.1 | −2.3 | −0.7 | +1.3 |
-| ff_hot | noise (uV) | 266.5 | 236.6 | 177.8 | 151.6 | 136.1 | 128.2 | 118.6 |
-| ff_hot | SE (%) | 8.5 | 10.3 | 8.9 | 7.8 | 6.9 | 6.3 | 5.8 |
-| ff_hot | error (%) | −9.9 | +13.2 | +4.2 | +2.6 | +3.0 | +6.2 | +6.1 |
+| tt | noise (uV) | 319.5 | 224.3 | 183.1 | 158.4 | 142.3 | 130.5 | 119.8 |
+| tt | predicted (uV) | 325.4 | 221.7 | 178.7 | 153.7 | 136.9 | 124.7 | 115.2 |
+| tt | error (%) | −1.8 | +1.2 | +2.5 | +3.1 | +3.9 | +4.7 | +4.0 |
+| tt | tap gain (ps/mV) | 3.9 | 7.536 | 11.15 | 14.77 | 18.29 | 21.78 | 25.56 |
+| ss_cold | noise (uV) | 267.7 | 184 | 148.7 | 127.7 | 114 | 103.9 | 95.31 |
+| ss_cold | predicted (uV) | 227.5 | 150.4 | 119.9 | 102.5 | 90.97 | 82.6 | 76.19 |
+| ss_cold | error (%) | +17.7 | +22.3 | +24.0 | +24.6 | +25.3 | +25.8 | +25.1 |
+| ss_cold | tap gain (ps/mV) | 7.611 | 14.88 | 22.15 | 29.51 | 36.75 | 43.99 | 51.68 |
+| ff_hot | noise (uV) | 497.9 | 359.8 | 295.8 | 257.5 | 232.4 | 214 | 196.5 |
+| ff_hot | predicted (uV) | 523.4 | 360.2 | 291.3 | 251.1 | 224 | 204 | 188.6 |
+| ff_hot | error (%) | −4.9 | −0.1 | +1.5 | +2.5 | +3.8 | +4.9 | +4.2 |
+| ff_hot | tap gain (ps/mV) | 2.206 | 4.192 | 6.182 | 8.158 | 10.08 | 11.96 | 14.05 |
 
-noise_m7 is 79.8, 64.2 and 118.6 uV against 150 uV, noise_prediction runs from −9.9 % to +13.2 %, and the stretch row noise_m1 is 216.9, 180.0 and 266.5 uV against 300 uV. In the two-core .ci/run at commit 0f053a0 the short form took 134,369 iterations (Simulation cost), and noise_m1 read 311.9 uV at ff_hot, over the 300 uV of the stretch row, a listed miss (unbuilt:stretch:noise_m1-at-ff_hot). The long form below gives 287.7 uV ± 3.3 % there.
+noise_m7 is 119.8, 95.31 and 196.5 uV at tt, ss_cold and ff_hot, so the row fails at ff_hot against its 150 uV, as the sizing predicted (188.6 uV), and stays listed in signoff/pending (comparator:spec:noise_m7). The stretch row noise_m1 reads 319.5, 267.7 and 497.9 uV against 300 uV and misses at tt and ff_hot (unbuilt:stretch:noise_m1-at-ff_hot). The run judged noise_prediction against the design file that it read, whose noise predictions differ from the present ones by up to 7 % (mode 1 at ff_hot, 560.0 uV), and printed noise_error_pct from −11.09 % to +25.95 %, within the row's ±30 %. Against the present predictions the bench reads −4.9 % to +4.9 % at tt and ff_hot and +17.7 % to +25.8 % at ss_cold. The stage delay lies within 2.3 % of t_stage, tap 7's gain within 2.0 % of the predicted mode-7 gain and tap 1's within 8 %. At ss_cold the stage's jitter is 24 % over the calibration's, and mst gives 82 % of its variance there. port_source_m7_uv reads 27 % over v_n there (70.94 uV against 56.05 uV in mode 7), while it lies within 1 % of v_n at tt and ff_hot. The cause of that difference at ss_cold was not studied.
 
-The tables above hold 25 stage-1 runs per corner. Eight short forms of that size at ff_hot, four on Magic's extraction (266.5, 274.1, 311.9 and 330.1 uV) and four on the reduced netlist (279.2, 291.2, 352.6 and 396.1 uV), spread mode 1 by 14 % around 313 uV, against the 8.5 % standard error that each printed, and the run at 396.1 uV failed noise_prediction at +34 % in the two-core .ci/run at commit 6c6006f. The stage-1 times of that run hold no outlier (every one within 2.5 standard deviations of its group), so the short form was given 75 stage-1 runs at commit c48e1ec. `signoff sim signoff/comparator.toml noise` at that commit gave mode 1 at 193.7, 159.4 and 324.7 uV with standard errors of 5.6 %, 5.5 % and 5.8 %, noise_m7 at 86.5, 63.0 and 107.4 uV, and noise_prediction from −10.2 % to +9.8 %, in 62,818, 66,714 and 64,609 Newton iterations, 194,141 in all against the line of 140,000 (unbuilt:cost:noise-within-line).
+The table below gives each device's delay jitter, thermal and flicker apart, in fs. The twelve devices of the unselected transmission gates and mhold add 3.8 fs or less together. σ_t,stage and σ_t,mux below combine the thermal and flicker parts.
 
-`make noise-long` (gougeline/benches/noiselong.py) runs the same bench with 100 mode-7 cycles, four runs at each of ±10 mV and 150 stage-1 runs per corner, the three corners at once on build/extracted/tdc_comparator.spice with headers of its own, and then judges the records. It projects each mode's standard error for the short form from the long form's stage variances and gains, and it checks that noise_m7 plus three such standard errors stays within 150 uV at every corner, that the law's error plus three short-form standard errors stays within 30 % for every mode and corner, that the mean adjacent correlation lies within three of its standard errors of zero, and that the spread at each tap agrees with the estimator within three combined standard errors. It writes the tables below to build/noise-long/summary.md and exits 1 when a check is not held.
+| Part | Device | tt thermal | tt flicker | ss_cold thermal | ss_cold flicker | ff_hot thermal | ff_hot flicker |
+|---|---|---|---|---|---|---|---|
+| stage | mst | 610.5 | 185.7 | 1106.4 | 387.4 | 499.1 | 121.1 |
+| stage | mpu | 355.2 | 23.1 | 425.3 | 26.6 | 378.4 | 31.1 |
+| stage | mp2 | 214.3 | 233.7 | 205.4 | 224.1 | 223.5 | 244.6 |
+| stage | mnin | 92.8 | 41.3 | 127.5 | 59.4 | 65.7 | 33.0 |
+| stage | mn2 | 76.6 | 7.1 | 55.4 | 2.1 | 97.8 | 11.0 |
+| stage | men | 45.8 | 8.4 | 68.5 | 17.5 | 43.4 | 6.3 |
+| stage | mkp | 0.6 | 0.0 | 0.0 | 0.0 | 8.5 | 0.2 |
+| stage | every device | 749.2 | 302.4 | 1213 | 452.6 | 676.8 | 276.9 |
+| multiplexer | xtg1 (mp) | 180.9 | 191.1 | 349.9 | 400.1 | 120.4 | 108.4 |
+| multiplexer | xtg1 (mn) | 64.8 | 25.6 | 91.5 | 39.5 | 56.1 | 19.4 |
+| multiplexer | mn1 | 168.8 | 96.8 | 258.4 | 158.6 | 136.3 | 74.7 |
+| multiplexer | mp1 | 71.7 | 5.0 | 80.0 | 9.0 | 95.1 | 25.4 |
+| multiplexer | mn2 | 27.5 | 0.5 | 31.1 | 1.0 | 26.6 | 1.2 |
+| multiplexer | mp2 | 58.2 | 46.5 | 67.4 | 50.0 | 47.3 | 41.4 |
+| multiplexer | every device | 273.3 | 220.7 | 457.7 | 435.2 | 219.5 | 141.6 |
 
-`make noise-long` on the extracted comparator of the sizing of commit fec1982 (simulated with the bench and the driver of commit 615ca55) gave the table below, each figure with its own standard error, beside the prediction of design/comparator.json. The runs took 286,103, 309,573 and 285,630 Newton iterations at tt, ss_cold and ff_hot, and 4,485, 4,947 and 4,253 s of ngspice CPU, 84 minutes of wall time (15:24 to 16:48) on three cores beside other runs. The last column is the standard error that the short form of 14 mode-7 cycles, 2 gain runs and 25 stage-1 runs gives with these stage variances.
+| Corner | σ_t,stage (fs) | Predicted (fs) | σ_t,mux (fs) | Predicted (fs) | Stage delay (ns) | Multiplexer delay (ns) | f_hi (MHz) | Newton iterations | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 807.9 | 793.4 | 351.3 | 324.8 | 0.8819 | 0.448 | 566.9 | 39,866 | 315.4 |
+| ss_cold | 1,294.7 | 1,044 | 631.6 | 604.1 | 1.227 | 0.752 | 407.4 | 51,543 | 387.5 |
+| ff_hot | 731.3 | 715.3 | 261.2 | 245.7 | 0.6786 | 0.3096 | 736.9 | 32,685 | 276.8 |
+
+In the stage, mst gives 49 % (ff_hot) to 82 % (ss_cold) of the variance, the reset noise that mpu leaves on node a 11 % to 27 %, and mp2 6 % to 21 %, its thermal and flicker noise alike. mnin, mn2, men and mkp together give less than 4 %. The flicker noise makes 12 % to 14 % of the stage's variance, mostly mp2's and mst's. In the multiplexer the selected transmission gate's pmos and the first buffer inverter give 88 % to 95 % of the variance. The two multiplexers carry 11 % to 19 % of the comparator's variance in mode 1 and 2 % to 3 % in mode 7. The thermal noise alone gives 110.7, 88.7 and 181.6 uV in mode 7, and mst's thermal noise alone 89.35, 80.1 and 132.9 uV. The bench took 124,094 Newton iterations over the three corners, against the 140,000 of its line in gougeline/checks/budget.toml.
+
+The trnoise bench (gougeline/benches/noise.py, `python3 -m gougeline.benches.noise`) is the second method, which `make noise-long` runs. It writes the corner's trnoise source (Laws and calibration) into both input sources, vinp at 0.6 V + ΔV_in/2 and vinn at 0.6 V − ΔV_in/2, and runs noisy decisions in one ngspice session from the operating point with clk low, each stopped once both lines have passed its last tap, at a tstep of 20 ps. The delay of stage k of a line is the rise of tap k less that of tap k − 1, and that of stage 1 is taken from clk's rise. The variance of the time difference at tap k is the sum of the pooled stage variances of both lines up to k, and the noise of mode k is its root over the gain of tap k from runs at ±10 mV, with a standard error from both. The source stands for mst's noise, S_v referred to its gate, so the bench counts the starving devices alone and prints noise_error_pct against starving_noise_uv of design/comparator.json. It also leaves out the bias of trnoise's linear interpolation, about 0.47 · NT/T_w of a window's variance (−2.4 % on the rms). Because the source sits in the input port, it also reaches tap 1 through the 15.6 fF between the vinp and tapp1 wires (and vinn and tapn1 alike), a path that the devices' own noise does not have (Review of the plan, Found while sizing, finding 9).
+
+`make noise-long` (gougeline/benches/noiselong.py) runs the trnoise bench with 100 mode-7 cycles, four runs at each of ±10 mV and 150 stage-1 runs per corner, the three corners at once on build/extracted/tdc_comparator.spice with headers of its own, and then judges the records. It projects each mode's standard error for a short form of 14 mode-7 cycles from the long form's stage variances and gains, and it checks that noise_m7 plus three such standard errors stays within 150 uV at every corner, that the law's error plus three short-form standard errors stays within 30 % for every mode and corner, that the mean adjacent correlation lies within three of its standard errors of zero, and that the spread at each tap agrees with the estimator within three combined standard errors. It writes the tables below to build/noise-long/summary.md and exits 1 when a check is not held.
+
+`make noise-long` on the extracted comparator of the sizing of commit fec1982 (simulated with the bench and the driver of commit 615ca55) gave the table below, each figure with its own standard error, beside the prediction of that sizing, whose law counted the starving devices alone. The runs took 286,103, 309,573 and 285,630 Newton iterations at tt, ss_cold and ff_hot, and 4,485, 4,947 and 4,253 s of ngspice CPU, 84 minutes of wall time (15:24 to 16:48) on three cores beside other runs. The last column is the standard error that a short form of 14 mode-7 cycles, 2 gain runs and 25 stage-1 runs gives with these stage variances.
 
 | Corner | Mode | Noise (uV) | SE (%) | Predicted (uV) | Law's error (%) | Spread at the tap (uV) | Short form's SE (%) |
 |---|---|---|---|---|---|---|---|
@@ -560,11 +632,9 @@ The tables above hold 25 stage-1 runs per corner. Eight short forms of that size
 | ff_hot | 6 | 125.2 | 2.0 | 120.7 | +3.8 | 123.4 | 5.6 |
 | ff_hot | 7 | 114.4 | 1.9 | 111.8 | +2.3 | 106.9 | 5.2 |
 
-The law of the noise window holds every mode within −4.6 % to +6.4 % of the long form at every corner, and noise_m7 lies at 85.0, 63.5 and 114.4 uV (±1.9 %) against the 150 uV limit. With three short-form standard errors added it stays within 98.4, 73.4 and 132.4 uV, so the sizing's noise margin holds at every corner. The law's error plus three short-form standard errors stays within the 30 % of noise_prediction in 20 of the 21 modes and corners. Mode 2 at tt reaches 31.2 % (+6.4 % and three times 8.3 %), so `make noise-long` exits 1 on that check. No allocation of the short form within its line of 140,000 iterations holds all 21. Among those tried against these variances, 12 cycles and 36 stage-1 runs reach 32.3 %, 13 and 30 reach 31.7 %, 15 and 20 reach 31.0 % at ss_cold in mode 1, and 16 and 12 reach 34.3 %. With these errors and standard errors, the sum over modes and corners of the chance that a short form leaves ±30 % is 0.65 %, which bounds the chance that a CI run fails noise_prediction, and noise_m7 at ff_hot passes 150 uV with a chance of about 1e-9.
+On that sizing the law of the noise window held every mode within −4.6 % to +6.4 % of the long form at every corner, and noise_m7 lay at 85.0, 63.5 and 114.4 uV (±1.9 %). The law's error plus three short-form standard errors reaches 31.2 % in mode 2 at tt (+6.4 % and three times 8.3 %), so `make noise-long` exits 1 on that check. The stages add as independent in the long form. The mean correlation of adjacent stage increments is +0.022, −0.012 and +0.004 at tt, ss_cold and ff_hot, each with a standard error of 0.029, and the spread at each tap alone agrees with the estimator within −6.6 % to +8.0 %, against combined standard errors of 7.4 % to 7.8 %.
 
-The stages add as independent in the long form. The mean correlation of adjacent stage increments is +0.022, −0.012 and +0.004 at tt, ss_cold and ff_hot, each with a standard error of 0.029, and the spread at each tap alone agrees with the estimator within −6.6 % to +8.0 %, against combined standard errors of 7.4 % to 7.8 %.
-
-The noise source sits in the input port, so besides the starving gates it reaches every net that the input wiring couples to. In the extracted comparator vinp is joined to tapp1 through 15.6 fF (and vinn to tapn1 alike), so the port's noise also moves tap 1 directly, a path that the devices' own noise does not have (Review of the plan, Found while sizing, finding 9). The bench's figures include that path.
+`make device-noise-case` (gougeline/checks/devicenoisecase.py) holds the two methods against each other at one point and writes tests/cases/devicenoise/port_source.json. It runs the noise bench at ff_hot on Magic's extraction (build/extracted/tdc_comparator.spice) and takes port_source_m7_uv, the noise that the trnoise bench simulates, to set beside the long form's mode 7 at ff_hot from the page Noise bench, long form. tests/test_devicenoisecase.py holds the two within three of the long form's standard errors, once the long form is corrected for trnoise's interpolation bias, and checks that the figure of every device exceeds its thermal part, which exceeds mst's thermal part. The case was written at commit afe2ae4 with uncommitted changes, on the sizing of commit fec1982, with the stage's impulses an eighth of a stage delay apart. The port source gave 114.6 uV in mode 7, against the long form's 114.4 uV ± 1.9 % (commit 615ca55), 2.2 % under the long form corrected by its bias of −2.4 %. The same run gave 152.1 uV for mst's thermal noise, 215.2 uV for the thermal noise of every device and 267.7 uV with the flicker noise as well.
 
 ### Offset of tdc_comparator
 
@@ -664,9 +734,9 @@ At ss with 1.08 V and 125 °C every decision of the function bench was correct, 
 
 `make rules` measures two rules of the kit with KLayout regions (gougeline/checks/rules.py), on every layout. LU.b asks that every part of an N+ area in the substrate lies within 20 um of a substrate tie. The distance is taken as Euclidean, and a part of an N+ area beyond it is a violation. The wide-metal rules ask for 0.22 um beside Metal1 wider than 0.3 um (M1.e), 0.24 um beside Metal2 to Metal5 wider than 0.39 um (M2.e to M5.e), 0.6 um where both width and parallel run pass 10 um (M1.f to M5.f) and 5 um beside TopMetal2 wider than 5 um (TM2.bR). Every wide-metal rule applies over a parallel run of more than 1 um, or 50 um for TopMetal2, as the kit's DRC deck has it. The rule text that the specification gives for M1.e names no run. The script measures every gap between a wide line and any other metal of its layer, a wide line facing another one included, which the kit's deck leaves out, and it judges parts of N+ areas, where the kit's deck flags only N+ areas that lie wholly out of reach. On a planted layout of wide-metal gaps that face narrow lines both count the same (tests/test_rules.py). At commits 8c9af18 and 0a9fbbe all five layouts passed every rule (`make rules`).
 
-`python -m gougeline.checks.noisesource` holds the noise bench's trnoise sources against the calibration. At every corner it compares 2 · NA² · NT of the design file with S_v and NT with T_w/10, each within the rounding of four significant digits (0.25 % and 0.10 %). At one corner, tt by default, it then simulates the sized source alone into a resistor over 150,000 intervals NT and estimates the record's density by Welch's method (Hann window, segments of 1,024 samples of the record resampled at NT/16). Every bin up to 0.1/NT must lie within 10 % of 2 · NA² · NT · sinc⁴(f · NT), and the plateau, the mean of the bins over sinc⁴, within 5 % of S_v. Their standard errors are 1.5 % per bin and 0.8 % on the plateau, so a correct source fails with a probability under 1e-8. tests/test_noisesource.py runs it at tt in every test run (about 5 s of ngspice), and in the run of .ci/run at commit 843cbc7 the worst bin lay +1.8 % off the shape and the plateau +0.7 % off S_v.
+`python -m gougeline.checks.noisesource` holds the trnoise bench's sources against the calibration. At every corner it compares 2 · NA² · NT of the design file with S_v and NT with T_w/10, each within the rounding of four significant digits (0.25 % and 0.10 %). At one corner, tt by default, it then simulates the sized source alone into a resistor over 150,000 intervals NT and estimates the record's density by Welch's method (Hann window, segments of 1,024 samples of the record resampled at NT/16). Every bin up to 0.1/NT must lie within 10 % of 2 · NA² · NT · sinc⁴(f · NT), and the plateau, the mean of the bins over sinc⁴, within 5 % of S_v. Their standard errors are 1.5 % per bin and 0.8 % on the plateau, so a correct source fails with a probability under 1e-8. tests/test_noisesource.py runs it at tt in every test run (about 5 s of ngspice), and in the run of .ci/run at commit 843cbc7 the worst bin lay +1.8 % off the shape and the plateau +0.7 % off S_v.
 
-`make noise-case` (gougeline/checks/noisecase.py) writes the schematic-level noise cases at tt into tests/cases/noise, which tests/test_noisecase.py holds. placement.json runs the noise bench's plan with 160 mode-7 cycles, 8 gain runs and 400 stage-1 runs twice, once with the bench's source in each input port and once with fourteen sources of the same size, one at each starving gate of a copy of tdc_line whose stages have gates of their own (the dummy stage stays on the noiseless port). The mode-7 figures must agree within 10 % with a combined standard error under 3 %. probit.json makes 1,200 mode-1 decisions at the outputs, 200 at each of ΔV_in = ±1, ±1.5 and ±2 times the predicted mode-1 noise, fits the probability of outp by a probit with its offset and sigma by maximum likelihood, and holds the sigma against the port placement's mode-1 figure within three combined standard errors. Both cases were written by `python -m gougeline.checks.noisecase` on the design file of commit fec1982 (recorded as 615ca55 with uncommitted changes, the tree before the noise bench's commits). The two placements gave 109.29 uV ± 1.49 % and 109.02 uV ± 1.48 %, 0.25 % apart. The probit gave 264.6 ± 10.9 uV (offset −21 ± 13 uV) against the estimator's 293.8 ± 6.9 uV, 2.26 combined standard errors apart. At schematic level the taps carry no wiring, so both figures lie above the predictions, which count the drawn wiring. The probit reads the noise of mode 1 itself, where tap 1 drives the selected multiplexer input, while the estimator reads tap 1 in mode-7 runs, where it does not. In the decision runs tap 1 rose 42 ps later and its gain was 1.63 ps/mV against 1.42 ps/mV, and tap 1 of those runs referred through its own gain gave 270 uV ± 3.1 %, close to the probit. The estimator's mode-1 figure therefore reads about 10 % high at schematic level, which the test's three standard errors still pass.
+`make noise-case` (gougeline/checks/noisecase.py) writes the schematic-level noise cases at tt into tests/cases/noise, which tests/test_noisecase.py holds. placement.json runs the trnoise bench's plan with 160 mode-7 cycles, 8 gain runs and 400 stage-1 runs twice, once with the bench's source in each input port and once with fourteen sources of the same size, one at each starving gate of a copy of tdc_line whose stages have gates of their own (the dummy stage stays on the noiseless port). The mode-7 figures must agree within 10 % with a combined standard error under 3 %. probit.json makes 1,200 mode-1 decisions at the outputs, 200 at each of ΔV_in = ±1, ±1.5 and ±2 times the predicted mode-1 noise, fits the probability of outp by a probit with its offset and sigma by maximum likelihood, and holds the sigma against the port placement's mode-1 figure within three combined standard errors. Both cases were written by `python -m gougeline.checks.noisecase` on the design file of commit fec1982 (recorded as 615ca55 with uncommitted changes, the tree before the noise bench's commits). The two placements gave 109.29 uV ± 1.49 % and 109.02 uV ± 1.48 %, 0.25 % apart. The probit gave 264.6 ± 10.9 uV (offset −21 ± 13 uV) against the estimator's 293.8 ± 6.9 uV, 2.26 combined standard errors apart. At schematic level the taps carry no wiring, so both figures lie above the predictions, which count the drawn wiring. The probit reads the noise of mode 1 itself, where tap 1 drives the selected multiplexer input, while the estimator reads tap 1 in mode-7 runs, where it does not. In the decision runs tap 1 rose 42 ps later and its gain was 1.63 ps/mV against 1.42 ps/mV, and tap 1 of those runs referred through its own gain gave 270 uV ± 3.1 %, close to the probit. The estimator's mode-1 figure therefore reads about 10 % high at schematic level, which the test's three standard errors still pass.
 
 `make cost` (gougeline/checks/cost.py) counts the cost of a whole signoff run, build/signoff/comparator after `make signoff` unless RUN names another. For every bench run, those of the faults check included, it adds up per bench and corner the Newton iterations that ngspice's `rusage totiter` prints after each transient in run.log. It then runs each deck again in build/cost, one thread and two runs at a time, and takes the CPU time of each ngspice process alone, start-up included. A re-run whose count differs from the logged one is refused as a different run, unless its deck draws trnoise. A command bench such as the noise bench, which writes and runs its own decks, is counted from its command.log, and its CPU time is the one it measured of its own ngspice runs within the signoff run, so it carries the load of that run. The command writes both to the page Simulation cost (doc/cost.md) beside the lines of the time budget in gougeline/checks/budget.toml, with the budget derived again from CI's minutes and the cost of an iteration, and with each bench's step and its error from the committed step cases. It exits 1 when a line or the total is exceeded, and 2 when a run that the budget expects is missing or a run cannot be counted. The budget is kept in iterations because their count does not depend on the load of the machine, while the CPU time does. budget.toml records the cost of one iteration of the extracted comparator, measured on the decision deck at tt at commit d46b3b0: 10.8 ms of CPU for one run alone and 16.7 ms with two runs side by side under one `taskset -c 0,1` mask. The counts and CPU times of the latest counted signoff run are in Simulation cost.
 
