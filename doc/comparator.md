@@ -75,7 +75,7 @@ A row listed in sizing.least_figure is taken at its least figure instead, and de
 
 The margins are those of design/comparator.json (sizing.margins): 55 % for decision_m1, 10 % for energy_m7, offset_m7 and the area, and 25 % for noise_m7. The margin of decision_m1 holds the mode-1 decision within 9 % of that of the sizing of commit fec1982 (2.242 ns against 2.064 ns at ss_cold). The clock of the benches follows the predicted decisions (Clock and steps), so this bounds how much longer every bench simulates, to keep CI within its 60 minutes on two cores. The function and modes decks simulate 369.56 ns and 226.32 ns, against 331.1 ns and 203.54 ns at commit fec1982, while the predicted mode-7 decision is 19 % (ss_cold) to 26 % (tt, ff_hot) longer. The noise margin covers three standard errors of the trnoise bench's short form, about 6 % each in mode 7, and 7 % for the error of the noise law, although the noise bench in signoff is deterministic (Noise of tdc_comparator). It puts the target of noise_m7 at 112.5 uV, which by the laws no sizing within the bounds reaches together with the other rows.
 
-The sizing of this change (`python -m gougeline size` from the start above) took eleven rounds (predictions.rounds in design/comparator.json). In round 1, where noise_m7 was 241.6 uV at ff_hot, the laws showed it out of reach. Round 11 reached 190.8 uV with the multiplexer's noise of round 1, and its next step moved no width by more than 3 %. The table gives the rows as the design file records them (predictions.rows), with the multiplexer's noise taken at the chosen sizes.
+The sizing of commit e630082 (`python -m gougeline size` from the start above) took eleven rounds (predictions.rounds in design/comparator.json). In round 1, where noise_m7 was 241.6 uV at ff_hot, the laws showed it out of reach. Round 11 reached 190.8 uV with the multiplexer's noise of round 1, and its next step moved no width by more than 3 %. The table gives the rows as the design file records them (predictions.rows), with the multiplexer's noise taken at the chosen sizes.
 
 | Row | Limit | Predicted, worst corner | Corner | Margin | Asked |
 |---|---|---|---|---|---|
@@ -206,7 +206,7 @@ delay_stage is placed device by device by its own generator. tap_mux, mode_decod
 | phase_detector | 23.37 | 16.04 | 374.9 |
 | tdc_comparator | 198.88 | 49.92 | 9,928 |
 
-The figures are the bounding boxes of build/gds of the sizing of this change, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. On the sizing of commit 4a2fca4 signoff's figure tdc_comparator.area_um2 was that layout's bounding box, 9,647 um². The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
+The figures are the bounding boxes of build/gds of the sizing of commit e630082, read with KLayout, and the area of tdc_comparator is the drawn area that the sizing writes to design/comparator.json. On the sizing of commit 4a2fca4 signoff's figure tdc_comparator.area_um2 was that layout's bounding box, 9,647 um². The other cells have not changed since commit f97205b, phase_detector since commit d0a2369. The decoder is a single pair of rows, 4.9 times as wide as it is tall. Its shape is not yet fitted to the floorplan of tdc_comparator.
 
 phase_detector is drawn as one half and its mirror image about a vertical axis, with the arbiters next to the axis and the output inverters at the outer ends, so that neither side of the arbiter has a systematic advantage from its devices or its own wiring. tests/test_views.py holds the Activ, GatPoly, Cont, pSD, Metal1, Via1 and NWell of the drawn cell against their mirror image. The tracks of q, qo and clk run on to the axis. clk joins straight across on Metal2. qp and qn must cross each other, so each takes a Metal3 column on its own side, a Metal2 jog across the axis at the height of a track that stops short of the gap, and a Metal3 column down to the other half's qo track. The two crossings use the same lengths of Metal2 and Metal3, but they pass the clk join at different places. Extraction gives qp 17.17 fF of wiring and qn 16.96 fF, mostly a difference of coupling to clk, and the extracted detector favours inn by 0.1 ps to 0.2 ps at tt and ff_hot (Measured figures). Metal3 columns are kept free from the tracks of inp, inn and clk to the edges of the cell, for the wires of tdc_comparator. The NWell ring encloses both pmos rows and the substrate ring the whole cell.
 
@@ -261,7 +261,7 @@ gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and t
 
 The delay noise of the multiplexer comes from the same deck (fixedpath.mux_noise), with the impulse method applied to the p multiplexer in mode 1. The taps are ideal ramps here, so a charge on tapp1 moves nothing and the transmission gate's noise is seen from node m alone. Charges on m, mb and linep, timed at linep and a fifth of the multiplexer's delay apart, give the sensitivities, and the flicker noise is counted up to 1/(2 · t_stage) of the calibrated stage. The sizing runs it in the first round and again at the chosen sizes (Sizing).
 
-The constants of the sized stage are written beside the laws in design/comparator.json by the sizing of this change and are given below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
+The constants of the sized stage are written beside the laws in design/comparator.json by the sizing of commit e630082 and are given below. I_D and g_m/I_D are those of mst at V_GS = 0.6 V and V_DS = vdd/2. C_L is taken from the window as I_D · T_w / (vdd − V_M). It is larger than the capacitance on node a, because the stack's current falls as node a drops and mst's V_DS with it.
 
 | Corner | V_th (V) | I_D (uA) | g_m/I_D (1/V) | V_M (V) | C_L from T_w (fF) | t_stage (ns) | T_w (ns) | T_n (ns) | Reset (ns) | A_t (ps/mV) | E_stage (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -377,7 +377,7 @@ Each bench's step was chosen against a 5 ps reference on the extracted comparato
 
 ## Measured figures
 
-The figures of the benches below are of the sizing of commit fec1982, before the sizing of this change, except where a paragraph names a run of the present sizing. The datasheet holds the figures of the present sizing.
+The figures of the benches below are of the sizing of commit fec1982, before the sizing of commit e630082, except where a paragraph names a run of the present sizing. The datasheet holds the figures of the present sizing.
 
 The figures of this section, down to the phase detector's, were made at commit fec1982 with PDK_ROOT set, by `.venv/bin/python -m pytest -s tests/test_extracted_stage.py tests/test_extracted_cells.py tests/test_extracted_detector.py` on the views built from that commit (38 passed and 1 expected failure, in 88 s). Each test extracts its cells with `signoff extract signoff/comparator.toml` and prints its figures.
 
