@@ -395,8 +395,8 @@ def test_cache_reruns_exactly_the_runs_that_depend_on_a_change(results, runs, co
     # and to the every-device noise runs, whose chain carries it as well
     ran.clear()
     loaded = calibration.calibrate(comparator_sizing, tt, root, jobs=3, c_out=5e-15)["tt"]
-    impulses = sorted(name for name in loaded.cpu_seconds if name.startswith("impulse_"))
-    assert "impulse_reference" in impulses and len(impulses) > 20
+    impulses = sorted(name for name in loaded.cpu_seconds if name.startswith("impulse"))
+    assert impulses == ["impulse_reference", "impulses_a", "impulses_n1", "impulses_n2", "impulses_out"]
     assert sorted(ran) == sorted(["stage_vin_0.595", "stage_vin_0.605"] + sensitivity + impulses)
     assert loaded.stage_delay > first.stage_delay
 
@@ -405,7 +405,7 @@ def test_cache_reruns_exactly_the_runs_that_depend_on_a_change(results, runs, co
     resized = {**comparator_sizing, "delay_stage": {"devices": {
         **comparator_sizing["delay_stage"]["devices"], "mn2": {"w": 0.4, "l": 1.0, "ng": 1}}}}
     again = calibration.calibrate(resized, tt, root, jobs=3, c_out=5e-15)["tt"]
-    impulses = sorted(name for name in again.cpu_seconds if name.startswith("impulse_"))
+    impulses = sorted(name for name in again.cpu_seconds if name.startswith("impulse"))
     assert sorted(ran) == sorted(["bias", "nmos_w0.4_l1_ng1", "noise", "stage_vin_0.595", "stage_vin_0.605",
                                   "switching_point"] + sensitivity + impulses)
 

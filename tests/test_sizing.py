@@ -27,8 +27,10 @@ def committed():
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    return tmp_path_factory.mktemp("sizing")
+def runs():
+    # the sizing's own cache: the refused sizing's first round is that of make all, so it is
+    # read rather than simulated again
+    return ROOT / "build/calibration"
 
 
 # refusals

@@ -13,6 +13,7 @@ from gougeline import design, spice
 from gougeline.benches import devicenoise
 from gougeline.cells import mode_decoder, phase_detector, tap_mux
 from gougeline.connectivity import Cell
+from gougeline.engine import stagenoise
 from gougeline.engine.calibration import (HIGH_NS, PERIOD_NS, RAW, START_NS, TSTEP, ExtractionError,
                                           cached_run, fall_time, rise_time, single_plot, vector)
 
@@ -289,14 +290,16 @@ def mux_noise(sizing, corner, pool, root, band, c_line=0.0, c_tap=0.0, edge_ps=E
                  for name in devicenoise.THERMAL + devicenoise.FLICKER + devicenoise.OPERATING]
     root = Path(root)
 
-    def deck(saved, impulse="", stop_ns=None):
-        text = fixed_deck(sizing, corner, c_line, c_tap, edge_ps, wiring)
-        if not impulse and stop_ns is None:
-            return text.replace(" ".join(SAVED), " ".join(saved))
-        lines = text.replace(" ".join(SAVED), " ".join(saved)).splitlines()
-        at = lines.index(".control")
-        lines[at:at] = [impulse]
-        return "\n".join(line if not line.startswith("tran ") else f"tran {TSTEP} {stop_ns:.6g}n" for line in lines) + "\n"
+    def deck(saved, impulse="", stop_ns=None, runs=()):
+        text = fixed_deck(sizing, corner, c_line, c_tap, edge_ps, wiring).replace(" ".join(SAVED), " ".join(saved))
+        if not impulse:
+            return text
+        head = text[:text.index(".control")]
+        control = [".control", "set num_threads=1", "set appendwrite"]
+        for alters in runs:
+            control += [*(f"alterparam {item}" for item in alters), "reset", f"save {' '.join(saved)}",
+                        f"tran {TSTEP} {stop_ns:.6g}n", f"write {RAW} {' '.join(saved)}", "destroy all"]
+        return head + impulse + "\n" + "\n".join(control + ["quit", ".endc", ".end", ""])
 
     reference = cached_run(deck(list(SAVED) + densities), root / "mux_noise_reference")
     plot = single_plot(reference)
@@ -308,22 +311,17 @@ def mux_noise(sizing, corner, pool, root, band, c_line=0.0, c_tap=0.0, edge_ps=E
     impulses = devicenoise.mux_impulses(MUX_NETS, (t_tap, t_line))
     stop_ns = (t_line + 0.5 * (t_line - t_tap)) * 1e9
     nodes = {net.key: net for net in MUX_NETS}
-    futures = {}
-    for item in impulses:
-        net = nodes[item.net] if item.net else MUX_NETS[0]
-        charge = devicenoise.CHARGE_C if item.net else 0.0
-        half = devicenoise.PULSE_S
-        impulse = (f"iq 0 {net.node} pwl(0 0 {item.time_s - half:.6e} 0 {item.time_s:.6e} {charge / half:.6e} "
-                   f"{item.time_s + half:.6e} 0)")
-        futures[item.index] = pool.submit(cached_run, deck(["v(linep)"], impulse, stop_ns),
-                                          root / f"mux_impulse_{item.index:03d}")
+    # one ngspice session per net, as in the stage's calibration
+    grouped = stagenoise.sessions(impulses, MUX_NETS)
+    futures = {key: pool.submit(cached_run, deck(["v(linep)"], stagenoise.pulse(nodes[key].node), stop_ns,
+                                                 [alters for _, alters in runs]),
+                                root / f"mux_impulses_{key}")
+               for key, runs in grouped.items()}
     crossing, cpu = {}, reference.cpu_seconds
-    for item in impulses:
-        outcome = futures[item.index].result()
+    for key, runs in grouped.items():
+        outcome = futures[key].result()
         cpu += outcome.cpu_seconds
-        run = single_plot(outcome)
-        crossing[item.index] = rise_time(vector(run, "time", outcome.raw), vector(run, "v(linep)", outcome.raw),
-                                         level, START_NS * 1e-9, f"{outcome.raw}: linep")
+        crossing.update(stagenoise.session_crossings(outcome, runs, level, START_NS * 1e-9))
     baseline = {item.observed: crossing[item.index] for item in impulses if item.net is None}
     sensitivity = {}
     for item in impulses:

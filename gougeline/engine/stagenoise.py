@@ -50,16 +50,44 @@ def devices(cell):
     return found
 
 
-def impulse_deck(cell, corner, c_out, c_a, saved, impulse="", description="reference", stop_ns=STOP_NS):
+def impulse_deck(cell, corner, c_out, c_a, saved, impulse="", description="reference", stop_ns=STOP_NS, runs=()):
     return spice.render("calibration_impulse.sp.j2", corner=corner, devices=cell.devices, vin=V_COM,
                         c_out=c_out, c_a=c_a, start_ns=START_NS, tstep=TSTEP, stop_ns=f"{stop_ns:.6g}",
-                        description=description, impulse=impulse, saved=saved, raw=calibration.RAW)
+                        description=description, impulse=impulse, saved=saved, raw=calibration.RAW,
+                        runs=list(runs))
 
 
-def pulse(net, moment, charge):
+def pulse(node):
+    """A charge q on node, a triangle centred on tq, both parameters of the session."""
     half = devicenoise.PULSE_S
-    return (f"iq 0 {net.node} pwl(0 0 {moment - half:.6e} 0 {moment:.6e} {charge / half:.6e} "
-            f"{moment + half:.6e} 0)")
+    return f".param tq=1n q=0\niq 0 {node} pwl(0 0 {{tq-{half:g}}} 0 {{tq}} {{q/{half:g}}} {{tq+{half:g}}} 0)"
+
+
+def sessions(impulses, nets):
+    """The impulses grouped into one session per net, each run as its alterparam lines; the
+    runs without a charge go with the first net."""
+    groups = {net.key: [] for net in nets}
+    for item in impulses:
+        key = item.net or nets[0].key
+        charge = devicenoise.CHARGE_C if item.net else 0.0
+        groups[key].append((item, [f"tq={item.time_s:.9e}", f"q={charge:g}"]))
+    return {key: runs for key, runs in groups.items() if runs}
+
+
+def session_crossings(outcome, runs, level, start):
+    """The rise of each run's observed net through level, one plot per run in order."""
+    if len(outcome.plots) != len(runs):
+        raise calibration.RawFileError(f"{outcome.raw}: {len(outcome.plots)} plots for {len(runs)} runs")
+    found = {}
+    for (item, _), plot in zip(runs, outcome.plots):
+        time = [float(value) for value in calibration.vector(plot, "time", outcome.raw)]
+        wave = [float(value) for value in calibration.vector(plot, f"v({item.observed})", outcome.raw)]
+        moments = [moment for moment in function.crossings(time, wave, level, True) if moment > start]
+        if not moments:
+            raise calibration.ExtractionError(f"{outcome.raw}: {item.observed} never rose through vdd/2 in "
+                                              f"the run at {item.time_s * 1e9:.4f} ns")
+        found[item.index] = moments[0]
+    return found
 
 
 def record_of(outcome, names):
@@ -101,25 +129,24 @@ def characterise(cell, corner, pool, root, c_out, c_a):
     stop_ns = (t_next + 0.5 * (t_next - t_in)) * 1e9
     nodes = {net.key: net for net in NETS}
 
-    futures = {}
-    for item in impulses:
-        net = nodes[item.net] if item.net else NETS[0]
-        charge = devicenoise.CHARGE_C if item.net else 0.0
-        deck = impulse_deck(cell, corner, c_out, c_a, [f"v({item.observed})"], pulse(net, item.time_s, charge),
-                            f"{item.net or 'no'} charge at {item.time_s * 1e9:.4f} ns", stop_ns)
-        futures[item.index] = pool.submit(calibration.cached_run, deck, root / f"impulse_{item.index:03d}")
+    # one ngspice session per net, since a separate run per impulse spends most of its time
+    # starting ngspice and loading the models
+    grouped = sessions(impulses, NETS)
+    observed = sorted({f"v({net.observed})" for net in NETS})
+    futures = {key: pool.submit(calibration.cached_run,
+                                impulse_deck(cell, corner, c_out, c_a, observed, pulse(nodes[key].node),
+                                             f"charges on {key}", stop_ns, [alters for _, alters in runs]),
+                                root / f"impulses_{key}")
+               for key, runs in grouped.items()}
     crossing = {}
     cpu = {"impulse_reference": reference.cpu_seconds}
     simulated = ["impulse_reference"] if reference.simulated else []
-    for item in impulses:
-        outcome = futures[item.index].result()
-        name = f"impulse_{item.index:03d}"
-        cpu[name] = outcome.cpu_seconds
+    for key, runs in grouped.items():
+        outcome = futures[key].result()
+        cpu[f"impulses_{key}"] = outcome.cpu_seconds
         if outcome.simulated:
-            simulated.append(name)
-        run = record_of(outcome, [f"v({item.observed})"])
-        crossing[item.index] = rise(function.Record(run.source, run.time, {item.observed: run.vectors[f"v({item.observed})"]}),
-                                    item.observed, level, start)
+            simulated.append(f"impulses_{key}")
+        crossing.update(session_crossings(outcome, runs, level, start))
     baseline = {item.observed: crossing[item.index] for item in impulses if item.net is None}
     sensitivity = {}
     for item in impulses:

@@ -33,9 +33,23 @@ cout3 t3 vss {{ '%g' % c_out }}
 
 .control
 set num_threads=1
+{% if runs | default([]) -%}
+set appendwrite
+{% for alters in runs -%}
+{% for item in alters -%}
+alterparam {{ item }}
+{% endfor -%}
+reset
+save {{ saved | join(" ") }}
+tran {{ tstep }} {{ stop_ns }}n
+write {{ raw }} {{ saved | join(" ") }}
+destroy all
+{% endfor -%}
+{% else -%}
 save {{ saved | join(" ") }}
 tran {{ tstep }} {{ stop_ns }}n
 write {{ raw }}
+{% endif -%}
 quit
 .endc
 .end
