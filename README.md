@@ -45,7 +45,7 @@ Both commands make a virtual environment in .venv from pyproject.toml the first 
 | `make step-case` | runs the time-step study of gougeline/checks/steps.py on Magic's full extraction, build/extracted/tdc_comparator.spice (from `signoff extract signoff/extraction.toml tdc_comparator`, which make runs): one cycle at every step against a 5 ps reference, and the settling of the decoder and the inputs, into tests/cases/steps |
 | `make noise-long` | the trnoise bench's long form (gougeline/benches/noise.py, the starving devices' noise as a trnoise source in each input port; 100 mode-7 cycles, 8 gain runs and 150 stage-1 runs per corner) on Magic's extraction, build/extracted/tdc_comparator.spice, which the bench reduces as it does in signoff, at tt, ss_cold and ff_hot at once, about an hour on three cores, with the checks of the stages' independence; writes build/noise-long/summary.md and its copy doc/noise-long.md, and fails when a check is not held |
 | `make device-noise-case` | the noise bench at ff_hot on Magic's extraction, its figure for the starving devices' noise as a white source in each input port held against the trnoise long form of doc/noise-long.md, into tests/cases/devicenoise/port_source.json |
-| `make noise-case` | the schematic-level noise cases of gougeline/checks/noisecase.py at tt into tests/cases/noise: the noise bench with one trnoise source at each of the fourteen starving gates against one at each input port, and the bench's mode-1 figure against a probit fit over 1,200 decisions at the outputs |
+| `make noise-case` | the schematic-level noise cases of gougeline/checks/noisecase.py at tt into tests/cases/noise: the trnoise bench with one trnoise source at each of the fourteen starving gates against one at each input port, and the bench's mode-1 figure against a probit fit over 1,200 decisions at the outputs |
 | `make offset-case` | runs two offset_m7 samples at tt with `signoff sim` (it takes no fewer), then reads the first again by a search on the decision at the outputs, by the two-point form at ±10 mV and ±2 mV, and at 5 ps and 20 ps (gougeline/checks/offsetcase.py), into tests/cases/offset |
 | `make reduction-case` | the modes bench and four samples of each offset bench at tt on the reduced netlist that the command benches simulate (gougeline/parasitics.py, written for the plain deck into build/reduced) and on Magic's full extraction (gougeline/checks/reductioncase.py), into tests/cases/reduction |
 | `make drift-case` | runs two offset_drift samples at the three corners with `signoff sim`, then reads the first again by the two-point form at every V_com and at a 5 ps step (gougeline/checks/driftcase.py), into tests/cases/drift |
@@ -63,6 +63,6 @@ python -m gougeline schematics --design design/comparator.json --out build/xsche
 python -m gougeline layout --design design/comparator.json --out build/gds
 ```
 
-`python -m gougeline size` sizes the delay stage from the laws of gougeline/engine/laws.py, calibrated per corner by gougeline/engine/calibration.py and gougeline/engine/fixedpath.py, and writes the sizes with the predicted delay, energy, noise and offset of every mode and corner, and the trnoise source of each corner for the noise bench, into design/comparator.json. make runs it whenever the limits, design/wiring.json, the characterisation or the kit's models change. A row that no sizing can meet with the margin the design file states is refused with the row named, and the file is left as it was. `python -m gougeline size --trade` prints the rows by the laws with one width of the present sizing changed at a time.
+`python -m gougeline size` sizes the delay stage from the laws of gougeline/engine/laws.py, calibrated per corner by gougeline/engine/calibration.py and gougeline/engine/fixedpath.py, and writes the sizes with the predicted delay, energy, noise and offset of every mode and corner, and the trnoise source of each corner for the trnoise bench, into design/comparator.json. make runs it whenever the limits, design/wiring.json, the characterisation or the kit's models change. A row that no sizing can meet with the margin the design file states is refused with the row named, and the file is left as it was, unless the design file names the row in sizing.least_figure: the sizing then takes that row's least figure that meets the others and marks it out of reach (noise_m7 now). `python -m gougeline size --trade` prints the rows by the laws with one width of the present sizing changed at a time.
 
 A design file that can't be read, names an unknown kit, lacks a device or has a size off the 5 nm grid is refused with a message, and nothing is written. An instance that names a port its cell does not have, or leaves one of its ports unconnected, is refused with the cell and the port named, and nothing is written. The layout command also refuses a size that the kit's rules can't draw, such as a gate length under 0.13 um.

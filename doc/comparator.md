@@ -255,7 +255,7 @@ gougeline/engine/calibration.py characterises the devices and the stage per corn
 
 T_n comes from the same stage at vin = 0.6 V with a tstep of 5 ps (sensitivity_deck, noise_window and stage_noise_window). A reference run gives the stage delay. Fourteen more runs each raise the stage's own gate by 10 mV for one of fourteen contiguous pulses, each an eighth of the delay wide, from half a delay before the input's edge to a quarter of a delay past the output's. Each pulse's change of the delay, over its height and width, is one sample of h. The calibration refuses a ∫h more than 5 % off the A_t of the two-input runs. The sizing takes T_n at the calibrated sizes and scales it with T_w about them. Each run has its own folder under build/calibration and is kept until its deck or the kit's model files change.
 
-The delay noise of every device of the stage comes from gougeline/engine/stagenoise.py, which the calibration runs at every round and corner. It applies the noise bench's impulse method (Noise of tdc_comparator) at schematic level to a chain of four stages (driving stage, stage under test, loading stage and one more) at vin = 0.6 V, with the drawn wiring on node a of each stage (13.0 fF) and on every output (34.9 fF), at a tstep of 20 ps. A noiseless reference run saves each device's PSP densities. Charges of 1 fC on a, n1 and n2 of the stage under test, timed at its output, and on its output, timed at the next stage's, are placed a quarter of the stage delay apart and give each net's sensitivity. Each device's thermal and flicker variance of the delay is kept by role, and its runs are cached like the others. The sizing scales each variance to nearby sizes (sizing.StageModel.stage_variance): mst, mnin and men with mst's law (A_t · v_stage), and mst's flicker noise with A_t² over its gate area; mpu and mkp, which leave their reset noise on node a, as k·T·C_L/I_D²; mp2 and mn2 as a threshold noise seen through node a's slope, (C_L/I_D)², over the device's own width. mcl has both ends on vss and adds nothing.
+The delay noise of every device of the stage comes from gougeline/engine/stagenoise.py, which the calibration runs at every round and corner. It applies the noise bench's impulse method (Noise of tdc_comparator) at schematic level to a chain of four stages (driving stage, stage under test, loading stage and one more) at vin = 0.6 V, with the drawn wiring on node a of each stage (13.0 fF) and on every output (34.9 fF), at a tstep of 20 ps. A noiseless reference run saves each device's PSP densities. Charges of 1 fC on a, n1 and n2 of the stage under test, timed at its output, and on its output, timed at the next stage's, are placed a quarter of the stage delay apart and give each net's sensitivity. The charges on one net run in one ngspice session, each after alterparam and reset, since separate runs spent most of their time starting ngspice. Each device's thermal and flicker variance of the delay is kept by role, and the sessions are cached like the other runs. The sizing scales each variance to nearby sizes (sizing.StageModel.stage_variance): mst, mnin and men with mst's law (A_t · v_stage), and mst's flicker noise with A_t² over its gate area; mpu and mkp, which leave their reset noise on node a, as k·T·C_L/I_D²; mp2 and mn2 as a threshold noise seen through node a's slope, (C_L/I_D)², over the device's own width. mcl has both ends on vss and adds nothing.
 
 gougeline/engine/fixedpath.py simulates the two multiplexers, the detector and the decoder at schematic level in mode 1, with tapp1 and tapn1 driven by linear ramps 0.5 ns apart, each as long as the calibrated stage's output takes from 10 % to 90 % over 0.8 (0.40 ns at ss_cold to 0.44 ns at ff_hot at the present sizes), and the drawn wiring of design/wiring.json on each of their internal nets and on linep and linen. It gives t_mux (tapp1 to linep), t_pd (linep to outp), E_fixed over one evaluation and one reset (the supply's charge and the charge that the taps deliver into the transmission gates and node m of each multiplexer, which the stages draw from vdd), the reset of linep, linen, outp and outn after clk falls, and the slope of linep at vdd/2, which refers the arbiter's threshold offset to time. σ_stage and σ_t use the kit's mismatch coefficients (A_VT 3.9 mV·um for sg13_lv_nmos, read from sg13g2_moslv_mismatch.lib), with σ_t = √2 · σ_VT of one arbiter nmos over that slope.
 
