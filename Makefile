@@ -37,8 +37,10 @@ MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib
                      $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/sg13g2_moslv_*.lib)
 SIZING_INPUTS := signoff/comparator.limits.toml design/wiring.json $(MODELS) \
                  $(wildcard gougeline/engine/templates/calibration_*.sp.j2) \
-                 $(addprefix gougeline/engine/,sizing.py calibration.py fixedpath.py laws.py noisesource.py wiring.py) \
-                 $(wildcard gougeline/cells/*.py) gougeline/characterise/stage.py
+                 $(addprefix gougeline/engine/,sizing.py calibration.py fixedpath.py laws.py noisesource.py stagenoise.py wiring.py) \
+                 gougeline/benches/devicenoise.py \
+                 $(addprefix gougeline/cells/,__init__.py gates.py delay_stage.py tap_mux.py mode_decoder.py phase_detector.py) \
+                 gougeline/characterise/stage.py
 
 design/comparator.json: $(SIZING_INPUTS) $(ENVIRONMENT)
 	$(PYTHON) -m gougeline size

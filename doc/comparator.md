@@ -95,7 +95,7 @@ Three more sizings by the laws started elsewhere, each `python -m gougeline size
 | mp2 0.5 um long | 135.4 | 5 | mst 2.47 um/1 um, mcl 4.72 um, mn2 0.89 um, mp2 2.25 um | 4.37 | 3.455 |
 | mp2 1 um long | 148.8 | 1 | mst 2.5 um/1 um, mcl 2.5 um, mn2 0.8 um, mp2 3 um (the start) | | |
 
-With mp2 0.5 um long the mode-7 decision takes 17.13 ns at ss_cold, against 8.076 ns for the sizing of commit fec1982, and F_max falls to 27.6 MHz. That would about double every bench's simulated time, past what CI can run in 60 minutes on two cores. With mp2 1 um long the sizing refused the step after round 1, since mst leaves saturation before node a reaches the lower V_M. None of the three meets 150 uV, so noise_m7 stays unmet (signoff/pending).
+With mp2 0.5 um long the mode-7 decision takes 17.13 ns at ss_cold, against 8.076 ns for the sizing of commit fec1982, and F_max falls to 27.6 MHz. That would about double every bench's simulated time, past what CI can run in 60 minutes on two cores. With mp2 1 um long the sizing stopped after round 1: from that round the laws found no sizing that meets decision_m1, energy_m7 and offset_m7 with their margins even without noise_m7. The lower V_M leaves mst less headroom over its saturation voltage, which the search also holds, and that is the likely cause, but it was not checked. None of the three meets 150 uV, so noise_m7 stays unmet (signoff/pending).
 
 The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two are iterated by hand: `make`, `make wiring`, `make` again. design/wiring.json holds the wiring of a layout drawn while the sizing of commit fec1982 was iterated, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average). It has not been extracted again for the present sizes. For the sizing of commit fec1982 three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF.
 
