@@ -322,19 +322,9 @@ def mux_noise(sizing, corner, pool, root, band, c_line=0.0, c_tap=0.0, edge_ps=E
         outcome = futures[key].result()
         cpu += outcome.cpu_seconds
         crossing.update(stagenoise.session_crossings(outcome, runs, level, START_NS * 1e-9))
-    baseline = {item.observed: crossing[item.index] for item in impulses if item.net is None}
-    sensitivity = {}
-    for item in impulses:
-        if item.net is not None:
-            shift = (crossing[item.index] - baseline[item.observed]) / devicenoise.CHARGE_C
-            sensitivity.setdefault(item.net, []).append((item.time_s, shift))
+    sensitivity = stagenoise.sensitivities(impulses, crossing, f"{corner.name}: multiplexer")
     thermal = flicker = 0.0
     try:
-        for net, points in sensitivity.items():
-            peak = max(abs(value) for _, value in points)
-            if not peak > 0:
-                raise ExtractionError(f"{corner.name}: no impulse on {net} moved linep")
-            devicenoise.tail(points, peak, f"{corner.name}: multiplexer net {net}")
         for device in found:
             item = devicenoise.contribution(device, record, sensitivity, band, prefix="")
             thermal += item.thermal_s2

@@ -105,6 +105,26 @@ def rise(record, name, level, after):
     return found[0]
 
 
+def sensitivities(impulses, crossing, where):
+    """h(t) of every net, in s/C, from each run's crossing against its net's baseline, each
+    held by the bench's rule for a sensitivity that starts too late."""
+    baseline = {item.observed: crossing[item.index] for item in impulses if item.net is None}
+    found = {}
+    for item in impulses:
+        if item.net is not None:
+            shift = (crossing[item.index] - baseline[item.observed]) / devicenoise.CHARGE_C
+            found.setdefault(item.net, []).append((item.time_s, shift))
+    for net, points in found.items():
+        peak = max(abs(value) for _, value in points)
+        if not peak > 0:
+            raise calibration.ExtractionError(f"{where}: no impulse on {net} moved the crossing")
+        try:
+            devicenoise.tail(points, peak, f"{where}: net {net}")
+        except devicenoise.DeviceNoiseError as err:
+            raise calibration.ExtractionError(str(err)) from None
+    return found
+
+
 def characterise(cell, corner, pool, root, c_out, c_a):
     """The stage's noise at one corner, from cached or new runs under root."""
     found = devices(cell)
@@ -147,20 +167,7 @@ def characterise(cell, corner, pool, root, c_out, c_a):
         if outcome.simulated:
             simulated.append(f"impulses_{key}")
         crossing.update(session_crossings(outcome, runs, level, start))
-    baseline = {item.observed: crossing[item.index] for item in impulses if item.net is None}
-    sensitivity = {}
-    for item in impulses:
-        if item.net is not None:
-            shift = (crossing[item.index] - baseline[item.observed]) / devicenoise.CHARGE_C
-            sensitivity.setdefault(item.net, []).append((item.time_s, shift))
-    for net, points in sensitivity.items():
-        peak = max(abs(value) for _, value in points)
-        if not peak > 0:
-            raise calibration.ExtractionError(f"{corner.name}: no impulse on {net} moved the crossing")
-        try:
-            devicenoise.tail(points, peak, f"{corner.name}: net {net}")
-        except devicenoise.DeviceNoiseError as err:
-            raise calibration.ExtractionError(str(err)) from None
+    sensitivity = sensitivities(impulses, crossing, corner.name)
 
     band = 1 / (2 * (t_out - t_in))
     thermal, flicker = {}, {}
