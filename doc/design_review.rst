@@ -933,18 +933,20 @@ run. They are numbered on from the third round's table.
        tests/test_kickback.py (100.3 mV against 96.7 mV at tt).
    * - 21
      - The lines reset too slowly for the benches' clock at ss, 1.08 V and 125 °C
-     - The mode-7 lines reset in 9.36 ns at that crossing against the
-       9.34 ns that the function deck holds after clk falls, 1.3 times the
-       7.18 ns predicted at ss_cold. The last cycle of the function bench
-       counts as an error (make crossings at commit adff0f2), and in five
-       other cycles set and the inputs change up to 0.10 ns before a line
-       has reset. Every decision was correct.
+     - In make crossings at commit adff0f2, of the sizing before commit
+       e630082, the mode-7 lines reset in 9.36 ns at that crossing against
+       the 9.34 ns that the function deck holds after clk falls, 1.3 times
+       the 7.18 ns predicted at ss_cold. The last cycle of the function
+       bench counts as an error, and in five other cycles set and the
+       inputs change up to 0.10 ns before a line has reset. Every decision
+       was correct.
      - medium
      - None yet. The clock rule and the sizing's predictions cover the
        three signed-off corners only. Predicting the reset at that crossing
-       too, or a crossing deck with its own clock, would mend the bench;
-       F_max there is 53.4 MHz, set by the reset, against 54.5 MHz at
-       ss_cold.
+       too, or a crossing deck with its own clock, would mend the bench.
+       With the present sizing mode 7 decides wrongly there at the
+       datasheet's least mode-7 F_max of 47.13 MHz, so its F_max at that
+       crossing is lower (Crossings).
      - make crossings, and signoff/pending
        (unbuilt:crossings:ss_hot_low-reset).
    * - 22
@@ -987,7 +989,10 @@ run. They are numbered on from the third round's table.
      - the offset and drift benches at three corners in .ci/run; tests/test_offset.py.
    * - 25
      - The noise law and bench counted only starving devices
-     - noise_m7 is 267.7 uV at ff_hot with every device counted.
+     - noise_m7 of the sizing of commit fec1982 is 267.7 uV at ff_hot with
+       every device counted.
      - high
-     - Both count every device. Resized, out of reach (135.4 uV at best by the laws).
+     - Both count every device. The comparator is resized to 196.6 uV at
+       ff_hot (two-core .ci/run at 49656e8) and listed unmet; 135.4 uV by
+       the laws needs twice the stage delay, past CI's 60 minutes.
      - noise bench; tests/cases/devicenoise.

@@ -612,7 +612,7 @@ def plots(folder, config, run, design):
         v_stage = predictions[corner.name]["constants"]["v_stage_uv"]
         axes.plot(MODES, run.noise[corner.name]["noise_uv"], "o", color=colour, label=f"{corner.name}, run")
         axes.plot(smooth, [v_stage * math.sqrt(2 / mode) for mode in smooth], "-", color=colour, lw=1,
-                  label=f"{corner.name}, law")
+                  label=f"{corner.name}, starving devices")
     axes.set(xlabel="mode N", ylabel="input-referred noise, rms (uV)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -695,7 +695,14 @@ def opening(sheet, commit, place):
              "of stage N in both lines, so a higher mode averages the noise and offset of more stages at the "
              "cost of delay and energy. While clk is low every node is reset.", "",
              "The figures are those of the signoff run described under Run, simulated on the extracted "
-             "comparator at the corners below. ΔV_in is vinp − vinn throughout, around a common mode of 0.6 V.",
+             "comparator at the corners below. ΔV_in is vinp − vinn throughout, around a common mode of 0.6 V. "
+             "Every figure except the kickback is simulated with vinp and vinn driven from ideal voltage "
+             "sources, and the kickback bench drives each through 10 kΩ. A source with resistance must settle "
+             "the kick of each decision (kickback, under Specification) and any step of the input before clk "
+             "rises again, and while the kick lasts the lines run faster with a lower gain. Through 10 kΩ, "
+             "mode 1 of the sizing of commit e630082 decides wrongly at F_max in the cycle after a 250 mV step "
+             "(a run of eight cycles at tt and ss_cold outside the signoff run, given in doc/comparator.md under "
+             "Ports).",
              ""]
     lines += table(["Corner", "Process", "vdd (V)", "Temperature (°C)"],
                    [[corner.name, corner.process, fmt(corner.vdd), fmt(corner.temp)] for corner in config.corners])
@@ -831,8 +838,9 @@ def noise_section(sheet):
              "multiplexer, each referred to the input by its impulse sensitivity on the extracted comparator. "
              "One stage stands for all 2N stages of mode N and one multiplexer for both, so the noise of mode N "
              "is √(2N · σ_stage² + 2 · σ_mux²) over the mode's tap gain. The bench is deterministic, "
-             "so its figures carry no standard error. The law is the sizing's v_n = v_stage · √(2/N) of the "
-             "design file, which counts the channel noise of the starving devices alone.", ""]
+             "so its figures carry no standard error. The law rows are noise_uv of the design file, the sizing's "
+             "v_all = √(2N · σ_t,stage² + 2 · σ_t,mux²)/(N · A_t), which counts every device of the stages and "
+             "multiplexers (doc/comparator.md, Laws and calibration).", ""]
     rows = []
     for corner in corners:
         rows.append([corner, "run (uV)"] + [fmt(value) for value in run.noise[corner]["noise_uv"]])
@@ -850,8 +858,9 @@ def noise_section(sheet):
     bands = [f"{fmt(run.noise[corner]['flicker_band_mhz'])} MHz at {corner}" for corner in corners]
     lines += ["", "The flicker noise is counted as a quasi-static current from 1 Hz up to 1/(2 t_stage), which is "
                   f"{words(bands)}. The phase detector's noise is not counted.", "",
-              "The lines of the figure are the law with each corner's v_stage.", "",
-              f"![Noise against the mode, with the law v_stage · √(2/N)]({sheet.image['noise.png']})"]
+              "The lines of the figure are v_stage · √(2/N) with each corner's v_stage, the noise of the starving "
+              "devices alone, which leaves out the multiplexers and the other devices of the stages.", "",
+              f"![Noise against the mode, with v_stage · √(2/N) of the starving devices]({sheet.image['noise.png']})"]
     return lines
 
 
@@ -881,7 +890,10 @@ def clock_section(sheet):
              f"and the measured decision delay of the mode (modes bench), t_w = {fmt(pulse)} ns is the output "
              "pulse that the receiving flip-flop is assumed to need (receiver_pulse_ns of the design file), "
              "and t_reset is the sizing's prediction, since the run measures no reset. The prediction of the "
-             "design file, with the predicted t_d alone, is given beside it.", ""]
+             "design file, with the predicted t_d alone, is given beside it. F_max is given for the corners "
+             "of the table alone. At ss with 1.08 V and 125 °C the mode-7 lines of the sizing of commit e630082 do not reset "
+             "within the low phase at 47.13 MHz, and mode 7 decides wrongly there at that rate (doc/comparator.md, "
+             "Crossings).", ""]
     rows = []
     for corner in sheet.corners:
         rows.append([corner, "F_max (MHz)"] + [fmt(value) for value in sheet.f_max[corner]])

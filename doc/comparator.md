@@ -15,6 +15,8 @@ The supply is 1.2 V (1.08 V to 1.32 V) over -40 °C to 125 °C, and the input co
 | outp | output | rises when vinp > vinn, low while clk is low |
 | outn | output | rises when vinn > vinp, low while clk is low |
 
+Every figure in this document and in the datasheet except the kickback is simulated with vinp and vinn driven from ideal voltage sources. A source with resistance must settle the kick of each decision (Reset current, kickback and offset drift) and any step of the input before clk rises again, and while the kick lasts the lines run faster with a lower gain. Through 10 kΩ in each input, mode 1 of the sizing of commit e630082 decides wrongly at F_max in the cycle after a 250 mV step (eight cycles that step between ±10 mV, ±250 mV and ±30 mV at V_com = 0.6 V, on the extracted comparator at tt and ss_cold, a run outside the project's benches that was not kept; from 100 Ω every cycle was right).
+
 ## Modes
 
 The mode N is the binary value of set[2:0]. The decoder drives the thermometer enable ctl[i] = (N ≥ i) to stage i of both lines and the one-hot select sel[i] = (N = i) to both multiplexers. Stages past N never toggle, and their taps are ignored. Mode 0 is power-down, where no stage is enabled, no tap is selected, both multiplexer outputs are held low and both outputs stay low. A higher mode averages the noise and offset of more stages at the cost of delay and energy.
@@ -95,7 +97,7 @@ Three more sizings by the laws started elsewhere, each `python -m gougeline size
 | mp2 0.5 um long | 135.4 | 5 | mst 2.47 um/1 um, mcl 4.72 um, mn2 0.89 um, mp2 2.25 um | 4.37 | 3.455 |
 | mp2 1 um long | 148.8 | 1 | mst 2.5 um/1 um, mcl 2.5 um, mn2 0.8 um, mp2 3 um (the start) | | |
 
-With mp2 0.5 um long the mode-7 decision takes 17.13 ns at ss_cold, against 8.076 ns for the sizing of commit fec1982, and F_max falls to 27.6 MHz. That would about double every bench's simulated time, past what CI can run in 60 minutes on two cores. With mp2 1 um long the sizing stopped after round 1: from that round the laws found no sizing that meets decision_m1, energy_m7 and offset_m7 with their margins even without noise_m7. The lower V_M leaves mst less headroom over its saturation voltage, which the search also holds, and that is the likely cause, but it was not checked. None of the three meets 150 uV, so noise_m7 stays unmet (signoff/pending).
+With mp2 0.5 um long the mode-7 decision takes 17.13 ns at ss_cold, against 8.076 ns for the sizing of commit fec1982, and F_max falls to 27.6 MHz. That would about double every bench's simulated time, past what CI can run in 60 minutes on two cores. With mp2 1 um long the sizing stopped after round 1: from that round the laws found no sizing that meets decision_m1, energy_m7 and offset_m7 with their margins even without noise_m7. The lower V_M leaves mst less headroom over its saturation voltage, which the search also holds, and that is the likely cause, but it was not checked. Only the second meets 150 uV by the laws together with the other rows, though not with the 25 % margin of noise_m7, and it is not taken because its benches would not fit CI's 60 minutes, so noise_m7 stays unmet (signoff/pending).
 
 The wiring that the sizing reads comes from the drawn comparator, which the sizing changes, so the two are iterated by hand: `make`, `make wiring`, `make` again. design/wiring.json holds the wiring of a layout drawn while the sizing of commit fec1982 was iterated, with mst 2.55 um, mn2 0.76 um and mcl 1.09 um, and names those sizes (node a 13.0 fF and taps 34.9 fF on average). It has not been extracted again for the present sizes. For the sizing of commit fec1982 three passes moved mst between 2.46 um and 2.605 um, mn2 between 0.75 um and 0.77 um and mcl between 1.08 um and 1.13 um, while the wiring moved by 0.05 fF.
 
@@ -713,7 +715,7 @@ In the two-core .ci/run at commit c48e1ec the run at 0.4 V of sample 7 at ss_col
 | sf | sf | 1.2 | 27 | 0 | 0 | 1.739 | 1.729 | held |
 | fs | fs | 1.2 | 27 | 0 | 0 | 1.754 | 1.735 | held |
 
-At ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.94 ns at ss_cold (the function bench's slowest reset in the two-core .ci/run at c48e1ec), and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). A mode-7 reset of 9.36 ns caps F_max at that crossing at 1/(2 · 9.36 ns) = 53.4 MHz, against the 54.5 MHz set by the decision at ss_cold.
+In that run, at ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.94 ns at ss_cold (the function bench's slowest reset in the two-core .ci/run at c48e1ec), and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). At this crossing the mode-7 lines of the present sizing (commit e630082) do not reset within the low phase at the datasheet's least mode-7 F_max of 47.13 MHz, so mode 7 decides wrongly there at that rate and its F_max at the crossing is lower: with a 50 % clock, eight cycles that step between ±10 mV, ±250 mV and ±30 mV, and inputs from 100 Ω, the lines were still high at seven of the eight rising edges of clk and six decisions followed the input of the cycle before, while mode 1 at its 143.6 MHz decided every cycle right (a run on the extracted comparator outside make crossings, not kept).
 
 | Corner | Bench | Iterations | Wall (s) | CPU (s) | Slowest decision (ns) | Slowest reset (ns) |
 |---|---|---|---|---|---|---|
