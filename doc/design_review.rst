@@ -993,6 +993,6 @@ run. They are numbered on from the third round's table.
        every device counted.
      - high
      - Both count every device. The comparator is resized to 196.6 uV at
-       ff_hot (two-core .ci/run at 49656e8) and listed unmet; 135.4 uV by
+       ff_hot (two-core .ci/run at df3661c) and listed unmet; 135.4 uV by
        the laws needs twice the stage delay, past CI's 60 minutes.
      - noise bench; tests/cases/devicenoise.

@@ -215,7 +215,7 @@ def test_the_noise_is_the_runs_noise_bench(make, out, run):
 def test_the_withdrawn_noise_section_is_gone(make, out):
     assert make()[0] == 0
     text = out.read_text()
-    assert "leave out" not in text
+    assert "that the benches leave out" not in text
     assert "hand estimate" not in text
     assert "129 uV" not in text
 

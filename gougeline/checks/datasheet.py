@@ -612,7 +612,7 @@ def plots(folder, config, run, design):
         v_stage = predictions[corner.name]["constants"]["v_stage_uv"]
         axes.plot(MODES, run.noise[corner.name]["noise_uv"], "o", color=colour, label=f"{corner.name}, run")
         axes.plot(smooth, [v_stage * math.sqrt(2 / mode) for mode in smooth], "-", color=colour, lw=1,
-                  label=f"{corner.name}, starving devices")
+                  label=f"{corner.name}, stages alone")
     axes.set(xlabel="mode N", ylabel="input-referred noise, rms (uV)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -858,9 +858,10 @@ def noise_section(sheet):
     bands = [f"{fmt(run.noise[corner]['flicker_band_mhz'])} MHz at {corner}" for corner in corners]
     lines += ["", "The flicker noise is counted as a quasi-static current from 1 Hz up to 1/(2 t_stage), which is "
                   f"{words(bands)}. The phase detector's noise is not counted.", "",
-              "The lines of the figure are v_stage · √(2/N) with each corner's v_stage, the noise of the starving "
-              "devices alone, which leaves out the multiplexers and the other devices of the stages.", "",
-              f"![Noise against the mode, with v_stage · √(2/N) of the starving devices]({sheet.image['noise.png']})"]
+              "The lines of the figure are v_stage · √(2/N) with each corner's v_stage_uv of the design file, "
+              "the noise of one stage at its own gate with every device of the stage counted, so they leave out "
+              "the multiplexers.", "",
+              f"![Noise against the mode, with v_stage · √(2/N) of the stages alone]({sheet.image['noise.png']})"]
     return lines
 
 
