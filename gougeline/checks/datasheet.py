@@ -838,9 +838,9 @@ def noise_section(sheet):
              "multiplexer, each referred to the input by its impulse sensitivity on the extracted comparator. "
              "One stage stands for all 2N stages of mode N and one multiplexer for both, so the noise of mode N "
              "is √(2N · σ_stage² + 2 · σ_mux²) over the mode's tap gain. The bench is deterministic, "
-             "so its figures carry no standard error. The law rows are noise_uv of the design file, the sizing's "
-             "v_all = √(2N · σ_t,stage² + 2 · σ_t,mux²)/(N · A_t), which counts every device of the stages and "
-             "multiplexers (doc/comparator.md, Laws and calibration).", ""]
+             "so its figures carry no standard error. The law rows are noise_uv of the design file, "
+             "the sizing's v_all = √(2N · σ_t,stage² + 2 · σ_t,mux²)/(N · A_t), which counts every device of the "
+             "stages and multiplexers (doc/comparator.md, Laws and calibration).", ""]
     rows = []
     for corner in corners:
         rows.append([corner, "run (uV)"] + [fmt(value) for value in run.noise[corner]["noise_uv"]])
@@ -892,9 +892,9 @@ def clock_section(sheet):
              "pulse that the receiving flip-flop is assumed to need (receiver_pulse_ns of the design file), "
              "and t_reset is the sizing's prediction, since the run measures no reset. The prediction of the "
              "design file, with the predicted t_d alone, is given beside it. F_max is given for the corners "
-             "of the table alone. At ss with 1.08 V and 125 °C the mode-7 lines of the sizing of commit e630082 do not reset "
-             "within the low phase at 47.13 MHz, and mode 7 decides wrongly there at that rate (doc/comparator.md, "
-             "Crossings).", ""]
+             "of the table alone. At ss with 1.08 V and 125 °C the mode-7 lines of the sizing of commit "
+             "e630082 do not reset within the low phase at 47.13 MHz, and mode 7 decides wrongly there at that "
+             "rate (doc/comparator.md, Crossings).", ""]
     rows = []
     for corner in sheet.corners:
         rows.append([corner, "F_max (MHz)"] + [fmt(value) for value in sheet.f_max[corner]])

@@ -15,7 +15,7 @@ The supply is 1.2 V (1.08 V to 1.32 V) over -40 °C to 125 °C, and the input co
 | outp | output | rises when vinp > vinn, low while clk is low |
 | outn | output | rises when vinn > vinp, low while clk is low |
 
-Every figure in this document and in the datasheet except the kickback is simulated with vinp and vinn driven from ideal voltage sources. A source with resistance must settle the kick of each decision (Reset current, kickback and offset drift) and any step of the input before clk rises again, and while the kick lasts the lines run faster with a lower gain. Through 10 kΩ in each input, mode 1 of the sizing of commit e630082 decides wrongly at F_max in the cycle after a 250 mV step (eight cycles that step between ±10 mV, ±250 mV and ±30 mV at V_com = 0.6 V, on the extracted comparator at tt and ss_cold, a run outside the project's benches that was not kept; from 100 Ω every cycle was right).
+Every figure in this document and in the datasheet except the kickback is simulated with vinp and vinn driven from ideal voltage sources. A source with resistance must settle the kick of each decision (Reset current, kickback and offset drift) and any step of the input before clk rises again, and while the kick lasts the lines run faster with a lower gain. Through 10 kΩ in each input, mode 1 of the sizing of commit e630082 decides wrongly at F_max in the cycle after a 250 mV step (eight cycles that step between ±10 mV, ±250 mV and ±30 mV at V_com = 0.6 V, on the extracted comparator at tt and ss_cold, a run outside the project's benches that was not kept). From 100 Ω every cycle was right.
 
 ## Modes
 
@@ -715,7 +715,7 @@ In the two-core .ci/run at commit c48e1ec the run at 0.4 V of sample 7 at ss_col
 | sf | sf | 1.2 | 27 | 0 | 0 | 1.739 | 1.729 | held |
 | fs | fs | 1.2 | 27 | 0 | 0 | 1.754 | 1.735 | held |
 
-In that run, at ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.94 ns at ss_cold (the function bench's slowest reset in the two-core .ci/run at c48e1ec), and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). At this crossing the mode-7 lines of the present sizing (commit e630082) do not reset within the low phase at the datasheet's least mode-7 F_max of 47.13 MHz, so mode 7 decides wrongly there at that rate and its F_max at the crossing is lower: with a 50 % clock, eight cycles that step between ±10 mV, ±250 mV and ±30 mV, and inputs from 100 Ω, the lines were still high at seven of the eight rising edges of clk and six decisions followed the input of the cycle before, while mode 1 at its 143.6 MHz decided every cycle right (a run on the extracted comparator outside make crossings, not kept).
+In that run, at ss with 1.08 V and 125 °C every decision of the function bench was correct, but the last cycle counts as an error. Heat at low supply slows the reset of the lines while it speeds their decision: the mode-7 lines reset in 9.36 ns there, against 6.94 ns at ss_cold (the function bench's slowest reset in the two-core .ci/run at c48e1ec), and the function deck holds 9.34 ns after clk falls, 1.3 times the 7.18 ns predicted at ss_cold. The record of the deck ends before linep has fallen below vdd/2 in the last cycle, and in cycles 9 to 12 and 20 set and the inputs change 0.03 ns to 0.10 ns before a line has reset, which the counter does not judge. The clock rule covers the three signed-off corners only, so the crossing stays missed in the table and in signoff/pending (unbuilt:crossings:ss_hot_low-reset). At this crossing the mode-7 lines of the present sizing (commit e630082) do not reset within the low phase at the datasheet's least mode-7 F_max of 47.13 MHz, so mode 7 decides wrongly there at that rate and its F_max at the crossing is lower. With a 50 % clock, eight cycles that step between ±10 mV, ±250 mV and ±30 mV, and inputs from 100 Ω, the lines were still high at seven of the eight rising edges of clk and six decisions followed the input of the cycle before, while mode 1 at its 143.6 MHz decided every cycle right (a run on the extracted comparator outside make crossings, not kept).
 
 | Corner | Bench | Iterations | Wall (s) | CPU (s) | Slowest decision (ns) | Slowest reset (ns) |
 |---|---|---|---|---|---|---|
